@@ -1,0 +1,49 @@
+import re
+
+import jinja2
+
+from . import ROOT, kits, sizes
+from .files import write_atomic
+
+CELLS = ("qsram9t", "sram8t")
+DEVICE = re.compile(r"^X(M\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$", re.M)
+
+
+def template(kit, cell):
+    folder = ROOT / "cells" / kit
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(folder), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    try:
+        return environment.get_template(f"{cell}.spice.j2")
+    except jinja2.TemplateNotFound:
+        raise kits.KitError(f"no netlist template for {cell} on {kit}") from None
+
+
+def devices(text):
+    """{name: (drain, gate, source, body, model, w, l)} of a rendered cell netlist."""
+    return {name: (*nets, model, float(w), float(l)) for name, *nets, model, w, l in DEVICE.findall(text)}
+
+
+def render(kit, cell, sizes_file=None):
+    chosen = kits.kit(kit)
+    sized = sizes.load(kit, cell, sizes_file)
+    try:
+        text = template(kit, cell).render(**sized)
+    except jinja2.UndefinedError as error:
+        raise sizes.SizesError(f"{cell} on {kit}: the sizes file lacks a device: {error}") from None
+    found = devices(text)
+    if set(found) != set(sized):
+        raise sizes.SizesError(f"{cell} on {kit}: the template has {sorted(found)} and the sizes file {sorted(sized)}")
+    for name, (*_, model, w, l) in found.items():
+        chosen.check_size(chosen.device_of(model), w, l, where=f"{cell}.{name}")
+    return text
+
+
+def build(kit, folder=None):
+    folder = folder or ROOT / "build" / "netlists"
+    written = []
+    for cell in CELLS:
+        target = folder / f"{cell}.spice"
+        write_atomic(target, render(kit, cell))
+        written.append(target)
+    return written
