@@ -1,0 +1,212 @@
+import functools
+import os
+import re
+from pathlib import Path
+from typing import NamedTuple
+
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")
+
+# Sizes sit on a 5 nm grid, so a value within a nanometre of a bin edge is taken as lying on that edge.
+TOLERANCE = 1e-3
+
+
+class KitError(ValueError):
+    pass
+
+
+class Bin(NamedTuple):
+    lmin: float
+    lmax: float
+    wmin: float
+    wmax: float
+
+
+def pdk_root():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise KitError("PDK_ROOT is not set, so no kit can be found")
+    return Path(root)
+
+
+def joined_lines(text):
+    """Lines of a SPICE file with comments dropped and continuations joined."""
+    lines = []
+    for line in text.splitlines():
+        stripped = line.strip()
+        if not stripped or stripped.startswith("*"):
+            continue
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        else:
+            lines.append(stripped)
+    return lines
+
+
+@functools.cache
+def model_card_bins(file, subcircuit):
+    """Bins in um from the binned .model cards inside one subcircuit of a model file."""
+    lines = joined_lines(Path(file).read_text())
+    inside = False
+    bins = []
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subcircuit:
+            inside = True
+        elif keyword == ".ends" and inside:
+            break
+        elif keyword == ".model" and inside:
+            fields = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+            try:
+                bins.append(Bin(*(float(fields[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))))
+            except (KeyError, ValueError):
+                raise KitError(f"{file}: model card {words[1]} of {subcircuit} has no numeric lmin, lmax, wmin "
+                               f"and wmax") from None
+    if not bins:
+        raise KitError(f"{file}: no binned model cards for {subcircuit}")
+    return tuple(sorted(bins))
+
+
+@functools.cache
+def validity_range(file):
+    """The model's valid L and W range in um, as stated in the header of a corner library."""
+    text = Path(file).read_text()
+    found = re.search(r"Valid range for model:\s*L\s*=\s*\(([\d.]+)\s*-\s*([\d.]+)\)\s*um\s*\n"
+                      r"\*\s*W\s*=\s*\(([\d.]+)\s*-\s*([\d.]+)\)\s*um", text)
+    if not found:
+        raise KitError(f"{file}: the valid L and W range of the model is not stated")
+    lmin, lmax, wmin, wmax = (float(value) for value in found.groups())
+    return (Bin(lmin, lmax, wmin, wmax),)
+
+
+class Kit:
+    name = ""
+    folder = ""
+    library = ""
+    subcircuits = {}
+    closed = False
+
+    def __init__(self):
+        self.root = pdk_root() / self.folder
+        self.library_file = self.root / self.library
+        if not self.library_file.is_file():
+            raise KitError(f"{self.name}: model library {self.library_file} is missing")
+
+    @property
+    def devices(self):
+        return tuple(self.subcircuits)
+
+    def model(self, device):
+        try:
+            return self.subcircuits[device]
+        except KeyError:
+            raise KitError(f"{self.name}: unknown device {device!r}, the kit has {', '.join(self.devices)}") from None
+
+    def device_of(self, model_name):
+        wanted = str(model_name).lower()
+        for device, subcircuit in self.subcircuits.items():
+            if wanted in (device, subcircuit):
+                return device
+        raise KitError(f"{self.name}: unknown device model {model_name!r}")
+
+    def bins(self, device):
+        self.model(device)
+        return list(self.read_bins(device))
+
+    def holds(self, size_bin, w, l):
+        if self.closed:
+            return (size_bin.lmin - TOLERANCE <= l <= size_bin.lmax + TOLERANCE
+                    and size_bin.wmin - TOLERANCE <= w <= size_bin.wmax + TOLERANCE)
+        return (size_bin.lmin - TOLERANCE <= l < size_bin.lmax - TOLERANCE
+                and size_bin.wmin - TOLERANCE <= w < size_bin.wmax - TOLERANCE)
+
+    def bin_of(self, device, w, l):
+        size_bins = self.bins(device)
+        for size_bin in size_bins:
+            if self.holds(size_bin, w, l):
+                return size_bin
+        lengths = f"{min(b.lmin for b in size_bins):g} to {max(b.lmax for b in size_bins):g}"
+        widths = f"{min(b.wmin for b in size_bins):g} to {max(b.wmax for b in size_bins):g}"
+        raise KitError(f"{self.name} {device}: W {w:g} um L {l:g} um lies in no bin "
+                       f"(the bins cover L {lengths} um and W {widths} um)")
+
+    def check_size(self, device, w, l, where=""):
+        try:
+            return self.bin_of(device, w, l)
+        except KitError as error:
+            if where:
+                raise KitError(f"{where}: {error}") from None
+            raise
+
+    def sections(self, process, mismatch=False):
+        if process not in PROCESSES:
+            raise KitError(f"{self.name}: unknown process corner {process!r}, the kit has {', '.join(PROCESSES)}")
+        return self.section_name(process, mismatch)
+
+    def model_lines(self, process, mismatch=False):
+        return [f".lib {self.library_file} {self.sections(process, mismatch)}"]
+
+    def spiceinit_lines(self):
+        return [*self.init_lines(), "set num_threads=1"]
+
+
+class Sky130(Kit):
+    name = "sky130"
+    folder = "sky130A"
+    library = "libs.tech/combined/sky130.lib.spice"
+    subcircuits = {device: f"sky130_fd_pr__{device}"
+                   for device in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")}
+
+    def read_bins(self, device):
+        file = self.root / "libs.tech/combined/continuous/models_fet.spice"
+        if not file.is_file():
+            raise KitError(f"{self.name}: device model file {file} is missing")
+        return model_card_bins(file, self.subcircuits[device])
+
+    def section_name(self, process, mismatch):
+        return f"{process}_mm" if mismatch else process
+
+    def init_lines(self):
+        return ["set ngbehavior=hsa", "set ng_nomodcheck"]
+
+
+class Sg13g2(Kit):
+    name = "ihp-sg13g2"
+    folder = "ihp-sg13g2"
+    library = "libs.tech/ngspice/models/cornerMOSlv.lib"
+    subcircuits = {"sg13_lv_nmos": "sg13_lv_nmos", "sg13_lv_pmos": "sg13_lv_pmos"}
+
+    # The PSP models are not binned. The header of cornerMOSlv.lib states their valid range
+    # (L 0.13 to 10 um, W 0.15 to 10 um, matching wmin=0.15e-6 on the subcircuits), taken as one closed bin.
+    closed = True
+
+    def read_bins(self, device):
+        return validity_range(self.library_file)
+
+    def section_name(self, process, mismatch):
+        return f"mos_{process}_mismatch" if mismatch else f"mos_{process}"
+
+    def init_lines(self):
+        file = self.root / "libs.tech/ngspice/.spiceinit"
+        if not file.is_file():
+            raise KitError(f"{self.name}: ngspice init file {file} is missing")
+        lines = [line.strip() for line in file.read_text().splitlines() if line.strip().startswith("osdi")]
+        if not lines:
+            raise KitError(f"{self.name}: {file} loads no osdi models")
+
+        # The kit's lines name $PDK_ROOT/$PDK, and PDK may not be set in the caller's environment.
+        lines = [line.replace("$PDK_ROOT/$PDK", str(self.root)) for line in lines]
+        for line in lines:
+            target = Path(line.split(None, 1)[1].strip("'\""))
+            if not target.is_file():
+                raise KitError(f"{self.name}: osdi model {target} is missing")
+        return lines
+
+
+KITS = {kit_class.name: kit_class for kit_class in (Sky130, Sg13g2)}
+
+
+def kit(name):
+    if name not in KITS:
+        raise KitError(f"unknown kit {name!r}, the known kits are {', '.join(KITS)}")
+    return KITS[name]()
