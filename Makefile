@@ -1,0 +1,37 @@
+KIT ?= sky130
+VENV ?= build/venv
+PYTHON := $(VENV)/bin/python
+STILE := PYTHONPATH=$(CURDIR) $(PYTHON) -m stile_sizer
+
+SHELL := /bin/bash
+export TIMEFORMAT = stage %R s wall, %U s user, %S s system
+
+.PHONY: all venv netlists layouts views signoff check clean
+
+all: signoff
+
+venv: $(VENV)/.installed
+
+$(VENV)/.installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --editable '.[test]'
+	touch $@
+
+netlists: venv
+	$(STILE) netlists --kit $(KIT)
+
+layouts: venv
+	$(STILE) layout --kit $(KIT)
+
+views:
+	time $(MAKE) --no-print-directory netlists layouts
+
+signoff: views
+	time signoff run signoff/qsram.toml
+
+check: venv
+	time PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+	$(MAKE) signoff
+
+clean:
+	rm -rf build/netlists build/gds build/signoff

@@ -1,0 +1,48 @@
+* leak: hold leakage of qsram9t against sram8t, both written and settled under the same bias
+
+.param vdd=1.2
+.include hold_bias.inc
+
+vss vss 0 0
+
+* one supply and bitline set per cell, so that each cell's current is read alone
+vdd_nine_zero vdd_nine_zero 0 {vdd}
+vwbl_nine_zero wbl_nine_zero 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+vwblb_nine_zero wblb_nine_zero 0 {vdd}
+vrbl_nine_zero rbl_nine_zero 0 {vdd}
+xnine_zero vdd_nine_zero vss wwl wwlb rwl wbl_nine_zero wblb_nine_zero rbl_nine_zero qsram9t
+
+vdd_nine_one vdd_nine_one 0 {vdd}
+vwbl_nine_one wbl_nine_one 0 {vdd}
+vwblb_nine_one wblb_nine_one 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+vrbl_nine_one rbl_nine_one 0 {vdd}
+xnine_one vdd_nine_one vss wwl wwlb rwl wbl_nine_one wblb_nine_one rbl_nine_one qsram9t
+
+vdd_eight_zero vdd_eight_zero 0 {vdd}
+vwbl_eight_zero wbl_eight_zero 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+vwblb_eight_zero wblb_eight_zero 0 {vdd}
+vrbl_eight_zero rbl_eight_zero 0 {vdd}
+xeight_zero vdd_eight_zero vss wwl rwl wbl_eight_zero wblb_eight_zero rbl_eight_zero sram8t
+
+vdd_eight_one vdd_eight_one 0 {vdd}
+vwbl_eight_one wbl_eight_one 0 {vdd}
+vwblb_eight_one wblb_eight_one 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+vrbl_eight_one rbl_eight_one 0 {vdd}
+xeight_one vdd_eight_one vss wwl rwl wbl_eight_one wblb_eight_one rbl_eight_one sram8t
+
+* start each cell in the state opposite to the one written
+.ic v(xnine_zero.q)={vdd} v(xnine_zero.qb)=0 v(xnine_one.q)=0 v(xnine_one.qb)={vdd}
+.ic v(xeight_zero.q)={vdd} v(xeight_zero.qb)=0 v(xeight_one.q)=0 v(xeight_one.qb)={vdd}
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 10n 10 0 1
+wrdata traces.txt v(xnine_zero.q) v(xnine_zero.qb) v(xnine_zero.vv) v(xnine_one.q) v(xnine_one.qb)
++ v(xnine_one.vv) v(xeight_zero.q) v(xeight_zero.qb) v(xeight_one.q) v(xeight_one.qb) i(vdd_nine_zero)
++ i(vwbl_nine_zero) i(vwblb_nine_zero) i(vrbl_nine_zero) i(vdd_nine_one) i(vwbl_nine_one) i(vwblb_nine_one)
++ i(vrbl_nine_one) i(vdd_eight_zero) i(vwbl_eight_zero) i(vwblb_eight_zero) i(vrbl_eight_zero) i(vdd_eight_one)
++ i(vwbl_eight_one) i(vwblb_eight_one) i(vrbl_eight_one)
+.endc
+
+.end

@@ -1,0 +1,148 @@
+import numpy as np
+import pytest
+
+from stile_sizer import benches
+from stile_sizer.benches import BenchError
+
+TIME = np.array([0.0, *benches.CHECKPOINTS])
+
+
+def write(path, columns, time=TIME):
+    names = ["time", *columns]
+    rows = [" ".join(f"{value:.10e}" for value in (moment, *(column[index] for column in columns.values())))
+            for index, moment in enumerate(time)]
+    path.write_text(" ".join(names) + "\n" + "\n".join(rows) + "\n")
+    return path
+
+
+def relaxing(final, last_change_mv):
+    """A node that reaches final, moving by last_change_mv over the last decade."""
+    values = np.full(TIME.size, final)
+    values[:-1] = final - last_change_mv / 1000
+    values[0] = 0.0
+    return values
+
+
+def test_settled_just_inside(tmp_path):
+    traces = benches.read_traces(write(tmp_path / "t.txt", {"v(a)": relaxing(1.2, 0.99)}))
+    settled_by, change, node = benches.settling(traces, ["v(a)"])
+    assert change == pytest.approx(0.99, abs=1e-6)
+    assert node == "v(a)"
+
+
+def test_unsettled_just_past(tmp_path):
+    traces = benches.read_traces(write(tmp_path / "t.txt", {"v(a)": relaxing(1.2, 1.01)}))
+    with pytest.raises(BenchError, match="has not settled"):
+        benches.settling(traces, ["v(a)"])
+
+
+@pytest.mark.parametrize("order", [("v(a)", "v(b)"), ("v(b)", "v(a)")])
+def test_worst_node_in_either_order(tmp_path, order):
+    columns = {"v(a)": relaxing(1.2, 0.3), "v(b)": relaxing(0.9, 0.6)}
+    traces = benches.read_traces(write(tmp_path / "t.txt", {name: columns[name] for name in order}))
+    _, change, node = benches.settling(traces, list(order))
+    assert node == "v(b)"
+    assert change == pytest.approx(0.6, abs=1e-6)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_settled_by_is_the_latest_move(tmp_path, order):
+    early = np.array([0, 1.0, 1.1, 1.2, 1.2, 1.2, 1.2, 1.2, 1.2])
+    late = np.array([0, 0.5, 0.6, 0.7, 0.8, 0.9, 0.9, 0.9, 0.9])
+    columns = [("v(a)", early), ("v(b)", late)][::1 if order else -1]
+    traces = benches.read_traces(write(tmp_path / "t.txt", dict(columns)))
+    settled_by, _, _ = benches.settling(traces, [name for name, _ in columns])
+    assert settled_by == pytest.approx(1e-2)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(BenchError, match="no traces"):
+        benches.read_traces(tmp_path / "absent.txt")
+
+
+def test_garbled_row_fails(tmp_path):
+    path = write(tmp_path / "t.txt", {"v(a)": relaxing(1.2, 0.1)})
+    path.write_text(path.read_text().replace("1.0000000000e-04", "1.0000000000e-0x", 1))
+    with pytest.raises(BenchError, match="not a row of numbers"):
+        benches.read_traces(path)
+
+
+def test_short_row_fails(tmp_path):
+    path = write(tmp_path / "t.txt", {"v(a)": relaxing(1.2, 0.1)})
+    path.write_text(path.read_text() + "2.0e+01\n")
+    with pytest.raises(BenchError, match="values where the header"):
+        benches.read_traces(path)
+
+
+def test_missing_header_fails(tmp_path):
+    path = write(tmp_path / "t.txt", {"v(a)": relaxing(1.2, 0.1)})
+    path.write_text("\n".join(path.read_text().split("\n")[1:]))
+    with pytest.raises(BenchError, match="header"):
+        benches.read_traces(path)
+
+
+def test_truncated_transient_fails(tmp_path):
+    traces = benches.read_traces(write(tmp_path / "t.txt", {"v(a)": relaxing(1.2, 0.1)[:-1]}, TIME[:-1]))
+    with pytest.raises(BenchError, match="before the last checkpoint"):
+        benches.settling(traces, ["v(a)"])
+
+
+def test_absent_vector_fails(tmp_path):
+    traces = benches.read_traces(write(tmp_path / "t.txt", {"v(a)": relaxing(1.2, 0.1)}))
+    with pytest.raises(BenchError, match="no v\\(b\\)"):
+        benches.settling(traces, ["v(b)"])
+
+
+def hold_columns(qb0=1.1, q1=1.0):
+    columns = {"v(vdd)": np.full(TIME.size, 1.2)}
+    for cell in ("xzero", "xone", "xzero_low", "xone_low"):
+        high = qb0 if "zero" in cell else q1
+        columns |= {f"v({cell}.q)": np.full(TIME.size, 1e-3 if "zero" in cell else high),
+                    f"v({cell}.qb)": np.full(TIME.size, high if "zero" in cell else 1e-3),
+                    f"v({cell}.vv)": np.full(TIME.size, high)}
+    return columns
+
+
+def test_hold_fractions_by_hand(tmp_path):
+    figures = benches.hold_figures(benches.read_traces(write(tmp_path / "t.txt", hold_columns(qb0=0.9, q1=0.6))))
+    assert figures["qb0_frac"] == pytest.approx(0.75)
+    assert figures["q1_frac"] == pytest.approx(0.5)
+
+
+def leak_columns(currents, flipped=""):
+    columns = {}
+    for cell, (stored, extra) in benches.LEAK_CELLS.items():
+        high, low = (1.2, 0.0) if (stored == 1) != (cell == flipped) else (0.0, 1.2)
+        columns |= {f"v(x{cell}.q)": np.full(TIME.size, high), f"v(x{cell}.qb)": np.full(TIME.size, low)}
+        if extra:
+            columns[f"v(x{cell}.vv)"] = np.full(TIME.size, 1.2)
+        for index, source in enumerate(("vdd", "vwbl", "vwblb", "vrbl")):
+            columns[f"i({source}_{cell})"] = np.full(TIME.size, -currents[cell] * 1e-12 / (2 ** (index + 1)))
+    return columns
+
+
+def test_leak_ratio_by_hand(tmp_path):
+    # each cell's four sources carry 1/2, 1/4, 1/8 and 1/16 of its current, so the sums are 15/16 of the figures given
+    currents = {"nine_zero": 4.0, "nine_one": 2.0, "eight_zero": 8.0, "eight_one": 10.0}
+    figures = benches.leak_figures(benches.read_traces(write(tmp_path / "t.txt", leak_columns(currents))))
+    assert figures["nine_one_pa"] == pytest.approx(2.0 * 15 / 16)
+    assert figures["hold1_ratio"] == pytest.approx(0.2)
+    assert figures["hold0_ratio"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("cell", ["nine_one", "eight_zero"])
+def test_leak_refuses_a_lost_state(tmp_path, cell):
+    currents = dict.fromkeys(benches.LEAK_CELLS, 5.0)
+    with pytest.raises(BenchError, match="was written"):
+        benches.leak_figures(benches.read_traces(write(tmp_path / "t.txt", leak_columns(currents, flipped=cell))))
+
+
+def test_leak_refuses_a_negative_current(tmp_path):
+    currents = dict.fromkeys(benches.LEAK_CELLS, 5.0) | {"eight_one": -1.0}
+    with pytest.raises(BenchError, match="draws current"):
+        benches.leak_figures(benches.read_traces(write(tmp_path / "t.txt", leak_columns(currents))))
+
+
+def test_main_prints_error_and_fails(tmp_path, capsys):
+    assert benches.main(["hold", "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out.startswith("Error: hold:")
