@@ -1,0 +1,160 @@
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from . import ROOT, kits
+from .files import write_atomic
+
+SETTINGS = ROOT / "signoff" / "qsram.toml"
+FLOORS = ("gmin", "abstol")
+MARKER = "run complete"
+BINARY = "ngspice"
+
+# ngspice keeps going after most failures inside a control block and still exits with 0,
+# so its log is searched for these lines as well.
+ERRORS = re.compile(
+    r"error:|simulation\(s\) aborted|simulation aborted|timestep too small|no such vector"
+    r"|could not find a valid modelname|failed!|iteration limit reached|is not available or has zero length",
+    re.I)
+ERROR_AT_START = re.compile(r"^\s*(Error|Fatal)\b")
+ASSIGNMENT = re.compile(r"^\s*[^\s=]+\s*=")
+VALUE = re.compile(r"^\s*([^\s=]+)\s*=\s*(\S+)((?:\s+\w+=\s*\S+)*)\s*$")
+EXTRA = re.compile(r"=\s*(\S+)")
+
+
+class SpiceError(RuntimeError):
+    pass
+
+
+def number(text):
+    try:
+        value = float(text)
+    except ValueError:
+        return None
+    return value if math.isfinite(value) else None
+
+
+def options(scale_floors=1.0):
+    """The simulator .option string of the project, with gmin and abstol scaled by scale_floors."""
+    try:
+        settings = tomllib.loads(SETTINGS.read_text())
+        text = settings["spice"]["options"]
+    except FileNotFoundError:
+        raise SpiceError(f"{SETTINGS} is missing, so the simulator options are unknown") from None
+    except (KeyError, TypeError):
+        raise SpiceError(f"{SETTINGS} has no [spice] options") from None
+    except tomllib.TOMLDecodeError as error:
+        raise SpiceError(f"{SETTINGS} is not valid TOML: {error}") from None
+    if not isinstance(text, str) or not text.strip():
+        raise SpiceError(f"{SETTINGS}: [spice] options is not a string of options")
+    if number(scale_floors) is None or scale_floors <= 0:
+        raise SpiceError(f"the floor scale {scale_floors!r} is not a positive number")
+
+    words = text.split()
+    found = set()
+    for index, word in enumerate(words):
+        key, _, value = word.partition("=")
+        if key.lower() not in FLOORS:
+            continue
+        if number(value) is None:
+            raise SpiceError(f"{SETTINGS}: [spice] options gives {key} the value {value!r}")
+        found.add(key.lower())
+        words[index] = f"{key}={float(value) * scale_floors:g}"
+    missing = [floor for floor in FLOORS if floor not in found]
+    if missing:
+        raise SpiceError(f"{SETTINGS}: [spice] options does not set {' and '.join(missing)}")
+    return " ".join(words)
+
+
+def values(text, wanted=()):
+    """{name: value} of the 'name = value' lines of an ngspice log, which must be complete and clean."""
+    lines = text.splitlines()
+    for line in lines:
+        if ERRORS.search(line) or ERROR_AT_START.match(line):
+            raise SpiceError(f"ngspice reported: {line.strip()}")
+
+    found = {}
+    for line in filter(ASSIGNMENT.match, lines):
+        parsed = VALUE.match(line)
+        if not parsed:
+            raise SpiceError(f"ngspice printed a line that does not parse: {line.strip()}")
+        name, value, extras = parsed.groups()
+        if any(number(field) is None for field in [value, *EXTRA.findall(extras)]):
+            raise SpiceError(f"ngspice printed a value that is not a number: {line.strip()}")
+        name = name.lower()
+        if name in found and found[name] != float(value):
+            raise SpiceError(f"ngspice printed {name} twice, as {found[name]:g} and {float(value):g}")
+        found[name] = float(value)
+
+    if MARKER not in (line.strip() for line in lines):
+        raise SpiceError(f"the ngspice output is truncated, it lacks the closing '{MARKER}' line")
+    missing = [name for name in wanted if name.lower() not in found]
+    if missing:
+        raise SpiceError(f"ngspice printed no value for {', '.join(missing)}")
+    return found
+
+
+def with_marker(body):
+    """The deck body with the end-of-run echo added as the last command of its control block."""
+    lines = body.rstrip("\n").splitlines()
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if not ends or not any(line.strip().lower() == ".control" for line in lines[:ends[-1]]):
+        raise SpiceError("the deck body has no .control block to close with the end-of-run echo")
+    lines.insert(ends[-1], f"echo {MARKER}")
+    return "\n".join(lines) + "\n"
+
+
+def prepare(folder):
+    folder = Path(folder)
+    if folder.exists() and (not folder.is_dir() or any(folder.iterdir())):
+        raise SpiceError(f"run folder {folder} is already in use, each run needs a fresh one")
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def run(deck_body, kit, process, temp, folder, mismatch=False, seed=None, scale_floors=1.0, wanted=()):
+    chosen = kits.kit(kit) if isinstance(kit, str) else kit
+    if mismatch and seed is None:
+        raise SpiceError(f"{chosen.name} {process}: a mismatch run needs a fixed seed")
+
+    # The seed is given as .option seed in the deck. A set rndseed line in .spiceinit left the
+    # mismatch draws of the kit's agauss() changing from run to run.
+    deck = "\n".join([
+        f"stile-sizer {chosen.name} {chosen.sections(process, mismatch)} {temp:g} C",
+        *chosen.model_lines(process, mismatch),
+        f".option {options(scale_floors)}",
+        *([f".option seed={int(seed)}"] if seed is not None else []),
+        f".temp {temp:g}",
+        with_marker(deck_body).rstrip("\n"),
+        ".end",
+        "",
+    ])
+    folder = prepare(folder)
+    write_atomic(folder / ".spiceinit", "\n".join(chosen.spiceinit_lines()) + "\n")
+    write_atomic(folder / "deck.spice", deck)
+
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
+    binary = shutil.which(BINARY, path=environment.get("PATH", ""))
+    if binary is None:
+        raise SpiceError(f"the simulator {BINARY} is not on PATH")
+
+    # Run without a time-out, since the deck bounds the run by its own step and iteration limits.
+    try:
+        result = subprocess.run([binary, "-b", "deck.spice"], cwd=folder, env=environment,
+                                stdin=subprocess.DEVNULL, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                text=True, errors="replace")
+    except OSError as error:
+        raise SpiceError(f"the simulator {BINARY} could not be started: {error}") from None
+    write_atomic(folder / "ngspice.log", result.stdout)
+
+    if result.returncode != 0:
+        tail = "\n".join(result.stdout.strip().splitlines()[-5:])
+        raise SpiceError(f"{BINARY} exited with status {result.returncode} in {folder}:\n{tail}")
+    try:
+        return values(result.stdout, wanted)
+    except SpiceError as error:
+        raise SpiceError(f"{folder}: {error}") from None

@@ -1,0 +1,105 @@
+from pathlib import Path
+
+import pytest
+
+from stile_sizer import kits, sizes
+
+CASES = Path(__file__).parent / "cases"
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return kits.kit("sky130")
+
+
+def test_unknown_kit_fails():
+    with pytest.raises(kits.KitError, match="nokit"):
+        kits.kit("nokit")
+
+
+def test_missing_kit_file_fails(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(kits.KitError, match="sky130.lib.spice"):
+        kits.kit("sky130")
+
+
+def test_unknown_device_fails(sky130):
+    with pytest.raises(kits.KitError, match="nfet_99v9"):
+        sky130.model("nfet_99v9")
+    with pytest.raises(kits.KitError, match="sky130_fd_pr__nfet_99v9"):
+        sky130.device_of("sky130_fd_pr__nfet_99v9")
+    with pytest.raises(kits.KitError, match="nfet_99v9"):
+        sky130.check_size("nfet_99v9", 0.42, 0.15)
+
+
+def test_model_names(sky130):
+    assert sky130.devices == ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")
+    assert sky130.model("pfet_01v8_lvt") == "sky130_fd_pr__pfet_01v8_lvt"
+    assert sky130.device_of("sky130_fd_pr__nfet_01v8") == "nfet_01v8"
+    assert sky130.device_of("nfet_01v8") == "nfet_01v8"
+
+
+def test_bins_are_read_from_the_kit(sky130):
+    # nshort_model.48 in continuous/models_fet.spice
+    assert kits.Bin(0.15, 0.18, 0.42, 0.55) in sky130.bins("nfet_01v8")
+    assert len(sky130.bins("nfet_01v8")) == 48
+    assert min(size_bin.lmin for size_bin in sky130.bins("pfet_01v8_lvt")) == pytest.approx(0.35)
+    assert kits.kit("ihp-sg13g2").bins("sg13_lv_nmos") == [kits.Bin(0.13, 10.0, 0.15, 10.0)]
+
+
+def test_size_outside_every_bin_fails(sky130):
+    with pytest.raises(kits.KitError, match=r"qsram9t\.M7.*nfet_01v8_lvt.*W 0\.36"):
+        sky130.check_size("nfet_01v8_lvt", 0.36, 0.15, where="qsram9t.M7")
+    with pytest.raises(kits.KitError, match="pfet_01v8_lvt"):
+        sky130.check_size("pfet_01v8_lvt", 0.42, 0.345)
+
+
+def test_size_just_inside_passes(sky130):
+    assert sky130.check_size("nfet_01v8_lvt", 0.42, 0.15) == kits.Bin(0.15, 0.18, 0.42, 1.0)
+    assert sky130.check_size("pfet_01v8_lvt", 0.42, 0.35) == kits.Bin(0.35, 0.5, 0.42, 0.55)
+
+
+def test_bin_edges_follow_the_kit(sky130):
+    assert sky130.bin_of("nfet_01v8", 0.42, 0.18).lmin == pytest.approx(0.18)
+    assert sky130.bin_of("nfet_01v8", 0.545, 0.175) == kits.Bin(0.15, 0.18, 0.42, 0.55)
+    assert sky130.bin_of("nfet_01v8", 0.55, 0.15).wmin == pytest.approx(0.55)
+
+
+def test_corners(sky130):
+    sg13g2 = kits.kit("ihp-sg13g2")
+    assert sky130.sections("tt") == "tt"
+    assert sky130.sections("sf", mismatch=True) == "sf_mm"
+    assert sg13g2.sections("ff") == "mos_ff"
+    assert sg13g2.sections("tt", mismatch=True) == "mos_tt_mismatch"
+    assert sky130.model_lines("ss")[0].endswith("sky130.lib.spice ss")
+    with pytest.raises(kits.KitError, match="sky130.*xx"):
+        sky130.sections("xx")
+
+
+def test_spiceinit_lines(sky130):
+    assert sky130.spiceinit_lines() == ["set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"]
+    lines = kits.kit("ihp-sg13g2").spiceinit_lines()
+    assert lines[-1] == "set num_threads=1"
+    assert any(line.startswith("osdi") and "psp103.osdi" in line for line in lines)
+
+
+def test_sizes_case_fits_the_bins(sky130):
+    models = {"M7": "nfet_01v8_lvt", "M3": "pfet_01v8", "M6": "pfet_01v8", "M9": "pfet_01v8_lvt"}
+    for name, size in sizes.load("sky130", "qsram9t", CASES / "qsram9t_sky130.sizes.json").items():
+        sky130.check_size(models.get(name, "nfet_01v8"), size["w"], size["l"], where=name)
+
+
+def test_garbled_sizes_file_fails(tmp_path):
+    text = (CASES / "qsram9t_sky130.sizes.json").read_text()
+    garbled = tmp_path / "qsram9t.sizes.json"
+    garbled.write_text(text.replace('"w": 0.42', '"w": 0.4#2', 1))
+    with pytest.raises(sizes.SizesError, match="not a sizes file"):
+        sizes.load("sky130", "qsram9t", garbled)
+
+
+def test_truncated_sizes_file_fails(tmp_path):
+    text = (CASES / "qsram9t_sky130.sizes.json").read_text()
+    truncated = tmp_path / "qsram9t.sizes.json"
+    truncated.write_text(text[: len(text) // 2])
+    with pytest.raises(sizes.SizesError, match="not a sizes file"):
+        sizes.load("sky130", "qsram9t", truncated)
