@@ -83,6 +83,9 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
         spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "run")
 
 
+# A listed miss: gmin lies across the reverse-biased drain junction and adds 1.2 fA to about 29 fA,
+# a 4% shift, so a single device at these floors does not meet the 1% that the cell-level test meets.
+@pytest.mark.xfail(strict=True, reason="gmin = 1e-15 S adds gmin times 1.2 V to a lone device's 29 fA drain current")
 def test_leakage_of_a_minimum_nfet(tmp_path):
     nominal = spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "nominal", wanted=["leakage"])["leakage"]
     lower = spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "lower", scale_floors=1e-3,

@@ -1,0 +1,49 @@
+# stile-sizer
+
+stile-sizer sizes, draws and signs off a 9T quasi-static RAM cell on SKY130. The cell is an 8T cell whose cross-coupled pair is fed from a virtual supply VV through the header M9, a pfet_01v8_lvt gated by WWLB. M9 is off in both hold states, so each stored level is set by a ratio of off-currents. The project also draws a conventional 8T reference cell, sram8t, with the same generator and under the same rules, and measures the 9T cell against it.
+
+## Blocks
+
+| block | contents | state |
+|---|---|---|
+| qsram9t | the 9T cell, hand sizes | drawn, extracted and signed off by `signoff` |
+| sram8t | the 8T reference, every device 0.42 by 0.15 um | drawn, extracted and signed off by `signoff` |
+| sense_amp | StrongARM latch comparing RBL with VREF | not built |
+| read_column16 | 16 cells on one RBL with precharge and one sense_amp | not built |
+| qsram8x8 | 8 by 8 array with precharge, write drivers and sense amplifiers | not built |
+
+### Cell ports
+
+| port | direction | notes |
+|---|---|---|
+| VDD, VSS | supply | each cell has its own substrate and n-well taps |
+| WWL | input | write word line |
+| WWLB | input | complement of WWL, gate of M9 (qsram9t only) |
+| RWL | input | read word line |
+| WBL, WBLB | inout | write bitlines |
+| RBL | inout | single-ended read bitline |
+| Q, QB, VV | internal | labelled in the top cell for the benches |
+
+## Use
+
+The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3.11 or later, the kits sky130A and ihp-sg13g2 under `PDK_ROOT`, and the sign-off command `signoff`. The Python packages are installed into `build/venv` by the Makefile.
+
+| command | what it does |
+|---|---|
+| `make` | sets up the Python environment, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
+| `make check` | runs pytest, then the same build and sign-off; this is the test command of CI |
+
+Only a last line of `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is printed by CI.
+
+Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-off report to `build/signoff/qsram/report.json`.
+
+## Layout of the repository
+
+| path | holds |
+|---|---|
+| `stile_sizer/` | kits, ngspice runner, netlists, layout generators, bench post-processing, command line |
+| `cells/sky130/` | netlist templates and the committed sizes files |
+| `benches/` | ngspice decks for sign-off |
+| `signoff/` | the configuration, the copy of the locked limits, and the list of open items |
+| `tests/` | pytest, with own inputs in `tests/cases` and planted bugs in `tests/faults` |
+| `docs/` | review table and budget |
