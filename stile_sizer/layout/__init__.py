@@ -1,8 +1,11 @@
 import os
+from pathlib import Path
 
 from .. import ROOT, sizes
 from ..kits import KitError
-from .cells import TABLES, LayoutError, draw
+from .cells import LayoutError, draw
+
+__all__ = ["CELLS", "LayoutError", "area_um2", "build"]
 
 CELLS = ("qsram9t", "sram8t")
 KITS = ("sky130",)
@@ -17,7 +20,7 @@ def area_um2(cell, devices):
 def build(kit, folder=None):
     if kit not in KITS:
         raise KitError(f"no layout generator for the kit {kit!r}; there is one for {', '.join(KITS)}")
-    folder = folder or ROOT / "build" / "gds"
+    folder = Path(folder) if folder else ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
     written = []
     for cell in CELLS:

@@ -1,7 +1,8 @@
 from dataclasses import dataclass
 
+from ..sizes import SizesError
 from .canvas import Canvas, snap, to_nm
-from .device import CUT, HALF_CUT, TO_END, TO_GATE, Gate, column, gap, gate_poly, metal_stack, poly_contact, row, tap
+from .device import HALF_CUT, TO_END, TO_GATE, Gate, column, gap, gate_poly, poly_contact, row, tap, via_stack
 from .rules_sky130 import nm
 
 
@@ -92,7 +93,7 @@ def gates_of(table, sizes, names):
     for name in names:
         width, length = (to_nm(sizes[name][key]) for key in ("w", "l"))
         if width < nm("difftap.2") or length < nm("poly.1a"):
-            raise LayoutError(f"{name}: W {width / 1000:g} um or L {length / 1000:g} um is below the kit's least")
+            raise SizesError(f"{name}: W {width / 1000:g} um or L {length / 1000:g} um is below the kit's least")
         gates.append(Gate(name, table[name].kind, 0, length, width))
     return gates
 
@@ -111,6 +112,13 @@ def pad_tops(height):
     return low, high
 
 
+def drop(canvas, pad, y):
+    """An mcon at height y over a contact column, with the li1 pad stretched to hold it."""
+    x = pad.center().x
+    canvas.box("li", pad.left, min(pad.bottom, y - HALF_CUT), pad.right, max(pad.top, y + HALF_CUT))
+    canvas.square("mcon", x, y, nm("ct.1"))
+
+
 def draw(cell, sizes):
     """The cell's layout for these sizes ({device: {"w": um, "l": um}})."""
     if cell not in TABLES:
@@ -118,7 +126,7 @@ def draw(cell, sizes):
     table = {device.name: device for device in TABLES[cell]}
     missing = sorted(set(table) - set(sizes))
     if missing:
-        raise LayoutError(f"{cell}: the sizes lack {', '.join(missing)}")
+        raise SizesError(f"{cell}: the sizes lack {', '.join(missing)}")
     header = "M9" in table
     canvas = Canvas()
 
@@ -137,6 +145,7 @@ def draw(cell, sizes):
     if table["M1"].gate != qb or table["M4"].gate != q or table["M7"].gate != qb:
         raise LayoutError(f"{cell}: the latch is not cross-coupled as the floorplan draws it")
     word_line, read_line = table["M2"].gate, table["M8"].gate
+    ground, supply = table["M1"].body, table["M3"].body
     if table["M5"].gate != word_line:
         raise LayoutError(f"{cell}: M2 and M5 are on different word lines")
     for nets in (write_nets[::4], read_nets[2:]):
@@ -197,9 +206,9 @@ def draw(cell, sizes):
         head_vdd = ntap_contact + TO_END + nm("difftap.3") + TO_END
         m9.left = head_vdd + TO_GATE
         head_vv = m9.right + TO_GATE
-        right = max(right, head_vv + TO_END + EDGE_DIFF)
+        right = max(right, head_vv + TO_END + max(EDGE_DIFF, nm("difftap.8")))
     else:
-        right = max(right, ntap_contact + TO_END + EDGE_DIFF)
+        right = max(right, ntap_contact + TO_END + max(EDGE_DIFF, nm("difftap.10")))
 
     # y of the rows and of the poly contact tracks
     write_bottom = RAIL + nm("m1.2") + (nm("via.1a") // 2 + nm("via.5a") + 5) - STACK
@@ -264,21 +273,21 @@ def draw(cell, sizes):
     canvas.box("li", q_contact - HALF_CUT, write_track - HALF_CUT, q_gate_pad.right, write_track + HALF_CUT)
 
     # li1 and met1: ground
-    ground = [write_pads[2], read_pads[0], ptap_pad]
-    for pad in ground:
+    sinks = [pad for pad, net in zip(write_pads + read_pads, write_nets + read_nets) if pad and net == ground]
+    for pad in sinks + [ptap_pad]:
         canvas.box("li", pad.left, 0, pad.right, pad.top)
         canvas.square("mcon", pad.center().x, RAIL // 2, nm("ct.1"))
     canvas.box("met1", 0, 0, right, RAIL)
 
     # li1 and met1: supply and virtual supply
-    supply = [ntap_pad] + [pad for pad, net in zip(up_pads + head_pads, up_nets + head_nets) if pad and net == "VDD"]
+    upper = list(zip(up_pads + head_pads, up_nets + head_nets))
     stack_y = upper_bottom + STACK
-    for pad in supply:
-        canvas.square("mcon", pad.center().x, stack_y, nm("ct.1"))
+    for pad in [ntap_pad] + [pad for pad, net in upper if pad and net == supply]:
+        drop(canvas, pad, stack_y)
     rail_bottom = stack_y - HALF_CUT - nm("m1.4")
     well_bottom = upper_bottom - nm("difftap.8")
     top = max(upper_top + nm("poly.8") + EDGE_POLY, well_bottom + nm("nwell.1"))
-    virtual = [pad for pad, net in zip(up_pads + head_pads, up_nets + head_nets) if pad and net == "VV"]
+    virtual = [pad for pad, net in upper if pad and net == up_nets[1] != supply]
     if virtual:
         covered = max(pad.top for pad in up_pads + head_pads + [ntap_pad] if pad)
         run = covered + nm("li.3")
@@ -286,7 +295,7 @@ def draw(cell, sizes):
         for pad in virtual:
             canvas.box("li", pad.left, pad.top - HALF_CUT, pad.right, run + nm("li.1"))
         canvas.box("li", min(xs) - HALF_CUT, run, max(xs) + HALF_CUT, run + nm("li.1"))
-        canvas.label("li", "VV", min(xs), run + nm("li.1") // 2)
+        canvas.label("li", up_nets[1], min(xs), run + nm("li.1") // 2)
         top = max(top, run + nm("li.1") + EDGE_LI)
     canvas.box("met1", 0, rail_bottom, right, top)
 
@@ -299,8 +308,11 @@ def draw(cell, sizes):
         canvas.label("met1", net, right // 2, y)
 
     # met2: bitlines
-    for net, x in ((write_nets[0], bitline_contact), (write_nets[4], blb_contact), (read_nets[2], rbl_contact)):
-        metal_stack(canvas, x, write_bottom + STACK)
+    bitlines = [(write_nets[0], write_pads[0]), (write_nets[4], write_pads[4]), (read_nets[2], read_pads[2])]
+    for net, pad in bitlines:
+        x = pad.center().x
+        drop(canvas, pad, write_bottom + STACK)
+        via_stack(canvas, x, write_bottom + STACK)
         canvas.box("met2", x - BITLINE // 2, 0, x + BITLINE // 2, top)
         canvas.label("met2", net, x, (write_bottom + STACK + top) // 2)
 
@@ -322,17 +334,18 @@ def draw(cell, sizes):
                        gate.right + nm("lvtn.4b"), write_bottom + gate.width + nm("lvtn.4b"))
     for gate in up + head:
         if gate.lvt:
-            # The implant runs out to the n-well's bottom, top and right edges, which lvtn.10 exempts from its
-            # enclosure.
-            canvas.box("lvtn", gate.left - nm("lvtn.4b"), well_bottom, right, top)
+            # The implant runs out to the n-well's bottom and top edges (and the header's to its right edge),
+            # which lvtn.10 exempts from its enclosure.
+            far = right if gate in head else gate.right + nm("lvtn.4b")
+            canvas.box("lvtn", gate.left - nm("lvtn.4b"), well_bottom, far, top)
     cut = nm("licon.15") + HALF_CUT
     canvas.box("npc", min(x for x, _ in contacts) - cut, min(y for _, y in contacts) - cut,
                max(x for x, _ in contacts) + cut, max(y for _, y in contacts) + cut)
 
     # outline and labels
     canvas.box("boundary", 0, 0, right, top)
-    canvas.label("met1", "VSS", right // 2, RAIL // 2)
-    canvas.label("met1", "VDD", right // 2, (rail_bottom + top) // 2)
+    canvas.label("met1", ground, right // 2, RAIL // 2)
+    canvas.label("met1", supply, right // 2, (rail_bottom + top) // 2)
     canvas.label("li", q, q_contact, (read_track + write_track) // 2)
     canvas.label("li", qb, qb_contact, (read_track + write_track) // 2)
     return canvas

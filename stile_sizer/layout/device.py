@@ -117,9 +117,8 @@ def tap(canvas, x, bottom, height):
     return island, pad
 
 
-def metal_stack(canvas, x, y):
-    """mcon, met1 pad and via1 on one spot, for a bitline's drop to its diffusion."""
-    canvas.square("mcon", x, y, nm("ct.1"))
+def via_stack(canvas, x, y):
+    """A met1 pad and via1 over an mcon, for a bitline's drop to its diffusion."""
     across = nm("via.1a") // 2 + nm("via.4a")
     along = nm("via.1a") // 2 + nm("via.5a") + 5
     canvas.box("met1", x - across, y - along, x + across, y + along)
