@@ -4,6 +4,7 @@ from pathlib import Path
 from .. import ROOT, sizes
 from ..kits import KitError
 from .cells import LayoutError, draw
+from .checks import violations
 
 __all__ = ["CELLS", "LayoutError", "area_um2", "build"]
 
@@ -26,7 +27,11 @@ def build(kit, folder=None):
     for cell in CELLS:
         target = folder / f"{cell}.gds"
         partial = target.with_name(f".{cell}.partial.gds")
-        draw(cell, sizes.load(kit, cell)).write(partial, cell)
+        canvas = draw(cell, sizes.load(kit, cell))
+        found = violations(canvas)
+        if found:
+            raise LayoutError(f"{cell}: the drawing breaks {', '.join(found)}")
+        canvas.write(partial, cell)
         os.replace(partial, target)
         written.append(target)
     return written

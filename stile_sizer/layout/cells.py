@@ -92,7 +92,8 @@ def gates_of(table, sizes, names):
     gates = []
     for name in names:
         width, length = (to_nm(sizes[name][key]) for key in ("w", "l"))
-        if width < nm("difftap.2") or length < nm("poly.1a"):
+        least = nm("poly.1b") if table[name].kind == "pfet_01v8_lvt" else nm("poly.1a")
+        if width < nm("difftap.2") or length < least:
             raise SizesError(f"{name}: W {width / 1000:g} um or L {length / 1000:g} um is below the kit's least")
         gates.append(Gate(name, table[name].kind, 0, length, width))
     return gates
@@ -224,8 +225,9 @@ def draw(cell, sizes):
         header_track = write_track + WORD_LINE + nm("m1.2")
         last_track = header_track
     upper_low = min(pad_tops(gate.width)[0] for gate in up + head)
-    upper_bottom = max(last_track + HALF_CUT + nm("licon.9") + nm("nsd.5a"),
-                       last_track + pad_reach + 10 + nm("li.3") - upper_low)
+    upper_bottom = max(last_track + HALF_CUT + nm("licon.9") + nm("psd.5a"),
+                       last_track + pad_reach + 10 + nm("li.3") - upper_low,
+                       lower_top + nm("difftap.9") + nm("difftap.8"))
     upper_top = upper_bottom + max(max(gate.width for gate in up + head), TAP_HEIGHT)
 
     # rows
@@ -243,12 +245,17 @@ def draw(cell, sizes):
         gate_poly(canvas, gate, upper_bottom)
     contacts = []
 
+    # A shared line takes the width of its longest gate only where it is poly.4 clear of both bands, and each
+    # gate reaches it at its own length.
     def line(gates, low, high):
-        thin = min(gates, key=lambda gate: gate.length)
-        canvas.box("poly", thin.left, low, thin.right, high)
+        start, end = footprint(gates)
+        canvas.box("poly", start, low, end, high)
 
-    line(column1, write_bottom + m1.width, upper_bottom)
-    line(column2, write_bottom + m4.width, upper_bottom)
+    lower_edge, upper_edge = lower_top + nm("poly.4"), upper_bottom - nm("poly.4")
+    for lower, upper in (column1, column2):
+        line([lower], write_bottom + lower.width, lower_edge)
+        line([upper], upper_edge, upper_bottom)
+        line([lower, upper], lower_edge, upper_edge)
     line([m2], write_bottom + m2.width, write_track)
     line([m5], write_bottom + m5.width, write_track)
     line([m7], write_bottom + m7.width, read_track)
@@ -319,14 +326,14 @@ def draw(cell, sizes):
     # implants, wells and the nitride cut
     tap_split = read_end + nm("difftap.3") // 2
     canvas.box("nsdm", 0, write_bottom - nm("nsd.5a"), tap_split, lower_top + nm("nsd.5a"))
-    canvas.box("psdm", tap_split, ptap.bottom - nm("nsd.5b"), right, ptap.top + nm("nsd.5b"))
+    canvas.box("psdm", tap_split, ptap.bottom - nm("psd.5b"), right, ptap.top + nm("psd.5b"))
     well_split = up_end + nm("difftap.3") // 2
     up_top = upper_bottom + max(gate.width for gate in up)
-    canvas.box("psdm", up_start - nm("nsd.5a"), upper_bottom - nm("nsd.5a"), well_split, up_top + nm("nsd.5a"))
+    canvas.box("psdm", up_start - nm("psd.5a"), upper_bottom - nm("psd.5a"), well_split, up_top + nm("psd.5a"))
     ntap_end = ntap.right + nm("difftap.3") // 2 if header else right
     canvas.box("nsdm", well_split, ntap.bottom - nm("nsd.5b"), ntap_end, ntap.top + nm("nsd.5b"))
     if header:
-        canvas.box("psdm", ntap_end, upper_bottom - nm("nsd.5a"), right, upper_bottom + m9.width + nm("nsd.5a"))
+        canvas.box("psdm", ntap_end, upper_bottom - nm("psd.5a"), right, upper_bottom + m9.width + nm("psd.5a"))
     canvas.box("nwell", 0, well_bottom, right, top)
     for gate in write + read:
         if gate.lvt:

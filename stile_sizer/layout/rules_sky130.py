@@ -42,7 +42,6 @@ RULES = {
     "lvtn.3a": 0.18,
     "lvtn.3b": 0.235,
     "lvtn.4b": 0.18,
-    "lvtn.10": 0.38,
 
     # poly
     "poly.1a": 0.15,
@@ -62,7 +61,10 @@ RULES = {
     "nsd.2": 0.38,
     "nsd.5a": 0.125,
     "nsd.5b": 0.125,
-    "nsd.7": 0.13,
+    "psd.1": 0.38,
+    "psd.2": 0.38,
+    "psd.5a": 0.125,
+    "psd.5b": 0.125,
     "psd.10b": 0.255,
 
     # local interconnect contact
@@ -88,13 +90,11 @@ RULES = {
     # li1 to met1 contact
     "ct.1": 0.17,
     "ct.2": 0.19,
-    "ct.4": 0.0,
 
     # met1
     "m1.1": 0.14,
     "m1.2": 0.14,
     "m1.4": 0.03,
-    "m1.5": 0.06,
     "m1.6": 0.083,
 
     # via1
@@ -107,7 +107,6 @@ RULES = {
     "m2.1": 0.14,
     "m2.2": 0.14,
     "m2.4": 0.055,
-    "m2.5": 0.085,
     "m2.6": 0.0676,
 }
 
@@ -115,3 +114,8 @@ RULES = {
 def nm(name):
     """A rule's value in nanometres, the unit of the drawing."""
     return round(RULES[name] * 1000)
+
+
+def nm2(name):
+    """An area rule's value in square nanometres."""
+    return round(RULES[name] * 1e6)
