@@ -12,6 +12,11 @@ def snap(value):
     return int(value) // STEP * STEP
 
 
+def snap_up(value):
+    """Round a length in nm up onto the manufacturing grid."""
+    return -int(-value // STEP) * STEP
+
+
 def to_nm(microns):
     """A drawn size in nm, on the grid."""
     return round(microns * 1000 / STEP) * STEP

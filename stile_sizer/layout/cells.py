@@ -1,8 +1,9 @@
 from dataclasses import dataclass
 
 from ..sizes import SizesError
-from .canvas import Canvas, snap, to_nm
-from .device import HALF_CUT, TO_END, TO_GATE, Gate, column, gap, gate_poly, poly_contact, row, tap, via_stack
+from .canvas import Canvas, snap, snap_up, to_nm
+from .device import (HALF_CUT, METAL_PAD_REACH, TO_END, TO_GATE, VIA_PAD_ALONG, Gate, column, gap, gate_poly,
+                     poly_contact, row, tap, via_stack)
 from .rules_sky130 import nm
 
 
@@ -54,9 +55,9 @@ HEADER_ROW = ("M9",)
 BITLINES = ("WBL", "WBLB", "RBL")
 
 # half of each spacing rule is kept from the outline, so that mirrored neighbours abut cleanly
-EDGE_DIFF = snap(nm("difftap.3") / 2 + 4)
-EDGE_POLY = snap(nm("poly.2") / 2 + 4)
-EDGE_LI = snap(nm("li.3") / 2 + 4)
+EDGE_DIFF = snap_up(nm("difftap.3") / 2)
+EDGE_POLY = snap_up(nm("poly.2") / 2)
+EDGE_LI = snap_up(nm("li.3") / 2)
 TAP_HEIGHT = nm("difftap.2")
 RAIL = nm("ct.1") + 2 * nm("m1.4")
 WORD_LINE = nm("ct.1") + 2 * nm("m1.4")
@@ -108,7 +109,7 @@ def footprint(gates):
     return min(gate.left for gate in gates), max(gate.right for gate in gates)
 
 
-def pad_tops(height):
+def pad_span(height):
     _, low, high = column(height)
     return low, high
 
@@ -212,21 +213,20 @@ def draw(cell, sizes):
         right = max(right, ntap_contact + TO_END + max(EDGE_DIFF, nm("difftap.10")))
 
     # y of the rows and of the poly contact tracks
-    write_bottom = RAIL + nm("m1.2") + (nm("via.1a") // 2 + nm("via.5a") + 5) - STACK
+    write_bottom = RAIL + nm("m1.2") + VIA_PAD_ALONG - STACK
     write_bottom = max(write_bottom, EDGE_POLY + nm("poly.8"))
     lower_top = write_bottom + max(max(gate.width for gate in write + read), TAP_HEIGHT)
-    lower_pads = max(write_bottom + pad_tops(gate.width)[1] for gate in write + read)
-    pad_reach = HALF_CUT + nm("li.5")
-    read_track = max(lower_top + nm("licon.14") + HALF_CUT, lower_pads + nm("li.3") + pad_reach + 10)
+    lower_pads = max(write_bottom + pad_span(gate.width)[1] for gate in write + read)
+    read_track = max(lower_top + nm("licon.14") + HALF_CUT, lower_pads + nm("li.3") + METAL_PAD_REACH)
     write_track = read_track + max(2 * (HALF_CUT + nm("licon.8")) + nm("poly.2"),
-                                   pad_reach + 10 + nm("li.3") + HALF_CUT)
+                                   METAL_PAD_REACH + nm("li.3") + HALF_CUT)
     last_track = write_track
     if header:
         header_track = write_track + WORD_LINE + nm("m1.2")
         last_track = header_track
-    upper_low = min(pad_tops(gate.width)[0] for gate in up + head)
+    upper_low = min(pad_span(gate.width)[0] for gate in up + head)
     upper_bottom = max(last_track + HALF_CUT + nm("licon.9") + nm("psd.5a"),
-                       last_track + pad_reach + 10 + nm("li.3") - upper_low,
+                       last_track + METAL_PAD_REACH + nm("li.3") - upper_low,
                        lower_top + nm("difftap.9") + nm("difftap.8"))
     upper_top = upper_bottom + max(max(gate.width for gate in up + head), TAP_HEIGHT)
 
@@ -245,6 +245,10 @@ def draw(cell, sizes):
         gate_poly(canvas, gate, upper_bottom)
     contacts = []
 
+    def contact(x, y, metal=False):
+        contacts.append((x, y))
+        return poly_contact(canvas, x, y, metal)
+
     # A shared line takes the width of its longest gate only where it is poly.4 clear of both bands, and each
     # gate reaches it at its own length.
     def line(gates, low, high):
@@ -260,18 +264,15 @@ def draw(cell, sizes):
     line([m5], write_bottom + m5.width, write_track)
     line([m7], write_bottom + m7.width, read_track)
     line([m8], write_bottom + m8.width, read_track)
-    qb_gate_pad = poly_contact(canvas, qb_gate_contact, read_track)
-    q_gate_pad = poly_contact(canvas, q_gate_contact, write_track)
-    read_gate_pad = poly_contact(canvas, m7.centre, read_track)
+    qb_gate_pad = contact(qb_gate_contact, read_track)
+    q_gate_pad = contact(q_gate_contact, write_track)
+    read_gate_pad = contact(m7.centre, read_track)
     for x in word_contacts:
-        poly_contact(canvas, x, write_track, metal=True)
-    poly_contact(canvas, m8.centre, read_track, metal=True)
-    contacts += [(qb_gate_contact, read_track), (q_gate_contact, write_track), (m7.centre, read_track),
-                 *((x, write_track) for x in word_contacts), (m8.centre, read_track)]
+        contact(x, write_track, metal=True)
+    contact(m8.centre, read_track, metal=True)
     if header:
         line([m9], header_track, upper_bottom)
-        poly_contact(canvas, m9.centre, header_track, metal=True)
-        contacts.append((m9.centre, header_track))
+        contact(m9.centre, header_track, metal=True)
 
     # li1: latch straps and cross-coupling
     canvas.box("li", q_contact - HALF_CUT, write_pads[1].bottom, q_contact + HALF_CUT, up_pads[0].top)

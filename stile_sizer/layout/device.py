@@ -11,6 +11,15 @@ HALF_CUT = CUT // 2
 TO_GATE = nm("licon.11") + HALF_CUT
 TO_END = nm("licon.5a") + HALF_CUT
 
+# li1 pads of poly contacts, from the licon's centre along the pad; one that carries only an mcon is made
+# 10 nm longer to keep clear of li.6
+PAD_REACH = HALF_CUT + nm("li.5")
+METAL_PAD_REACH = PAD_REACH + 10
+
+# met1 pad of a via1 drop, from the via's centre; five more nm along keep it clear of m1.6
+VIA_PAD_ACROSS = nm("via.1a") // 2 + nm("via.4a")
+VIA_PAD_ALONG = nm("via.1a") // 2 + nm("via.5a") + 5
+
 
 @dataclass
 class Gate:
@@ -97,9 +106,7 @@ def poly_contact(canvas, x, y, metal=False):
     canvas.square("licon", x, y, CUT)
     across, along = HALF_CUT + nm("licon.8a"), HALF_CUT + nm("licon.8")
     canvas.box("poly", x - across, y - along, x + across, y + along)
-
-    # A pad that carries only an mcon keeps clear of li.6 with 10 nm to spare.
-    reach = HALF_CUT + nm("li.5") + (10 if metal else 0)
+    reach = METAL_PAD_REACH if metal else PAD_REACH
     pad = canvas.box("li", x - HALF_CUT, y - reach, x + HALF_CUT, y + reach)
     if metal:
         canvas.square("mcon", x, y, nm("ct.1"))
@@ -119,7 +126,5 @@ def tap(canvas, x, bottom, height):
 
 def via_stack(canvas, x, y):
     """A met1 pad and via1 over an mcon, for a bitline's drop to its diffusion."""
-    across = nm("via.1a") // 2 + nm("via.4a")
-    along = nm("via.1a") // 2 + nm("via.5a") + 5
-    canvas.box("met1", x - across, y - along, x + across, y + along)
+    canvas.box("met1", x - VIA_PAD_ACROSS, y - VIA_PAD_ALONG, x + VIA_PAD_ACROSS, y + VIA_PAD_ALONG)
     canvas.square("via", x, y, nm("via.1a"))
