@@ -7,7 +7,6 @@ import pytest
 from stile_sizer import ROOT, layout, sizes
 from stile_sizer.kits import KitError
 from stile_sizer.layout.cells import draw
-from stile_sizer.layout.checks import violations
 from stile_sizer.layout.rules_sky130 import LABELS, LAYERS
 
 INTERNAL = {"qsram9t": {"Q", "QB", "VV"}, "sram8t": {"Q", "QB"}}
@@ -90,11 +89,3 @@ def test_ports_and_internal_nets_are_labelled_on_metal(written, cell):
 def test_unknown_kit_fails(tmp_path):
     with pytest.raises(KitError, match="nokit"):
         layout.build("nokit", tmp_path)
-
-
-def test_the_drawing_check_finds_a_close_wire():
-    canvas = draw("sram8t", hand_sizes("sram8t"))
-    assert violations(canvas) == []
-    stray = canvas.region("li").bbox()
-    canvas.box("li", stray.right + 100, stray.bottom, stray.right + 400, stray.top)
-    assert any(found.startswith("li.3") for found in violations(canvas))

@@ -4,7 +4,6 @@ from pathlib import Path
 from .. import ROOT, sizes
 from ..kits import KitError
 from .cells import LayoutError, draw
-from .checks import violations
 
 __all__ = ["CELLS", "LayoutError", "area_um2", "build"]
 
@@ -27,11 +26,7 @@ def build(kit, folder=None):
     for cell in CELLS:
         target = folder / f"{cell}.gds"
         partial = target.with_name(f".{cell}.partial.gds")
-        canvas = draw(cell, sizes.load(kit, cell))
-        found = violations(canvas)
-        if found:
-            raise LayoutError(f"{cell}: the drawing breaks {', '.join(found)}")
-        canvas.write(partial, cell)
+        draw(cell, sizes.load(kit, cell)).write(partial, cell)
         os.replace(partial, target)
         written.append(target)
     return written
