@@ -81,15 +81,23 @@ def final(traces, name):
 
 
 def hold_figures(traces):
-    cells = ("xzero", "xone", "xzero_low", "xone_low")
-    settled_by, change, _ = settling(traces, [f"v({cell}.{node})" for cell in cells for node in ("q", "qb", "vv")])
+    settled_by, change, _ = settling(traces, [f"v({cell}.{node})" for cell in ("xzero", "xzero_low") for node in ("qb", "vv")])
     supply = final(traces, "v(vdd)")
     return {
         "qb0_frac": final(traces, "v(xzero.qb)") / supply,
-        "q1_frac": final(traces, "v(xone.q)") / supply,
         "qb0_frac_bitline_low": final(traces, "v(xzero_low.qb)") / supply,
-        "q1_frac_bitline_low": final(traces, "v(xone_low.q)") / supply,
         "vv0": final(traces, "v(xzero.vv)"),
+        "settled_by": settled_by,
+        "last_decade_mv": change,
+    }
+
+
+def hold_one_figures(traces):
+    settled_by, change, _ = settling(traces, [f"v({cell}.{node})" for cell in ("xone", "xone_low") for node in ("q", "vv")])
+    supply = final(traces, "v(vdd)")
+    return {
+        "q1_frac": final(traces, "v(xone.q)") / supply,
+        "q1_frac_bitline_low": final(traces, "v(xone_low.q)") / supply,
         "vv1": final(traces, "v(xone.vv)"),
         "settled_by": settled_by,
         "last_decade_mv": change,
@@ -124,7 +132,7 @@ def leak_figures(traces):
     }
 
 
-FIGURES = {"hold": hold_figures, "leak": leak_figures}
+FIGURES = {"hold": hold_figures, "hold_one": hold_one_figures, "leak": leak_figures}
 
 
 def main(argv=None):

@@ -93,20 +93,29 @@ def test_absent_vector_fails(tmp_path):
         benches.settling(traces, ["v(b)"])
 
 
-def hold_columns(qb0=1.1, q1=1.0):
+def hold_columns(bench, level):
+    cells = ("xzero", "xzero_low") if bench == "hold" else ("xone", "xone_low")
+    node = "qb" if bench == "hold" else "q"
     columns = {"v(vdd)": np.full(TIME.size, 1.2)}
-    for cell in ("xzero", "xone", "xzero_low", "xone_low"):
-        high = qb0 if "zero" in cell else q1
-        columns |= {f"v({cell}.q)": np.full(TIME.size, 1e-3 if "zero" in cell else high),
-                    f"v({cell}.qb)": np.full(TIME.size, high if "zero" in cell else 1e-3),
-                    f"v({cell}.vv)": np.full(TIME.size, high)}
+    for cell in cells:
+        columns |= {f"v({cell}.{node})": np.full(TIME.size, level), f"v({cell}.vv)": np.full(TIME.size, level)}
     return columns
 
 
-def test_hold_fractions_by_hand(tmp_path):
-    figures = benches.hold_figures(benches.read_traces(write(tmp_path / "t.txt", hold_columns(qb0=0.9, q1=0.6))))
+def test_hold_fraction_against_a_hand_calculation(tmp_path):
+    figures = benches.hold_figures(benches.read_traces(write(tmp_path / "t.txt", hold_columns("hold", 0.9))))
     assert figures["qb0_frac"] == pytest.approx(0.75)
+
+
+def test_hold_one_fraction_against_a_hand_calculation(tmp_path):
+    figures = benches.hold_one_figures(benches.read_traces(write(tmp_path / "t.txt", hold_columns("hold_one", 0.6))))
     assert figures["q1_frac"] == pytest.approx(0.5)
+
+
+def test_hold_needs_its_own_nodes(tmp_path):
+    traces = benches.read_traces(write(tmp_path / "t.txt", hold_columns("hold_one", 0.6)))
+    with pytest.raises(BenchError, match="no v\\(xzero.qb\\)"):
+        benches.hold_figures(traces)
 
 
 def leak_columns(currents, flipped=""):
@@ -121,7 +130,7 @@ def leak_columns(currents, flipped=""):
     return columns
 
 
-def test_leak_ratio_by_hand(tmp_path):
+def test_leak_ratio_against_a_hand_calculation(tmp_path):
     # each cell's four sources carry 1/2, 1/4, 1/8 and 1/16 of its current, so the sums are 15/16 of the figures given
     currents = {"nine_zero": 4.0, "nine_one": 2.0, "eight_zero": 8.0, "eight_one": 10.0}
     figures = benches.leak_figures(benches.read_traces(write(tmp_path / "t.txt", leak_columns(currents))))

@@ -15,7 +15,7 @@ def bench_body(name):
 @pytest.fixture(scope="module")
 def figures(tmp_path_factory):
     found = {}
-    for bench in ("hold", "leak"):
+    for bench in ("hold", "hold_one", "leak"):
         for scale in SCALES:
             folder = tmp_path_factory.mktemp(bench) / "run"
             spice.run(bench_body(bench), "sky130", "tt", 27, folder, scale_floors=scale)
@@ -24,9 +24,9 @@ def figures(tmp_path_factory):
 
 
 def test_hold_qb_moves_less_than_a_millivolt(figures):
-    nominal, lower = (figures["hold", scale] for scale in SCALES)
-    assert abs(nominal["qb0_frac"] - lower["qb0_frac"]) * 1.2 < 1e-3
-    assert abs(nominal["q1_frac"] - lower["q1_frac"]) * 1.2 < 1e-3
+    for bench, name in (("hold", "qb0_frac"), ("hold_one", "q1_frac")):
+        nominal, lower = (figures[bench, scale][name] for scale in SCALES)
+        assert abs(nominal - lower) * 1.2 < 1e-3, name
 
 
 def test_leakage_moves_less_than_a_percent(figures):

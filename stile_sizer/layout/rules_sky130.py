@@ -1,5 +1,3 @@
-"""SKY130 logic (periphery) design rules and GDS layers used by the cell generators, in um."""
-
 GRID = 0.005
 
 LAYERS = {
@@ -115,7 +113,3 @@ def nm(name):
     """A rule's value in nanometres, the unit of the drawing."""
     return round(RULES[name] * 1000)
 
-
-def nm2(name):
-    """An area rule's value in square nanometres."""
-    return round(RULES[name] * 1e6)

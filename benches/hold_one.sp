@@ -1,0 +1,27 @@
+* hold_one: a real write of '1', then a hold until Q and VV have settled
+
+.param vdd=1.2
+.include hold_bias.inc
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vrbl rbl 0 {vdd}
+
+* bitlines precharged after the write
+vwblb_one wblb_one 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+xone vdd vss wwl wwlb rwl vdd wblb_one rbl qsram9t
+
+* WBL left at VSS after the write, as a write to another row leaves it
+vwbl_low wbl_low 0 pwl(0 {vdd} {data_off} {vdd} {data_off+0.1n} 0)
+xone_low vdd vss wwl wwlb rwl wbl_low wblb_one rbl qsram9t
+
+.ic v(xone.q)=0 v(xone_low.q)=0
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 10n 10 0 1
+wrdata traces.txt v(vdd) v(xone.q) v(xone.vv) v(xone_low.q) v(xone_low.vv)
+.endc
+
+.end
