@@ -80,28 +80,26 @@ def final(traces, name):
     return float(at_checkpoints(traces, name)[-1])
 
 
-def hold_figures(traces):
-    settled_by, change, _ = settling(traces, [f"v({cell}.{node})" for cell in ("xzero", "xzero_low") for node in ("qb", "vv")])
+def level_figures(traces, cell, node, figure, supply_name):
+    """The settled level of the high node of a cell and of its twin with the write bitline at VSS."""
+    low = f"{cell}_low"
+    settled_by, change, _ = settling(traces, [f"v({one}.{probe})" for one in (cell, low) for probe in (node, "vv")])
     supply = final(traces, "v(vdd)")
     return {
-        "qb0_frac": final(traces, "v(xzero.qb)") / supply,
-        "qb0_frac_bitline_low": final(traces, "v(xzero_low.qb)") / supply,
-        "vv0": final(traces, "v(xzero.vv)"),
+        figure: final(traces, f"v({cell}.{node})") / supply,
+        f"{figure}_bitline_low": final(traces, f"v({low}.{node})") / supply,
+        supply_name: final(traces, f"v({cell}.vv)"),
         "settled_by": settled_by,
         "last_decade_mv": change,
     }
+
+
+def hold_figures(traces):
+    return level_figures(traces, "xzero", "qb", "qb0_frac", "vv0")
 
 
 def hold_one_figures(traces):
-    settled_by, change, _ = settling(traces, [f"v({cell}.{node})" for cell in ("xone", "xone_low") for node in ("q", "vv")])
-    supply = final(traces, "v(vdd)")
-    return {
-        "q1_frac": final(traces, "v(xone.q)") / supply,
-        "q1_frac_bitline_low": final(traces, "v(xone_low.q)") / supply,
-        "vv1": final(traces, "v(xone.vv)"),
-        "settled_by": settled_by,
-        "last_decade_mv": change,
-    }
+    return level_figures(traces, "xone", "q", "q1_frac", "vv1")
 
 
 LEAK_CELLS = {"nine_zero": (0, "vv"), "nine_one": (1, "vv"), "eight_zero": (0, ""), "eight_one": (1, "")}
