@@ -1,5 +1,3 @@
-* hold bias and one write at the start, shared by the hold and leak benches
-
 * word lines: one write from 1 ns to 11 ns, then hold with WWL and RWL at VSS and WWLB at VDD
 vwwl wwl 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
 vwwlb wwlb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 11n 0 11.1n {vdd})
