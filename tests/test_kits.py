@@ -1,8 +1,9 @@
+import json
 from pathlib import Path
 
 import pytest
 
-from stile_sizer import kits, sizes
+from stile_sizer import kits, netlists, sizes
 
 CASES = Path(__file__).parent / "cases"
 
@@ -83,10 +84,9 @@ def test_spiceinit_lines(sky130):
     assert any(line.startswith("osdi") and "psp103.osdi" in line for line in lines)
 
 
-def test_sizes_case_fits_the_bins(sky130):
-    models = {"M7": "nfet_01v8_lvt", "M3": "pfet_01v8", "M6": "pfet_01v8", "M9": "pfet_01v8_lvt"}
-    for name, size in sizes.load("sky130", "qsram9t", CASES / "qsram9t_sky130.sizes.json").items():
-        sky130.check_size(models.get(name, "nfet_01v8"), size["w"], size["l"], where=name)
+@pytest.mark.parametrize("cell", netlists.CELLS)
+def test_committed_sizes_fit_the_bins(cell):
+    assert netlists.devices(netlists.render("sky130", cell))
 
 
 def test_garbled_sizes_file_fails(tmp_path):
@@ -103,3 +103,13 @@ def test_truncated_sizes_file_fails(tmp_path):
     truncated.write_text(text[: len(text) // 2])
     with pytest.raises(sizes.SizesError, match="not a sizes file"):
         sizes.load("sky130", "qsram9t", truncated)
+
+
+def test_netlist_with_a_size_outside_every_bin_fails(tmp_path):
+    text = (CASES / "qsram9t_sky130.sizes.json").read_text()
+    data = json.loads(text)
+    data["devices"]["M7"]["w"] = 0.36
+    unbinned = tmp_path / "qsram9t.sizes.json"
+    unbinned.write_text(json.dumps(data))
+    with pytest.raises(kits.KitError, match=r"qsram9t\.M7.*nfet_01v8_lvt"):
+        netlists.render("sky130", "qsram9t", unbinned)
