@@ -2,6 +2,7 @@ KIT ?= sky130
 VENV ?= build/venv
 PYTHON := $(VENV)/bin/python
 STILE := PYTHONPATH=$(CURDIR) $(PYTHON) -m stile_sizer
+CORES ?= $(shell nproc)
 
 SHELL := /bin/bash
 export TIMEFORMAT = stage %R s wall, %U s user, %S s system
@@ -30,7 +31,7 @@ signoff: views
 	time signoff run signoff/qsram.toml
 
 check: venv
-	time PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q
+	time PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -n $(CORES)
 	$(MAKE) signoff
 
 clean:

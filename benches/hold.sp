@@ -17,13 +17,19 @@ xzero_low vdd vss wwl wwlb rwl wbl_zero wblb_low rbl qsram9t
 
 * Only QB and VV are probed. Q is held at VSS by the conducting M1, and a bench that names only QB
 * still runs on a cell whose Q and QB have become one net.
-.ic v(xzero.qb)=0 v(xzero_low.qb)=0
+.ic v(xzero.qb)={0.65*vdd*(1-written)} v(xzero_low.qb)={0.65*vdd*(1-written)}
 
+* The second run holds the same cells, and so the same mismatch sample, without a write and with QB
+* started at 0.65 VDD. It must end where the written run ends, or the hold has not settled.
 .control
 set wr_vecnames
 set wr_singlescale
 tran 10n 10 0 1
 wrdata traces.txt v(vdd) v(xzero.qb) v(xzero.vv) v(xzero_low.qb) v(xzero_low.vv)
+alterparam written=0
+reset
+tran 10n 10 0 1
+wrdata started_low.txt v(vdd) v(xzero.qb) v(xzero.vv) v(xzero_low.qb) v(xzero_low.vv)
 .endc
 
 .end

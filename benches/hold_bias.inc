@@ -1,6 +1,8 @@
 * word lines: one write from 1 ns to 11 ns, then hold with WWL and RWL at VSS and WWLB at VDD
-vwwl wwl 0 pwl(0 0 1n 0 1.1n {vdd} 11n {vdd} 11.1n 0)
-vwwlb wwlb 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 11n 0 11.1n {vdd})
+* With written = 0 the word lines stay in hold and the cell starts from its .ic instead.
+.param written=1
+vwwl wwl 0 pwl(0 0 1n 0 1.1n {vdd*written} 11n {vdd*written} 11.1n 0)
+vwwlb wwlb 0 pwl(0 {vdd} 1n {vdd} 1.1n {vdd*(1-written)} 11n {vdd*(1-written)} 11.1n {vdd})
 vrwl rwl 0 0
 
 * data low during the write, back to the precharge level once WWL has fallen

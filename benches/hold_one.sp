@@ -15,13 +15,19 @@ xone vdd vss wwl wwlb rwl vdd wblb_one rbl qsram9t
 vwbl_low wbl_low 0 pwl(0 {vdd} {data_off} {vdd} {data_off+0.1n} 0)
 xone_low vdd vss wwl wwlb rwl wbl_low wblb_one rbl qsram9t
 
-.ic v(xone.q)=0 v(xone_low.q)=0
+.ic v(xone.q)={0.65*vdd*(1-written)} v(xone_low.q)={0.65*vdd*(1-written)}
 
+* The second run holds the same cells, and so the same mismatch sample, without a write and with Q
+* started at 0.65 VDD. It must end where the written run ends, or the hold has not settled.
 .control
 set wr_vecnames
 set wr_singlescale
 tran 10n 10 0 1
 wrdata traces.txt v(vdd) v(xone.q) v(xone.vv) v(xone_low.q) v(xone_low.vv)
+alterparam written=0
+reset
+tran 10n 10 0 1
+wrdata started_low.txt v(vdd) v(xone.q) v(xone.vv) v(xone_low.q) v(xone_low.vv)
 .endc
 
 .end

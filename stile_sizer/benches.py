@@ -9,6 +9,7 @@ import numpy as np
 CHECKPOINTS = tuple(10.0 ** power for power in range(-6, 2))
 SETTLED_MV = 1.0
 TRACES = "traces.txt"
+STARTED_LOW = "started_low.txt"
 
 
 class BenchError(RuntimeError):
@@ -80,26 +81,43 @@ def final(traces, name):
     return float(at_checkpoints(traces, name)[-1])
 
 
-def level_figures(traces, cell, node, figure, supply_name):
+def start_gap(written, started, nodes):
+    """(largest difference at the last checkpoint between the written run and the run started low, in mV, its node)."""
+    ends = {node: (final(written, node), final(started, node)) for node in nodes}
+    if not ends:
+        raise BenchError("no node was named for the comparison of the two runs")
+    node = max(ends, key=lambda name: abs(ends[name][0] - ends[name][1]))
+    gap = abs(ends[node][0] - ends[node][1]) * 1000
+    if gap >= SETTLED_MV:
+        raise BenchError(f"{node} ends at {ends[node][0]:.6g} V in the written run and at {ends[node][1]:.6g} V in "
+                         f"the run started at 0.65 VDD, {gap:.4g} mV apart, so the held level is not decided")
+    return gap, node
+
+
+def level_figures(written, started, cell, node, figure, supply_name):
     """The settled level of the high node of a cell and of its twin with the write bitline at VSS."""
     low = f"{cell}_low"
-    settled_by, change, _ = settling(traces, [f"v({one}.{probe})" for one in (cell, low) for probe in (node, "vv")])
-    supply = final(traces, "v(vdd)")
+    nodes = [f"v({one}.{probe})" for one in (cell, low) for probe in (node, "vv")]
+    settled_by, change, _ = settling(written, nodes)
+    started_by, started_change, _ = settling(started, nodes)
+    gap, _ = start_gap(written, started, nodes)
+    supply = final(written, "v(vdd)")
     return {
-        figure: final(traces, f"v({cell}.{node})") / supply,
-        f"{figure}_bitline_low": final(traces, f"v({low}.{node})") / supply,
-        supply_name: final(traces, f"v({cell}.vv)"),
-        "settled_by": settled_by,
-        "last_decade_mv": change,
+        figure: final(written, f"v({cell}.{node})") / supply,
+        f"{figure}_bitline_low": final(written, f"v({low}.{node})") / supply,
+        supply_name: final(written, f"v({cell}.vv)"),
+        "settled_by": max(settled_by, started_by),
+        "last_decade_mv": max(change, started_change),
+        "start_gap_mv": gap,
     }
 
 
-def hold_figures(traces):
-    return level_figures(traces, "xzero", "qb", "qb0_frac", "vv0")
+def hold_figures(written, started):
+    return level_figures(written, started, "xzero", "qb", "qb0_frac", "vv0")
 
 
-def hold_one_figures(traces):
-    return level_figures(traces, "xone", "q", "q1_frac", "vv1")
+def hold_one_figures(written, started):
+    return level_figures(written, started, "xone", "q", "q1_frac", "vv1")
 
 
 LEAK_CELLS = {"nine_zero": (0, "vv"), "nine_one": (1, "vv"), "eight_zero": (0, ""), "eight_one": (1, "")}
@@ -130,7 +148,17 @@ def leak_figures(traces):
     }
 
 
-FIGURES = {"hold": hold_figures, "hold_one": hold_one_figures, "leak": leak_figures}
+FIGURES = {
+    "hold": (hold_figures, (TRACES, STARTED_LOW)),
+    "hold_one": (hold_one_figures, (TRACES, STARTED_LOW)),
+    "leak": (leak_figures, (TRACES,)),
+}
+
+
+def measure(bench, folder):
+    """The figures of one bench from the traces that its deck wrote into folder."""
+    function, files = FIGURES[bench]
+    return function(*(read_traces(Path(folder) / name) for name in files))
 
 
 def main(argv=None):
@@ -139,7 +167,7 @@ def main(argv=None):
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."))
     args = parser.parse_args(argv)
     try:
-        figures = FIGURES[args.bench](read_traces(Path(args.folder) / TRACES))
+        figures = measure(args.bench, args.folder)
     except BenchError as error:
         print(f"Error: {args.bench}: {error}")
         return 1

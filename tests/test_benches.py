@@ -93,29 +93,78 @@ def test_absent_vector_fails(tmp_path):
         benches.settling(traces, ["v(b)"])
 
 
-def hold_columns(bench, level):
+def hold_columns(bench, level, started_offset_mv=0.0):
     cells = ("xzero", "xzero_low") if bench == "hold" else ("xone", "xone_low")
     node = "qb" if bench == "hold" else "q"
     columns = {"v(vdd)": np.full(TIME.size, 1.2)}
+    final = level + started_offset_mv / 1000
     for cell in cells:
-        columns |= {f"v({cell}.{node})": np.full(TIME.size, level), f"v({cell}.vv)": np.full(TIME.size, level)}
+        columns |= {f"v({cell}.{node})": np.full(TIME.size, final), f"v({cell}.vv)": np.full(TIME.size, final)}
     return columns
 
 
+def hold_runs(tmp_path, bench, level, started_offset_mv=0.0):
+    written = benches.read_traces(write(tmp_path / "written.txt", hold_columns(bench, level)))
+    started = benches.read_traces(write(tmp_path / "started.txt", hold_columns(bench, level, started_offset_mv)))
+    return written, started
+
+
 def test_hold_fraction_against_a_hand_calculation(tmp_path):
-    figures = benches.hold_figures(benches.read_traces(write(tmp_path / "t.txt", hold_columns("hold", 0.9))))
+    figures = benches.hold_figures(*hold_runs(tmp_path, "hold", 0.9))
     assert figures["qb0_frac"] == pytest.approx(0.75)
 
 
 def test_hold_one_fraction_against_a_hand_calculation(tmp_path):
-    figures = benches.hold_one_figures(benches.read_traces(write(tmp_path / "t.txt", hold_columns("hold_one", 0.6))))
+    figures = benches.hold_one_figures(*hold_runs(tmp_path, "hold_one", 0.6))
     assert figures["q1_frac"] == pytest.approx(0.5)
 
 
 def test_hold_needs_its_own_nodes(tmp_path):
-    traces = benches.read_traces(write(tmp_path / "t.txt", hold_columns("hold_one", 0.6)))
     with pytest.raises(BenchError, match="no v\\(xzero.qb\\)"):
-        benches.hold_figures(traces)
+        benches.hold_figures(*hold_runs(tmp_path, "hold_one", 0.6))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("bench", ["hold", "hold_one"])
+def test_started_low_just_inside(tmp_path, bench, sign):
+    function = benches.hold_figures if bench == "hold" else benches.hold_one_figures
+    figures = function(*hold_runs(tmp_path, bench, 0.9, sign * 0.9))
+    assert figures["start_gap_mv"] == pytest.approx(0.9, abs=1e-6)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+@pytest.mark.parametrize("bench", ["hold", "hold_one"])
+def test_started_low_just_past(tmp_path, bench, sign):
+    function = benches.hold_figures if bench == "hold" else benches.hold_one_figures
+    with pytest.raises(BenchError, match="0.65 VDD"):
+        function(*hold_runs(tmp_path, bench, 0.9, sign * 1.1))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_start_gap_names_the_worst_node(tmp_path, order):
+    nodes = ["v(a)", "v(b)"]
+    written = {"v(a)": np.full(TIME.size, 1.0), "v(b)": np.full(TIME.size, 0.8)}
+    started = {"v(a)": np.full(TIME.size, 1.0003), "v(b)": np.full(TIME.size, 0.8007)}
+    if order:
+        nodes.reverse()
+    traces = [benches.read_traces(write(tmp_path / f"{name}.txt", {node: columns[node] for node in nodes}))
+              for name, columns in (("written", written), ("started", started))]
+    gap, node = benches.start_gap(*traces, nodes)
+    assert node == "v(b)"
+    assert gap == pytest.approx(0.7, abs=1e-6)
+
+
+def test_missing_started_low_run_fails(tmp_path):
+    write(tmp_path / benches.TRACES, hold_columns("hold", 0.9))
+    with pytest.raises(BenchError, match="no traces"):
+        benches.measure("hold", tmp_path)
+
+
+def test_measure_reads_both_runs(tmp_path):
+    write(tmp_path / benches.TRACES, hold_columns("hold", 0.9))
+    write(tmp_path / benches.STARTED_LOW, hold_columns("hold", 0.9, -0.4))
+    figures = benches.measure("hold", tmp_path)
+    assert figures["start_gap_mv"] == pytest.approx(0.4, abs=1e-6)
 
 
 def leak_columns(currents, flipped=""):

@@ -2,7 +2,9 @@ import pytest
 
 from stile_sizer import ROOT, benches, netlists, spice
 
-SCALES = (1.0, 1e-3)
+# ngspice's transient stops with a time step too small below gmin 1e-19 and abstol 1e-20,
+# so the hold benches are rerun with floors only 10 times lower than the project's.
+LOWER = 0.1
 
 
 def bench_body(name):
@@ -12,24 +14,27 @@ def bench_body(name):
     return "\n".join([*(netlists.render("sky130", cell) for cell in netlists.CELLS), body])
 
 
-@pytest.fixture(scope="module")
-def figures(tmp_path_factory):
-    found = {}
-    for bench in ("hold", "hold_one", "leak"):
-        for scale in SCALES:
-            folder = tmp_path_factory.mktemp(bench) / "run"
-            spice.run(bench_body(bench), "sky130", "tt", 27, folder, scale_floors=scale)
-            found[bench, scale] = benches.FIGURES[bench](benches.read_traces(folder / benches.TRACES))
+def both_floors(bench, tmp_path):
+    found = []
+    for scale in (1.0, LOWER):
+        folder = tmp_path / f"floors_{scale:g}"
+        spice.run(bench_body(bench), "sky130", "tt", 27, folder, scale_floors=scale)
+        found.append(benches.measure(bench, folder))
     return found
 
 
-def test_hold_qb_moves_less_than_a_millivolt(figures):
-    for bench, name in (("hold", "qb0_frac"), ("hold_one", "q1_frac")):
-        nominal, lower = (figures[bench, scale][name] for scale in SCALES)
-        assert abs(nominal - lower) * 1.2 < 1e-3, name
+@pytest.mark.parametrize("bench, figure", [("hold", "qb0_frac"), ("hold_one", "q1_frac")])
+def test_hold_level_moves_less_than_a_millivolt(tmp_path, bench, figure):
+    nominal, lower = both_floors(bench, tmp_path)
+    for name in (figure, f"{figure}_bitline_low"):
+        shift_mv = abs(nominal[name] - lower[name]) * 1.2 * 1000
+        assert shift_mv < 1, (f"{bench}.{name} is {nominal[name]:.6f} of VDD at the project floors and "
+                              f"{lower[name]:.6f} with floors {1 / LOWER:g} times lower, {shift_mv:.3g} mV apart")
 
 
-def test_leakage_moves_less_than_a_percent(figures):
-    nominal, lower = (figures["leak", scale] for scale in SCALES)
+def test_leakage_moves_less_than_a_percent(tmp_path):
+    nominal, lower = both_floors("leak", tmp_path)
     for name in ("nine_one_pa", "eight_one_pa", "nine_zero_pa", "eight_zero_pa"):
-        assert lower[name] == pytest.approx(nominal[name], rel=0.01), name
+        assert lower[name] == pytest.approx(nominal[name], rel=0.01), \
+            (f"leak.{name} is {nominal[name]:.5g} pA at the project floors and {lower[name]:.5g} pA with floors "
+             f"{1 / LOWER:g} times lower")

@@ -52,15 +52,15 @@ def test_missing_wanted_value_fails():
 
 
 def test_options_come_from_the_signoff_file():
-    assert spice.options() == "gmin=1e-15 abstol=1e-16"
-    assert spice.options(scale_floors=1e-3) == "gmin=1e-18 abstol=1e-19"
+    assert spice.options() == "gmin=1e-18 abstol=1e-19"
+    assert spice.options(scale_floors=1e-3) == "gmin=1e-21 abstol=1e-22"
 
 
 def test_missing_options_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "SETTINGS", tmp_path / "qsram.toml")
     with pytest.raises(spice.SpiceError, match="missing"):
         spice.options()
-    (tmp_path / "qsram.toml").write_text('[spice]\noptions = "gmin=1e-15"\n')
+    (tmp_path / "qsram.toml").write_text('[spice]\noptions = "gmin=1e-18"\n')
     with pytest.raises(spice.SpiceError, match="abstol"):
         spice.options()
 
@@ -83,9 +83,6 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
         spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "run")
 
 
-# A listed miss: gmin lies across the reverse-biased drain junction and adds 1.2 fA to about 29 fA,
-# a 4% shift, so a single device at these floors does not meet the 1% that the cell-level test meets.
-@pytest.mark.xfail(strict=True, reason="gmin = 1e-15 S adds gmin times 1.2 V to a lone device's 29 fA drain current")
 def test_leakage_of_a_minimum_nfet(tmp_path):
     nominal = spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "nominal", wanted=["leakage"])["leakage"]
     lower = spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "lower", scale_floors=1e-3,
