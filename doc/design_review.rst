@@ -1,0 +1,143 @@
+Design review
+=============
+
+This table follows each finding of the design review of the architecture (R1 to R11), of the second review of the plan (S1 to S5) and of the review of the sizing and read path (T1 to T9) to the test or sign-off run that covers it, or to the part that is not built yet. Such a part has its row in ``signoff/pending``.
+
+The third review graded T1 to T9 itself, and the first graded R11 as lesser. The other grades were assigned here from the failing case. A finding is serious where a row could pass, or a figure be wrong, without any check failing.
+
+Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on commit 3d1c87a, on the extracted cells, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Gated by QB, a p-channel M9 is diode-connected in hold '0', so the planted M4 swap cannot fail hold0_qb, and in hold '1' it conducts and cuts no leakage.
+     - serious
+     - M9 is gated by WWLB in the netlist template and the layout generator, so it is off in both hold states and on only while its row is written.
+     - The faults m4_lvt_layout (caught by lvs) and m4_lvt (caught by hold0_qb at 0.539 of VDD at sf). The study of the four forms of M9 is not built.
+   * - R2
+     - The default gmin and abstol read a 29 fA device as 1.23 pA and pull hold1_ratio toward 1.
+     - serious
+     - Both floors are set once, in ``[spice] options`` of ``signoff/qsram.toml``, which the project's runner reads. Their values were lowered again under T3.
+     - ``tests/test_floors.py`` and ``test_leakage_of_a_minimum_nfet``, as under T3.
+   * - R3
+     - A quasi-static node needs milliseconds to seconds to settle, and a fine fixed step would need about 1e9 points.
+     - serious
+     - The hold decks write with fine steps, then run to 10 s with a breakpoint at every tenth of each decade, so the step can grow. A node that moves by 1 mV or more over the last decade fails the run.
+     - The settling tests of ``tests/test_benches.py``, and hold, hold_one and leak in every sign-off run.
+   * - R4
+     - A cell read in the cycle after its write sees a lower level than a settled one.
+     - serious
+     - The access and column benches report the worse of a settled cell and one written a cycle earlier, and the pattern reads every bit right after its write and again after the array settles.
+     - Not built: the access, column and pattern benches.
+   * - R5
+     - The subthreshold law extrapolated to the on state gives amperes, and a size between the kit's bins stops ngspice.
+     - serious
+     - On-state currents are interpolated in tables that reach Vgs = VDD, and sizes are the kit's bins as categorical choices.
+     - Not built: tables, fit and optimiser.
+   * - R6
+     - Spec rows are simulated on the extracted netlist, so a Q-to-QB short in the schematic only is never simulated.
+     - serious
+     - Two faults, one in the layout only and one in template and generator together. The hold bench probes only QB and VV, so that it still runs when Q and QB are one net.
+     - The faults q_qb_short_layout (caught by lvs) and q_qb_short (caught by hold0_qb at 0.108 of VDD at sf).
+   * - R7
+     - Two independent worst-of-40 values differ by about 0.67 σ(QB), so an exact model fails 40 mV for about one seed in seven.
+     - serious
+     - The prediction is the median worst of 40, and the solver repeats every transistor sample from its printed VT shifts.
+     - Not built: ``stile-sizer mismatch`` and its acceptance. The row hold0_qb_mismatch runs 40 transistor samples in every sign-off run.
+   * - R8
+     - Where QB barely spreads, a min-for-max swap still lands within 40 mV, and a section without mismatch gives A_VT = 0.
+     - serious
+     - The acceptance is undecided, and fails, unless the 40 samples span more than 80 mV. A_VT is held to the kit's vth0 slope within a factor of 1.5.
+     - Not built: the mismatch acceptance and its planted bug min_for_max.
+   * - R9
+     - The budget was in 8-core minutes and did not add up.
+     - lesser
+     - Budgets in single-core minutes, each measured and recorded with its run, replaced under T4.
+     - ``doc/budget.md``, as under T4.
+   * - R10
+     - About 1e4 nodes and 1e5 time points of the extracted 8x8 array hold about 8 GB, so three corners at once exceed the machine's memory.
+     - serious
+     - The pattern deck saves only the nets its measures read, and the tiled blocks fall back to "c" extraction if it exceeds its line.
+     - Not built: qsram8x8 and the pattern bench.
+   * - R11
+     - The SG13G2 mismatch sections are not named _mm, and "worst-case leakers" was the best case for a read '0'.
+     - lesser
+     - The kit class names the sections mos_tt_mismatch and their siblings. The column's worst case is a read '1' with the 15 other cells storing '0', against a read '0' with the 15 others storing '1'.
+     - ``test_corners`` in ``tests/test_kits.py`` for the section names. The column bench is not built.
+   * - S1
+     - Nothing held a stored '1', while the optimiser would be rewarded for weakening it.
+     - serious
+     - The project's rows hold1_q and hold1_q_mismatch hold the settled hold-'1' Q at 0.65 of VDD or more, and the leak bench withholds its figures from a cell that has lost its state.
+     - hold1_q (worst 0.981 of VDD, at sf) and hold1_q_mismatch (worst 0.995 of 40) in every sign-off run, and ``test_leak_refuses_a_lost_state``. The optimiser, which must hold the same bound, is not built.
+   * - S2
+     - A write to another row leaves one write bitline at VSS, but every hold was sized with both at VDD.
+     - serious
+     - Each hold bench also holds its state with the high node's write bitline at VSS after the write.
+     - hold0_qb_bitline_low and hold1_q_bitline_low (both worst 0.962 of VDD, at sf) in every sign-off run. The write driver, which holds both write bitlines at VDD while WE is low, is not built.
+   * - S3
+     - The column and pattern benches sensed at different delays and swings, so every row could pass at a read point with half the margin.
+     - serious
+     - One VREF, a fraction of VDD, and one RWL-to-SAE delay for each supply, both design values of the sense amplifier, used by the offset, column and pattern benches.
+     - Not built: the sense amplifier and its benches.
+   * - S4
+     - The column's swing counted the whole difference between a read '1' and a read '0', while the amplifier sees at most half.
+     - serious
+     - rbl_swing_mv is the smaller of RBL less VREF for a read '1' and VREF less RBL for a read '0', with the leakers of R11.
+     - Not built: the column bench.
+   * - S5
+     - The optimiser could reject a less leaky size only because a planted swap has no bin there.
+     - serious
+     - Planted faults set no constraint on the sizes and are not counted when the form of M9 is chosen. A fault the design cannot express or catch is listed in ``signoff/pending``.
+     - Not built: the optimiser and the study of the forms of M9.
+   * - T1
+     - The tables stopped short of the hold states' own operating points, so every hold solve would leave them.
+     - serious
+     - Every device is swept over Vgs from -(VDD + 0.1 V) to VDD + 0.1 V, Vds to VDD + 0.1 V and Vsb, with a solve of every state, bias and corner at ±5 σ on the committed table.
+     - Not built: tables, fit and solver.
+   * - T2
+     - A node relaxing at 0.1 pA moves under 1 mV per early decade, so the settling rule could accept it at the written level.
+     - serious
+     - The value is taken at 10 s and the last two checkpoints must agree within 1 mV. The hold and hold_one decks then rerun the same cells, and so the same mismatch sample, without a write and with the high node started at 0.65 of VDD, and the bench fails unless both runs end within 1 mV on the high node and VV.
+     - ``test_started_low_just_inside``, ``test_started_low_just_past``, ``test_start_gap_names_the_worst_node`` and ``test_missing_started_low_run_fails`` in ``tests/test_benches.py``, and hold and hold_one in every sign-off run, where the two runs end at most 0.0007 mV apart. In the 40 samples of hold0_qb_mismatch, whose QB spreads over 13 mV, they end at most 0.00001 mV apart, which shows that the rerun keeps the sample. The leak bench has no second run, because its cells and biases are those of the hold benches, which decide the levels at every corner.
+   * - T3
+     - A gmin of 1e-15 S adds 1.2 fA at 1.2 V, 4% of a minimum nfet_01v8 at tt and 7% of a long pfet_01v8_lvt at sf.
+     - serious
+     - gmin = 1e-18 and abstol = 1e-19 in ``[spice] options``. ngspice's transient stops below 1e-19 and 1e-20, so the floor tests lower both by 1000 for a DC point and by 10 for the hold benches.
+     - ``test_leakage_of_a_minimum_nfet`` in ``tests/test_spice.py`` (29.13 fA at the project floors and with floors 1000 times lower, in a separate run of the test's deck), and ``tests/test_floors.py`` on hold, hold_one and leak at tt on the schematic, to 1 mV and 1%. The DC point at the smallest current the solver uses comes with the tables, which are not built.
+   * - T4
+     - On 2 cores with stages one after another the 60-minute limit held only with perfect packing, and the SG13G2 rows had no run.
+     - serious
+     - pytest runs with one worker per core, each ngspice run has one thread and its own folder, and the total is held to 80 core-minutes.
+     - ``doc/budget.md``, from runs on 8 and on 2 cores. The SG13G2 configuration and its run are not built.
+   * - T5
+     - The input pair kicks tens of millivolts back onto a floating RBL when SAE rises, and neither bench saw it.
+     - serious
+     - The offset bench presents RBL as the column does and trims VREF, so the kick enters the mean of sense_offset.
+     - Not built: the sense amplifier and the offset bench.
+   * - T6
+     - A long M9 may leave the written high node part-way when the write pulse ends.
+     - lesser
+     - The optimiser holds the level reached by the end of the write pulse at ss and 0.8 V, and verification compares it with ngspice.
+     - Not built: optimiser and verification.
+   * - T7
+     - A search sized for 18 mV cannot bracket the half-width fault, so the fault would count as a crash.
+     - lesser
+     - The trim search covers ±VDD/2 and prints the bound reached.
+     - Not built: the offset bench and the fault pair_half_width.
+   * - T8
+     - The transistor worst of 40 spreads by about 0.48 σ(QB), so the 40 mV acceptance is reliable only near σ(QB) = 30 mV.
+     - lesser
+     - The ratio case is sized for σ(QB) near 30 mV and its predicted chance of a sampling failure is recorded.
+     - Not built: the mismatch acceptance.
+   * - T9
+     - 10,000 sets of 40 are 400,000 solves.
+     - lesser
+     - The median worst of 40 is the 1.72% quantile of one sample, from about 10,000 draws solved in one vectorised pass.
+     - Not built: ``stile-sizer mismatch``.

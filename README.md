@@ -31,7 +31,7 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3.11 or later, the 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
-| `make check` | runs pytest, then the same build and sign-off; this is the test command of CI |
+| `make check` | runs pytest with one worker per core (`CORES`, by default what `nproc` gives), then the same build and sign-off; this is the test command of CI |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is printed by CI.
 
@@ -46,4 +46,4 @@ Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-o
 | `benches/` | ngspice decks for sign-off |
 | `signoff/` | the configuration, the copy of the locked limits, and the list of open items |
 | `tests/` | pytest, with own inputs in `tests/cases` and planted bugs in `tests/faults` |
-| `docs/` | review table and budget |
+| `doc/` | the design review table and the budget |

@@ -1,0 +1,31 @@
+# Budget
+
+CI must end within 60 minutes on a machine that may have only 2 cores. Each stage runs its simulations in parallel, pytest through pytest-xdist with one worker per core, and every ngspice run has one thread and a run folder of its own. The budget is 80 core-minutes in all.
+
+## Measurement
+
+The figures below come from `.ci/run` on commit 3d1c87a, in a fresh clone with an empty HOME. Core-minutes are the user and system time of a stage and everything it started. Wall minutes are its elapsed time. The machine has 8 cores. The same script was run a second time on the same commit under `taskset -c 0,1`, which leaves it 2 cores, so that `nproc` and the number of pytest workers were 2.
+
+| stage | core-minutes, 8 cores | wall minutes, 8 cores | core-minutes, 2 cores | wall minutes, 2 cores |
+|---|---|---|---|---|
+| system packages (apt) | 0.06 | 0.06 | 0.05 | 0.05 |
+| Python environment (pip) | 0.37 | 0.38 | 0.37 | 0.38 |
+| pytest | 0.79 | 0.21 | 0.64 | 0.48 |
+| netlists and layouts | 0.01 | 0.01 | 0.01 | 0.01 |
+| `signoff run signoff/qsram.toml`, whole | 1.44 | 0.27 | 1.43 | 0.82 |
+| whole script | 2.67 | 0.94 | 2.49 | 1.74 |
+
+## Against the budget
+
+The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the first run above. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.
+
+| line | budget, core-minutes | measured, core-minutes | measured, wall minutes | measured by |
+|---|---|---|---|---|
+| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 1.22 | 0.65 | the first three stages; tables, fit, verify and the mismatch acceptance are not built |
+| layouts and netlists | 2 | 0.01 | 0.01 | the stage above |
+| signoff: DRC, LVS and extraction of five blocks | 8 | 0.11 | 0.06 | `--only drc,lvs,pex`, on qsram9t and sram8t, the two blocks built |
+| signoff: hold, leak and access at six corners, the 40-sample hold row and the 0.6 V stretch row | 12 | 1.13 | 0.18 | `--only spec`; the access bench is not built |
+| signoff: offset, 2 x 40 samples with trim searches | 10 | | | not built |
+| signoff: column and pattern at their corners | 18 | | | not built |
+| signoff: planted faults | 10 | 1.67 | 0.82 | `--only faults`, four faults |
+| signoff: SG13G2 schematic rows | 5 | | | not built |
