@@ -20,7 +20,7 @@ xzero_low vdd vss wwl wwlb rwl wbl_zero wblb_low rbl qsram9t
 .ic v(xzero.qb)={0.65*vdd*(1-written)} v(xzero_low.qb)={0.65*vdd*(1-written)}
 
 * The second run holds the same cells, and so the same mismatch sample, without a write and with QB
-* started at 0.65 VDD. It must end where the written run ends, or the hold has not settled.
+* started at 0.65 VDD. It must end where the written run ends, or the held level is not decided.
 .control
 set wr_vecnames
 set wr_singlescale

@@ -18,7 +18,7 @@ xone_low vdd vss wwl wwlb rwl wbl_low wblb_one rbl qsram9t
 .ic v(xone.q)={0.65*vdd*(1-written)} v(xone_low.q)={0.65*vdd*(1-written)}
 
 * The second run holds the same cells, and so the same mismatch sample, without a write and with Q
-* started at 0.65 VDD. It must end where the written run ends, or the hold has not settled.
+* started at 0.65 VDD. It must end where the written run ends, or the held level is not decided.
 .control
 set wr_vecnames
 set wr_singlescale
