@@ -104,8 +104,8 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
    * - T2
      - A node relaxing at 0.1 pA moves under 1 mV per early decade, so the settling rule could accept it at the written level.
      - serious
-     - The value is taken at 10 s and the last two checkpoints must agree within 1 mV. The hold and hold_one decks then rerun the same cells, and so the same mismatch sample, without a write and with the high node started at 0.65 of VDD, and the bench fails unless both runs end within 1 mV on the high node and VV.
-     - ``test_started_low_just_inside``, ``test_started_low_just_past``, ``test_start_gap_names_the_worst_node`` and ``test_missing_started_low_run_fails`` in ``tests/test_benches.py``, and hold and hold_one in every sign-off run, where the two runs end at most 0.0007 mV apart. In the 40 samples of hold0_qb_mismatch, whose QB spreads over 13 mV, they end at most 0.00001 mV apart, which shows that the rerun keeps the sample. The leak bench has no second run, because its cells and biases are those of the hold benches, which decide the levels at every corner.
+     - The value is taken at 10 s and the last two checkpoints must agree within 1 mV. The hold and hold_one decks then rerun the same cells, and so the same mismatch sample, without a write and with the high node started at 0.65 of VDD, and the bench fails unless both runs end within 1 mV on the high node and VV. It also fails when the high node did not begin that run within 10 mV of 0.65 of VDD, since a rerun that starts where the write left it would agree by construction.
+     - ``test_started_low_just_inside``, ``test_started_low_just_past``, ``test_start_gap_names_the_worst_node``, ``test_started_low_begins_within_ten_millivolts`` and ``test_missing_started_low_run_fails`` in ``tests/test_benches.py``, and hold and hold_one in every sign-off run, where the two runs end at most 0.0007 mV apart. In the 40 samples of hold0_qb_mismatch, whose QB spreads over 13 mV, they end at most 0.00001 mV apart, which shows that the rerun keeps the sample. The leak bench has no second run, because its cells and biases are those of the hold benches, which decide the levels at every corner.
    * - T3
      - A gmin of 1e-15 S adds 1.2 fA at 1.2 V, 4% of a minimum nfet_01v8 at tt and 7% of a long pfet_01v8_lvt at sf.
      - serious

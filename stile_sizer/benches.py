@@ -10,6 +10,8 @@ CHECKPOINTS = tuple(10.0 ** power for power in range(-6, 2))
 SETTLED_MV = 1.0
 TRACES = "traces.txt"
 STARTED_LOW = "started_low.txt"
+START_FRACTION = 0.65
+START_MV = 10.0
 
 
 class BenchError(RuntimeError):
@@ -81,6 +83,15 @@ def final(traces, name):
     return float(at_checkpoints(traces, name)[-1])
 
 
+def check_start(started, node):
+    """Fail unless node began the run started low at START_FRACTION of VDD."""
+    begun = float(trace(started, node)[0])
+    wanted = START_FRACTION * float(trace(started, "v(vdd)")[0])
+    if abs(begun - wanted) * 1000 >= START_MV:
+        raise BenchError(f"{node} began the run started low at {begun:.6g} V instead of {wanted:.6g} V, "
+                         f"so that run proves nothing about settling")
+
+
 def start_gap(written, started, nodes):
     """(largest difference at the last checkpoint between the written run and the run started low, in mV, its node)."""
     ends = {node: (final(written, node), final(started, node)) for node in nodes}
@@ -100,6 +111,8 @@ def level_figures(written, started, cell, node, figure, supply_name):
     nodes = [f"v({one}.{probe})" for one in (cell, low) for probe in (node, "vv")]
     settled_by, change, _ = settling(written, nodes)
     started_by, started_change, _ = settling(started, nodes)
+    for one in (cell, low):
+        check_start(started, f"v({one}.{node})")
     gap, _ = start_gap(written, started, nodes)
     supply = final(written, "v(vdd)")
     return {

@@ -93,19 +93,23 @@ def test_absent_vector_fails(tmp_path):
         benches.settling(traces, ["v(b)"])
 
 
-def hold_columns(bench, level, started_offset_mv=0.0):
+def hold_columns(bench, level, started_offset_mv=0.0, begin=None):
     cells = ("xzero", "xzero_low") if bench == "hold" else ("xone", "xone_low")
     node = "qb" if bench == "hold" else "q"
     columns = {"v(vdd)": np.full(TIME.size, 1.2)}
     final = level + started_offset_mv / 1000
     for cell in cells:
-        columns |= {f"v({cell}.{node})": np.full(TIME.size, final), f"v({cell}.vv)": np.full(TIME.size, final)}
+        high = np.full(TIME.size, final)
+        if begin is not None:
+            high[0] = begin
+        columns |= {f"v({cell}.{node})": high, f"v({cell}.vv)": np.full(TIME.size, final)}
     return columns
 
 
-def hold_runs(tmp_path, bench, level, started_offset_mv=0.0):
-    written = benches.read_traces(write(tmp_path / "written.txt", hold_columns(bench, level)))
-    started = benches.read_traces(write(tmp_path / "started.txt", hold_columns(bench, level, started_offset_mv)))
+def hold_runs(tmp_path, bench, level, started_offset_mv=0.0, begin=0.78):
+    written = benches.read_traces(write(tmp_path / "written.txt", hold_columns(bench, level, begin=0.0)))
+    started = benches.read_traces(write(tmp_path / "started.txt",
+                                        hold_columns(bench, level, started_offset_mv, begin=begin)))
     return written, started
 
 
@@ -154,6 +158,20 @@ def test_start_gap_names_the_worst_node(tmp_path, order):
     assert gap == pytest.approx(0.7, abs=1e-6)
 
 
+@pytest.mark.parametrize("bench", ["hold", "hold_one"])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_started_low_begins_within_ten_millivolts(tmp_path, bench, sign):
+    function = benches.hold_figures if bench == "hold" else benches.hold_one_figures
+    function(*hold_runs(tmp_path, bench, 0.9, begin=0.78 + sign * 0.009))
+    with pytest.raises(BenchError, match="began the run started low"):
+        function(*hold_runs(tmp_path, bench, 0.9, begin=0.78 + sign * 0.011))
+
+
+def test_started_low_run_that_was_written_fails(tmp_path):
+    with pytest.raises(BenchError, match="began the run started low at 0 V"):
+        benches.hold_figures(*hold_runs(tmp_path, "hold", 0.9, begin=0.0))
+
+
 def test_missing_started_low_run_fails(tmp_path):
     write(tmp_path / benches.TRACES, hold_columns("hold", 0.9))
     with pytest.raises(BenchError, match="no traces"):
@@ -161,8 +179,8 @@ def test_missing_started_low_run_fails(tmp_path):
 
 
 def test_measure_reads_both_runs(tmp_path):
-    write(tmp_path / benches.TRACES, hold_columns("hold", 0.9))
-    write(tmp_path / benches.STARTED_LOW, hold_columns("hold", 0.9, -0.4))
+    write(tmp_path / benches.TRACES, hold_columns("hold", 0.9, begin=0.0))
+    write(tmp_path / benches.STARTED_LOW, hold_columns("hold", 0.9, -0.4, begin=0.78))
     figures = benches.measure("hold", tmp_path)
     assert figures["start_gap_mv"] == pytest.approx(0.4, abs=1e-6)
 
