@@ -7,9 +7,9 @@ CORES ?= $(shell nproc)
 SHELL := /bin/bash
 export TIMEFORMAT = stage %R s wall, %U s user, %S s system
 
-.PHONY: all venv netlists layouts views signoff check clean
+.PHONY: all venv netlists layouts views sizing signoff check clean
 
-all: signoff
+all: sizing signoff
 
 venv: $(VENV)/.installed
 
@@ -27,12 +27,19 @@ layouts: venv
 views:
 	time $(MAKE) --no-print-directory netlists layouts
 
+sizing: venv
+	time $(STILE) tables --kit sky130 --jobs $(CORES)
+	time $(STILE) fit --kit sky130 --jobs $(CORES)
+	time $(STILE) tables --kit ihp-sg13g2 --jobs $(CORES)
+	time $(STILE) fit --kit ihp-sg13g2 --jobs $(CORES)
+
 signoff: views
 	time signoff run signoff/qsram.toml
 
 check: venv
 	time PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -n $(CORES)
+	$(MAKE) sizing
 	$(MAKE) signoff
 
 clean:
-	rm -rf build/netlists build/gds build/signoff
+	rm -rf build/netlists build/gds build/signoff build/tables build/runs

@@ -24,7 +24,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
    * - R2
      - The default gmin and abstol read a 29 fA device as 1.23 pA and pull hold1_ratio toward 1.
      - serious
-     - Both floors are set once, in ``[spice] options`` of ``signoff/qsram.toml``, which the project's runner reads. Their values were lowered again under T3.
+     - Both floors are set once for each kit, in ``[spice] options`` of ``signoff/qsram.toml`` and ``signoff/qsram_sg13g2.toml``, which the project's runner reads. Their values were lowered again under T3.
      - ``tests/test_floors.py`` and ``test_leakage_of_a_minimum_nfet``, as under T3.
    * - R3
      - A quasi-static node needs milliseconds to seconds to settle, and a fine fixed step would need about 1e9 points.
@@ -40,7 +40,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The subthreshold law extrapolated to the on state gives amperes, and a size between the kit's bins stops ngspice.
      - serious
      - On-state currents are interpolated in tables that reach Vgs = VDD, and sizes are the kit's bins as categorical choices.
-     - Not built: tables, fit and optimiser.
+     - ``test_the_full_table_agrees_with_a_second_simulation_off_its_grid`` in ``tests/test_devices.py`` (a subthreshold and an on-state point, each within 2% of an operating point in its own deck), ``test_a_point_outside_the_table_raises`` and ``test_an_unknown_kit_device_size_or_terminal_fails``. The optimiser, which is to choose among the tabled sizes, is not built.
    * - R6
      - Spec rows are simulated on the extracted netlist, so a Q-to-QB short in the schematic only is never simulated.
      - serious
@@ -100,7 +100,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The tables stopped short of the hold states' own operating points, so every hold solve would leave them.
      - serious
      - Every device is swept over Vgs from -(VDD + 0.1 V) to VDD + 0.1 V, Vds to VDD + 0.1 V and Vsb, with a solve of every state, bias and corner at ±5 σ on the committed table.
-     - Not built: tables, fit and solver.
+     - ``test_full_grid_spans_every_terminal_voltage_a_cell_can_give`` and ``test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit`` in ``tests/test_tables.py``, and ``test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table`` in ``tests/test_devices.py``, which queries the access, pull-down, pull-up and header devices at every hold level from 0.6 to 1.2 V with Vgs moved by ±0.1 V at every corner. The solve at ±5 σ comes with the solver, which is not built.
    * - T2
      - A node relaxing at 0.1 pA moves under 1 mV per early decade, so the settling rule could accept it at the written level.
      - serious
@@ -110,7 +110,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A gmin of 1e-15 S adds 1.2 fA at 1.2 V, 4% of a minimum nfet_01v8 at tt and 7% of a long pfet_01v8_lvt at sf.
      - serious
      - gmin = 1e-18 and abstol = 1e-19 in ``[spice] options``. ngspice's transient stops below 1e-19 and 1e-20, so the floor tests lower both by 1000 for a DC point and by 10 for the hold benches.
-     - ``test_leakage_of_a_minimum_nfet`` in ``tests/test_spice.py`` (29.13 fA at the project floors and with floors 1000 times lower, in a separate run of the test's deck), and ``tests/test_floors.py`` on hold, hold_one and leak at tt on the schematic, to 1 mV and 1%. The DC point at the smallest current the solver uses comes with the tables, which are not built.
+     - ``test_leakage_of_a_minimum_nfet`` in ``tests/test_spice.py`` (29.13 fA at the project floors and with floors 1000 times lower, in a separate run of the test's deck), and ``tests/test_floors.py`` on hold, hold_one and leak at tt on the schematic, to 1 mV and 1%. ``test_the_smallest_off_current_moves_less_than_a_percent`` in ``tests/test_floors.py`` holds the off-state current of each device's longest minimum-width size, at ss and at sf with Vds = VDD, to 1% with floors 1000 times lower, on SKY130 and on SG13G2. The largest move was 0.011%, for pfet_01v8 at 0.42 by 8 um at ss, in a separate run of the test's decks.
    * - T4
      - On 2 cores with stages one after another the 60-minute limit held only with perfect packing, and the SG13G2 rows had no run.
      - serious

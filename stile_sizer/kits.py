@@ -96,6 +96,20 @@ class Kit:
     def devices(self):
         return tuple(self.subcircuits)
 
+    def is_p_channel(self, device):
+        self.model(device)
+        return device in self.p_channel
+
+    def model_files(self):
+        """Every file under the kit's model folders, whose content keys the device tables."""
+        files = []
+        for folder in self.model_folders:
+            path = self.root / folder
+            if not path.is_dir():
+                raise KitError(f"{self.name}: model folder {path} is missing")
+            files += [file for file in path.rglob("*") if file.is_file()]
+        return sorted(files)
+
     def model(self, device):
         try:
             return self.subcircuits[device]
@@ -130,6 +144,13 @@ class Kit:
         raise KitError(f"{self.name} {device}: W {w:g} um L {l:g} um lies in no bin "
                        f"(the bins cover L {lengths} um and W {widths} um)")
 
+    def table_sizes(self, device):
+        """(W, L) in um at which the tables hold a device, one for each choice the sizer has."""
+        return [(size_bin.wmin, size_bin.lmin) for size_bin in self.bins(device)]
+
+    def instance(self, name, nodes, device, w, l):
+        return f"x{name} {' '.join(nodes)} {self.model(device)} {self.size_text(w, l)}"
+
     def check_size(self, device, w, l, where=""):
         try:
             return self.bin_of(device, w, l)
@@ -156,6 +177,12 @@ class Sky130(Kit):
     library = "libs.tech/combined/sky130.lib.spice"
     subcircuits = {device: f"sky130_fd_pr__{device}"
                    for device in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8", "pfet_01v8_lvt")}
+    p_channel = ("pfet_01v8", "pfet_01v8_lvt")
+    model_folders = ("libs.tech/combined",)
+
+    # The kit's library sets .option scale=1e-6, so sizes are given in um without a unit.
+    def size_text(self, w, l):
+        return f"w={w:g} l={l:g}"
 
     def read_bins(self, device):
         file = self.root / "libs.tech/combined/continuous/models_fet.spice"
@@ -175,6 +202,10 @@ class Sg13g2(Kit):
     folder = "ihp-sg13g2"
     library = "libs.tech/ngspice/models/cornerMOSlv.lib"
     subcircuits = {"sg13_lv_nmos": "sg13_lv_nmos", "sg13_lv_pmos": "sg13_lv_pmos"}
+    p_channel = ("sg13_lv_pmos",)
+    model_folders = ("libs.tech/ngspice/models", "libs.tech/ngspice/osdi")
+    table_widths = (0.15, 0.3, 0.5, 1.0, 3.0)
+    table_lengths = (0.13, 0.18, 0.25, 0.5, 1.0, 2.0, 4.0, 8.0)
 
     # The PSP models are not binned. The header of cornerMOSlv.lib states their valid range
     # (L 0.13 to 10 um, W 0.15 to 10 um, matching wmin=0.15e-6 on the subcircuits), taken as one closed bin.
@@ -182,6 +213,14 @@ class Sg13g2(Kit):
 
     def read_bins(self, device):
         return validity_range(self.library_file)
+
+    # With one bin there is nothing to choose, so the tables hold a fixed set of sizes inside the valid range.
+    def table_sizes(self, device):
+        self.model(device)
+        return [(w, l) for l in self.table_lengths for w in self.table_widths]
+
+    def size_text(self, w, l):
+        return f"w={w:g}u l={l:g}u"
 
     def section_name(self, process, mismatch):
         return f"mos_{process}_mismatch" if mismatch else f"mos_{process}"

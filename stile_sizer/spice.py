@@ -10,6 +10,7 @@ from . import ROOT, kits
 from .files import write_atomic
 
 SETTINGS = ROOT / "signoff" / "qsram.toml"
+SETTINGS_SG13G2 = ROOT / "signoff" / "qsram_sg13g2.toml"
 FLOORS = ("gmin", "abstol")
 MARKER = "run complete"
 BINARY = "ngspice"
@@ -38,19 +39,27 @@ def number(text):
     return value if math.isfinite(value) else None
 
 
-def options(scale_floors=1.0):
-    """The simulator .option string of the project, with gmin and abstol scaled by scale_floors."""
+def settings_file(kit="sky130"):
+    files = {"sky130": SETTINGS, "ihp-sg13g2": SETTINGS_SG13G2}
+    if kit not in files:
+        raise SpiceError(f"no sign-off configuration holds the simulator options of kit {kit!r}")
+    return files[kit]
+
+
+def options(scale_floors=1.0, kit="sky130"):
+    """The simulator .option string of the kit's sign-off configuration, with gmin and abstol scaled by scale_floors."""
+    settings_path = settings_file(kit)
     try:
-        settings = tomllib.loads(SETTINGS.read_text())
+        settings = tomllib.loads(settings_path.read_text())
         text = settings["spice"]["options"]
     except FileNotFoundError:
-        raise SpiceError(f"{SETTINGS} is missing, so the simulator options are unknown") from None
+        raise SpiceError(f"{settings_path} is missing, so the simulator options are unknown") from None
     except (KeyError, TypeError):
-        raise SpiceError(f"{SETTINGS} has no [spice] options") from None
+        raise SpiceError(f"{settings_path} has no [spice] options") from None
     except tomllib.TOMLDecodeError as error:
-        raise SpiceError(f"{SETTINGS} is not valid TOML: {error}") from None
+        raise SpiceError(f"{settings_path} is not valid TOML: {error}") from None
     if not isinstance(text, str) or not text.strip():
-        raise SpiceError(f"{SETTINGS}: [spice] options is not a string of options")
+        raise SpiceError(f"{settings_path}: [spice] options is not a string of options")
     if number(scale_floors) is None or scale_floors <= 0:
         raise SpiceError(f"the floor scale {scale_floors!r} is not a positive number")
 
@@ -61,12 +70,12 @@ def options(scale_floors=1.0):
         if key.lower() not in FLOORS:
             continue
         if number(value) is None:
-            raise SpiceError(f"{SETTINGS}: [spice] options gives {key} the value {value!r}")
+            raise SpiceError(f"{settings_path}: [spice] options gives {key} the value {value!r}")
         found.add(key.lower())
         words[index] = f"{key}={float(value) * scale_floors:g}"
     missing = [floor for floor in FLOORS if floor not in found]
     if missing:
-        raise SpiceError(f"{SETTINGS}: [spice] options does not set {' and '.join(missing)}")
+        raise SpiceError(f"{settings_path}: [spice] options does not set {' and '.join(missing)}")
     return " ".join(words)
 
 
@@ -116,26 +125,32 @@ def prepare(folder):
     return folder
 
 
-def run(deck_body, kit, process, temp, folder, mismatch=False, seed=None, scale_floors=1.0, wanted=()):
+def deck(deck_body, kit, process, temp, mismatch=False, seed=None, scale_floors=1.0):
+    """The whole deck as the runner writes it: title, models, options, temperature, body and end."""
     chosen = kits.kit(kit) if isinstance(kit, str) else kit
     if mismatch and seed is None:
         raise SpiceError(f"{chosen.name} {process}: a mismatch run needs a fixed seed")
 
     # The seed is given as .option seed in the deck. A set rndseed line in .spiceinit left the
     # mismatch draws of the kit's agauss() changing from run to run.
-    deck = "\n".join([
+    return "\n".join([
         f"stile-sizer {chosen.name} {chosen.sections(process, mismatch)} {temp:g} C",
         *chosen.model_lines(process, mismatch),
-        f".option {options(scale_floors)}",
+        f".option {options(scale_floors, chosen.name)}",
         *([f".option seed={int(seed)}"] if seed is not None else []),
         f".temp {temp:g}",
         with_marker(deck_body).rstrip("\n"),
         ".end",
         "",
     ])
+
+
+def run(deck_body, kit, process, temp, folder, mismatch=False, seed=None, scale_floors=1.0, wanted=()):
+    chosen = kits.kit(kit) if isinstance(kit, str) else kit
+    text = deck(deck_body, chosen, process, temp, mismatch, seed, scale_floors)
     folder = prepare(folder)
     write_atomic(folder / ".spiceinit", "\n".join(chosen.spiceinit_lines()) + "\n")
-    write_atomic(folder / "deck.spice", deck)
+    write_atomic(folder / "deck.spice", text)
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")
     binary = shutil.which(BINARY, path=environment.get("PATH", ""))

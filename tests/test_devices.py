@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from stile_sizer import devices, fit, kits, spice, tables
+
+TINY = tables.TINY
+
+
+def query(device, w, l, corner, vgs, vds, vsb, terminal="drain", folder=TINY):
+    return devices.current("sky130", device, w, l, corner, vgs, vds, vsb, terminal, folder=folder)
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs", "ff_hot"])
+def test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table(corner):
+    node = np.linspace(0.6, 1.2, 13)
+    for shift in (-0.1, 0.0, 0.1):
+        access = query("nfet_01v8", 0.42, 0.15, corner, -node + shift, 1.2 - node, node)
+        pull_down = query("nfet_01v8", 0.42, 0.15, corner, node + shift, 0.0 * node, 0.0 * node)
+        header = query("pfet_01v8_lvt", 0.42, 4.0, corner, shift + 0.0 * node, 1.2 - node, 0.0 * node)
+        pull_up = query("pfet_01v8", 0.42, 0.15, corner, shift + 0.0 * node, node, 1.2 - node)
+        for found in (access, pull_down, header, pull_up):
+            assert found.shape == node.shape and np.all(np.isfinite(found))
+
+
+@pytest.mark.parametrize("point, axis", [((1.31, 0.6, 0.0), "Vgs 1.31"), ((-1.31, 0.6, 0.0), "Vgs -1.31"),
+                                         ((0.0, -0.01, 0.0), "Vds -0.01"), ((0.0, 1.31, 0.0), "Vds 1.31"),
+                                         ((0.0, 0.6, 1.21), "Vsb 1.21")])
+def test_a_point_outside_the_table_raises(point, axis):
+    with pytest.raises(devices.OutsideError, match=axis):
+        query("nfet_01v8", 0.42, 0.15, "tt", *point)
+
+
+def test_the_table_edges_themselves_are_inside():
+    assert query("nfet_01v8", 0.42, 0.15, "tt", 1.3, 1.3, 0.0) > 1e-5
+    assert query("nfet_01v8", 0.42, 0.15, "tt", -1.3, 0.0, 1.2) >= 0
+
+
+def test_the_query_returns_the_table_at_its_grid_points():
+    table = tables.find("sky130", "nfet_01v8", "sf", TINY)
+    index = table.index(0.42, 0.15)
+    for vgs, vds, vsb in ((0.0, 1.3, 0.0), (0.1, 0.3, 0.6), (1.0, 0.6, 0.3)):
+        point = (index, table.grid.vsb.index(vsb), table.grid.vds.index(vds), table.grid.vgs.index(vgs))
+        for terminal in tables.TERMINALS:
+            expected = table.currents[terminal][point]
+            assert query("nfet_01v8", 0.42, 0.15, "sf", vgs, vds, vsb, terminal) == \
+                pytest.approx(expected, rel=1e-5, abs=1e-22)
+
+
+def test_a_p_channel_device_is_queried_in_its_own_sense():
+    on = query("pfet_01v8", 0.42, 0.15, "tt", 1.2, 1.2, 0.0)
+    assert on > 1e-6
+    assert query("pfet_01v8", 0.42, 0.15, "tt", 1.2, 1.2, 0.0, "source") == pytest.approx(-on, rel=1e-3)
+    assert query("pfet_01v8", 0.42, 0.15, "tt", 0.0, 1.2, 0.0) < 1e-9
+
+
+def test_an_unknown_kit_device_size_or_terminal_fails():
+    with pytest.raises(kits.KitError, match="nokit"):
+        devices.current("nokit", "nfet_01v8", 0.42, 0.15, "tt", 0, 1.2, 0)
+    with pytest.raises(kits.KitError, match="unknown device"):
+        query("nfet_01v8_hvt", 0.42, 0.15, "tt", 0, 1.2, 0)
+    with pytest.raises(tables.TableError, match="not a tabled size"):
+        query("nfet_01v8", 0.42, 0.18, "tt", 0, 1.2, 0)
+    with pytest.raises(ValueError, match="unknown terminal"):
+        query("nfet_01v8", 0.42, 0.15, "tt", 0, 1.2, 0, "body")
+
+
+def operating_point(device, w, l, corner, vgs, vds, vsb, folder):
+    chosen = kits.kit("sky130")
+    sign = -1 if chosen.is_p_channel(device) else 1
+    body = "\n".join([
+        f"vg g 0 {sign * vgs:g}", f"vd d 0 {sign * vds:g}", f"vb b 0 {-sign * vsb:g}", "vs 0 s 0",
+        "vsense d dd 0", chosen.instance("m1", ["dd", "g", "s", "b"], device, w, l),
+        ".control", "op", f"let drain = {sign} * i(vsense)", "print drain", ".endc", ""])
+    found = [item for item in tables.corners("sky130") if item.name == corner][0]
+    return spice.run(body, "sky130", found.process, found.temp, folder, wanted=["drain"])["drain"]
+
+
+def test_the_full_table_agrees_with_a_second_simulation_off_its_grid(tmp_path):
+    tables.build("sky130", folder=tmp_path / "tables", only={"nfet_01v8": [(0.42, 0.15)]}, jobs=1,
+                 runs=tmp_path / "runs", corner_names=["tt"], echo=lambda line: None)
+    fit.fit_file(tables.path_of(tmp_path / "tables", "sky130", "nfet_01v8", tables.corners("sky130")[0]))
+    for number, point in enumerate([(0.055, 0.65, 0.3), (0.975, 0.45, 0.3)]):
+        second = operating_point("nfet_01v8", 0.42, 0.15, "tt", *point, tmp_path / f"op{number}")
+        found = query("nfet_01v8", 0.42, 0.15, "tt", *point, folder=tmp_path / "tables")
+        assert found == pytest.approx(second, rel=0.02), f"at Vgs, Vds, Vsb {point}: table {found:.5g} A, " \
+                                                         f"operating point {second:.5g} A"

@@ -1,0 +1,140 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from stile_sizer import kits, tables
+
+TINY = tables.TINY
+SMALL = tables.Grid((-0.1, 0.0, 0.1), (0.0, 0.6), (0.0, 0.3))
+
+
+def tiny(device="nfet_01v8", corner="tt"):
+    return tables.find("sky130", device, corner, TINY)
+
+
+@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
+def test_full_grid_spans_every_terminal_voltage_a_cell_can_give(kit_name):
+    found = tables.corners(kit_name)
+    assert [corner.name for corner in found] == ["tt", "ss", "ff", "sf", "fs", "ff_hot"]
+    for corner in found:
+        grid = tables.full_grid(corner.vdd)
+        top = corner.vdd + 0.1
+        assert (grid.vgs[0], grid.vgs[-1]) == pytest.approx((-top, top))
+        assert (grid.vds[0], grid.vds[-1]) == pytest.approx((0, top))
+        assert (grid.vsb[0], grid.vsb[-1]) == pytest.approx((0, corner.vdd))
+        near_zero = [value for value in grid.vgs if -0.2 <= value <= 0.2]
+        assert max(np.diff(near_zero)) <= 0.01 + 1e-9
+        assert max(np.diff(grid.vgs)) <= 0.05 + 1e-9
+
+
+def test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit():
+    planned = tables.plan("sky130", TINY, "tiny", tables.tiny_sizes("sky130"))
+    assert len(planned) == 6 * 4
+    for job in planned:
+        table = tables.load(job.target)
+        assert table.key == job.key, f"{job.target} is stale; rerun the commands in tests/cases/tables/README.md"
+        assert (table.grid.vgs[0], table.grid.vgs[-1]) == pytest.approx((-1.3, 1.3))
+        assert (table.grid.vds[-1], table.grid.vsb[-1]) == pytest.approx((1.3, 1.2))
+        for w, l in job.sizes:
+            table.index(w, l)
+
+
+def test_a_table_whose_key_differs_is_run_again(tmp_path):
+    job = tables.plan("sky130", tmp_path, "tiny", {"nfet_01v8": [(0.42, 0.15)]}, ["tt"])[0]
+    assert not tables.current(job)
+    shutil.copytree(TINY / "sky130", tmp_path / "sky130")
+    assert tables.current(job)
+    table = tables.load(job.target)
+    table.key = "0" * 64
+    table.save(job.target)
+    assert not tables.current(job)
+
+
+def sweep_text(grid, sign=1, count=1, header=None, drop=0, voltage_error=0.0):
+    names = header or ["v-sweep", *tables.vectors(count)]
+    lines = [" ".join(names)]
+    index = 0
+    for vds in grid.vds:
+        for vgs in grid.vgs:
+            currents = [value for size in range(count) for value in (1e-12 * (index + 1), 0.0, -1e-12 * (index + 1))]
+            row = [index, sign * vgs + voltage_error, sign * vds, -sign * 0.3, *currents]
+            lines.append(" ".join(f"{value:.7e}" for value in row))
+            index += 1
+    return "\n".join(lines[:len(lines) - drop]) + "\n"
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_a_sweep_is_read_in_the_device_sense(tmp_path, sign):
+    path = tmp_path / "vsb1.txt"
+    path.write_text(sweep_text(SMALL, sign))
+    currents, body = tables.read_sweep(path, SMALL, sign, 1)
+    assert body == pytest.approx(0.3)
+    assert currents.shape == (1, 3, 2, 3)
+    assert currents[0, 0, 1, 2] == pytest.approx(sign * 6e-12)
+    assert currents[0, 2, 1, 2] == pytest.approx(-sign * 6e-12)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"header": ["v-sweep", "v(g)", "v(d)", "v(b)", "i(vd0)", "i(vs0)", "i(vg0)"]}, "header"),
+    ({"drop": 1}, "rows where the grid has"),
+    ({"voltage_error": 2e-6}, "does not follow the grid"),
+])
+def test_a_sweep_that_does_not_match_its_deck_fails(tmp_path, change, message):
+    path = tmp_path / "vsb1.txt"
+    path.write_text(sweep_text(SMALL, **change))
+    with pytest.raises(tables.TableError, match=message):
+        tables.read_sweep(path, SMALL, 1, 1)
+
+
+def test_a_sweep_with_a_garbled_row_or_no_file_fails(tmp_path):
+    path = tmp_path / "vsb1.txt"
+    lines = sweep_text(SMALL).splitlines()
+    path.write_text("\n".join([*lines[:3], lines[3].replace("e", "x", 1), *lines[4:]]) + "\n")
+    with pytest.raises(tables.TableError, match="not a row of numbers"):
+        tables.read_sweep(path, SMALL, 1, 1)
+    path.write_text("\n".join([*lines[:3], " ".join(lines[3].split()[:-1]), *lines[4:]]) + "\n")
+    with pytest.raises(tables.TableError, match="values where the header names"):
+        tables.read_sweep(path, SMALL, 1, 1)
+    with pytest.raises(tables.TableError, match="wrote no sweep"):
+        tables.read_sweep(tmp_path / "missing.txt", SMALL, 1, 1)
+
+
+def test_a_garbled_or_truncated_table_fails(tmp_path):
+    source = tables.path_of(TINY, "sky130", "nfet_01v8", tables.corners("sky130")[0])
+    data = source.read_bytes()
+    truncated = tmp_path / "truncated.npz"
+    truncated.write_bytes(data[:len(data) // 2])
+    garbled = tmp_path / "garbled.npz"
+    garbled.write_bytes(b"not a table" * 100)
+    for path in (truncated, garbled):
+        with pytest.raises(tables.TableError, match="not a readable table"):
+            tables.load(path)
+    with pytest.raises(tables.TableError, match="no table"):
+        tables.load(tmp_path / "missing.npz")
+
+
+def test_a_table_that_lacks_a_field_or_holds_a_nan_fails(tmp_path):
+    fields = tiny().fields()
+    without = {name: value for name, value in fields.items() if name != "source"}
+    with pytest.raises(tables.TableError, match="lacks source"):
+        tables.Table(without)
+    drain = fields["drain"].astype(float)
+    drain[0, 0, 3, 3] = np.nan
+    with pytest.raises(tables.TableError, match="not a number"):
+        tables.Table({**fields, "drain": drain})
+    with pytest.raises(tables.TableError, match="shape"):
+        tables.Table({**fields, "gate": fields["gate"][:, :, :-1]})
+
+
+def test_an_unknown_kit_device_corner_or_size_fails():
+    with pytest.raises(kits.KitError, match="nokit"):
+        tables.find("nokit", "nfet_01v8", "tt", TINY)
+    with pytest.raises(kits.KitError, match="unknown device"):
+        tables.find("sky130", "nfet_5v0", "tt", TINY)
+    with pytest.raises(tables.TableError, match="no corner 'tt_hot'"):
+        tables.find("sky130", "nfet_01v8", "tt_hot", TINY)
+    with pytest.raises(tables.TableError, match="W 0.5 um L 0.15 um is not a tabled size"):
+        tiny().index(0.5, 0.15)
+    with pytest.raises(tables.TableError, match="no test cells"):
+        tables.tiny_sizes("ihp-sg13g2")

@@ -30,20 +30,21 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3.11 or later, the 
 
 | command | what it does |
 |---|---|
-| `make` | sets up the Python environment, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
-| `make check` | runs pytest with one worker per core (`CORES`, by default what `nproc` gives), then the same build and sign-off; this is the test command of CI |
+| `make` | sets up the Python environment, runs `make sizing`, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
+| `make sizing` | sweeps every device of both kits at the six corners into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`) and prints the fit report; this is the main job |
+| `make check` | runs pytest with one worker per core (`CORES`, by default what `nproc` gives), then `make sizing`, the build and sign-off; this is the test command of CI |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is printed by CI.
 
-Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-off report to `build/signoff/qsram/report.json`.
+Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-off report to `build/signoff/qsram/report.json`. A device table is rerun only when its deck or a file of the kit's models has changed. Its file, `build/tables/KIT/DEVICE/PROCESS_TEMP.npz`, holds the key of both, and the fit is written beside it as `PROCESS_TEMP.fit.json`.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| `stile_sizer/` | kits, ngspice runner, netlists, layout generators, bench post-processing, command line |
+| `stile_sizer/` | kits, ngspice runner, device tables, subthreshold fit, device query, netlists, layout generators, bench post-processing, command line |
 | `cells/sky130/` | netlist templates and the committed sizes files |
 | `benches/` | ngspice decks for sign-off |
-| `signoff/` | the configuration, the copy of the locked limits, and the list of open items |
+| `signoff/` | the configurations, which also hold each kit's simulator floors, the copies of the locked limits, and the list of open items |
 | `tests/` | pytest, with own inputs in `tests/cases` and planted bugs in `tests/faults` |
-| `doc/` | the design review table and the budget |
+| `doc/` | the sizing study, the design review table and the budget |
