@@ -22,7 +22,6 @@ MISMATCH_ROOM = 0.1
 FLOORS = {"sky130": 1e-17, "ihp-sg13g2": 1e-14}
 PARASITIC_SHARE = 0.1
 MINIMUM_POINTS = 20
-NAMES = ("vt0", "gamma", "phi", "n0", "eta")
 LOWER = (-1.0, 0.0, 0.05, 1.0, -0.5)
 UPPER = (2.0, 3.0, 3.0, 5.0, 0.5)
 

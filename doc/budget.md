@@ -15,13 +15,28 @@ The figures below come from `.ci/run` on commit 3d1c87a, in a fresh clone with a
 | `signoff run signoff/qsram.toml`, whole | 1.44 | 0.27 | 1.43 | 0.82 |
 | whole script | 2.67 | 0.94 | 2.49 | 1.74 |
 
+## Device tables and fits
+
+`make sizing` runs the tables and fits of both kits as four stages. The figures below come from `.ci/run` on commit 8606d56, in a fresh clone with an empty HOME, where no table could be reused, once with the machine's 8 cores and once under `taskset -c 0,1`. Core-minutes are the user and system time of a stage and everything it started.
+
+| stage | core-minutes, 8 cores | wall minutes, 8 cores | core-minutes, 2 cores | wall minutes, 2 cores |
+|---|---|---|---|---|
+| `stile-sizer tables --kit sky130`, 24 decks | 5.84 | 0.85 | 5.22 | 2.64 |
+| `stile-sizer fit --kit sky130`, 1068 fits | 0.43 | 0.07 | 0.34 | 0.18 |
+| `stile-sizer tables --kit ihp-sg13g2`, 12 decks | 2.22 | 0.45 | 1.69 | 0.86 |
+| `stile-sizer fit --kit ihp-sg13g2`, 480 fits | 0.24 | 0.05 | 0.13 | 0.07 |
+| pytest, with the tiny tables and one full table of nfet_01v8 at tt | 1.39 | 0.36 | 1.15 | 0.99 |
+| whole script | 12.91 | 2.76 | 10.39 | 6.03 |
+
+The ngspice runs alone took 5.43 core-minutes for SKY130 and 1.98 for SG13G2, as counted by `stile-sizer tables` itself.
+
 ## Against the budget
 
 The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the first run above. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.
 
 | line | budget, core-minutes | measured, core-minutes | measured, wall minutes | measured by |
 |---|---|---|---|---|
-| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 1.22 | 0.65 | the first three stages; tables, fit, verify and the mismatch acceptance are not built |
+| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 10.58 | 2.24 | system packages, Python environment, pytest and the four stages of `make sizing` on commit 8606d56; verify and the mismatch acceptance are not built |
 | layouts and netlists | 2 | 0.01 | 0.01 | the stage above |
 | signoff: DRC, LVS and extraction of five blocks | 8 | 0.11 | 0.06 | `--only drc,lvs,pex`, on qsram9t and sram8t, the two blocks built |
 | signoff: hold, leak and access at six corners, the 40-sample hold row and the 0.6 V stretch row | 12 | 1.13 | 0.18 | `--only spec`; the access bench is not built |
