@@ -28,7 +28,7 @@ The figures below come from `.ci/run` on commit 3d1c87a, in a fresh clone with a
 | pytest, with the tiny tables and one full table of nfet_01v8 at tt | 1.39 | 0.36 | 1.15 | 0.99 |
 | whole script | 12.91 | 2.76 | 10.39 | 6.03 |
 
-The ngspice runs alone took 5.43 core-minutes for SKY130 and 1.98 for SG13G2, as counted by `stile-sizer tables` itself.
+On 8 cores the ngspice runs alone took 5.43 core-minutes for SKY130 and 1.98 for SG13G2, as counted by `stile-sizer tables` itself.
 
 ## Against the budget
 
