@@ -1,5 +1,4 @@
 import functools
-import math
 from pathlib import Path
 
 import numpy as np
@@ -93,6 +92,4 @@ def device(kit_name, device_name, w, l, corner, folder=tables.TABLES):
 
 def current(kit_name, device_name, w, l, corner, vgs, vds, vsb, terminal="drain", folder=tables.TABLES):
     """The solver's one query: the current of a device and size at a corner, from the tables in folder."""
-    if not all(math.isfinite(value) for value in (w, l)):
-        raise kits.KitError(f"{kit_name} {device_name}: W {w} and L {l} are not sizes")
     return device(kit_name, device_name, float(w), float(l), corner, str(folder)).current(vgs, vds, vsb, terminal)

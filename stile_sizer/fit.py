@@ -107,12 +107,13 @@ def threshold(table, index):
     return np.array(found)
 
 
-def region(table, index, off_state=True):
+def region(table, index, off_state=True, thresholds=None):
     """Subthreshold points that the table holds above its floor and that a cell's terminals allow, with the gate
     within the mismatch room of the off state, or anywhere in weak inversion when off_state is false."""
     vgs, vds, vsb = mesh(table.grid)
     allowed = (vds > 0) & (vgs >= -(vsb + MISMATCH_ROOM) - 1e-9) & (vds + vsb <= table.vdd + 1e-9)
-    top = threshold(table, index)[:, None, None] - WEAK_INVERSION
+    thresholds = threshold(table, index) if thresholds is None else thresholds
+    top = thresholds[:, None, None] - WEAK_INVERSION
     if off_state:
         top = np.minimum(top, MISMATCH_ROOM)
     return allowed & (vgs <= top + 1e-9) & reliable(table)[index]
@@ -124,11 +125,12 @@ def fit_size(table, index):
 
     # A size whose off-state current stays under the floor is fitted over weak inversion, so that the law
     # still carries its current below the floor.
+    thresholds = threshold(table, index)
     off_state = True
-    mask = region(table, index)
+    mask = region(table, index, thresholds=thresholds)
     if mask.sum() < MINIMUM_POINTS:
         off_state = False
-        mask = region(table, index, off_state=False)
+        mask = region(table, index, off_state=False, thresholds=thresholds)
     points = int(mask.sum())
     if points < MINIMUM_POINTS:
         raise FitError(f"{where}: {points} subthreshold points above the floor, the fit needs {MINIMUM_POINTS}")
@@ -139,7 +141,7 @@ def fit_size(table, index):
     def residual(values):
         return law(Fit(w, l, k, *values, 0.0, (), 0, off_state), vgs, vds, vsb, table.temp) - target
 
-    start = (float(threshold(table, index)[0]), 0.4, 0.8, 1.4, 0.05)
+    start = (float(thresholds[0]), 0.4, 0.8, 1.4, 0.05)
     start = tuple(min(max(value, low + 1e-6), high - 1e-6) for value, low, high in zip(start, LOWER, UPPER))
     solved = least_squares(residual, start, bounds=(LOWER, UPPER), x_scale=(0.1, 0.1, 0.1, 0.1, 0.01))
     if not solved.success:

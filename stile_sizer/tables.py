@@ -369,7 +369,7 @@ def run_job(kit_name, job, runs, generator):
               "options": np.array(spice.options(kit=kit_name)), "generator": np.array(generator),
               "w": np.array([w for w, _ in job.sizes]), "l": np.array([l for _, l in job.sizes]),
               **{name: np.array(values) for name, values in zip(Grid._fields, job.grid)},
-              **{name: currents[:, position].astype(np.float32) for position, name in enumerate(TERMINALS)}}
+              **{name: currents[:, position] for position, name in enumerate(TERMINALS)}}
     Table(fields, job.target).save(job.target)
     return time.monotonic() - started
 
