@@ -8,11 +8,11 @@ vss vss 0 0
 vrbl rbl 0 {vdd}
 
 * bitlines precharged after the write
-vwbl_zero wbl_zero 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+xwbl_zero wbl_zero write_data
 xzero vdd vss wwl wwlb rwl wbl_zero vdd rbl qsram9t
 
-* WBLB left at VSS after the write, as a write to another row leaves it
-vwblb_low wblb_low 0 pwl(0 {vdd} {data_off} {vdd} {data_off+0.1n} 0)
+* WBLB left at VSS after the write
+xwblb_low wblb_low left_low
 xzero_low vdd vss wwl wwlb rwl wbl_zero wblb_low rbl qsram9t
 
 * Only QB and VV are probed. Q is held at VSS by the conducting M1, and a bench that names only QB

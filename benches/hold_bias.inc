@@ -7,6 +7,19 @@ vrwl rwl 0 0
 
 * data low during the write, back to the precharge level once WWL has fallen
 .param data_on=0.5n data_off=11.5n
+.subckt write_data line
+vline line 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+.ends write_data
+
+* a write bitline left at VSS after the write, as a write to another row leaves it
+.subckt left_low line
+vline line 0 pwl(0 {vdd} {data_off} {vdd} {data_off+0.1n} 0)
+.ends left_low
+
+* a write bitline driven low for the write and left at VSS after it
+.subckt written_low line
+vline line 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0)
+.ends written_low
 
 * The checkpoints are breakpoints, so the step can grow to no more than a tenth of each decade.
 vcheckpoint checkpoint 0 pwl(0 0 1u 0 2u 0 3u 0 4u 0 5u 0 6u 0 7u 0 8u 0 9u 0 10u 0 20u 0 30u 0 40u 0 50u 0 60u 0 70u 0

@@ -8,11 +8,11 @@ vss vss 0 0
 vrbl rbl 0 {vdd}
 
 * bitlines precharged after the write
-vwblb_one wblb_one 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+xwblb_one wblb_one write_data
 xone vdd vss wwl wwlb rwl vdd wblb_one rbl qsram9t
 
-* WBL left at VSS after the write, as a write to another row leaves it
-vwbl_low wbl_low 0 pwl(0 {vdd} {data_off} {vdd} {data_off+0.1n} 0)
+* WBL left at VSS after the write
+xwbl_low wbl_low left_low
 xone_low vdd vss wwl wwlb rwl wbl_low wblb_one rbl qsram9t
 
 .ic v(xone.q)={0.65*vdd*(1-written)} v(xone_low.q)={0.65*vdd*(1-written)}

@@ -7,26 +7,26 @@ vss vss 0 0
 
 * one supply and bitline set per cell, so that each cell's current is read alone
 vdd_nine_zero vdd_nine_zero 0 {vdd}
-vwbl_nine_zero wbl_nine_zero 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+xwbl_nine_zero wbl_nine_zero write_data
 vwblb_nine_zero wblb_nine_zero 0 {vdd}
 vrbl_nine_zero rbl_nine_zero 0 {vdd}
 xnine_zero vdd_nine_zero vss wwl wwlb rwl wbl_nine_zero wblb_nine_zero rbl_nine_zero qsram9t
 
 vdd_nine_one vdd_nine_one 0 {vdd}
 vwbl_nine_one wbl_nine_one 0 {vdd}
-vwblb_nine_one wblb_nine_one 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+xwblb_nine_one wblb_nine_one write_data
 vrbl_nine_one rbl_nine_one 0 {vdd}
 xnine_one vdd_nine_one vss wwl wwlb rwl wbl_nine_one wblb_nine_one rbl_nine_one qsram9t
 
 vdd_eight_zero vdd_eight_zero 0 {vdd}
-vwbl_eight_zero wbl_eight_zero 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+xwbl_eight_zero wbl_eight_zero write_data
 vwblb_eight_zero wblb_eight_zero 0 {vdd}
 vrbl_eight_zero rbl_eight_zero 0 {vdd}
 xeight_zero vdd_eight_zero vss wwl rwl wbl_eight_zero wblb_eight_zero rbl_eight_zero sram8t
 
 vdd_eight_one vdd_eight_one 0 {vdd}
 vwbl_eight_one wbl_eight_one 0 {vdd}
-vwblb_eight_one wblb_eight_one 0 pwl(0 {vdd} {data_on} {vdd} {data_on+0.1n} 0 {data_off} 0 {data_off+0.1n} {vdd})
+xwblb_eight_one wblb_eight_one write_data
 vrbl_eight_one rbl_eight_one 0 {vdd}
 xeight_one vdd_eight_one vss wwl rwl wbl_eight_one wblb_eight_one rbl_eight_one sram8t
 
@@ -40,9 +40,9 @@ set wr_singlescale
 tran 10n 10 0 1
 wrdata traces.txt v(xnine_zero.q) v(xnine_zero.qb) v(xnine_zero.vv) v(xnine_one.q) v(xnine_one.qb)
 + v(xnine_one.vv) v(xeight_zero.q) v(xeight_zero.qb) v(xeight_one.q) v(xeight_one.qb) i(vdd_nine_zero)
-+ i(vwbl_nine_zero) i(vwblb_nine_zero) i(vrbl_nine_zero) i(vdd_nine_one) i(vwbl_nine_one) i(vwblb_nine_one)
-+ i(vrbl_nine_one) i(vdd_eight_zero) i(vwbl_eight_zero) i(vwblb_eight_zero) i(vrbl_eight_zero) i(vdd_eight_one)
-+ i(vwbl_eight_one) i(vwblb_eight_one) i(vrbl_eight_one)
++ i(v.xwbl_nine_zero.vline) i(vwblb_nine_zero) i(vrbl_nine_zero) i(vdd_nine_one) i(vwbl_nine_one) i(v.xwblb_nine_one.vline)
++ i(vrbl_nine_one) i(vdd_eight_zero) i(v.xwbl_eight_zero.vline) i(vwblb_eight_zero) i(vrbl_eight_zero) i(vdd_eight_one)
++ i(vwbl_eight_one) i(v.xwblb_eight_one.vline) i(vrbl_eight_one)
 .endc
 
 .end

@@ -136,10 +136,17 @@ def hold_one_figures(written, started):
 LEAK_CELLS = {"nine_zero": (0, "vv"), "nine_one": (1, "vv"), "eight_zero": (0, ""), "eight_one": (1, "")}
 
 
+def leak_sources(cell, stored):
+    """The supply and bitline sources of one cell of the leak bench. The written bitline is driven by the
+    write_data waveform of the hold biases, whose source sits inside that subcircuit."""
+    written = "wblb" if stored else "wbl"
+    held = "wbl" if stored else "wblb"
+    return [f"vdd_{cell}", f"v.x{written}_{cell}.vline", f"v{held}_{cell}", f"vrbl_{cell}"]
+
+
 def leakage_pa(traces, cell):
     """Current drawn from the cell's supply and its three bitlines, in pA."""
-    sources = [f"vdd_{cell}", f"vwbl_{cell}", f"vwblb_{cell}", f"vrbl_{cell}"]
-    return -sum(final(traces, f"i({source})") for source in sources) * 1e12
+    return -sum(final(traces, f"i({source})") for source in leak_sources(cell, LEAK_CELLS[cell][0])) * 1e12
 
 
 def leak_figures(traces):

@@ -2,7 +2,6 @@ import functools
 from pathlib import Path
 
 import numpy as np
-from scipy.interpolate import RegularGridInterpolator
 
 from . import fit, kits, tables
 
@@ -12,6 +11,33 @@ EDGE = 1e-9
 
 class OutsideError(tables.TableError):
     pass
+
+
+class Linear:
+    """Multilinear interpolation of one or more arrays sampled on the same rectilinear grid."""
+
+    def __init__(self, axes, *arrays):
+        self.axes = [np.asarray(axis, dtype=float) for axis in axes]
+        values = np.stack([np.asarray(array, dtype=float) for array in arrays], axis=-1)
+        self.count = values.shape[-1]
+        self.flat = values.reshape(-1, self.count)
+        self.strides = [int(np.prod(values.shape[dimension + 1:-1])) for dimension in range(len(self.axes))]
+        self.offsets = np.array([np.dot(corner, self.strides) for corner in np.ndindex(*(2,) * len(self.axes))])
+
+    def __call__(self, *coordinates):
+        shape = np.shape(coordinates[0])
+        base, weights = 0, None
+        for axis, values, stride in zip(self.axes, coordinates, self.strides):
+            values = np.ravel(values)
+            cell = np.searchsorted(axis, values, side="right") - 1
+            np.minimum(np.maximum(cell, 0, out=cell), len(axis) - 2, out=cell)
+            base = base + cell * stride
+            fraction = (values - axis[cell]) / (axis[cell + 1] - axis[cell])
+            pair = np.stack((1 - fraction, fraction), axis=1)
+            weights = pair if weights is None else (weights[:, :, None] * pair[:, None, :]).reshape(len(values), -1)
+        corners = self.flat[base[:, None] + self.offsets]
+        found = (weights[:, :, None] * corners).sum(axis=1)
+        return found.T.reshape(self.count, *shape)
 
 
 class Device:
@@ -28,7 +54,7 @@ class Device:
         self.w, self.l = float(table.w[index]), float(table.l[index])
         self.name = f"{table.name} W {self.w:g} L {self.l:g} um"
         grid = table.grid
-        axes = (np.array(grid.vsb), np.array(grid.vds), np.array(grid.vgs))
+        self.axes = (np.array(grid.vsb), np.array(grid.vds), np.array(grid.vgs))
 
         ich = fit.channel(table)[index]
         vgs, vds, vsb = fit.mesh(grid)
@@ -39,46 +65,42 @@ class Device:
         # At Vds = 0 the law and the channel both vanish, so the correction there is taken from the next Vds.
         correction[:, 0, :] = correction[:, 1, :]
 
-        source_zero = table.currents["source"][index, :, 0, :]
-        self.correction = RegularGridInterpolator(axes, correction)
-        self.drain_parasitic = RegularGridInterpolator(axes, table.currents["drain"][index] - ich)
-        self.gate = RegularGridInterpolator(axes, table.currents["gate"][index])
-        self.source_parasitic = RegularGridInterpolator((axes[0], axes[2]), source_zero)
+        self.table_values = Linear(self.axes, correction, table.currents["drain"][index] - ich,
+                                   table.currents["gate"][index])
+        self.source_parasitic = Linear((self.axes[0], self.axes[2]), table.currents["source"][index, :, 0, :])
 
     def check(self, vgs, vds, vsb):
-        grid = self.table.grid
-        for name, values, axis in (("Vgs", vgs, grid.vgs), ("Vds", vds, grid.vds), ("Vsb", vsb, grid.vsb)):
+        for name, values, axis in (("Vgs", vgs, self.axes[2]), ("Vds", vds, self.axes[1]),
+                                   ("Vsb", vsb, self.axes[0])):
             outside = (values < axis[0] - EDGE) | (values > axis[-1] + EDGE)
             if np.any(outside):
-                value = values[outside].flat[0]
-                raise OutsideError(f"{self.name}: {name} {value:g} V lies outside the table's "
-                                   f"{axis[0]:g} to {axis[-1]:g} V")
-        return [np.clip(values, axis[0], axis[-1]) for values, axis in ((vsb, grid.vsb), (vds, grid.vds),
-                                                                         (vgs, grid.vgs))]
+                index = int(np.flatnonzero(outside)[0])
+                error = OutsideError(f"{self.name}: {name} {np.ravel(values)[index]:g} V lies outside the table's "
+                                     f"{axis[0]:g} to {axis[-1]:g} V")
+                error.index = index
+                raise error
+        return [np.clip(values, axis[0], axis[-1]) for values, axis in zip((vsb, vds, vgs), self.axes)]
 
-    def channel(self, vgs, vds, vsb):
-        vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-        vsb_in, vds_in, vgs_in = self.check(vgs, vds, vsb)
-        points = np.stack([vsb_in, vds_in, vgs_in], axis=-1)
-        logarithm = fit.law(self.fit, vgs_in, vds_in, vsb_in, self.table.temp) + self.correction(points)
-        return np.exp(logarithm), points
+    def terminals(self, vgs, vds, vsb, shift=0.0):
+        """(drain, gate, source) currents in the device's own sense, with VT raised by shift.
+
+        The shift is applied as an offset of the gate voltage, so it moves the junction, gate and GIDL currents
+        of the tables along with the channel."""
+        vgs, vds, vsb, shift = np.broadcast_arrays(*(np.asarray(value, dtype=float)
+                                                     for value in (vgs, vds, vsb, shift)))
+        vsb, vds, vgs = self.check(vgs - shift, vds, vsb)
+        correction, drain, gate = self.table_values(vsb, vds, vgs)
+        channel = np.exp(fit.law(self.fit, vgs, vds, vsb, self.table.temp) + correction)
+        source = self.source_parasitic(vsb, vgs)[0]
+        return channel + drain, gate, source - channel
 
     def current(self, vgs, vds, vsb, terminal="drain"):
         """Current into the terminal in the device's own sense: for a p-channel device every voltage and current
         is reversed, so positive Vgs turns either device on and the drain current is then positive."""
         if terminal not in tables.TERMINALS:
             raise ValueError(f"unknown terminal {terminal!r}, the terminals are {', '.join(tables.TERMINALS)}")
-        shape = np.broadcast(*(np.asarray(value) for value in (vgs, vds, vsb))).shape
-        channel, points = self.channel(vgs, vds, vsb)
-        channel, points = channel.reshape(-1), points.reshape(-1, 3)
-        if terminal == "drain":
-            found = channel + self.drain_parasitic(points)
-        elif terminal == "gate":
-            found = self.gate(points)
-        else:
-            found = -channel + self.source_parasitic(points[:, [0, 2]])
-        found = found.reshape(shape)
-        return found if shape else float(found)
+        found = self.terminals(vgs, vds, vsb)[tables.TERMINALS.index(terminal)]
+        return found if found.shape else float(found)
 
 
 @functools.cache

@@ -148,6 +148,13 @@ class Kit:
         """(W, L) in um at which the tables hold a device, one for each choice the sizer has."""
         return [(size_bin.wmin, size_bin.lmin) for size_bin in self.bins(device)]
 
+    def vt_slope(self, device):
+        raise KitError(f"{self.name}: no vth0 mismatch slope is read from this kit")
+
+    def vt_sigma(self, device, w, l):
+        """sigma(VT) in V of one device of W by L um from the kit's mismatch slope."""
+        return self.vt_slope(device) / (w * l) ** 0.5
+
     def instance(self, name, nodes, device, w, l):
         return f"x{name} {' '.join(nodes)} {self.model(device)} {self.size_text(w, l)}"
 
@@ -192,6 +199,17 @@ class Sky130(Kit):
 
     def section_name(self, process, mismatch):
         return f"{process}_mm" if mismatch else process
+
+    def vt_slope(self, device):
+        """The kit's vth0 mismatch slope of a device in V um, so that sigma(VT) = slope / sqrt(W L)."""
+        file = self.root / "libs.tech/combined/continuous/models_global.spice"
+        if not file.is_file():
+            raise KitError(f"{self.name}: global model parameters {file} are missing")
+        name = f"sw_mm_vth0_{self.model(device)}"
+        found = re.search(rf"\b{name}\s*=\s*([-+0-9.eE]+)", file.read_text())
+        if not found:
+            raise KitError(f"{self.name}: {file} sets no {name}")
+        return float(found.group(1))
 
     def init_lines(self):
         return ["set ngbehavior=hsa", "set ng_nomodcheck"]

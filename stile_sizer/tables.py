@@ -79,19 +79,27 @@ def steps(start, stop, step):
     return [round(start + index * step, 4) for index in range(count + 1)]
 
 
+# The gate axis reaches 0.2 V past the rails, room for a VT shift of 5 sigma of the smallest SKY130 bin
+# (142 mV for pfet_01v8_lvt at 0.42 by 0.35 um) on a device whose gate sits at a rail.
+GATE_ROOM = 0.2
+DRAIN_ROOM = 0.1
+
+
 def full_grid(vdd):
-    top = round(vdd + 0.1, 4)
-    vgs = sorted({*steps(-top, -0.2, 0.05), *steps(-0.2, 0.2, 0.01), *steps(0.2, top, 0.05)})
+    top = round(vdd + DRAIN_ROOM, 4)
+    gate_top = round(vdd + GATE_ROOM, 4)
+    vgs = sorted({*steps(-gate_top, -0.2, 0.05), *steps(-0.2, 0.2, 0.01), *steps(0.2, gate_top, 0.05)})
     vds = [0, 0.005, 0.01, 0.02, 0.035, 0.05, 0.075, 0.1, 0.15, 0.2, 0.25, 0.3, *steps(0.4, top, 0.1)]
     vsb = [value for value in (0, 0.1, 0.2, 0.4, 0.6, 0.9) if value < vdd] + [vdd]
     return Grid(tuple(vgs), tuple(vds), tuple(vsb))
 
 
 def tiny_grid(vdd):
-    top = round(vdd + 0.1, 4)
+    top = round(vdd + DRAIN_ROOM, 4)
+    gate_top = round(vdd + GATE_ROOM, 4)
     vds = [0, 0.02, 0.1, 0.3, 0.6, 0.9, top]
     vsb = [0, 0.3, 0.6, vdd]
-    return Grid(tuple(steps(-top, top, 0.1)), tuple(vds), tuple(vsb))
+    return Grid(tuple(steps(-gate_top, gate_top, 0.1)), tuple(vds), tuple(vsb))
 
 
 GRIDS = {"full": full_grid, "tiny": tiny_grid}

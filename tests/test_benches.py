@@ -192,8 +192,8 @@ def leak_columns(currents, flipped=""):
         columns |= {f"v(x{cell}.q)": np.full(TIME.size, high), f"v(x{cell}.qb)": np.full(TIME.size, low)}
         if extra:
             columns[f"v(x{cell}.vv)"] = np.full(TIME.size, 1.2)
-        for index, source in enumerate(("vdd", "vwbl", "vwblb", "vrbl")):
-            columns[f"i({source}_{cell})"] = np.full(TIME.size, -currents[cell] * 1e-12 / (2 ** (index + 1)))
+        for index, source in enumerate(benches.leak_sources(cell, stored)):
+            columns[f"i({source})"] = np.full(TIME.size, -currents[cell] * 1e-12 / (2 ** (index + 1)))
     return columns
 
 

@@ -22,7 +22,7 @@ def test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table(corner):
             assert found.shape == node.shape and np.all(np.isfinite(found))
 
 
-@pytest.mark.parametrize("point, axis", [((1.31, 0.6, 0.0), "Vgs 1.31"), ((-1.31, 0.6, 0.0), "Vgs -1.31"),
+@pytest.mark.parametrize("point, axis", [((1.41, 0.6, 0.0), "Vgs 1.41"), ((-1.41, 0.6, 0.0), "Vgs -1.41"),
                                          ((0.0, -0.01, 0.0), "Vds -0.01"), ((0.0, 1.31, 0.0), "Vds 1.31"),
                                          ((0.0, 0.6, 1.21), "Vsb 1.21")])
 def test_a_point_outside_the_table_raises(point, axis):
@@ -31,8 +31,8 @@ def test_a_point_outside_the_table_raises(point, axis):
 
 
 def test_the_table_edges_themselves_are_inside():
-    assert query("nfet_01v8", 0.42, 0.15, "tt", 1.3, 1.3, 0.0) > 1e-5
-    assert query("nfet_01v8", 0.42, 0.15, "tt", -1.3, 0.0, 1.2) >= 0
+    assert query("nfet_01v8", 0.42, 0.15, "tt", 1.4, 1.3, 0.0) > 1e-5
+    assert query("nfet_01v8", 0.42, 0.15, "tt", -1.4, 0.0, 1.2) >= 0
 
 
 def test_the_query_returns_the_table_at_its_grid_points():
