@@ -30,7 +30,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A quasi-static node needs milliseconds to seconds to settle, and a fine fixed step would need about 1e9 points.
      - serious
      - The hold decks write with fine steps, then run to 10 s with a breakpoint at every tenth of each decade, so the step can grow. A node that moves by 1 mV or more over the last decade fails the run.
-     - The settling tests of ``tests/test_benches.py``, and hold, hold_one and leak in every sign-off run.
+     - The settling tests of ``tests/test_benches.py``, and hold, hold_one and leak in every sign-off run. ``stile-sizer verify`` in ``make sizing`` holds its decks, which include the word-line, bitline and checkpoint sources of the hold benches, to the same rule at all six corners (48 rows for each cell, all settled in the ``.ci/run`` of commit 82f2310).
    * - R4
      - A cell read in the cycle after its write sees a lower level than a settled one.
      - serious
@@ -75,12 +75,12 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - Nothing held a stored '1', while the optimiser would be rewarded for weakening it.
      - serious
      - The project's rows hold1_q and hold1_q_mismatch hold the settled hold-'1' Q at 0.65 of VDD or more, and the leak bench withholds its figures from a cell that has lost its state.
-     - hold1_q (worst 0.981 of VDD, at sf) and hold1_q_mismatch (worst 0.995 of 40) in every sign-off run, and ``test_leak_refuses_a_lost_state``. The optimiser, which must hold the same bound, is not built.
+     - hold1_q (worst 0.981 of VDD, at sf) and hold1_q_mismatch (worst 0.995 of 40) in every sign-off run, and ``test_leak_refuses_a_lost_state``. The solver predicts the settled hold-'1' Q beside hold-'0' QB, and ``stile-sizer verify`` compares both with ngspice at six corners on the committed cell and the ratio-held case (every held row within 0.82 mV and a leakage factor of 1.001 in the ``.ci/run`` of commit 82f2310). The optimiser, which must hold the same bound, is not built.
    * - S2
      - A write to another row leaves one write bitline at VSS, but every hold was sized with both at VDD.
      - serious
      - Each hold bench also holds its state with the high node's write bitline at VSS after the write.
-     - hold0_qb_bitline_low and hold1_q_bitline_low (both worst 0.962 of VDD, at sf) in every sign-off run. The write driver, which holds both write bitlines at VDD while WE is low, is not built.
+     - hold0_qb_bitline_low and hold1_q_bitline_low (both worst 0.962 of VDD, at sf) in every sign-off run. The solver and ``stile-sizer verify`` take the same bias as a second bias of every state (for the committed cell 1.155 V predicted and simulated at sf, in the ``.ci/run`` of commit 82f2310). The write driver, which holds both write bitlines at VDD while WE is low, is not built.
    * - S3
      - The column and pattern benches sensed at different delays and swings, so every row could pass at a read point with half the margin.
      - serious
@@ -99,13 +99,13 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
    * - T1
      - The tables stopped short of the hold states' own operating points, so every hold solve would leave them.
      - serious
-     - Every device is swept over Vgs from -(VDD + 0.1 V) to VDD + 0.1 V, Vds to VDD + 0.1 V and Vsb, with a solve of every state, bias and corner at ±5 σ on the committed table.
-     - ``test_full_grid_spans_every_terminal_voltage_a_cell_can_give`` and ``test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit`` in ``tests/test_tables.py``, and ``test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table`` in ``tests/test_devices.py``, which queries the access, pull-down, pull-up and header devices at every hold level from 0.6 to 1.2 V with Vgs moved by ±0.1 V at every corner. The solve at ±5 σ comes with the solver, which is not built.
+     - Every device is swept over Vgs from -(VDD + 0.2 V) to VDD + 0.2 V, Vds to VDD + 0.1 V and Vsb, with a solve of every state, bias and corner at ±5 σ on the committed table. The review's 0.1 V of gate room was widened to 0.2 V, since 5 σ from the kit's vth0 mismatch slopes reaches 117 mV for pfet_01v8 at 0.42 by 0.15 um and 142 mV for pfet_01v8_lvt at 0.42 by 0.35 um, and the solve at -5 σ left the table at 1.3 V.
+     - ``test_full_grid_spans_every_terminal_voltage_a_cell_can_give`` and ``test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit`` in ``tests/test_tables.py``, and ``test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table`` in ``tests/test_devices.py``, and ``test_every_hold_solves_inside_the_tiny_table_with_every_vt_shifted_five_sigma`` in ``tests/test_solve.py``, which solves both states under both biases at every corner for qsram9t, sram8t and the ratio-held case with every device at +5 σ and at -5 σ.
    * - T2
      - A node relaxing at 0.1 pA moves under 1 mV per early decade, so the settling rule could accept it at the written level.
      - serious
      - The value is taken at 10 s and the last two checkpoints must agree within 1 mV. The hold and hold_one decks then rerun the same cells, and so the same mismatch sample, without a write and with the high node started at 0.65 of VDD, and the bench fails unless both runs end within 1 mV on the high node and VV. It also fails when the high node did not begin that run within 10 mV of 0.65 of VDD, since a rerun that starts where the write left it would agree by construction.
-     - ``test_started_low_just_inside``, ``test_started_low_just_past``, ``test_start_gap_names_the_worst_node``, ``test_started_low_begins_within_ten_millivolts`` and ``test_missing_started_low_run_fails`` in ``tests/test_benches.py``, and hold and hold_one in every sign-off run, where the two runs end at most 0.0007 mV apart. In the 40 samples of hold0_qb_mismatch, whose QB spreads over 13 mV, they end at most 0.00001 mV apart, which shows that the rerun keeps the sample. The leak bench has no second run, because its cells and biases are those of the hold benches, which decide the levels at every corner.
+     - ``test_started_low_just_inside``, ``test_started_low_just_past``, ``test_start_gap_names_the_worst_node``, ``test_started_low_begins_within_ten_millivolts`` and ``test_missing_started_low_run_fails`` in ``tests/test_benches.py``, and hold and hold_one in every sign-off run, where the two runs end at most 0.0007 mV apart. In the 40 samples of hold0_qb_mismatch, whose QB spreads over 13 mV, they end at most 0.00001 mV apart, which shows that the rerun keeps the sample. The leak bench has no second run, because its cells and biases are those of the hold benches, which decide the levels at every corner. ``stile-sizer verify`` applies the same three conditions to each of its rows and reports a row that fails one as a miss, as ``test_a_node_moving_over_the_last_decade_is_undecided`` and ``test_an_undecided_simulation_misses`` in ``tests/test_verify.py`` show. The solver repeats the second run from a start at 0.65 of VDD and fails when the two roots differ by 1 mV or more (``test_two_stable_roots_in_one_basin_fail``).
    * - T3
      - A gmin of 1e-15 S adds 1.2 fA at 1.2 V, 4% of a minimum nfet_01v8 at tt and 7% of a long pfet_01v8_lvt at sf.
      - serious

@@ -14,7 +14,10 @@ class OutsideError(tables.TableError):
 
 
 class Linear:
-    """Multilinear interpolation of one or more arrays sampled on the same rectilinear grid."""
+    """Multilinear interpolation of one or more arrays sampled on the same rectilinear grid.
+
+    scipy's RegularGridInterpolator spends about 0.3 ms on each call, which would dominate the solver's batches
+    of a few dozen points, so the interpolation is written out here."""
 
     def __init__(self, axes, *arrays):
         self.axes = [np.asarray(axis, dtype=float) for axis in axes]

@@ -114,20 +114,15 @@ def deck_body(vdd, netlist_files, cells=CELLS):
 
 
 def undecided(written, started, nodes, high):
-    """Why ngspice has not decided a held level, or '' where both runs settled to the same level."""
-    for run, label in ((written, "written run"), (started, "run started at 0.65 VDD")):
-        for node in nodes:
-            change = abs(float(benches.at_checkpoints(run, node)[-1] - benches.at_checkpoints(run, node)[-2])) * 1000
-            if change >= benches.SETTLED_MV:
-                return f"{node} moved {change:.3g} mV over the last decade of the {label}"
-    begun = float(benches.trace(started, high)[0])
-    wanted = benches.START_FRACTION * float(benches.trace(started, "v(vdd)")[0])
-    if abs(begun - wanted) * 1000 >= benches.START_MV:
-        return f"{high} began the run started low at {begun:.4g} V instead of {wanted:.4g} V"
-    for node in nodes:
-        gap = abs(benches.final(written, node) - benches.final(started, node)) * 1000
-        if gap >= benches.SETTLED_MV:
-            return f"{node} ends {gap:.3g} mV apart in the written run and the run started at 0.65 VDD"
+    """Why ngspice has not decided a held level under the rules of the hold benches, or '' where it has.
+    The traces must already hold every node to the last checkpoint."""
+    try:
+        benches.settling(written, nodes)
+        benches.settling(started, nodes)
+        benches.check_start(started, high)
+        benches.start_gap(written, started, nodes)
+    except benches.BenchError as error:
+        return str(error)
     return ""
 
 
@@ -141,6 +136,8 @@ def measure(written, started):
             name = instance(cell, state, bias, start)
             high = f"v({name}.{solve.HIGH_NODE[solve.OPPOSITE[state] if start == 'opposite' else state]})"
             levels = {node: benches.final(written, probe) for node, probe in zip(node_names(cell), nodes)}
+            for probe in [*nodes, high]:
+                benches.final(started, probe)
             drawn = -sum(benches.final(written, f"i({source})")
                          for source, at_supply in sources(cell, state, bias, start).items() if at_supply)
             ends[(cell, state, bias, start)] = (levels, drawn, undecided(written, started, nodes, high))

@@ -154,7 +154,7 @@ def test_settled_runs_give_a_held_state_and_its_leakage(tmp_path):
 
 def test_a_node_moving_over_the_last_decade_is_undecided(tmp_path):
     found = verify.measure(*runs(tmp_path, traces(levels, last_change=1.5), traces(levels)))
-    assert "moved 1.5 mV over the last decade of the written run" in found[("qsram9t", "0", "high")].undecided
+    assert "moved by 1.5 mV over the last decade" in found[("qsram9t", "0", "high")].undecided
 
 
 def test_one_root_for_both_writes_is_lost(tmp_path):
@@ -163,6 +163,20 @@ def test_one_root_for_both_writes_is_lost(tmp_path):
 
     found = verify.measure(*runs(tmp_path, traces(both_low), traces(both_low)))
     assert all(result.lost for result in found.values())
+
+
+def test_a_run_started_away_from_0_65_vdd_is_undecided(tmp_path):
+    written, started_run = runs(tmp_path, traces(levels), traces(levels))
+    started_run["v(xeight_1_high.q)"][0] = 0.7
+    found = verify.measure(written, started_run)
+    assert "began the run started low at 0.7 V" in found[("sram8t", "1", "high")].undecided
+    assert found[("sram8t", "0", "high")].undecided == ""
+
+
+def test_runs_that_end_apart_are_undecided(tmp_path):
+    written, started_run = runs(tmp_path, traces(levels), traces(levels))
+    started_run["v(xnine_1_low.q)"] = started_run["v(xnine_1_low.q)"] - 0.002
+    assert "not decided" in verify.measure(written, started_run)[("qsram9t", "1", "low")].undecided
 
 
 def test_a_missing_vector_fails(tmp_path):

@@ -31,7 +31,7 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3.11 or later, the 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment, runs `make sizing`, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
-| `make sizing` | sweeps every device of both kits at the six corners into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`) and prints the fit report; this is the main job |
+| `make sizing` | sweeps every device of both kits at the six corners into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`) and compares them with ngspice for the committed cell and the ratio-held case (`stile-sizer verify`), printing each report; this is the main job |
 | `make check` | runs pytest with one worker per core (`CORES`, by default what `nproc` gives), then `make sizing`, the build and sign-off; this is the test command of CI |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is printed by CI.
@@ -42,9 +42,10 @@ Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-o
 
 | path | holds |
 |---|---|
-| `stile_sizer/` | kits, ngspice runner, device tables, subthreshold fit, device query, netlists, layout generators, bench post-processing, command line |
+| `stile_sizer/` | kits, ngspice runner, device tables, subthreshold fit, device query, hold-state solver and its verification, netlists, layout generators, bench post-processing, command line |
+| `benchmarks/` | the speed of a solve against ngspice |
 | `cells/sky130/` | netlist templates and the committed sizes files |
-| `benches/` | ngspice decks for sign-off |
+| `benches/` | ngspice decks for sign-off, and the hold biases that `stile-sizer verify` shares with them |
 | `signoff/` | the configurations, which also hold each kit's simulator floors, the copies of the locked limits, and the list of open items |
 | `tests/` | pytest, with own inputs in `tests/cases` and planted bugs in `tests/faults` |
 | `doc/` | the sizing study, the design review table and the budget |

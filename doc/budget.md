@@ -30,13 +30,30 @@ The figures below come from `.ci/run` on commit 3d1c87a, in a fresh clone with a
 
 On 8 cores the ngspice runs alone took 5.43 core-minutes for SKY130 and 1.98 for SG13G2, as counted by `stile-sizer tables` itself.
 
+## Solver and verification
+
+`make sizing` also solves the hold states of the committed cell and verifies both cases against ngspice. The figures below come from `.ci/run` on commit 82f2310, in a fresh clone with an empty HOME, once with the machine's 8 cores and once under `taskset -c 0,1`. Every table was rebuilt in both runs.
+
+| stage | core-minutes, 8 cores | wall minutes, 8 cores | core-minutes, 2 cores | wall minutes, 2 cores |
+|---|---|---|---|---|
+| `stile-sizer tables --kit sky130` | 4.34 | 0.60 | 4.26 | 2.15 |
+| `stile-sizer fit --kit sky130` | 0.31 | 0.05 | 0.24 | 0.13 |
+| `stile-sizer tables --kit ihp-sg13g2` | 1.65 | 0.34 | 1.61 | 0.82 |
+| `stile-sizer fit --kit ihp-sg13g2` | 0.18 | 0.03 | 0.13 | 0.07 |
+| `stile-sizer solve --kit sky130`, both cells at six corners | 0.11 | 0.09 | 0.10 | 0.10 |
+| `stile-sizer verify`, committed qsram9t, six decks | 0.63 | 0.21 | 0.57 | 0.32 |
+| `stile-sizer verify`, ratio-held case, six decks | 0.60 | 0.20 | 0.56 | 0.31 |
+| pytest, 176 tests | 1.46 | 0.52 | 1.30 | 0.69 |
+| `signoff run signoff/qsram.toml`, whole | 1.38 | 0.31 | 1.44 | 0.85 |
+| whole script | 11.05 | 2.71 | 10.60 | 5.85 |
+
 ## Against the budget
 
 The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the first run above. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.
 
 | line | budget, core-minutes | measured, core-minutes | measured, wall minutes | measured by |
 |---|---|---|---|---|
-| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 10.58 | 2.24 | system packages, Python environment, pytest and the four stages of `make sizing` on commit 8606d56; verify and the mismatch acceptance are not built |
+| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 9.60 | 2.38 | system packages, Python environment, pytest and the stages of `make sizing` up to verify, on commit 82f2310 with 8 cores; the mismatch acceptance is not built |
 | layouts and netlists | 2 | 0.01 | 0.01 | the stage above |
 | signoff: DRC, LVS and extraction of five blocks | 8 | 0.11 | 0.06 | `--only drc,lvs,pex`, on qsram9t and sram8t, the two blocks built |
 | signoff: hold, leak and access at six corners, the 40-sample hold row and the 0.6 V stretch row | 12 | 1.13 | 0.18 | `--only spec`; the access bench is not built |

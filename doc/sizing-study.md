@@ -58,9 +58,11 @@ The law holds best on the sizes that the cells use. On the minimum-width sizes o
 
 | axis | range | step |
 |---|---|---|
-| Vgs | -(VDD + 0.1 V) to VDD + 0.1 V | 10 mV from -0.2 to 0.2 V, 50 mV beyond |
+| Vgs | -(VDD + 0.2 V) to VDD + 0.2 V | 10 mV from -0.2 to 0.2 V, 50 mV beyond |
 | Vds | 0 to VDD + 0.1 V | 5 mV at first, rising to 100 mV from 0.4 V |
 | Vsb | 0 to VDD | 0, 0.1, 0.2, 0.4, 0.6 and 0.9 V, then VDD |
+
+The gate axis reaches 0.2 V past the rails so that a device whose gate sits at a rail stays inside the table with its VT shifted by 5 σ. From the kit's vth0 mismatch slopes, 5 σ is 67 mV for nfet_01v8 at 0.42 by 0.15 um, 109 mV for nfet_01v8_lvt and 117 mV for pfet_01v8 at the same size, and 142 mV for pfet_01v8_lvt at 0.42 by 0.35 um, the largest of any SKY130 bin. With 0.1 V of room the solve of the committed cell at -5 σ left the table at Vgs = 1.3 V. The fit report above was printed again, unchanged, by the run of the next section.
 
 One deck holds every size of one device at one corner. The source of every device is grounded and the body is stepped through Vsb, while the gate and drain follow two index sweeps through piecewise-linear sources, so that the grid can be uneven. The deck records the drain, gate and source currents of each device through its own zero-volt sources. Voltages and currents of p-channel devices are stored with their signs reversed, so that a positive Vgs turns either type on.
 
@@ -97,3 +99,120 @@ The bound of 1 decade is not an accuracy figure, since the query below corrects 
 | the same two kinds of point off the coarse grid of the tiny table | 1.06% below in subthreshold, 2.2% below in strong inversion | the same decks against the tiny table, run while the grids were chosen |
 
 The tests hold both points of the full grid to 2%.
+
+## Hold states
+
+`stile-sizer solve --kit sky130 --sizes FILE` finds the steady state of every hold of qsram9t, with the sizes of FILE, and of sram8t, with its committed sizes, at the six corners. The cells are read from their rendered netlists, so one solver serves both. The unknowns are the internal nodes, Q, QB, VV and RN of qsram9t and Q, QB and RN of sram8t, and each device current is a query of the tables, with drain and source exchanged where the higher terminal is the tabled source.
+
+Each state is held under two bitline biases. WWL and RWL are at VSS, WWLB and RBL at VDD in both.
+
+| bias | WBL | WBLB |
+|---|---|---|
+| high | VDD | VDD |
+| low, hold '0' | VDD | VSS |
+| low, hold '1' | VSS | VDD |
+
+Every state and bias is solved from three starts, which are the rows of one batch.
+
+| start | initial nodes | purpose |
+|---|---|---|
+| written | high node and the other nodes at VDD, low node at VSS, then the high node released once the rest have settled | the cell at the end of its write |
+| started | high node at 0.65 VDD while the rest settle, then released | the second run of the hold benches |
+| opposite | the other state written into the cell under the same bias | a cell that stores a bit has a second root |
+
+From each start the nodes settle by backward-Euler steps with 1 fF on every node, from 1 ps up to 10^4 s, each step up to ten times the last that converged. A Newton iteration has converged when its full step is below 1 µV. Its Jacobian is taken by central differences of 1 nV, because the slow mode of a held cell, near 1e-13 S, is the difference of conductances near 1e-4 S between the high node and VV. The settled point is then solved for KCL alone, and a root with a Jacobian eigenvalue above 1e-20 S is unstable.
+
+A state is held when the written cell settles with its high node above its low node and the cell written the other way settles at a root at least 1 mV away. Otherwise the state is lost. Its levels and leakage are printed, but no ratio is taken from it and verification does not compare them. The leakage is the current drawn from VDD and from each of WBL, WBLB and RBL that is held at VDD, as in the leak bench.
+
+| failure | raised when |
+|---|---|
+| `LeftTablesError` | a device is queried outside its table |
+| `NoRootError` | no time step converges, the settling needs more than 1000 steps, or the last Newton iteration does not converge |
+| `TwoRootsError` | the written and started cells settle at two roots 1 mV or more apart, both holding the state |
+| `SolveError` | the same, where one of the two has lost the state |
+| `UnstableError` | a root that a start settles to is unstable |
+
+Each message names the cell, corner, state, bias and start, and for a point outside the tables the instance and the device. `tests/test_solve.py` drives each failure with a small circuit of resistors, a current sink and cubic elements whose roots are known by hand, or, for a point outside the tables, with a shift of -0.5 V on M3. It also solves both states under both biases at every corner on the committed tiny tables with every device shifted by +5 σ and by -5 σ, for qsram9t, sram8t and the ratio-held case.
+
+## Verification against ngspice
+
+`stile-sizer verify --kit sky130 --sizes FILE` writes one deck per corner holding twelve cells, every state, bias and opposite write of qsram9t and sram8t, each with its own supply and bitline sources. The word lines, the data and left-low bitline drives and the checkpoints come from the include of the hold benches, so the verify decks and the benches share one copy of the waveforms. Each deck runs twice, written and then with every high node started at 0.65 VDD, with one ngspice thread and a run folder of its own. A row is decided only when both runs settle as the hold benches require, with the last decade under 1 mV, the started run beginning within 10 mV of 0.65 VDD and ending within 1 mV of the written run.
+
+A row passes when Q, QB and VV each lie within 30 mV of the prediction and the leakage within a factor of 1.5 either way. A state that one side loses and the other keeps is a miss, and a row that ngspice leaves undecided is a miss. The command fails when a row misses and the case is not listed in `signoff/pending` as `sizer:verify:NAME`, and also when a listed case no longer misses.
+
+The tables below were printed by `make sizing` in the `.ci/run` of commit 82f2310, in a fresh clone with an empty HOME. Levels are in volts, leakage in picoamperes.
+
+### Committed qsram9t
+
+| corner | state | bias | predicted Q, QB, VV (V) | simulated Q, QB, VV (V) | state | leakage, predicted (pA) | leakage, simulated (pA) | largest node difference (mV) | leakage factor |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | '0' | high | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 7.411 | 7.41 | 0.04 (VV) | 1.000 |
+| tt | '0' | low | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 7.42 | 7.419 | 0.04 (VV) | 1.000 |
+| tt | '1' | high | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 7.409 | 7.408 | 0.04 (VV) | 1.000 |
+| tt | '1' | low | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 7.418 | 7.417 | 0.04 (VV) | 1.000 |
+| ss | '0' | high | 0.000, 1.198, 1.198 | 0.000, 1.198, 1.198 | held/held | 0.5941 | 0.5938 | 0.06 (VV) | 1.000 |
+| ss | '0' | low | 0.000, 1.198, 1.198 | 0.000, 1.198, 1.198 | held/held | 0.5844 | 0.5841 | 0.06 (QB) | 1.001 |
+| ss | '1' | high | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 0.5941 | 0.5938 | 0.06 (VV) | 1.000 |
+| ss | '1' | low | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 0.5844 | 0.5841 | 0.06 (VV) | 1.000 |
+| ff | '0' | high | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 82.3 | 82.29 | 0.02 (VV) | 1.000 |
+| ff | '0' | low | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 82.5 | 82.5 | 0.02 (VV) | 1.000 |
+| ff | '1' | high | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 82.26 | 82.26 | 0.02 (VV) | 1.000 |
+| ff | '1' | low | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 82.47 | 82.46 | 0.02 (VV) | 1.000 |
+| sf | '0' | high | 0.000, 1.177, 1.177 | 0.000, 1.177, 1.177 | held/held | 1.426 | 1.427 | 0.41 (QB) | 1.000 |
+| sf | '0' | low | 0.000, 1.155, 1.155 | 0.000, 1.155, 1.155 | held/held | 1.794 | 1.795 | 0.59 (VV) | 1.001 |
+| sf | '1' | high | 1.177, 0.000, 1.177 | 1.177, 0.000, 1.177 | held/held | 1.346 | 1.347 | 0.41 (Q) | 1.000 |
+| sf | '1' | low | 1.155, 0.000, 1.155 | 1.155, 0.000, 1.155 | held/held | 1.714 | 1.715 | 0.59 (VV) | 1.001 |
+| fs | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 230.4 | 230.4 | 0.02 (VV) | 1.000 |
+| fs | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 230.4 | 230.4 | 0.02 (VV) | 1.000 |
+| fs | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 230.4 | 230.4 | 0.02 (VV) | 1.000 |
+| fs | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 230.4 | 230.4 | 0.02 (VV) | 1.000 |
+| ff_hot | '0' | high | 0.000, 1.198, 1.198 | 0.000, 1.198, 1.198 | held/held | 1793 | 1794 | 0.05 (QB) | 1.000 |
+| ff_hot | '0' | low | 0.000, 1.198, 1.198 | 0.000, 1.198, 1.198 | held/held | 1800 | 1800 | 0.05 (QB) | 1.000 |
+| ff_hot | '1' | high | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 1792 | 1792 | 0.05 (Q) | 1.000 |
+| ff_hot | '1' | low | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 1798 | 1799 | 0.05 (Q) | 1.000 |
+
+The 24 rows of sram8t in the same run agree within 0.005 mV and 0.1% in leakage. The solver gives a hold-'1' leakage ratio of qsram9t to sram8t of 0.993 at tt and 0.991 at ff_hot on the schematic, against 1.019 and 0.991 for the extracted cells in sign-off. The header M9 of the hand sizes leaks as much as the cell, so the ratio stays near 1.
+
+### Ratio-held case
+
+The case `tests/cases/qsram9t_ratio_held.sizes.json` has a 0.42 by 4 um M9 and every other device at its minimum. Its high node settles at 0.795 V at tt. At sf, where the p-channel devices are slow and the n-channel devices fast, M9 no longer holds VV against the pull-downs, both writes end at one root with Q and QB near 40 mV, and the cell stores nothing. The solver predicts the loss at that corner and ngspice shows it.
+
+| corner | state | bias | predicted Q, QB, VV (V) | simulated Q, QB, VV (V) | state | leakage, predicted (pA) | leakage, simulated (pA) | largest node difference (mV) | leakage factor |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | '0' | high | 0.000, 0.795, 0.795 | 0.000, 0.795, 0.795 | held/held | 0.5938 | 0.5938 | 0.03 (VV) | 1.000 |
+| tt | '0' | low | 0.000, 0.791, 0.791 | 0.000, 0.791, 0.791 | held/held | 0.5842 | 0.5842 | 0.04 (QB) | 1.000 |
+| tt | '1' | high | 0.795, 0.000, 0.795 | 0.795, 0.000, 0.795 | held/held | 0.5913 | 0.5914 | 0.03 (VV) | 1.000 |
+| tt | '1' | low | 0.791, 0.000, 0.791 | 0.791, 0.000, 0.791 | held/held | 0.5817 | 0.5818 | 0.04 (Q) | 1.000 |
+| ss | '0' | high | 0.000, 0.844, 0.844 | 0.000, 0.844, 0.844 | held/held | 0.1041 | 0.1042 | 0.37 (QB) | 1.001 |
+| ss | '0' | low | 0.000, 0.843, 0.843 | 0.000, 0.843, 0.843 | held/held | 0.09413 | 0.09419 | 0.36 (QB) | 1.001 |
+| ss | '1' | high | 0.844, 0.000, 0.844 | 0.844, 0.000, 0.844 | held/held | 0.1041 | 0.1042 | 0.36 (Q) | 1.000 |
+| ss | '1' | low | 0.843, 0.000, 0.843 | 0.843, 0.000, 0.843 | held/held | 0.09412 | 0.09416 | 0.37 (Q) | 1.000 |
+| ff | '0' | high | 0.000, 0.822, 0.822 | 0.000, 0.822, 0.822 | held/held | 8.707 | 8.709 | 0.18 (QB) | 1.000 |
+| ff | '0' | low | 0.000, 0.819, 0.819 | 0.000, 0.819, 0.819 | held/held | 8.702 | 8.704 | 0.16 (QB) | 1.000 |
+| ff | '1' | high | 0.822, 0.000, 0.822 | 0.822, 0.000, 0.822 | held/held | 8.671 | 8.674 | 0.18 (Q) | 1.000 |
+| ff | '1' | low | 0.819, 0.000, 0.819 | 0.819, 0.000, 0.819 | held/held | 8.666 | 8.668 | 0.16 (Q) | 1.000 |
+| sf | '0' | high | 0.037, 0.037, 0.213 | 0.036, 0.036, 0.212 | lost/lost | 0.6999 | 0.7018 |  |  |
+| sf | '0' | low | 0.068, 0.001, 0.200 | 0.066, 0.001, 0.200 | lost/lost | 0.4588 | 0.461 |  |  |
+| sf | '1' | high | 0.037, 0.037, 0.213 | 0.036, 0.036, 0.212 | lost/lost | 0.6999 | 0.7018 |  |  |
+| sf | '1' | low | 0.001, 0.068, 0.200 | 0.001, 0.066, 0.200 | lost/lost | 0.5196 | 0.5205 |  |  |
+| fs | '0' | high | 0.000, 0.845, 0.845 | 0.000, 0.844, 0.844 | held/held | 36.98 | 37.01 | 0.81 (VV) | 1.001 |
+| fs | '0' | low | 0.000, 0.845, 0.845 | 0.000, 0.844, 0.844 | held/held | 36.97 | 37 | 0.81 (QB) | 1.001 |
+| fs | '1' | high | 0.845, 0.000, 0.845 | 0.844, 0.000, 0.844 | held/held | 36.98 | 37.01 | 0.81 (VV) | 1.001 |
+| fs | '1' | low | 0.845, 0.000, 0.845 | 0.844, 0.000, 0.844 | held/held | 36.97 | 37 | 0.81 (VV) | 1.001 |
+| ff_hot | '0' | high | 0.000, 0.723, 0.723 | 0.000, 0.722, 0.722 | held/held | 210.7 | 210.7 | 0.76 (QB) | 1.000 |
+| ff_hot | '0' | low | 0.000, 0.719, 0.719 | 0.000, 0.718, 0.718 | held/held | 210.8 | 210.9 | 0.76 (QB) | 1.000 |
+| ff_hot | '1' | high | 0.723, 0.000, 0.723 | 0.722, 0.000, 0.722 | held/held | 209.3 | 209.3 | 0.76 (Q) | 1.000 |
+| ff_hot | '1' | low | 0.719, 0.000, 0.719 | 0.718, 0.000, 0.718 | held/held | 209.4 | 209.4 | 0.76 (Q) | 1.000 |
+
+Its hold-'1' leakage at tt is 0.591 pA predicted and simulated, 0.079 times that of sram8t.
+
+### Speed
+
+`benchmarks/solve_speed.py` times one solve of qsram9t at all six corners, both states and both biases, against one ngspice run of the same holds, the qsram9t half of the six verify decks run one after another on one thread. In one run on commit 82f2310, with three repeats of each, the solve took 2.09 to 2.13 s after a first solve of 3.30 s that also read the tables, and ngspice took 23.42 to 24.41 s. The median ratio is 11.4.
+
+| figure | solve | ngspice |
+|---|---|---|
+| repeats | 2.13, 2.09, 2.13 s | 24.41, 24.24, 23.42 s |
+| median | 2.13 s | 24.24 s |
+
+The ratio does not count the tables, which cost 4.34 core-minutes for SKY130 in the same commit's `.ci/run` and serve every solve after them.
