@@ -46,9 +46,13 @@ def instance(cell, state, bias, start):
     return f"x{tag}_{state}_{bias}" + ("_opposite" if start == "opposite" else "")
 
 
+def written_state(state, start):
+    return solve.OPPOSITE[state] if start == "opposite" else state
+
+
 def bitlines(state, bias, start):
     """{bitline: subcircuit of hold_bias.inc driving it, or '' for a DC source at VDD}."""
-    written = solve.OPPOSITE[state] if start == "opposite" else state
+    written = written_state(state, start)
     data = "wbl" if written == "0" else "wblb"
     low = solve.HIGH_BITLINE[state] if bias == "low" else ""
     drives = {}
@@ -100,8 +104,8 @@ def deck_body(vdd, netlist_files, cells=CELLS):
                 lines.append(f"v{line}_{short} {line}_{short} 0 {{vdd}}")
         word_lines = "wwl wwlb rwl" if cell == "qsram9t" else "wwl rwl"
         lines.append(f"{name} vdd_{short} vss {word_lines} wbl_{short} wblb_{short} rbl_{short} {cell}")
-        written = solve.OPPOSITE[state] if start == "opposite" else state
-        starts.append(f"v({name}.{solve.HIGH_NODE[written]})={{{solve.START_FRACTION}*vdd*(1-written)}}")
+        high = solve.HIGH_NODE[written_state(state, start)]
+        starts.append(f"v({name}.{high})={{{solve.START_FRACTION}*vdd*(1-written)}}")
         saved += probes(cell, state, bias, start) + [f"i({source})" for source in sources(cell, state, bias, start)]
         lines.append("")
     lines += [f".ic {item}" for item in starts]
@@ -134,9 +138,9 @@ def measure(written, started):
         for cell, state, bias, start in rows():
             nodes = probes(cell, state, bias, start)
             name = instance(cell, state, bias, start)
-            high = f"v({name}.{solve.HIGH_NODE[solve.OPPOSITE[state] if start == 'opposite' else state]})"
+            high = f"v({name}.{solve.HIGH_NODE[written_state(state, start)]})"
             levels = {node: benches.final(written, probe) for node, probe in zip(node_names(cell), nodes)}
-            for probe in [*nodes, high]:
+            for probe in [*nodes, high, "v(vdd)"]:
                 benches.final(started, probe)
             drawn = -sum(benches.final(written, f"i({source})")
                          for source, at_supply in sources(cell, state, bias, start).items() if at_supply)

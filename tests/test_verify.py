@@ -104,7 +104,7 @@ def traces(levels_of, time=TIME, drop="", last_change=0.0):
     """Columns of one run of the verify deck: every instance at the levels that levels_of gives, settled."""
     columns = {"v(vdd)": np.full(time.size, 1.2)}
     for cell, state, bias, start in verify.rows():
-        written = solve.OPPOSITE[state] if start == "opposite" else state
+        written = verify.written_state(state, start)
         for node, probe in zip(verify.node_names(cell), verify.probes(cell, state, bias, start)):
             values = np.full(time.size, levels_of(cell, written, node))
             values[-1] += last_change / 1000
@@ -132,7 +132,7 @@ def write(path, columns):
 def runs(tmp_path, written_columns, started_columns):
     high = {probe for probe in started_columns if probe.startswith("v(x")}
     for cell, state, bias, start in verify.rows():
-        written = solve.OPPOSITE[state] if start == "opposite" else state
+        written = verify.written_state(state, start)
         probe = f"v({verify.instance(cell, state, bias, start)}.{solve.HIGH_NODE[written]})"
         if probe in high:
             started_columns[probe] = started_columns[probe].copy()
@@ -182,6 +182,8 @@ def test_runs_that_end_apart_are_undecided(tmp_path):
 def test_a_missing_vector_fails(tmp_path):
     with pytest.raises(verify.VerifyError, match="no i\\(vdd_eight_1_low\\)"):
         verify.measure(*runs(tmp_path, traces(levels, drop="i(vdd_eight_1_low)"), traces(levels)))
+    with pytest.raises(verify.VerifyError, match="no v\\(vdd\\)"):
+        verify.measure(*runs(tmp_path, traces(levels), traces(levels, drop="v(vdd)")))
 
 
 def test_a_run_that_stops_before_ten_seconds_fails(tmp_path):
