@@ -3,7 +3,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import devices, kits, netlists, tables
+from . import benches, devices, kits, netlists, tables
 
 STATES = ("0", "1")
 BIASES = ("high", "low")
@@ -11,7 +11,6 @@ HIGH_NODE = {"0": "qb", "1": "q"}
 LOW_NODE = {"0": "q", "1": "qb"}
 HIGH_BITLINE = {"0": "wblb", "1": "wbl"}
 SUPPLIES = ("vdd", "wbl", "wblb", "rbl")
-START_FRACTION = 0.65
 STARTS = ("written", "started", "opposite")
 OPPOSITE = {"0": "1", "1": "0"}
 
@@ -314,6 +313,16 @@ def build(kit_name, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=
     return Circuit(elements, unknown, bias_voltages(corner.vdd, rows or cases()))
 
 
+def written_state(state, start):
+    """The state written into the cell of a row, which is the other one for the start 'opposite'."""
+    return OPPOSITE[state] if start == "opposite" else state
+
+
+def sizes_of(cell, sizes_file):
+    """The sizes file of a cell: sizes_file for qsram9t, the committed sizes for sram8t."""
+    return sizes_file if cell == "qsram9t" else None
+
+
 def starts(circuit, vdd, rows):
     """The written start, with the high node, VV and the rest at VDD and the low node at VSS, and the started
     start, with the high node at 0.65 VDD, as the hold benches' second run begins."""
@@ -321,8 +330,8 @@ def starts(circuit, vdd, rows):
     voltages = np.zeros((len(rows), width))
     held = np.zeros((len(rows), width), dtype=bool)
     for row, (state, _, start) in enumerate(rows):
-        written = OPPOSITE[state] if start == "opposite" else state
-        voltages[row] = START_FRACTION * vdd if start == "started" else vdd
+        written = written_state(state, start)
+        voltages[row] = benches.START_FRACTION * vdd if start == "started" else vdd
         voltages[row, circuit.unknown.index(LOW_NODE[written])] = 0.0
         held[row, circuit.unknown.index(HIGH_NODE[written])] = True
     return voltages, held
@@ -346,9 +355,9 @@ def hold_roots(circuit, cell, corner):
     except RowError as error:
         raise named(error, cell, corner, rows) from None
     for row in np.flatnonzero(growth > UNSTABLE_SIEMENS):
-        levels = ", ".join(f"{node} {value:.4g} V" for node, value in zip(circuit.unknown, roots[row]))
-        raise named(RowError(UnstableError, row, f"the root ({levels}) is unstable, an eigenvalue of its "
-                                                 f"Jacobian is {growth[row]:.3g} S"), cell, corner, rows)
+        text = (f"the root ({describe(circuit, roots[row])}) is unstable, an eigenvalue of its Jacobian is "
+                f"{growth[row]:.3g} S")
+        raise named(RowError(UnstableError, row, text), cell, corner, rows)
     return roots
 
 
@@ -405,7 +414,7 @@ def solve(kit_name, sizes_file=None, folder=tables.TABLES, cells=("qsram9t", "sr
     found = []
     for corner in corners or tables.corners(kit_name):
         for cell in cells:
-            found += holds(kit_name, cell, corner, sizes_file if cell == "qsram9t" else None, folder)
+            found += holds(kit_name, cell, corner, sizes_of(cell, sizes_file), folder)
     return found
 
 

@@ -46,13 +46,9 @@ def instance(cell, state, bias, start):
     return f"x{tag}_{state}_{bias}" + ("_opposite" if start == "opposite" else "")
 
 
-def written_state(state, start):
-    return solve.OPPOSITE[state] if start == "opposite" else state
-
-
 def bitlines(state, bias, start):
     """{bitline: subcircuit of hold_bias.inc driving it, or '' for a DC source at VDD}."""
-    written = written_state(state, start)
+    written = solve.written_state(state, start)
     data = "wbl" if written == "0" else "wblb"
     low = solve.HIGH_BITLINE[state] if bias == "low" else ""
     drives = {}
@@ -104,8 +100,8 @@ def deck_body(vdd, netlist_files, cells=CELLS):
                 lines.append(f"v{line}_{short} {line}_{short} 0 {{vdd}}")
         word_lines = "wwl wwlb rwl" if cell == "qsram9t" else "wwl rwl"
         lines.append(f"{name} vdd_{short} vss {word_lines} wbl_{short} wblb_{short} rbl_{short} {cell}")
-        high = solve.HIGH_NODE[written_state(state, start)]
-        starts.append(f"v({name}.{high})={{{solve.START_FRACTION}*vdd*(1-written)}}")
+        high = solve.HIGH_NODE[solve.written_state(state, start)]
+        starts.append(f"v({name}.{high})={{{benches.START_FRACTION}*vdd*(1-written)}}")
         saved += probes(cell, state, bias, start) + [f"i({source})" for source in sources(cell, state, bias, start)]
         lines.append("")
     lines += [f".ic {item}" for item in starts]
@@ -138,7 +134,7 @@ def measure(written, started):
         for cell, state, bias, start in rows():
             nodes = probes(cell, state, bias, start)
             name = instance(cell, state, bias, start)
-            high = f"v({name}.{solve.HIGH_NODE[written_state(state, start)]})"
+            high = f"v({name}.{solve.HIGH_NODE[solve.written_state(state, start)]})"
             levels = {node: benches.final(written, probe) for node, probe in zip(node_names(cell), nodes)}
             for probe in [*nodes, high, "v(vdd)"]:
                 benches.final(started, probe)
@@ -203,13 +199,13 @@ def worst(compared):
 
 def corner_rows(kit_name, sizes_file, corner, folder, runs):
     predicted = {(hold.cell, hold.state, hold.bias): hold for cell in CELLS
-                 for hold in solve.holds(kit_name, cell, corner, sizes_file if cell == "qsram9t" else None, folder)}
+                 for hold in solve.holds(kit_name, cell, corner, solve.sizes_of(cell, sizes_file), folder)}
     run = runs / corner.name
     run.mkdir(parents=True)
     files = []
     for cell in CELLS:
         file = run / f"{cell}.spice"
-        write_atomic(file, netlists.render(kit_name, cell, sizes_file if cell == "qsram9t" else None))
+        write_atomic(file, netlists.render(kit_name, cell, solve.sizes_of(cell, sizes_file)))
         files.append(file)
     simulation = run / "ngspice"
     spice.run(deck_body(corner.vdd, files), kit_name, corner.process, corner.temp, simulation)

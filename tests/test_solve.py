@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from stile_sizer import fit, kits, solve, tables
+from stile_sizer import benches, fit, kits, solve, tables
 
 TINY = tables.TINY
 RATIO_HELD = tables.ROOT / "tests" / "cases" / "qsram9t_ratio_held.sizes.json"
@@ -92,7 +92,7 @@ def test_two_stable_roots_in_one_basin_fail():
 
 def test_a_start_on_an_unstable_root_fails():
     # the run started at 0.65 VDD begins on the unstable root and has no current to leave it
-    start = solve.START_FRACTION * VDD
+    start = benches.START_FRACTION * VDD
     circuit = two_node_cell(Cubic("qb", (start - 0.3, start, start + 0.3)))
     with pytest.raises(solve.UnstableError, match="started start"):
         solve.held_states(circuit, "test", CORNERS["tt"])

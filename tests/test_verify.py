@@ -104,7 +104,7 @@ def traces(levels_of, time=TIME, drop="", last_change=0.0):
     """Columns of one run of the verify deck: every instance at the levels that levels_of gives, settled."""
     columns = {"v(vdd)": np.full(time.size, 1.2)}
     for cell, state, bias, start in verify.rows():
-        written = verify.written_state(state, start)
+        written = solve.written_state(state, start)
         for node, probe in zip(verify.node_names(cell), verify.probes(cell, state, bias, start)):
             values = np.full(time.size, levels_of(cell, written, node))
             values[-1] += last_change / 1000
@@ -132,7 +132,7 @@ def write(path, columns):
 def runs(tmp_path, written_columns, started_columns):
     high = {probe for probe in started_columns if probe.startswith("v(x")}
     for cell, state, bias, start in verify.rows():
-        written = verify.written_state(state, start)
+        written = solve.written_state(state, start)
         probe = f"v({verify.instance(cell, state, bias, start)}.{solve.HIGH_NODE[written]})"
         if probe in high:
             started_columns[probe] = started_columns[probe].copy()
