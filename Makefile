@@ -32,6 +32,7 @@ sizing: venv
 	time $(STILE) fit --kit sky130 --jobs $(CORES)
 	time $(STILE) tables --kit ihp-sg13g2 --jobs $(CORES)
 	time $(STILE) fit --kit ihp-sg13g2 --jobs $(CORES)
+	time $(STILE) size --kit sky130 --check
 	time $(STILE) solve --kit sky130
 	time $(STILE) verify --kit sky130 --jobs $(CORES)
 	time $(STILE) verify --kit sky130 --sizes tests/cases/qsram9t_ratio_held.sizes.json --jobs $(CORES)

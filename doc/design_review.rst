@@ -40,7 +40,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The subthreshold law extrapolated to the on state gives amperes, and a size between the kit's bins stops ngspice.
      - serious
      - On-state currents are interpolated in tables that reach Vgs = VDD, and sizes are the kit's bins as categorical choices.
-     - ``test_the_full_table_agrees_with_a_second_simulation_off_its_grid`` in ``tests/test_devices.py`` (a subthreshold and an on-state point, each within 2% of an operating point in its own deck), ``test_a_point_outside_the_table_raises`` and ``test_an_unknown_kit_device_size_or_terminal_fails``. The optimiser, which is to choose among the tabled sizes, is not built.
+     - ``test_the_full_table_agrees_with_a_second_simulation_off_its_grid`` in ``tests/test_devices.py`` (a subthreshold and an on-state point, each within 2% of an operating point in its own deck), ``test_a_point_outside_the_table_raises`` and ``test_an_unknown_kit_device_size_or_terminal_fails``. ``stile-sizer size`` chooses one tabled bin per device (``tests/test_size.py``), and ``stile-sizer verify`` in ``make sizing`` compares the write margins and the read current predicted from the on-state tables with ngspice at ss and 0.8 V, within 50 mV and 20%, for the sized cell and the ratio-held case.
    * - R6
      - Spec rows are simulated on the extracted netlist, so a Q-to-QB short in the schematic only is never simulated.
      - serious
@@ -95,7 +95,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The optimiser could reject a less leaky size only because a planted swap has no bin there.
      - serious
      - Planted faults set no constraint on the sizes and are not counted when the form of M9 is chosen. A fault the design cannot express or catch is listed in ``signoff/pending``.
-     - Not built: the optimiser and the study of the forms of M9.
+     - The settings of ``stile-sizer size`` (``cells/sky130/qsram9t.sizing.toml``) hold no constraint from a planted fault. The study of the forms of M9 is not built.
    * - T1
      - The tables stopped short of the hold states' own operating points, so every hold solve would leave them.
      - serious
@@ -125,7 +125,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A long M9 may leave the written high node part-way when the write pulse ends.
      - lesser
      - The optimiser holds the level reached by the end of the write pulse at ss and 0.8 V, and verification compares it with ngspice.
-     - Not built: optimiser and verification.
+     - The constraint written_level of ``stile-sizer size`` (``tests/test_size.py`` for its limit and its worse write), and the written-level rows of ``stile-sizer verify`` in ``make sizing``, within 50 mV, for the sized cell and for the ratio-held case, whose 4 um M9 leaves the node about 20 mV below VDD at the end of the 20 ns pulse. ``test_a_long_header_charges_the_written_node_more_slowly`` in ``tests/test_cycle.py``.
    * - T7
      - A search sized for 18 mV cannot bracket the half-width fault, so the fault would count as a crash.
      - lesser

@@ -133,7 +133,8 @@ def hold_one_figures(written, started):
     return level_figures(written, started, "xone", "q", "q1_frac", "vv1")
 
 
-LEAK_CELLS = {"nine_zero": (0, "vv"), "nine_one": (1, "vv"), "eight_zero": (0, ""), "eight_one": (1, "")}
+LEAK_CELLS = {"nine_zero": (0, "vv"), "nine_one": (1, "vv"), "eight_zero": (0, ""), "eight_one": (1, ""),
+              "same_zero": (0, ""), "same_one": (1, "")}
 
 
 def leak_sources(cell, stored):
@@ -163,6 +164,8 @@ def leak_figures(traces):
     return currents | {
         "hold1_ratio": currents["nine_one_pa"] / currents["eight_one_pa"],
         "hold0_ratio": currents["nine_zero_pa"] / currents["eight_zero_pa"],
+        "hold1_ratio_same_size": currents["nine_one_pa"] / currents["same_one_pa"],
+        "hold0_ratio_same_size": currents["nine_zero_pa"] / currents["same_zero_pa"],
         "settled_by": settled_by,
         "last_decade_mv": change,
     }

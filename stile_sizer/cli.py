@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import fit, kits, netlists, sizes, solve, spice, tables, verify
+from . import capacitance, cycle, fit, kits, netlists, size, sizes, solve, spice, tables, verify
 
 
 def build_netlists(args):
@@ -20,10 +20,15 @@ def build_layouts(args):
 def build_tables(args):
     if args.tiny:
         generator = f"stile-sizer tables --kit {args.kit} --tiny"
-        tables.build(args.kit, folder=args.out or tables.TINY, grid_name="tiny",
-                     only=tables.tiny_sizes(args.kit), jobs=args.jobs, generator=generator)
+        folder, only = args.out or tables.TINY, tables.tiny_sizes(args.kit)
+        tables.build(args.kit, folder=folder, grid_name="tiny", only=only, jobs=args.jobs, generator=generator)
     else:
-        tables.build(args.kit, folder=args.out or tables.TABLES, jobs=args.jobs)
+        generator, folder, only = "stile-sizer tables", args.out or tables.TABLES, None
+        tables.build(args.kit, folder=folder, jobs=args.jobs)
+
+    # the node capacitances of the write transient, at the cycle's corner and supply
+    if cycle.design_file(args.kit).is_file():
+        capacitance.build(args.kit, cycle.corner(args.kit), folder, only, args.jobs, generator=generator)
 
 
 def fit_tables(args):
@@ -38,9 +43,21 @@ def verify_holds(args):
     name = args.name or (args.sizes.name.removesuffix(".sizes.json") if args.sizes else "qsram9t")
     compared = verify.verify(args.kit, args.sizes, args.tables, args.jobs, name=name)
     print(verify.report(compared, name))
-    passed, text = verify.verdict(compared, name)
+    predicted = cycle.predict(args.kit, args.sizes, args.tables)
+    simulated = verify.simulate_cycle(args.kit, args.sizes, verify.RUNS / name)
+    rows = verify.compare_cycle(predicted, simulated)
+    print(verify.cycle_report(rows, name, cycle.design(args.kit), simulated))
+    passed, text = verify.verdict(compared, name, cycle=rows)
     print(text)
     return 0 if passed else 1
+
+
+def size_cell(args):
+    if args.check:
+        target = size.RUNS / args.kit / f"{size.CELL}.sizes.json"
+        size.run(args.kit, args.settings, args.tables, target)
+        return size.compare(args.kit, target)
+    size.run(args.kit, args.settings, args.tables, args.out)
 
 
 COMMANDS = {
@@ -50,6 +67,7 @@ COMMANDS = {
     "fit": (fit_tables, "fit the subthreshold law to every table and print the report"),
     "solve": (solve_holds, "solve the hold states of qsram9t and sram8t at every corner from the tables"),
     "verify": (verify_holds, "compare the solved hold states with ngspice transients at every corner"),
+    "size": (size_cell, "choose the bins of qsram9t's devices with optuna and write its sizes file"),
 }
 
 
@@ -71,12 +89,18 @@ def main(argv=None):
             command.add_argument("--tiny", action="store_true",
                                  help="a coarse grid of the test cells' sizes only, into tests/cases/tables")
             command.add_argument("--out", type=Path, default=None)
-        if name == "fit":
+        if name in ("fit", "size"):
             command.add_argument("--tables", type=Path, default=tables.TABLES)
+        if name == "size":
+            command.add_argument("--settings", type=Path, default=None,
+                                 help="the sizing settings, by default cells/KIT/qsram9t.sizing.toml")
+            command.add_argument("--out", type=Path, default=None, help="by default the committed sizes file")
+            command.add_argument("--check", action="store_true",
+                                 help="write into build/runs/size and fail unless it equals the committed file")
     args = parser.parse_args(argv)
     try:
         return COMMANDS[args.command][0](args) or 0
     except (kits.KitError, sizes.SizesError, spice.SpiceError, tables.TableError, fit.FitError, solve.SolveError,
-            verify.VerifyError) as error:
+            verify.VerifyError, size.SizeError, cycle.CycleError) as error:
         print(f"stile-sizer {args.command}: {error}", file=sys.stderr)
         return 1

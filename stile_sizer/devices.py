@@ -107,10 +107,15 @@ class Device:
 
 
 @functools.cache
+def table_of(kit_name, device_name, corner, folder):
+    return tables.find(kit_name, device_name, corner, Path(folder))
+
+
+@functools.cache
 def device(kit_name, device_name, w, l, corner, folder=tables.TABLES):
     chosen = kits.kit(kit_name)
     chosen.model(device_name)
-    table = tables.find(kit_name, device_name, corner, Path(folder))
+    table = table_of(kit_name, device_name, corner, str(folder))
     index = table.index(w, l)
     return Device(table, index, fit.load(table)[index])
 

@@ -5,7 +5,7 @@ import jinja2
 from . import ROOT, kits, sizes
 from .files import write_atomic
 
-CELLS = ("qsram9t", "sram8t")
+CELLS = ("qsram9t", "sram8t", "sram8t_same")
 DEVICE = re.compile(r"^X(M\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$", re.M)
 
 
@@ -25,15 +25,16 @@ def devices(text):
 
 
 def render(kit, cell, sizes_file=None):
+    """The cell netlist for the committed sizes, a sizes file or a dict of sizes, as sizes.load takes them."""
     chosen = kits.kit(kit)
     sized = sizes.load(kit, cell, sizes_file)
     try:
         text = template(kit, cell).render(**sized)
     except jinja2.UndefinedError as error:
-        raise sizes.SizesError(f"{cell} on {kit}: the sizes file lacks a device: {error}") from None
+        raise sizes.SizesError(f"{cell} on {kit}: the sizes lack a device: {error}") from None
     found = devices(text)
     if set(found) != set(sized):
-        raise sizes.SizesError(f"{cell} on {kit}: the template has {sorted(found)} and the sizes file {sorted(sized)}")
+        raise sizes.SizesError(f"{cell} on {kit}: the template has {sorted(found)} and the sizes {sorted(sized)}")
     for name, (*_, model, w, l) in found.items():
         chosen.check_size(chosen.device_of(model), w, l, where=f"{cell}.{name}")
     return text

@@ -154,22 +154,26 @@ def merit(circuit, voltages, rows, held, previous, load):
     """Largest share of a free node's current left unbalanced, the Newton step's measure of progress."""
     charge, size = circuit.kcl(voltages, rows)
     if previous is not None:
-        charge = charge - load[:, None] * (voltages - previous)
-        size = size + load[:, None] * np.abs(voltages - previous)
+        charge = charge - load * (voltages - previous)
+        size = size + load * np.abs(voltages - previous)
     return np.where(held, 0.0, np.abs(charge) / np.maximum(size, 1e-300)).max(axis=1)
 
 
-def newton(circuit, voltages, rows, held, previous=None, step=None, iterations=ITERATIONS):
+def newton(circuit, voltages, rows, held, previous=None, step=None, iterations=ITERATIONS, capacitance=None):
     """Solve charge = C (v - previous) / step, or charge = 0 where step is None, for every row.
 
-    Returns (voltages, converged), where a row has converged once its full Newton step is below CONVERGED.
-    Held nodes keep their voltages. The tables are interpolated linearly, so
-    a full Newton step can cycle between two grid cells, and a step that leaves more current unbalanced is
-    halved up to HALVINGS times."""
+    C is CAPACITANCE on every node unless capacitance gives one for each row and node. Returns (voltages,
+    converged), where a row has converged once its full Newton step is below CONVERGED. Held nodes keep their
+    voltages. The tables are interpolated linearly, so a full Newton step can cycle between two grid cells,
+    and a step that leaves more current unbalanced is halved up to HALVINGS times."""
     voltages = voltages.copy()
     done = np.zeros(len(rows), dtype=bool)
     width = voltages.shape[1]
-    load = np.zeros(len(rows)) if step is None else CAPACITANCE / step
+    if step is None:
+        load = np.zeros(voltages.shape)
+    else:
+        nodes = np.full(voltages.shape, CAPACITANCE) if capacitance is None else capacitance
+        load = nodes / np.asarray(step, dtype=float).reshape(-1, 1)
     for _ in range(iterations):
         active = np.flatnonzero(~done)
         if not active.size:
@@ -178,8 +182,8 @@ def newton(circuit, voltages, rows, held, previous=None, step=None, iterations=I
         before = None if previous is None else previous[active]
         charge, size, slopes = circuit.jacobian(here, where)
         if previous is not None:
-            charge = charge - load[active, None] * (here - before)
-            slopes = slopes - load[active, None, None] * np.eye(width)
+            charge = charge - load[active] * (here - before)
+            slopes = slopes - load[active][:, :, None] * np.eye(width)
         start = np.where(fixed, 0.0, np.abs(charge) / np.maximum(size, 1e-300)).max(axis=1)
         charge = np.where(fixed, 0.0, charge)
         slopes = np.where(fixed[:, :, None], np.eye(width)[None], slopes)
@@ -204,8 +208,8 @@ def newton(circuit, voltages, rows, held, previous=None, step=None, iterations=I
     return voltages, done
 
 
-def settle(circuit, start, rows, held=None):
-    """Backward-Euler steps from start until LAST_TIME, then the DC root from there. A step that converges is
+def settle(circuit, start, rows, held=None, last_time=LAST_TIME):
+    """Backward-Euler steps from start until last_time, then the DC root from there. A step that converges is
     followed by one up to GROWTH times longer, a step that fails is retried ten times shorter. Raises
     RowError(NoRootError) for a row that no step or root converges, or that needs more than STEP_LIMIT steps."""
     held = np.zeros(start.shape, dtype=bool) if held is None else held
@@ -213,10 +217,10 @@ def settle(circuit, start, rows, held=None):
     step = np.full(len(rows), FIRST_STEP)
     growth = np.full(len(rows), GROWTH)
     for _ in range(STEP_LIMIT):
-        active = np.flatnonzero(time < LAST_TIME)
+        active = np.flatnonzero(time < last_time)
         if not active.size:
             break
-        length = np.minimum(step[active], LAST_TIME - time[active])
+        length = np.minimum(step[active], last_time - time[active])
         found, converged = newton(circuit, voltages[active], rows[active], held[active], voltages[active], length)
         passed, failed = active[converged], active[~converged]
         voltages[passed] = found[converged]
@@ -230,7 +234,7 @@ def settle(circuit, start, rows, held=None):
             raise unbalanced(circuit, found[np.searchsorted(active, short[:1])], rows, held, short[0],
                              f"no step converges at {time[short[0]]:.3g} s of the settling")
     else:
-        late = np.flatnonzero(time < LAST_TIME)
+        late = np.flatnonzero(time < last_time)
         if late.size:
             raise unbalanced(circuit, voltages[late[:1]], rows, held, late[0],
                              f"the settling reached only {time[late[0]]:.3g} s in {STEP_LIMIT} steps")
@@ -296,6 +300,12 @@ def build(kit_name, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=
     """The circuit of a cell at a corner with the hold biases of rows, and its unknown nodes.
 
     shifts maps an instance name to its VT shift in V, a number or one value for each row."""
+    elements, unknown, _ = parts(kit_name, cell, corner, sizes_file, folder, shifts)
+    return Circuit(elements, unknown, bias_voltages(corner.vdd, rows or cases()))
+
+
+def parts(kit_name, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=None):
+    """(elements, unknown nodes, instances) of a cell at a corner, for a Circuit with any fixed voltages."""
     chosen = kits.kit(kit_name)
     instances, ports = cell_devices(kit_name, cell, sizes_file)
     shifts = shifts or {}
@@ -309,8 +319,7 @@ def build(kit_name, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=
     unknown_shifts = set(shifts) - set(instances)
     if unknown_shifts:
         raise SolveError(f"{cell} has no instance {', '.join(sorted(unknown_shifts))}")
-    elements = [Transistors(*group) for group in groups.values()]
-    return Circuit(elements, unknown, bias_voltages(corner.vdd, rows or cases()))
+    return [Transistors(*group) for group in groups.values()], unknown, instances
 
 
 def written_state(state, start):

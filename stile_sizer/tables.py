@@ -58,20 +58,30 @@ class Grid(NamedTuple):
 
 
 def corners(kit_name):
-    """The corners of the kit's locked limits, in the order they are listed."""
+    """The corners of the kit's locked limits, in the order they are listed, then the project's own corners of
+    cells/KIT/corners.toml where that file exists."""
     if kit_name not in LIMITS:
         raise kits.KitError(f"unknown kit {kit_name!r}, the known kits are {', '.join(LIMITS)}")
-    file = LIMITS[kit_name]
+    found = listed_corners(LIMITS[kit_name])
+    if not found:
+        raise TableError(f"{LIMITS[kit_name]} lists no corners")
+    own = ROOT / "cells" / kit_name / "corners.toml"
+    if own.is_file():
+        extra = listed_corners(own)
+        if not extra or {corner.name for corner in extra} & {corner.name for corner in found}:
+            raise TableError(f"{own} lists no corner, or one whose name the limits already use")
+        found += extra
+    return found
+
+
+def listed_corners(file):
     try:
         listed = tomllib.loads(file.read_text()).get("corner", [])
-        found = [Corner(item["name"], item["process"], float(item["temp"]), float(item["vdd"])) for item in listed]
+        return [Corner(item["name"], item["process"], float(item["temp"]), float(item["vdd"])) for item in listed]
     except FileNotFoundError:
-        raise TableError(f"{file} is missing, so the corners of {kit_name} are unknown") from None
+        raise TableError(f"{file} is missing, so its corners are unknown") from None
     except (tomllib.TOMLDecodeError, KeyError, TypeError, ValueError) as error:
         raise TableError(f"{file}: the corners cannot be read: {error}") from None
-    if not found:
-        raise TableError(f"{file} lists no corners")
-    return found
 
 
 def steps(start, stop, step):

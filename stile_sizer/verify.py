@@ -1,11 +1,12 @@
 import math
 import os
+import re
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 from typing import NamedTuple
 
-from . import ROOT, benches, netlists, solve, spice, tables
+from . import ROOT, benches, cycle, kits, netlists, solve, spice, tables
 from .files import write_atomic
 
 RUNS = ROOT / "build" / "runs" / "verify"
@@ -274,16 +275,295 @@ def listed(pending_file=PENDING):
     return {line.split()[0] for line in text.splitlines() if line.strip() and not line.startswith("#")}
 
 
-def verdict(compared, name, pending_file=PENDING):
-    """(passed, text): a miss passes only while signoff/pending lists the case, and a listed case that no
-    longer misses fails, so that its row is removed."""
+def verdict(compared, name, pending_file=PENDING, cycle=()):
+    """(passed, text): a miss of a hold row or a cycle figure passes only while signoff/pending lists the case,
+    and a listed case that no longer misses fails, so that its row is removed."""
     key = pending_key(name)
-    missed = any(row.miss for row in compared)
+    missed = [kind for kind, found in (("hold rows", compared), ("cycle figures", cycle))
+              if any(row.miss for row in found)]
     held = key in listed(pending_file)
     if missed and not held:
-        return False, f"verify {name}: rows miss and {key} is not in signoff/pending"
+        return False, f"verify {name}: {' and '.join(missed)} miss and {key} is not in signoff/pending"
     if held and not missed:
         return False, f"verify {name}: every row passes, so {key} must leave signoff/pending"
     if missed:
         return True, f"verify {name}: the misses stand in signoff/pending as {key}"
     return True, f"verify {name}: every row passes"
+
+
+CYCLE_FIGURES = {"qsram9t": ("write_margin_0", "write_margin_1", "read_current", "written_level_0", "written_level_1")}
+READ_FIGURES = ("read_current",)
+VOLTAGE_MV = 50.0
+CURRENT_RATIO = 0.2
+MARGIN_STEPS = 2000
+# With the trapezoidal rule the written-level run stops within its first picoseconds at the project's floors,
+# with a timestep too small on the branch of a word-line source, so that run integrates with gear.
+LEVEL_STEP_PS = 100.0
+LEVEL_TAIL_NS = 0.5
+READ_NODES = ("q", "qb", "vv")
+WRITTEN_BITLINE = {"0": "wbl", "1": "wblb"}
+SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)\s+(.+)$", re.I | re.M)
+UNWRITTEN = re.compile(r"^\s*meas\s+tran\s+write_margin_([01])\b.*failed!", re.I | re.M)
+
+
+class CycleRow(NamedTuple):
+    figure: str
+    predicted: float
+    simulated: float
+    difference: float
+    miss: str
+
+
+def subcircuit(text):
+    """(cell, ports, internal nodes) of a rendered cell netlist, in lower case."""
+    found = SUBCIRCUIT.search(text)
+    if not found:
+        raise VerifyError("the cell netlist has no .subckt line")
+    ports = tuple(found.group(2).lower().split())
+    nets = {net.lower() for *terminals, _, _, _ in netlists.devices(text).values() for net in terminals}
+    return found.group(1).lower(), ports, tuple(sorted(nets - set(ports)))
+
+
+def nanoseconds(value):
+    return f"{value:.12g}n"
+
+
+def level_time(design):
+    """When WWL begins to fall, in ns, where the written level is taken."""
+    return design.measured_at * 1e9
+
+
+def level_stop(design):
+    return design.start_ns + design.write_pulse_ns + 2 * design.edge_ns + LEVEL_TAIL_NS
+
+
+def level_waveforms(design):
+    """{port: PWL source} of a written-level instance, the written bitline under the key 'bitline'."""
+    vdd = f"{design.vdd:g}"
+    start, edge, pulse = design.start_ns, design.edge_ns, design.write_pulse_ns
+    word_times = (start, start + edge, start + pulse, start + pulse + edge)
+    corners = {"wwl": (word_times, ("0", vdd, vdd, "0")),
+               "wwlb": (word_times, (vdd, "0", "0", vdd)),
+               "bitline": ((start, start + edge, start + pulse + edge, start + pulse + 2 * edge), (vdd, "0", "0", vdd))}
+    return {port: f"pwl(0 {levels[0]} " + " ".join(f"{nanoseconds(time)} {level}" for time, level in zip(times, levels))
+            + ")" for port, (times, levels) in corners.items()}
+
+
+def cycle_instance(name, cell, ports, vdd, drives):
+    """An instance of the cell with a source of its own on every port but VSS, at the hold bias unless drives
+    gives the port's source."""
+    hold = {"wwl": "0", "wwlb": f"{vdd:g}", "rwl": "0"}
+    lines, nets = [], []
+    for port in ports:
+        if port == "vss":
+            nets.append("0")
+            continue
+        net = f"{port}_{name}"
+        lines.append(f"v{net} {net} 0 {drives.get(port, hold.get(port, f'{vdd:g}'))}")
+        nets.append(net)
+    return [*lines, f"x{name} {' '.join(nets)} {cell}"]
+
+
+def nodeset(name, state, vdd):
+    return f".nodeset v(x{name}.{solve.HIGH_NODE[state]})={vdd:g} v(x{name}.{solve.LOW_NODE[state]})=0"
+
+
+def cycle_runs(cell):
+    """The run folders of a cell's cycle check. Only qsram9t is written."""
+    return ("read_and_margin", "written_level") if cell in CYCLE_FIGURES else ("read_and_margin",)
+
+
+def cycle_printed(run, cell, nodes):
+    """Names of the values that one cycle run of a cell prints."""
+    if run == "written_level":
+        return [name for state in solve.STATES for name in (
+            f"level_start_q_{state}", f"level_start_qb_{state}", f"written_level_{state}", f"written_low_{state}")]
+    names = ["read_current", *(f"read_{node}" for node in READ_NODES if node in nodes)]
+    if cell in CYCLE_FIGURES:
+        names += [name for state in solve.STATES for name in (
+            f"margin_start_q_{state}", f"margin_start_qb_{state}", f"write_margin_{state}")]
+    return names
+
+
+def read_margin_body(design, netlist_file):
+    """The read op of the cell holding '0' and, for qsram9t, the bitline ramps of both writes."""
+    cell, ports, nodes = subcircuit(Path(netlist_file).read_text())
+    vdd = design.vdd
+    lines = [f'.include "{netlist_file}"', "", "* read current",
+             *cycle_instance("read", cell, ports, vdd, {"rwl": f"{vdd:g}"}), nodeset("read", "0", vdd)]
+    control = [".control", "op", "let read_current = -i(vrbl_read)",
+               *(f"let read_{node} = v(xread.{node})" for node in READ_NODES if node in nodes),
+               "print " + " ".join(name for name in cycle_printed("read_and_margin", cell, nodes)
+                                   if name.startswith("read_"))]
+    if cell not in CYCLE_FIGURES:
+        return "\n".join([*lines, "", *control, ".endc"]) + "\n"
+
+    ramp = f"pwl(0 {vdd:g} {design.ramp_us:g}u 0)"
+    step = nanoseconds(design.ramp_us * 1000 / MARGIN_STEPS)
+    control.append(f"tran {step} {design.ramp_us:g}u 0 {step}")
+    for state in solve.STATES:
+        bitline = WRITTEN_BITLINE[state]
+        lines += ["", f"* write margin of '{state}'",
+                  *cycle_instance(f"margin_{state}", cell, ports, vdd, {"wwl": f"{vdd:g}", "wwlb": "0", bitline: ramp}),
+                  nodeset(f"margin_{state}", solve.OPPOSITE[state], vdd)]
+        control += [*(f"let margin_start_{node}_{state} = v(xmargin_{state}.{node})[0]" for node in ("q", "qb")),
+                    f"print margin_start_q_{state} margin_start_qb_{state}",
+                    f"meas tran write_margin_{state} find v({bitline}_margin_{state}) "
+                    f"when v(xmargin_{state}.q)=v(xmargin_{state}.qb)"]
+    return "\n".join([*lines, "", *control, ".endc"]) + "\n"
+
+
+def level_body(design, netlist_file):
+    """Both writes of qsram9t through one write pulse, from the hold of the old state."""
+    cell, ports, _ = subcircuit(Path(netlist_file).read_text())
+    if cell not in CYCLE_FIGURES:
+        raise VerifyError(f"{cell} has no written-level check")
+    waveforms = level_waveforms(design)
+    step = f"{LEVEL_STEP_PS:g}p"
+    sample = nanoseconds(level_time(design))
+    lines = [".option method=gear", f'.include "{netlist_file}"']
+    control = [".control", f"tran {step} {nanoseconds(level_stop(design))} 0 {step}"]
+    for state in solve.STATES:
+        drives = {"wwl": waveforms["wwl"], "wwlb": waveforms["wwlb"], WRITTEN_BITLINE[state]: waveforms["bitline"]}
+        name = f"level_{state}"
+        lines += ["", f"* written level of '{state}'", *cycle_instance(name, cell, ports, design.vdd, drives),
+                  nodeset(name, solve.OPPOSITE[state], design.vdd)]
+
+        # Each word-line source also drives 1 Mohm, so that its branch carries near a microampere. A source that
+        # feeds gates only carries a current near the abstol of 1e-19 A, and the first time points fail there.
+        lines += [f"rload_wwl_{name} wwl_{name} 0 1meg", f"rload_wwlb_{name} wwlb_{name} 0 1meg",
+                  f"rload_rwl_{name} rwl_{name} vdd_{name} 1meg"]
+        control += [*(f"let level_start_{node}_{state} = v(xlevel_{state}.{node})[0]" for node in ("q", "qb")),
+                    f"print level_start_q_{state} level_start_qb_{state}",
+                    f"meas tran written_level_{state} find v(xlevel_{state}.{solve.HIGH_NODE[state]}) at={sample}",
+                    f"meas tran written_low_{state} find v(xlevel_{state}.{solve.LOW_NODE[state]}) at={sample}"]
+    return "\n".join([*lines, "", *control, ".endc"]) + "\n"
+
+
+CYCLE_BODIES = {"read_and_margin": read_margin_body, "written_level": level_body}
+
+
+def check_written(text, cell):
+    """Fail when a write margin's measure found no crossing of Q and QB, since the write then does not happen."""
+    unwritten = sorted(set(UNWRITTEN.findall(text)))
+    if unwritten:
+        raise VerifyError(f"{cell} has no write margin for {' and '.join(repr(state) for state in unwritten)}: "
+                          f"Q and QB never cross while the written bitline falls to 0, so the write does not happen")
+
+
+def read_cycle(text, run, cell, nodes):
+    """{name: value} that one cycle run printed in its ngspice log."""
+    check_written(text, cell)
+    wanted = cycle_printed(run, cell, nodes)
+    try:
+        found = spice.values(text, wanted=wanted)
+    except spice.SpiceError as error:
+        raise VerifyError(f"the {run} run of {cell}: {error}") from None
+    return {name: found[name] for name in wanted}
+
+
+def cycle_figures(found, cell):
+    """The figures and levels of a cell's cycle runs. A cell that does not start in its old state fails, and so
+    does a read op that does not hold '0'."""
+    if found["read_q"] >= found["read_qb"]:
+        raise VerifyError(f"the read op of {cell} does not hold '0': Q is at {found['read_q']:.4g} V and "
+                          f"QB at {found['read_qb']:.4g} V")
+    if cell in CYCLE_FIGURES:
+        for state in solve.STATES:
+            old = solve.OPPOSITE[state]
+            for kind in ("margin", "level"):
+                high = found[f"{kind}_start_{solve.HIGH_NODE[old]}_{state}"]
+                low = found[f"{kind}_start_{solve.LOW_NODE[old]}_{state}"]
+                if high <= low:
+                    raise VerifyError(f"the {kind} instance writing '{state}' into {cell} does not start holding "
+                                      f"'{old}': its high node begins at {high:.4g} V and its low node at {low:.4g} V")
+    return dict(found)
+
+
+def simulate_cycle(kit_name, sizes_file=None, runs=None, cell="qsram9t"):
+    """ngspice's figures and levels of a cell at the cycle corner of its kit. For sram8t only the read op is run."""
+    design = cycle.design(kit_name)
+    name = Path(sizes_file).name.removesuffix(".sizes.json") if sizes_file else "qsram9t"
+    folder = Path(runs or RUNS / name).resolve() / "cycle" / cell
+    if folder.exists():
+        raise VerifyError(f"run folder {folder} is already in use, each run needs a fresh one")
+    text = netlists.render(kit_name, cell, solve.sizes_of(cell, sizes_file))
+    netlist = write_atomic(folder / f"{cell}.spice", text)
+    _, _, nodes = subcircuit(text)
+
+    found = {}
+    for run in cycle_runs(cell):
+        body = CYCLE_BODIES[run]
+        simulation = folder / run
+        log = simulation / "ngspice.log"
+        try:
+            spice.run(body(design, netlist), kit_name, design.process, design.temp, simulation,
+                      wanted=cycle_printed(run, cell, nodes))
+        except spice.SpiceError as error:
+            if log.is_file():
+                check_written(log.read_text(errors="replace"), cell)
+            raise VerifyError(f"the {run} run of {cell}: {error}") from None
+        found |= read_cycle(log.read_text(errors="replace"), run, cell, nodes)
+    return cycle_figures(found, cell)
+
+
+def compare_cycle(predicted, simulated, cell="qsram9t"):
+    """A row per figure of the cell. A voltage passes within VOLTAGE_MV either way, its difference being
+    predicted less simulated in V. The read current passes with predicted over simulated within CURRENT_RATIO
+    of 1, its difference being that ratio less 1."""
+    figures = CYCLE_FIGURES.get(cell, READ_FIGURES)
+    for side, values in (("predicted", predicted), ("simulated", simulated)):
+        for figure in figures:
+            if figure not in values:
+                raise VerifyError(f"the {side} figures of {cell} lack {figure}")
+            if not cycle.finite(values[figure]):
+                raise VerifyError(f"the {side} {figure} of {cell} is {values[figure]!r}, not a finite number")
+
+    compared = []
+    for figure in figures:
+        ours, theirs = float(predicted[figure]), float(simulated[figure])
+        if figure == "read_current":
+            if ours <= 0 or theirs <= 0:
+                compared.append(CycleRow(figure, ours, theirs, math.nan, "a read current that is not positive"))
+                continue
+            difference = ours / theirs - 1
+            miss = f"{difference * 100:+.3g} % apart" if abs(difference) > CURRENT_RATIO else ""
+        else:
+            difference = ours - theirs
+            miss = f"{difference * 1000:+.3g} mV apart" if abs(difference) * 1000 > VOLTAGE_MV else ""
+        compared.append(CycleRow(figure, ours, theirs, difference, miss))
+    return compared
+
+
+def figure_text(figure, value):
+    return f"{value * 1e6:.4g} uA" if figure == "read_current" else f"{value:.4f} V"
+
+
+def difference_text(row):
+    if math.isnan(row.difference):
+        return ""
+    if row.figure == "read_current":
+        return f"{row.difference * 100:+.2f} %"
+    return f"{row.difference * 1000:+.2f} mV"
+
+
+def cycle_report(compared, name, design, simulated=None, cell="qsram9t"):
+    voltages = f"{VOLTAGE_MV:g} mV on write margins and written levels and " if cell in CYCLE_FIGURES else ""
+    lines = [f"cycle {name}: {cell} predicted against ngspice at {design.process}, {design.temp:g} C and "
+             f"{design.vdd:g} V, {voltages}{CURRENT_RATIO * 100:g} % on the read current",
+             f"{'figure':16} {'predicted':>12} {'simulated':>12} {'difference':>11}  miss"]
+    for row in compared:
+        lines.append(f"{row.figure:16} {figure_text(row.figure, row.predicted):>12} "
+                     f"{figure_text(row.figure, row.simulated):>12} {difference_text(row):>11}  {row.miss or 'pass'}")
+    if simulated:
+        held = ", ".join(f"{node.upper()} {simulated[f'read_{node}']:.4f} V" for node in READ_NODES
+                         if f"read_{node}" in simulated)
+        lines.append(f"ngspice read op holding '0': {held}")
+        for state in solve.STATES:
+            if f"written_low_{state}" in simulated:
+                lines.append(f"ngspice write of '{state}' at {level_time(design):.4g} ns: "
+                             f"{solve.HIGH_NODE[state].upper()} {simulated[f'written_level_{state}']:.4f} V and "
+                             f"{solve.LOW_NODE[state].upper()} {simulated[f'written_low_{state}']:.4f} V")
+    misses = sum(1 for row in compared if row.miss)
+    lines.append(f"{misses} of {len(compared)} figures miss")
+    return "\n".join(lines)

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from stile_sizer import benches
+from stile_sizer import ROOT, benches
 from stile_sizer.benches import BenchError
 
 TIME = np.array([0.0, *benches.CHECKPOINTS])
@@ -199,18 +199,48 @@ def leak_columns(currents, flipped=""):
 
 def test_leak_ratio_against_a_hand_calculation(tmp_path):
     # each cell's four sources carry 1/2, 1/4, 1/8 and 1/16 of its current, so the sums are 15/16 of the figures given
-    currents = {"nine_zero": 4.0, "nine_one": 2.0, "eight_zero": 8.0, "eight_one": 10.0}
+    currents = {"nine_zero": 4.0, "nine_one": 2.0, "eight_zero": 8.0, "eight_one": 10.0, "same_zero": 16.0,
+                "same_one": 5.0}
     figures = benches.leak_figures(benches.read_traces(write(tmp_path / "t.txt", leak_columns(currents))))
     assert figures["nine_one_pa"] == pytest.approx(2.0 * 15 / 16)
     assert figures["hold1_ratio"] == pytest.approx(0.2)
     assert figures["hold0_ratio"] == pytest.approx(0.5)
 
 
-@pytest.mark.parametrize("cell", ["nine_one", "eight_zero"])
+def test_same_size_ratio_against_a_hand_calculation(tmp_path):
+    currents = {"nine_zero": 3.0, "nine_one": 1.5, "eight_zero": 6.0, "eight_one": 6.0, "same_zero": 12.0,
+                "same_one": 2.5}
+    figures = benches.leak_figures(benches.read_traces(write(tmp_path / "t.txt", leak_columns(currents))))
+    assert figures["same_one_pa"] == pytest.approx(2.5 * 15 / 16)
+    assert figures["hold1_ratio_same_size"] == pytest.approx(0.6)
+    assert figures["hold0_ratio_same_size"] == pytest.approx(0.25)
+    assert figures["hold1_ratio"] == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("cell", ["nine_one", "eight_zero", "same_zero", "same_one"])
 def test_leak_refuses_a_lost_state(tmp_path, cell):
     currents = dict.fromkeys(benches.LEAK_CELLS, 5.0)
-    with pytest.raises(BenchError, match="was written"):
+    with pytest.raises(BenchError, match=f"x{cell} was written"):
         benches.leak_figures(benches.read_traces(write(tmp_path / "t.txt", leak_columns(currents, flipped=cell))))
+
+
+def test_leak_prints_no_figure_when_a_same_size_cell_lost_its_state(tmp_path, capsys):
+    write(tmp_path / benches.TRACES, leak_columns(dict.fromkeys(benches.LEAK_CELLS, 5.0), flipped="same_one"))
+    assert benches.main(["leak", "--folder", str(tmp_path)]) == 1
+    assert capsys.readouterr().out.splitlines() == [
+        "Error: leak: xsame_one was written 1 and now holds Q = 0 V, QB = 1.2 V, so its leakage is not reported"]
+
+
+def test_leak_deck_saves_every_vector_of_its_cells():
+    lines = (ROOT / "benches" / "leak.sp").read_text().splitlines()
+    start = next(index for index, line in enumerate(lines) if line.startswith("wrdata "))
+    saved = lines[start].split()[2:]
+    for line in lines[start + 1:]:
+        if not line.startswith("+"):
+            break
+        saved += line[1:].split()
+    wanted = set(leak_columns(dict.fromkeys(benches.LEAK_CELLS, 1.0)))
+    assert wanted <= set(saved)
 
 
 def test_leak_refuses_a_negative_current(tmp_path):

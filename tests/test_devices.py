@@ -59,7 +59,7 @@ def test_an_unknown_kit_device_size_or_terminal_fails():
     with pytest.raises(kits.KitError, match="unknown device"):
         query("nfet_01v8_hvt", 0.42, 0.15, "tt", 0, 1.2, 0)
     with pytest.raises(tables.TableError, match="not a tabled size"):
-        query("nfet_01v8", 0.42, 0.18, "tt", 0, 1.2, 0)
+        query("nfet_01v8", 0.55, 0.15, "tt", 0, 1.2, 0)
     with pytest.raises(ValueError, match="unknown terminal"):
         query("nfet_01v8", 0.42, 0.15, "tt", 0, 1.2, 0, "body")
 

@@ -113,3 +113,76 @@ def test_netlist_with_a_size_outside_every_bin_fails(tmp_path):
     unbinned.write_text(json.dumps(data))
     with pytest.raises(kits.KitError, match=r"qsram9t\.M7.*nfet_01v8_lvt"):
         netlists.render("sky130", "qsram9t", unbinned)
+
+
+RATIO_HELD = CASES / "qsram9t_ratio_held.sizes.json"
+EIGHT = tuple(f"M{number}" for number in range(1, 9))
+
+
+def distinct_sizes():
+    """The ratio-held case with M1 to M8 each given a size of its own."""
+    devices = json.loads(RATIO_HELD.read_text())["devices"]
+    for number, name in enumerate(EIGHT, 1):
+        devices[name] = {"w": round(0.42 + 0.02 * number, 3), "l": round(0.15 + 0.01 * number, 3)}
+    return devices
+
+
+def sizes_in(text):
+    return {name: (w, l) for name, (*_, w, l) in netlists.devices(text).items()}
+
+
+def with_devices(tmp_path, devices):
+    data = json.loads(RATIO_HELD.read_text()) | {"devices": devices}
+    path = tmp_path / "qsram9t.sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+@pytest.mark.parametrize("source", ["ratio_held", "distinct_file", "distinct_dict"])
+def test_same_size_netlist_takes_m1_to_m8_of_qsram9t(tmp_path, source):
+    given = {"ratio_held": RATIO_HELD, "distinct_file": with_devices(tmp_path, distinct_sizes()),
+             "distinct_dict": distinct_sizes()}[source]
+    nine = netlists.devices(netlists.render("sky130", "qsram9t", given))
+    same = netlists.devices(netlists.render("sky130", "sram8t_same", given))
+    eight = netlists.devices(netlists.render("sky130", "sram8t"))
+    assert sorted(same) == list(EIGHT)
+    assert {name: device[5:] for name, device in same.items()} == {name: nine[name][5:] for name in EIGHT}
+    assert {name: device[:5] for name, device in same.items()} == {name: device[:5] for name, device in eight.items()}
+
+
+def test_same_size_netlist_follows_the_committed_qsram9t_sizes():
+    nine = sizes_in(netlists.render("sky130", "qsram9t"))
+    assert sizes_in(netlists.render("sky130", "sram8t_same")) == {name: nine[name] for name in EIGHT}
+
+
+def test_same_size_netlist_without_m8_fails(tmp_path):
+    devices = json.loads(RATIO_HELD.read_text())["devices"]
+    del devices["M8"]
+    with pytest.raises(sizes.SizesError, match="lacks M8, which sram8t_same takes from qsram9t"):
+        netlists.render("sky130", "sram8t_same", with_devices(tmp_path, devices))
+    with pytest.raises(sizes.SizesError, match="lacks M8, which sram8t_same takes from qsram9t"):
+        sizes.load("sky130", "sram8t_same", devices)
+
+
+def test_same_size_cell_refuses_a_sizes_file_of_another_cell():
+    with pytest.raises(sizes.SizesError, match="than qsram9t on sky130"):
+        sizes.load("sky130", "sram8t_same", sizes.path("sky130", "sram8t"))
+
+
+@pytest.mark.parametrize("cell", ["qsram9t", "sram8t_same"])
+@pytest.mark.parametrize("garbled, message", [
+    ({"w": -0.42, "l": 0.15}, r"M3\.w = -0\.42 is not a positive length"),
+    ({"w": 0.42, "l": 0.15, "m": 2}, "M3 needs w and l, and nothing else"),
+    ({"w": 0.42}, "M3 needs w and l, and nothing else"),
+    ({"w": 0.42, "l": float("nan")}, r"M3\.l = nan is not a positive length"),
+    ({"w": True, "l": 0.15}, r"M3\.w = True is not a positive length"),
+])
+def test_garbled_sizes_dict_fails(cell, garbled, message):
+    devices = json.loads(RATIO_HELD.read_text())["devices"] | {"M3": garbled}
+    with pytest.raises(sizes.SizesError, match=f"the sizes given for qsram9t: {message}"):
+        sizes.load("sky130", cell, devices)
+
+
+def test_empty_sizes_dict_fails():
+    with pytest.raises(sizes.SizesError, match="has no devices"):
+        sizes.load("sky130", "sram8t_same", {})

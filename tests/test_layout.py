@@ -9,7 +9,7 @@ from stile_sizer.kits import KitError
 from stile_sizer.layout.cells import draw
 from stile_sizer.layout.rules_sky130 import LABELS, LAYERS
 
-INTERNAL = {"qsram9t": {"Q", "QB", "VV"}, "sram8t": {"Q", "QB"}}
+INTERNAL = {"qsram9t": {"Q", "QB", "VV"}, "sram8t": {"Q", "QB"}, "sram8t_same": {"Q", "QB"}}
 
 
 def hand_sizes(cell):
@@ -47,7 +47,7 @@ def written(tmp_path_factory):
     return folder, layout.build("sky130", folder)
 
 
-def test_build_writes_both_cells(written):
+def test_build_writes_every_cell(written):
     folder, paths = written
     assert sorted(paths) == sorted(folder / f"{cell}.gds" for cell in layout.CELLS)
     assert all(path.stat().st_size > 0 for path in paths)
@@ -79,6 +79,19 @@ def test_ports_and_internal_nets_are_labelled_on_metal(written, cell):
             assert shapes.interacting(db.Region(db.Box(text.position(), text.position()).enlarged(1))).count()
             labelled.add(text.string)
     assert ports(cell) | INTERNAL[cell] <= labelled
+
+
+def drawing(canvas):
+    return {layer: sorted(map(str, boxes)) for layer, boxes in canvas.boxes.items()}, sorted(canvas.labels)
+
+
+def test_same_size_cell_is_the_8t_drawing_at_the_sizes_of_qsram9t():
+    nine = other_sizes("qsram9t")
+    same = sizes.load("sky130", "sram8t_same", nine)
+    assert sorted(same) == [f"M{number}" for number in range(1, 9)]
+    assert all(same[name] == nine[name] for name in same)
+    assert drawing(draw("sram8t_same", same)) == drawing(draw("sram8t", same))
+    assert layout.area_um2("sram8t_same", same) > layout.area_um2("sram8t_same", hand_sizes("sram8t_same"))
 
 
 def test_unknown_kit_fails(tmp_path):

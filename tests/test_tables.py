@@ -13,10 +13,10 @@ def tiny(device="nfet_01v8", corner="tt"):
     return tables.find("sky130", device, corner, TINY)
 
 
-@pytest.mark.parametrize("kit_name", ["sky130", "ihp-sg13g2"])
-def test_full_grid_spans_every_terminal_voltage_a_cell_can_give(kit_name):
+@pytest.mark.parametrize("kit_name, own", [("sky130", ["sf_hot"]), ("ihp-sg13g2", [])])
+def test_full_grid_spans_every_terminal_voltage_a_cell_can_give(kit_name, own):
     found = tables.corners(kit_name)
-    assert [corner.name for corner in found] == ["tt", "ss", "ff", "sf", "fs", "ff_hot"]
+    assert [corner.name for corner in found] == ["tt", "ss", "ff", "sf", "fs", "ff_hot", *own]
     for corner in found:
         grid = tables.full_grid(corner.vdd)
         top = corner.vdd + 0.1
@@ -30,7 +30,7 @@ def test_full_grid_spans_every_terminal_voltage_a_cell_can_give(kit_name):
 
 def test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit():
     planned = tables.plan("sky130", TINY, "tiny", tables.tiny_sizes("sky130"))
-    assert len(planned) == 6 * 4
+    assert len(planned) == 7 * 4
     for job in planned:
         table = tables.load(job.target)
         assert table.key == job.key, f"{job.target} is stale; rerun the commands in tests/cases/tables/README.md"
@@ -41,7 +41,8 @@ def test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_
 
 
 def test_a_table_whose_key_differs_is_run_again(tmp_path):
-    job = tables.plan("sky130", tmp_path, "tiny", {"nfet_01v8": [(0.42, 0.15)]}, ["tt"])[0]
+    only = {"nfet_01v8": tables.tiny_sizes("sky130")["nfet_01v8"]}
+    job = tables.plan("sky130", tmp_path, "tiny", only, ["tt"])[0]
     assert not tables.current(job)
     shutil.copytree(TINY / "sky130", tmp_path / "sky130")
     assert tables.current(job)
@@ -138,3 +139,20 @@ def test_an_unknown_kit_device_corner_or_size_fails():
         tiny().index(0.5, 0.15)
     with pytest.raises(tables.TableError, match="no test cells"):
         tables.tiny_sizes("ihp-sg13g2")
+
+
+def test_own_corners_follow_the_limits_and_may_not_reuse_a_name(tmp_path, monkeypatch):
+    limits = tmp_path / "limits.toml"
+    limits.write_text('[[corner]]\nname = "tt"\nprocess = "tt"\nvdd = 1.2\ntemp = 27\n')
+    monkeypatch.setitem(tables.LIMITS, "sky130", limits)
+    monkeypatch.setattr(tables, "ROOT", tmp_path)
+    own = tmp_path / "cells" / "sky130" / "corners.toml"
+    own.parent.mkdir(parents=True)
+    own.write_text('[[corner]]\nname = "sf_hot"\nprocess = "sf"\nvdd = 1.2\ntemp = 85\n')
+    assert [corner.name for corner in tables.corners("sky130")] == ["tt", "sf_hot"]
+    own.write_text('[[corner]]\nname = "tt"\nprocess = "sf"\nvdd = 1.2\ntemp = 85\n')
+    with pytest.raises(tables.TableError, match="already use"):
+        tables.corners("sky130")
+    own.write_text('[[corner]]\nname = "sf_hot"\nprocess = "sf"\n')
+    with pytest.raises(tables.TableError, match="cannot be read"):
+        tables.corners("sky130")

@@ -7,7 +7,7 @@ from .cells import LayoutError, draw
 
 __all__ = ["CELLS", "LayoutError", "area_um2", "build"]
 
-CELLS = ("qsram9t", "sram8t")
+CELLS = ("qsram9t", "sram8t", "sram8t_same")
 KITS = ("sky130",)
 
 

@@ -44,7 +44,7 @@ SRAM8T = (
     Device("M8", "nfet_01v8", "RBL", "RWL", "RN", "VSS"),
 )
 
-TABLES = {"qsram9t": QSRAM9T, "sram8t": SRAM8T}
+TABLES = {"qsram9t": QSRAM9T, "sram8t": SRAM8T, "sram8t_same": SRAM8T}
 
 # rows of the floorplan, left to right; the header row exists only where the table has M9
 WRITE_ROW = ("M2", "M1", "M4", "M5")

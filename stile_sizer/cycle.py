@@ -1,0 +1,298 @@
+import math
+import tomllib
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from . import ROOT, capacitance, kits, solve, tables
+
+FIELDS = ("vdd", "process", "temp", "start_ns", "edge_ns", "write_pulse_ns", "ramp_us")
+WRITES = ("0", "1")
+WRITTEN_BITLINE = {"0": "wbl", "1": "wblb"}
+
+# write margin: 10 mV steps of the written bitline, then six halvings of the last step, to 0.16 mV
+SWEEP_STEP = 0.01
+BISECTIONS = 6
+
+# transient steps: each step may move a node by at most LARGEST_MOVE, and grows while it moves less than
+# SMALL_MOVE
+FIRST_STEP = 1e-12
+LONGEST_STEP = 1e-9
+SMALL_MOVE = 0.01
+LARGEST_MOVE = 0.05
+TRANSIENT_STEPS = 5000
+SAME_TIME = 1e-16
+
+
+class CycleError(RuntimeError):
+    pass
+
+
+class Design(NamedTuple):
+    vdd: float
+    process: str
+    temp: float
+    start_ns: float
+    edge_ns: float
+    write_pulse_ns: float
+    ramp_us: float
+
+    @property
+    def measured_at(self):
+        """The time in s at which WWL begins to fall, the end of the write pulse. The level is taken before the
+        edge, since WWLB rising through M9's gate overlap lifts VV and the written node for a while after it."""
+        return (self.start_ns + self.write_pulse_ns) * 1e-9
+
+
+def design_file(kit_name):
+    kits.kit(kit_name)
+    return ROOT / "cells" / kit_name / "cycle.toml"
+
+
+def finite(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def design(kit_name, file=None):
+    """The write and read cycle of the kit's array at its low supply, from cells/KIT/cycle.toml."""
+    file = Path(file or design_file(kit_name))
+    try:
+        found = tomllib.loads(file.read_text())
+    except FileNotFoundError:
+        raise CycleError(f"{file} is missing, so the cycle of {kit_name} is unknown") from None
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise CycleError(f"{file} is not valid TOML: {error}") from None
+
+    missing = [key for key in FIELDS if key not in found]
+    if missing:
+        raise CycleError(f"{file} lacks {', '.join(missing)}")
+    unknown = sorted(set(found) - set(FIELDS))
+    if unknown:
+        raise CycleError(f"{file} sets {', '.join(unknown)}, which no check reads")
+    for key in FIELDS:
+        value = found[key]
+        if key == "process":
+            if value not in kits.PROCESSES:
+                raise CycleError(f"{file}: process = {value!r} is none of {', '.join(kits.PROCESSES)}")
+        elif not finite(value):
+            raise CycleError(f"{file}: {key} = {value!r} is not a number")
+        elif key != "temp" and value <= 0:
+            raise CycleError(f"{file}: {key} = {value!r} is not positive")
+    if found["write_pulse_ns"] <= found["edge_ns"]:
+        raise CycleError(f"{file}: a write pulse of {found['write_pulse_ns']!r} ns leaves WWL no time at VDD "
+                         f"between edges of {found['edge_ns']!r} ns")
+    return Design(**{key: found[key] if key == "process" else float(found[key]) for key in FIELDS})
+
+
+def corner(kit_name, chosen=None):
+    """The table corner of the cycle's process and temperature, at the cycle's supply."""
+    chosen = chosen or design(kit_name)
+    for found in tables.corners(kit_name):
+        if found.process == chosen.process and found.temp == chosen.temp:
+            return tables.Corner(found.name, chosen.process, chosen.temp, chosen.vdd)
+    raise CycleError(f"{kit_name} has no table at {chosen.process} and {chosen.temp:g} C for the cycle")
+
+
+def hold_bias(vdd, count):
+    fixed = {"vdd": vdd, "vss": 0.0, "wwl": 0.0, "wwlb": vdd, "rwl": 0.0, "rbl": vdd, "wbl": vdd, "wblb": vdd}
+    return {node: np.full(count, value) for node, value in fixed.items()}
+
+
+def old_state(unknown, vdd, write):
+    """The voltages of a cell that holds the state opposite to write, straight after its own write."""
+    old = solve.OPPOSITE[write]
+    start = np.full(len(unknown), vdd)
+    start[unknown.index(solve.LOW_NODE[old])] = 0.0
+    if "rn" in unknown:
+        start[unknown.index("rn")] = 0.0
+    return start
+
+
+def circuit_of(kit_name, cell, sizes, folder, fixed):
+    elements, unknown, instances = solve.parts(kit_name, cell, corner(kit_name), sizes, folder)
+    return solve.Circuit(elements, unknown, fixed), instances
+
+
+def settled(circuit, starts, rows, high):
+    """The held root reached from starts, with each row's high node first held where it starts, as a write
+    leaves it, and then released."""
+    held = np.zeros(starts.shape, dtype=bool)
+    held[np.arange(len(rows)), high] = True
+    try:
+        begun = solve.settle(circuit, starts, rows, held)
+        return solve.settle(circuit, begun, rows)
+    except solve.RowError as error:
+        raise error.kind(f"row {error.row}: {error.text}") from None
+
+
+def write_margin(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
+    """{write: the highest level of the written bitline, in V, at which the cell flips} at the cycle corner, with
+    WWL at VDD and WWLB at VSS.
+
+    The old state is followed as a DC root while its written bitline is lowered in steps from VDD. The first
+    level at which no stable root of the old state is left is bracketed, and the bracket is halved. Raises
+    CycleError where a write does not flip the cell even with its bitline at VSS."""
+    vdd = design(kit_name).vdd
+    count = len(WRITES)
+    fixed = hold_bias(vdd, count) | {"wwl": np.full(count, vdd), "wwlb": np.zeros(count)}
+    circuit, _ = circuit_of(kit_name, cell, sizes, folder, fixed)
+    lines = [fixed[WRITTEN_BITLINE[write]] for write in WRITES]
+    rows = np.arange(count)
+    starts = np.stack([old_state(circuit.unknown, vdd, write) for write in WRITES])
+    voltages, converged = solve.newton(circuit, starts, rows, np.zeros(starts.shape, dtype=bool),
+                                       iterations=solve.ROOT_ITERATIONS)
+    holding = keeps_old(circuit, voltages, rows, converged)
+    if not holding.all():
+        write = WRITES[int(np.flatnonzero(~holding)[0])]
+        raise CycleError(f"{cell} at {vdd:g} V: WWL alone writes '{write}' with both write bitlines at VDD")
+
+    good, bad = np.full(count, vdd), np.full(count, np.nan)
+    for step in range(1, int(round(vdd / SWEEP_STEP)) + 1):
+        active = np.flatnonzero(np.isnan(bad))
+        if not active.size:
+            break
+        level = max(0.0, vdd - step * SWEEP_STEP)
+        for row in active:
+            lines[row][row] = level
+        found, converged = solve.newton(circuit, voltages[active], active, np.zeros((len(active), starts.shape[1]),
+                                                                                    dtype=bool))
+        holds_here = keeps_old(circuit, found, active, converged)
+        voltages[active[holds_here]] = found[holds_here]
+        good[active[holds_here]] = level
+        bad[active[~holds_here]] = level
+    if np.isnan(bad).any():
+        write = WRITES[int(np.flatnonzero(np.isnan(bad))[0])]
+        raise CycleError(f"{cell} at {corner(kit_name).name} and {vdd:g} V: a write of '{write}' does not flip the "
+                         f"cell even with {WRITTEN_BITLINE[write].upper()} at VSS")
+
+    for _ in range(BISECTIONS):
+        middle = (good + bad) / 2
+        for row in rows:
+            lines[row][row] = middle[row]
+        found, converged = solve.newton(circuit, voltages, rows, np.zeros(starts.shape, dtype=bool))
+        holds_here = keeps_old(circuit, found, rows, converged)
+        voltages[holds_here] = found[holds_here]
+        good = np.where(holds_here, middle, good)
+        bad = np.where(holds_here, bad, middle)
+    return {write: float(bad[row]) for row, write in enumerate(WRITES)}
+
+
+def keeps_old(circuit, voltages, rows, converged):
+    """Whether each row is a stable DC root that still holds the old state of its write."""
+    q, qb = circuit.unknown.index("q"), circuit.unknown.index("qb")
+    old_one = np.array([solve.OPPOSITE[WRITES[row]] == "1" for row in rows])
+    stable = solve.unstable(circuit, voltages, rows) <= solve.UNSTABLE_SIEMENS
+    return converged & stable & ((voltages[:, q] > voltages[:, qb]) == old_one)
+
+
+def read_current(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
+    """(current drawn from RBL in A, levels) of a cell that holds '0' at its settled level, with RWL and RBL at
+    VDD and the hold bias otherwise, at the cycle corner."""
+    vdd = design(kit_name).vdd
+    fixed = hold_bias(vdd, 1) | {"rwl": np.full(1, vdd)}
+    circuit, _ = circuit_of(kit_name, cell, sizes, folder, fixed)
+    start = old_state(circuit.unknown, vdd, "1")[None]
+    high = circuit.unknown.index("qb")
+    root = settled(circuit, start, np.arange(1), [high])[0]
+    levels = dict(zip(circuit.unknown, (float(value) for value in root)))
+    if levels["qb"] <= levels["q"]:
+        raise solve.SolveError(f"{cell} loses its '0' while it is read at {vdd:g} V: {solve.describe(circuit, root)}")
+    total, _ = circuit.flows(root[None], np.arange(1))
+    return float(total["rbl"][0]), levels
+
+
+def node_capacitance(kit_name, circuit, instances, folder=tables.TABLES):
+    """The capacitance in F of each unknown node, the sum of the terminal capacitances of the devices on it."""
+    place = corner(kit_name)
+    found = np.zeros(len(circuit.unknown))
+    for drain, gate, source, _, device, w, l in instances.values():
+        values = capacitance.load(kit_name, device, place, folder).of(float(w), float(l))
+        for net, terminal in ((drain, "drain"), (gate, "gate"), (source, "source")):
+            if net in circuit.unknown:
+                found[circuit.unknown.index(net)] += values[terminal]
+    return found
+
+
+def ramp(time, start, edge, low, high):
+    """The level at time of a linear edge from low to high that begins at start."""
+    fraction = np.clip((time - start) / edge, 0.0, 1.0)
+    return low + (high - low) * fraction
+
+
+def waveforms(chosen, time):
+    """(WWL, WWLB, written bitline) of the write pulse at time, in V."""
+    start, edge = chosen.start_ns * 1e-9, chosen.edge_ns * 1e-9
+    end = start + chosen.write_pulse_ns * 1e-9
+    vdd = chosen.vdd
+    word = ramp(time, start, edge, 0.0, vdd) - ramp(time, end, edge, 0.0, vdd)
+    bitline = vdd - ramp(time, start, edge, 0.0, vdd) + ramp(time, end + edge, edge, 0.0, vdd)
+    return word, vdd - word, bitline
+
+
+def breakpoints(chosen):
+    start, edge = chosen.start_ns * 1e-9, chosen.edge_ns * 1e-9
+    return sorted({start, start + edge, chosen.measured_at})
+
+
+def written_level(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
+    """{write: (level of the written high node at the end of the write pulse, that of the low node)} at the cycle
+    corner, for each write from the settled old state, by backward-Euler steps with each node's capacitance."""
+    chosen = design(kit_name)
+    vdd = chosen.vdd
+    count = len(WRITES)
+    fixed = hold_bias(vdd, count)
+    circuit, instances = circuit_of(kit_name, cell, sizes, folder, fixed)
+    unknown = circuit.unknown
+    rows = np.arange(count)
+    starts = np.stack([old_state(unknown, vdd, write) for write in WRITES])
+    highs = [unknown.index(solve.HIGH_NODE[solve.OPPOSITE[write]]) for write in WRITES]
+    voltages = settled(circuit, starts, rows, highs)
+    for row, write in enumerate(WRITES):
+        old = solve.OPPOSITE[write]
+        if (voltages[row, unknown.index("qb")] > voltages[row, unknown.index("q")]) != (old == "0"):
+            raise solve.SolveError(f"{cell} does not hold '{old}' at {vdd:g} V before the write: "
+                                   f"{solve.describe(circuit, voltages[row])}")
+    nodes = np.repeat(node_capacitance(kit_name, circuit, instances, folder)[None], count, axis=0)
+
+    time, step, taken = 0.0, FIRST_STEP, 0
+    marks = breakpoints(chosen)
+    held = np.zeros(voltages.shape, dtype=bool)
+    end = chosen.measured_at
+    while end - time > SAME_TIME:
+        if taken >= TRANSIENT_STEPS:
+            raise CycleError(f"{cell}: the write transient reached only {time * 1e9:.4g} ns in {TRANSIENT_STEPS} steps")
+        following = next(mark for mark in marks if mark - time > SAME_TIME)
+        length = min(step, following - time)
+        word, bar, bitline = waveforms(chosen, time + length)
+        circuit.fixed["wwl"][:] = word
+        circuit.fixed["wwlb"][:] = bar
+        for row, write in enumerate(WRITES):
+            for line in ("wbl", "wblb"):
+                circuit.fixed[line][row] = bitline if line == WRITTEN_BITLINE[write] else vdd
+        found, converged = solve.newton(circuit, voltages, rows, held, voltages, np.full(count, length),
+                                        capacitance=nodes)
+        taken += 1
+        move = np.abs(found - voltages).max()
+        if not converged.all() or move > LARGEST_MOVE:
+            step = length / 2
+            if step < solve.SHORTEST_STEP:
+                raise CycleError(f"{cell}: no step of the write transient converges at {time * 1e9:.4g} ns")
+            continue
+        voltages, time = found, time + length
+        step = min(LONGEST_STEP, length * 2) if move < SMALL_MOVE else length
+
+    levels = {}
+    for row, write in enumerate(WRITES):
+        high, low = solve.HIGH_NODE[write], solve.LOW_NODE[write]
+        levels[write] = (float(voltages[row, unknown.index(high)]), float(voltages[row, unknown.index(low)]))
+    return levels
+
+
+def predict(kit_name, sizes=None, folder=tables.TABLES):
+    """The figures of qsram9t that verification compares with ngspice, keyed as verify keys them."""
+    margins = write_margin(kit_name, sizes, folder)
+    current, _ = read_current(kit_name, sizes, folder)
+    levels = written_level(kit_name, sizes, folder)
+    return {"write_margin_0": margins["0"], "write_margin_1": margins["1"], "read_current": current,
+            "written_level_0": levels["0"][0], "written_level_1": levels["1"][0]}

@@ -6,8 +6,9 @@ stile-sizer sizes, draws and signs off a 9T quasi-static RAM cell on SKY130. The
 
 | block | contents | state |
 |---|---|---|
-| qsram9t | the 9T cell, hand sizes | drawn, extracted and signed off by `signoff` |
+| qsram9t | the 9T cell, sized by `stile-sizer size` | drawn, extracted and signed off by `signoff` |
 | sram8t | the 8T reference, every device 0.42 by 0.15 um | drawn, extracted and signed off by `signoff` |
+| sram8t_same | the 8T circuit with M1 to M8 at qsram9t's sizes, which it reads from qsram9t's sizes file | drawn, extracted and signed off by `signoff` |
 | sense_amp | StrongARM latch comparing RBL with VREF | not built |
 | read_column16 | 16 cells on one RBL with precharge and one sense_amp | not built |
 | qsram8x8 | 8 by 8 array with precharge, write drivers and sense amplifiers | not built |
@@ -31,21 +32,21 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3.11 or later, the 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment, runs `make sizing`, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
-| `make sizing` | sweeps every device of both kits at the six corners into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`) and compares them with ngspice for the committed cell and the ratio-held case (`stile-sizer verify`), printing each report; this is the main job |
+| `make sizing` | sweeps every device of both kits at every corner into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`), sizes qsram9t again and fails unless the result equals the committed sizes file (`stile-sizer size --check`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`), and compares the holds and the write and read figures at 0.8 V with ngspice for the committed cell and the ratio-held case (`stile-sizer verify`), printing each report; this is the main job |
 | `make check` | runs pytest with one worker per core (`CORES`, by default what `nproc` gives), then `make sizing`, the build and sign-off; this is the test command of CI |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is printed by CI.
 
-Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-off report to `build/signoff/qsram/report.json`. A device table is rerun only when its deck or a file of the kit's models has changed. Its file, `build/tables/KIT/DEVICE/PROCESS_TEMP.npz`, holds the key of both, and the fit is written beside it as `PROCESS_TEMP.fit.json`.
+Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-off report to `build/signoff/qsram/report.json`. A device table is rerun only when its deck or a file of the kit's models has changed. Its file, `build/tables/KIT/DEVICE/PROCESS_TEMP.npz`, holds the key of both, and the fit is written beside it as `PROCESS_TEMP.fit.json`. The terminal capacitances of the write transient, measured at the cycle's corner and supply, are written beside them as `PROCESS_TEMP_VDDV.caps.json`. `stile-sizer size --kit sky130` writes `cells/sky130/qsram9t.sizes.json`, which is committed with the netlists and layout that it changes.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| `stile_sizer/` | kits, ngspice runner, device tables, subthreshold fit, device query, hold-state solver and its verification, netlists, layout generators, bench post-processing, command line |
-| `benchmarks/` | the speed of a solve against ngspice |
-| `cells/sky130/` | netlist templates and the committed sizes files |
+| `stile_sizer/` | kits, ngspice runner, device tables, subthreshold fit, device query, hold-state solver, write and read figures, optimiser, their verification, netlists, layout generators, bench post-processing, command line |
+| `benchmarks/` | the speed of a solve and of an optimiser trial against ngspice |
+| `cells/sky130/` | netlist templates, the committed sizes files, the sizer's settings, its own corner and the write and read cycle at 0.8 V |
 | `benches/` | ngspice decks for sign-off, and the hold biases that `stile-sizer verify` shares with them |
 | `signoff/` | the configurations, which also hold each kit's simulator floors, the copies of the locked limits, and the list of open items |
 | `tests/` | pytest, with own inputs in `tests/cases` and planted bugs in `tests/faults` |
-| `doc/` | the sizing study, the design review table and the budget |
+| `doc/` | the datasheet, the sizing study, the design review table and the budget |
