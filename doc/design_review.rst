@@ -20,7 +20,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - Gated by QB, a p-channel M9 is diode-connected in hold '0', so the planted M4 swap cannot fail hold0_qb, and in hold '1' it conducts and cuts no leakage.
      - serious
      - M9 is gated by WWLB in the netlist template and the layout generator, so it is off in both hold states and on only while its row is written.
-     - The faults m4_lvt_layout (caught by lvs) and m4_lvt (caught by hold0_qb at 0.539 of VDD at sf). The study of the four forms of M9 is not built.
+     - The faults m4_lvt_layout (caught by lvs) and m4_lvt (caught by hold0_qb at 0.539 of VDD at sf, for the sized cell in the ``.ci/run`` of commit 0055a08). The study of the four forms of M9 is not built.
    * - R2
      - The default gmin and abstol read a 29 fA device as 1.23 pA and pull hold1_ratio toward 1.
      - serious
@@ -75,7 +75,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - Nothing held a stored '1', while the optimiser would be rewarded for weakening it.
      - serious
      - The project's rows hold1_q and hold1_q_mismatch hold the settled hold-'1' Q at 0.65 of VDD or more, and the leak bench withholds its figures from a cell that has lost its state.
-     - hold1_q (worst 0.981 of VDD, at sf) and hold1_q_mismatch (worst 0.995 of 40) in every sign-off run, and ``test_leak_refuses_a_lost_state``. The solver predicts the settled hold-'1' Q beside hold-'0' QB, and ``stile-sizer verify`` compares both with ngspice at six corners on the committed cell and the ratio-held case (every held row within 0.82 mV and a leakage factor of 1.001 in the ``.ci/run`` of commit 82f2310). The optimiser, which must hold the same bound, is not built.
+     - hold1_q and hold1_q_mismatch in every sign-off run (worst 0.998 of VDD at sf and 1.000 of 40 for the sized cell in the ``.ci/run`` of commit 0055a08), and ``test_leak_refuses_a_lost_state``. The solver predicts the settled hold-'1' Q beside hold-'0' QB, and ``stile-sizer verify`` compares both with ngspice at every corner on the committed cell and the ratio-held case. The optimiser holds the hold-'1' Q as it holds the hold-'0' QB, at 0.65 VDD plus 30 mV at every corner under both biases (``test_hold_verdict_takes_the_lowest_level_in_either_order``).
    * - S2
      - A write to another row leaves one write bitline at VSS, but every hold was sized with both at VDD.
      - serious

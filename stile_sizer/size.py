@@ -228,7 +228,8 @@ class Sizer:
         # The area is known at once, and a trial whose cell is too large is solved no further. The constraints
         # that were not evaluated then count as unmet by one unit, which also ranks the trial below any that was.
         if verdicts["area"].value > 0:
-            unmet = {name: Verdict(1.0, "not evaluated, the area is unmet", False) for name in CONSTRAINTS if name != "area"}
+            unmet = {name: Verdict(1.0, "not evaluated, the area is unmet", False)
+                     for name in CONSTRAINTS if name != "area"}
             return Evaluation(math.inf, "not solved", verdicts | unmet, {})
         found, levels = [], []
         for corner in self.corners:
@@ -288,7 +289,8 @@ def feasible(evaluation):
 
 
 def optimise(kit_name, setting, folder=tables.TABLES, echo=print):
-    """Run the study and return (picked sizes, its Evaluation, every (trial number, Evaluation))."""
+    """Run the study and return (the best feasible trial's number, its sizes, its Evaluation, and every
+    (trial number, Evaluation, sizes) in the order run)."""
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)

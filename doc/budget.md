@@ -47,14 +47,37 @@ On 8 cores the ngspice runs alone took 5.43 core-minutes for SKY130 and 1.98 for
 | `signoff run signoff/qsram.toml`, whole | 1.38 | 0.31 | 1.44 | 0.85 |
 | whole script | 11.05 | 2.71 | 10.60 | 5.85 |
 
+## Optimiser and the write and read figures
+
+`make sizing` also sizes qsram9t again with `stile-sizer size --check`, builds the seventh corner sf_hot and the capacitances of the write transient, and verifies the write and read figures at 0.8 V. The figures below come from `.ci/run` on commit 0055a08, in a fresh clone with an empty HOME, once with the machine's 8 cores and once under `taskset -c 0,1`. Every table was rebuilt in both runs.
+
+| stage | core-minutes, 8 cores | wall minutes, 8 cores | core-minutes, 2 cores | wall minutes, 2 cores |
+|---|---|---|---|---|
+| system packages (apt) | 0.05 | 0.06 | 0.04 | 0.04 |
+| Python environment (pip) | 0.44 | 0.45 | 0.32 | 0.34 |
+| pytest, 318 tests | 2.82 | 0.64 | 2.42 | 1.28 |
+| `stile-sizer tables --kit sky130`, 28 decks and the capacitances | 6.19 | 1.00 | 6.75 | 3.49 |
+| `stile-sizer fit --kit sky130` | 0.50 | 0.08 | 0.38 | 0.20 |
+| `stile-sizer tables --kit ihp-sg13g2` | 2.39 | 0.47 | 1.89 | 0.98 |
+| `stile-sizer fit --kit ihp-sg13g2` | 0.26 | 0.05 | 0.14 | 0.08 |
+| `stile-sizer size --kit sky130 --check`, 150 trials | 10.63 | 10.61 | 9.86 | 9.86 |
+| `stile-sizer solve --kit sky130`, both cells at seven corners | 0.20 | 0.18 | 0.24 | 0.24 |
+| `stile-sizer verify`, sized qsram9t, seven decks and the write and read decks | 1.46 | 0.71 | 1.53 | 1.01 |
+| `stile-sizer verify`, ratio-held case | 1.41 | 0.64 | 1.09 | 0.71 |
+| netlists and layouts | 0.09 | 0.04 | 0.05 | 0.04 |
+| `signoff run signoff/qsram.toml`, whole | 2.47 | 0.57 | 2.02 | 1.19 |
+| whole script | 28.43 | 15.49 | 26.38 | 19.47 |
+
+The optimiser runs its trials one after another, as its single worker requires, so its wall time does not shrink with cores. It takes 10.6 core-minutes, 4.2 s a trial.
+
 ## Against the budget
 
 The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the first run above. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.
 
 | line | budget, core-minutes | measured, core-minutes | measured, wall minutes | measured by |
 |---|---|---|---|---|
-| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 9.60 | 2.38 | system packages, Python environment, pytest and the stages of `make sizing` up to verify, on commit 82f2310 with 8 cores; the mismatch acceptance is not built |
-| layouts and netlists | 2 | 0.01 | 0.01 | the stage above |
+| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 26.35 | 14.89 | system packages, Python environment, pytest and the stages of `make sizing` from the tables to verify, on commit 0055a08 with 8 cores; over its line, mostly by the optimiser's 10.63, which the line did not foresee; the mismatch acceptance is not built |
+| layouts and netlists | 2 | 0.09 | 0.04 | the netlists and layouts stage of the same run |
 | signoff: DRC, LVS and extraction of five blocks | 8 | 0.11 | 0.06 | `--only drc,lvs,pex`, on qsram9t and sram8t, the two blocks built |
 | signoff: hold, leak and access at six corners, the 40-sample hold row and the 0.6 V stretch row | 12 | 1.13 | 0.18 | `--only spec`; the access bench is not built |
 | signoff: offset, 2 x 40 samples with trim searches | 10 | | | not built |

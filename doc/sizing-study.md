@@ -33,6 +33,15 @@ The tables below were printed by `stile-sizer fit` in `make sizing`, run by `.ci
 | pfet_01v8 | ff_hot | 48 | 0.509 | 7/0.15 | 0.1, 1.2, 0 |
 | pfet_01v8_lvt | ff_hot | 42 | 0.331 | 3/0.35 | -0.17, 1.1, 0.1 |
 
+The sizer's own corner sf_hot was added later. Its rows below were printed by the same command in the `.ci/run` of commit 0055a08.
+
+| device | corner | sizes | worst, decades | at W/L, um | at Vgs, Vds, Vsb, V |
+|---|---|---|---|---|---|
+| nfet_01v8 | sf_hot | 48 | 0.195 | 5/0.15 | 0.1, 1.2, 0 |
+| nfet_01v8_lvt | sf_hot | 40 | 0.232 | 5/0.15 | -0.4, 0.3, 0.9 |
+| pfet_01v8 | sf_hot | 48 | 0.258 | 7/0.15 | 0.1, 1.2, 0 |
+| pfet_01v8_lvt | sf_hot | 42 | 0.279 | 0.42/0.35 | 0.08, 1.2, 0 |
+
 ### SG13G2
 
 | device | corner | sizes | worst, decades | at W/L, um | at Vgs, Vds, Vsb, V |
@@ -54,7 +63,7 @@ The law holds best on the sizes that the cells use. On the minimum-width sizes o
 
 ## Device tables
 
-`stile-sizer tables --kit KIT` sweeps every device that the cells use, at every size the sizer may choose, at the six corners of the locked limits. On SKY130 these sizes are the model bins of the kit, each drawn at its least W and L, so that nfet_01v8 and pfet_01v8 have 48 sizes, nfet_01v8_lvt 40 and pfet_01v8_lvt 42. The SG13G2 models are not binned, so their valid range is tabled at W of 0.15, 0.3, 0.5, 1 and 3 um and L of 0.13, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um.
+`stile-sizer tables --kit KIT` sweeps every device that the cells use, at every size the sizer may choose, at the six corners of the locked limits and, on SKY130, at the sizer's own corner sf_hot (sf, 85 °C, 1.2 V) of `cells/sky130/corners.toml`. On SKY130 these sizes are the model bins of the kit, each drawn at its least W and L, so that nfet_01v8 and pfet_01v8 have 48 sizes, nfet_01v8_lvt 40 and pfet_01v8_lvt 42. The SG13G2 models are not binned, so their valid range is tabled at W of 0.15, 0.3, 0.5, 1 and 3 um and L of 0.13, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um.
 
 | axis | range | step |
 |---|---|---|
@@ -136,46 +145,60 @@ Each message names the cell, corner, state, bias and start, and for a point outs
 
 ## Verification against ngspice
 
-`stile-sizer verify --kit sky130 --sizes FILE` writes one deck per corner holding twelve cells, every state, bias and opposite write of qsram9t and sram8t, each with its own supply and bitline sources. The word lines, the data and left-low bitline drives and the checkpoints come from the include of the hold benches, so the verify decks and the benches share one copy of the waveforms. Each deck runs twice, written and then with every high node started at 0.65 VDD, with one ngspice thread and a run folder of its own. A row is decided only when both runs settle as the hold benches require, with the last decade under 1 mV, the started run beginning within 10 mV of 0.65 VDD and ending within 1 mV of the written run.
+`stile-sizer verify --kit sky130 --sizes FILE` compares the holds at every corner and the write and read figures at 0.8 V with ngspice. For the holds it writes one deck per corner holding twelve cells, every state, bias and opposite write of qsram9t and sram8t, each with its own supply and bitline sources. The word lines, the data and left-low bitline drives and the checkpoints come from the include of the hold benches, so the verify decks and the benches share one copy of the waveforms. Each deck runs twice, written and then with every high node started at 0.65 VDD, with one ngspice thread and a run folder of its own. A row is decided only when both runs settle as the hold benches require, with the last decade under 1 mV, the started run beginning within 10 mV of 0.65 VDD and ending within 1 mV of the written run.
 
 A row passes when Q, QB and VV each lie within 30 mV of the prediction and the leakage within a factor of 1.5 either way. A state that one side loses and the other keeps is a miss, and a row that ngspice leaves undecided is a miss. The command fails when a row misses and the case is not listed in `signoff/pending` as `sizer:verify:NAME`, and also when a listed case no longer misses.
 
-The tables below were printed by `make sizing` in the `.ci/run` of commit 82f2310, in a fresh clone with an empty HOME. Levels are in volts, leakage in picoamperes.
+The write and read figures of the section "Write and read at 0.8 V" pass when each write margin and written level lies within 50 mV of the prediction and the read current within 20%, and a miss is listed as for the holds.
 
-### Committed qsram9t
+The tables below were printed by `make sizing` in the `.ci/run` of commit 0055a08, in a fresh clone with an empty HOME. Levels are in volts, leakage in picoamperes.
+
+### Sized qsram9t
 
 | corner | state | bias | predicted Q, QB, VV (V) | simulated Q, QB, VV (V) | state | leakage, predicted (pA) | leakage, simulated (pA) | largest node difference (mV) | leakage factor |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | '0' | high | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 7.411 | 7.41 | 0.04 (VV) | 1.000 |
-| tt | '0' | low | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 7.42 | 7.419 | 0.04 (VV) | 1.000 |
-| tt | '1' | high | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 7.409 | 7.408 | 0.04 (VV) | 1.000 |
-| tt | '1' | low | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 7.418 | 7.417 | 0.04 (VV) | 1.000 |
-| ss | '0' | high | 0.000, 1.198, 1.198 | 0.000, 1.198, 1.198 | held/held | 0.5941 | 0.5938 | 0.06 (VV) | 1.000 |
-| ss | '0' | low | 0.000, 1.198, 1.198 | 0.000, 1.198, 1.198 | held/held | 0.5844 | 0.5841 | 0.06 (QB) | 1.001 |
-| ss | '1' | high | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 0.5941 | 0.5938 | 0.06 (VV) | 1.000 |
-| ss | '1' | low | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 0.5844 | 0.5841 | 0.06 (VV) | 1.000 |
-| ff | '0' | high | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 82.3 | 82.29 | 0.02 (VV) | 1.000 |
-| ff | '0' | low | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 82.5 | 82.5 | 0.02 (VV) | 1.000 |
-| ff | '1' | high | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 82.26 | 82.26 | 0.02 (VV) | 1.000 |
-| ff | '1' | low | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 82.47 | 82.46 | 0.02 (VV) | 1.000 |
-| sf | '0' | high | 0.000, 1.177, 1.177 | 0.000, 1.177, 1.177 | held/held | 1.426 | 1.427 | 0.41 (QB) | 1.000 |
-| sf | '0' | low | 0.000, 1.155, 1.155 | 0.000, 1.155, 1.155 | held/held | 1.794 | 1.795 | 0.59 (VV) | 1.001 |
-| sf | '1' | high | 1.177, 0.000, 1.177 | 1.177, 0.000, 1.177 | held/held | 1.346 | 1.347 | 0.41 (Q) | 1.000 |
-| sf | '1' | low | 1.155, 0.000, 1.155 | 1.155, 0.000, 1.155 | held/held | 1.714 | 1.715 | 0.59 (VV) | 1.001 |
-| fs | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 230.4 | 230.4 | 0.02 (VV) | 1.000 |
-| fs | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 230.4 | 230.4 | 0.02 (VV) | 1.000 |
-| fs | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 230.4 | 230.4 | 0.02 (VV) | 1.000 |
-| fs | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 230.4 | 230.4 | 0.02 (VV) | 1.000 |
-| ff_hot | '0' | high | 0.000, 1.198, 1.198 | 0.000, 1.198, 1.198 | held/held | 1793 | 1794 | 0.05 (QB) | 1.000 |
-| ff_hot | '0' | low | 0.000, 1.198, 1.198 | 0.000, 1.198, 1.198 | held/held | 1800 | 1800 | 0.05 (QB) | 1.000 |
-| ff_hot | '1' | high | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 1792 | 1792 | 0.05 (Q) | 1.000 |
-| ff_hot | '1' | low | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 1798 | 1799 | 0.05 (Q) | 1.000 |
+| tt | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 2.773 | 2.772 | 0.01 (VV) | 1.000 |
+| tt | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 2.782 | 2.781 | 0.01 (VV) | 1.000 |
+| tt | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1763 | 0.1764 | 0.00 (VV) | 1.000 |
+| tt | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.3472 | 0.3473 | 0.00 (VV) | 1.000 |
+| ss | '0' | high | 0.000, 1.197, 1.197 | 0.000, 1.197, 1.197 | held/held | 0.8615 | 0.8613 | 0.05 (VV) | 1.000 |
+| ss | '0' | low | 0.000, 1.197, 1.197 | 0.000, 1.197, 1.197 | held/held | 0.8517 | 0.8516 | 0.05 (QB) | 1.000 |
+| ss | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.0919 | 0.09191 | 0.01 (VV) | 1.000 |
+| ss | '1' | low | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 0.1884 | 0.1884 | 0.03 (Q) | 1.000 |
+| ff | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 13.79 | 13.78 | 0.00 (QB) | 1.000 |
+| ff | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 13.99 | 13.99 | 0.00 (QB) | 1.000 |
+| ff | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.6824 | 0.6824 | 0.00 (VV) | 1.000 |
+| ff | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.98 | 0.98 | 0.00 (Q) | 1.000 |
+| sf | '0' | high | 0.000, 1.177, 1.177 | 0.000, 1.178, 1.178 | held/held | 1.666 | 1.666 | 0.39 (VV) | 1.000 |
+| sf | '0' | low | 0.000, 1.155, 1.155 | 0.000, 1.156, 1.156 | held/held | 2.032 | 2.033 | 0.59 (VV) | 1.000 |
+| sf | '1' | high | 1.197, 0.000, 1.197 | 1.197, 0.000, 1.197 | held/held | 0.5923 | 0.5922 | 0.00 (VV) | 1.000 |
+| sf | '1' | low | 1.144, 0.000, 1.144 | 1.144, 0.000, 1.144 | held/held | 1.574 | 1.574 | 0.81 (VV) | 1.000 |
+| fs | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 41.7 | 41.7 | 0.00 (VV) | 1.000 |
+| fs | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 41.69 | 41.69 | 0.00 (VV) | 1.000 |
+| fs | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.699 | 1.699 | 0.00 (VV) | 1.000 |
+| fs | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.72 | 1.72 | 0.00 (VV) | 1.000 |
+| ff_hot | '0' | high | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 516.9 | 516.9 | 0.02 (QB) | 1.000 |
+| ff_hot | '0' | low | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 523.4 | 523.4 | 0.02 (QB) | 1.000 |
+| ff_hot | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 37.31 | 37.3 | 0.00 (Q) | 1.000 |
+| ff_hot | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 44.68 | 44.68 | 0.00 (Q) | 1.000 |
+| sf_hot | '0' | high | 0.000, 1.184, 1.184 | 0.000, 1.184, 1.184 | held/held | 44.29 | 44.3 | 0.00 (VV) | 1.000 |
+| sf_hot | '0' | low | 0.000, 1.175, 1.175 | 0.000, 1.175, 1.175 | held/held | 54.28 | 54.31 | 0.02 (VV) | 1.001 |
+| sf_hot | '1' | high | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 15.31 | 15.31 | 0.04 (VV) | 1.000 |
+| sf_hot | '1' | low | 1.184, 0.000, 1.184 | 1.184, 0.000, 1.184 | held/held | 35.12 | 35.12 | 0.01 (VV) | 1.000 |
 
-The 24 rows of sram8t in the same run agree within 0.005 mV and 0.1% in leakage. The solver gives a hold-'1' leakage ratio of qsram9t to sram8t of 0.993 at tt and 0.991 at ff_hot on the schematic, against 1.019 and 0.991 for the extracted cells in sign-off. The header M9 of the hand sizes leaks as much as the cell, so the ratio stays near 1.
+The 28 rows of sram8t in the same run agree within 0.005 mV and 0.1% in leakage. The solver gives a hold-'1' leakage ratio of qsram9t to sram8t of 0.0236 at tt, 0.0206 at ff_hot and 0.354 at sf_hot on the schematic, against 0.0127, 0.0214 and 0.375 for the extracted cells in sign-off.
+
+| figure | predicted | simulated | difference |
+|---|---|---|---|
+| write margin, write of '0' | 0.2163 V | 0.2110 V | +5.27 mV |
+| write margin, write of '1' | 0.1756 V | 0.1624 V | +13.25 mV |
+| read current | 1.081 uA | 1.092 uA | -1.06% |
+| written level, write of '0' | 0.7993 V | 0.7998 V | -0.53 mV |
+| written level, write of '1' | 0.8000 V | 0.8000 V | 0.00 mV |
 
 ### Ratio-held case
 
-The case `tests/cases/qsram9t_ratio_held.sizes.json` has a 0.42 by 4 um M9 and every other device at its minimum. Its high node settles at 0.795 V at tt. At sf, where the p-channel devices are slow and the n-channel devices fast, M9 no longer holds VV against the pull-downs, both writes end at one root with Q and QB near 40 mV, and the cell stores nothing. The solver predicts the loss at that corner and ngspice shows it.
+The case `tests/cases/qsram9t_ratio_held.sizes.json` has a 0.42 by 4 um M9 and every other device at its minimum. Its high node settles at 0.795 V at tt. At sf, where the p-channel devices are slow and the n-channel devices fast, M9 no longer holds VV against the pull-downs, both writes end at one root with Q and QB near 40 mV, and the cell stores nothing. The solver predicts the loss at sf and sf_hot and ngspice shows it.
 
 | corner | state | bias | predicted Q, QB, VV (V) | simulated Q, QB, VV (V) | state | leakage, predicted (pA) | leakage, simulated (pA) | largest node difference (mV) | leakage factor |
 |---|---|---|---|---|---|---|---|---|---|
@@ -203,8 +226,20 @@ The case `tests/cases/qsram9t_ratio_held.sizes.json` has a 0.42 by 4 um M9 and e
 | ff_hot | '0' | low | 0.000, 0.719, 0.719 | 0.000, 0.718, 0.718 | held/held | 210.8 | 210.9 | 0.76 (QB) | 1.000 |
 | ff_hot | '1' | high | 0.723, 0.000, 0.723 | 0.722, 0.000, 0.722 | held/held | 209.3 | 209.3 | 0.76 (Q) | 1.000 |
 | ff_hot | '1' | low | 0.719, 0.000, 0.719 | 0.718, 0.000, 0.718 | held/held | 209.4 | 209.4 | 0.76 (Q) | 1.000 |
+| sf_hot | '0' | high | 0.039, 0.039, 0.151 | 0.039, 0.039, 0.151 | lost/lost | 17.28 | 17.29 |  |  |
+| sf_hot | '0' | low | 0.068, 0.000, 0.139 | 0.068, 0.000, 0.140 | lost/lost | 10.58 | 10.58 |  |  |
+| sf_hot | '1' | high | 0.039, 0.039, 0.151 | 0.039, 0.039, 0.151 | lost/lost | 17.28 | 17.29 |  |  |
+| sf_hot | '1' | low | 0.000, 0.068, 0.139 | 0.000, 0.068, 0.140 | lost/lost | 12.44 | 12.43 |  |  |
 
-Its hold-'1' leakage at tt is 0.591 pA predicted and simulated, 0.079 times that of sram8t.
+Its hold-'1' leakage at tt is 0.591 pA predicted and simulated, 0.079 times that of sram8t. Its 4 um M9 charges the written node slowly, so it also tests the written-level prediction.
+
+| figure | predicted | simulated | difference |
+|---|---|---|---|
+| write margin, write of '0' | 0.1370 V | 0.1308 V | +6.23 mV |
+| write margin, write of '1' | 0.1370 V | 0.1299 V | +7.09 mV |
+| read current | 6.568 nA | 6.656 nA | -1.33% |
+| written level, write of '0' | 0.7832 V | 0.7683 V | +14.93 mV |
+| written level, write of '1' | 0.7950 V | 0.7815 V | +13.49 mV |
 
 ### Speed
 
@@ -216,3 +251,85 @@ Its hold-'1' leakage at tt is 0.591 pA predicted and simulated, 0.079 times that
 | median | 2.13 s | 24.24 s |
 
 The ratio does not count the tables, which cost 4.34 core-minutes for SKY130 in the same commit's `.ci/run` and serve every solve after them.
+
+`benchmarks/trial_speed.py` times one trial of the optimiser on a candidate, the holds at the seven corners and the write and read figures at 0.8 V, against ngspice on the same candidate, the qsram9t half of the seven verify decks and the two decks of the write and read figures, run one after another on one thread. In one run on commit 0055a08, pinned to one core while a clone of the same commit ran its `.ci/run` on the other cores, the trial on the committed cell took 11.02 s and ngspice 48.67 s, a ratio of 4.4. A trial that fails the area or a hold stops early, and the 150 trials of the optimiser took 632 s in all in that `.ci/run`, 4.2 s a trial.
+
+## Write and read at 0.8 V
+
+The array is written and read at 0.8 V, and its slowest corner there is ss at 27 °C. The cycle's design values are set once in `cells/sky130/cycle.toml` and stated in the datasheet. The sizer predicts three figures of qsram9t there from the tables, and `stile-sizer verify` measures each with ngspice. Each figure is taken for both writes, a '0' written into a cell that holds '1' through WBL and a '1' written into a cell that holds '0' through WBLB, and the worse of the two is the cell's.
+
+| figure | definition | predicted by | ngspice run |
+|---|---|---|---|
+| write margin | the highest level of the written bitline at which the cell flips, with WWL at VDD and WWLB at VSS, from the old state | the old state followed as a DC root while the bitline falls in 10 mV steps, then six halvings of the step at which it is lost | the bitline ramped from VDD to VSS over 10 us, taken where Q crosses QB |
+| read current | the current drawn from RBL at VDD with RWL at VDD, by a cell that holds '0' at its settled level under the hold bias | the settled root of hold '0' with RWL high | an operating point from a node set of the state |
+| written level | the level of the written high node when WWL falls through half of VDD at the end of the write pulse, from the settled old state | backward-Euler steps with each node's capacitance | a transient from the operating point of the old state |
+
+During the pulse WWL and WWLB switch together with edges of 0.1 ns, and the written bitline falls with WWL and returns once WWL is low. The written high node is charged through M9 and its pull-up, and M9 turns off when the pulse ends, so a weak header leaves the node part-way.
+
+The written-level prediction needs the capacitance of Q, QB, VV and RN. `stile-sizer tables` measures the gate and drain capacitance of every tabled size at the cycle's corner and supply, each as the mean of six small-signal points with the gate at VSS, half of VDD and VDD and the drain at VSS and VDD. A node's capacitance is the sum over the terminals on it, the source taken equal to the drain. The overlap coupling between the word line and the storage nodes is left out.
+
+The written-level deck integrates with gear. With the trapezoidal rule it stops within its first picoseconds at the project's floors, with a timestep too small on the branch of a word-line source.
+
+## Optimiser
+
+`stile-sizer size --kit sky130` chooses the bin of each of the nine devices with optuna's TPESampler, a fixed seed, one worker and a fixed number of trials. The settings are in `cells/sky130/qsram9t.sizing.toml`. Each device's choice is one categorical parameter over the tabled bins up to its largest W and L. Widths of 1 um, or 0.5 um lengths in both columns of the latch, take the cell past its area limit on their own, so the choices stop at 0.55 um wide and 0.5 um long, and M9 at 1.5 um long, since its length only stretches the header row. The first trial has every device at its smallest bin.
+
+The objective is the larger of the predicted hold-'1' leakage ratios against sram8t at tt and ff_hot, with the bitlines high. Every constraint but the leakage has a margin equal to the tolerance within which verification holds its figure to ngspice, so that a prediction that meets its limit with margin meets it in ngspice too. With the leakage tolerance of 1.5 as its margin, no trial of 150 met the leakage constraint, the least violated reaching 0.354 against 0.333. Its margin is therefore 1.2, several times the 3% by which the extracted ratio has stood above the prediction (0.524 against 0.511 for the first sized cell at sf_hot).
+
+| constraint | limit | margin | evaluated at |
+|---|---|---|---|
+| hold0, hold1 | the high node of each state at or above 0.65 VDD | 30 mV | every corner, both bitline biases |
+| leakage | hold-'1' leakage ratio against sram8t at most 0.5 | a factor of 1.2 | sf_hot, the sizer's own corner |
+| area | the generator's area at most 1.35 times that of sram8t | none, the same function draws the cell | |
+| write_margin | at least 0.1 VDD | 50 mV | ss, 27 °C, 0.8 V |
+| read_current | at least 0.5 of sram8t's | 20% | ss, 27 °C, 0.8 V |
+| written_level | at least 0.9 VDD | 50 mV | ss, 27 °C, 0.8 V |
+
+A state that is lost, or that the solver cannot settle, counts as a high node at VSS. The area is evaluated first, and a trial whose cell is too large is solved no further. The write and read figures are evaluated only for a trial that holds every state. A constraint that was not evaluated counts as unmet by one unit and is never named as binding. When no trial meets every constraint, the command fails and names the largest violation of the least violated trial. Planted faults set no constraint.
+
+The corner sf_hot (sf, 85 °C, 1.2 V) is listed in `cells/sky130/corners.toml`, so that the tables, the fits, the solver, the sizer and verification all include it. It was added after the crossings below showed the first sized cell at 0.524 of sram8t there, and `signoff/qsram.toml` holds the row hold1_leakage_sf_hot to the limit of hold1_leakage at that corner.
+
+### Write pulse
+
+The write pulse was set from the written-level constraint. At ss and 0.8 V a pfet_01v8 of 0.42 by 0.15 um carries 0.46 uA with its gate at VSS and 0.5 V across it, so the written node is charged slowly, and a longer pull-up, which cuts the hold-'1' leakage, charges it more slowly still. With a 10 ns pulse, in runs made before sf_hot was added, the optimiser's best objective was 0.348 with seed 9 and 0.182 with seed 5, each with the written level and the area binding. With 20 ns the same settings reached 0.026. The pulse is 20 ns.
+
+### Result
+
+The committed sizes are trial 105 of 150 with seed 9, one of two trials that meet every constraint. The sizes and the signed-off figures are in the datasheet.
+
+| constraint | predicted | limit with margin | case |
+|---|---|---|---|
+| hold0 | 1.155 V | at least 0.81 V | sf, WBLB low |
+| hold1 | 1.144 V | at least 0.81 V | sf, WBL low |
+| leakage | 0.354 | at most 0.417 | sf_hot |
+| area | 1.346 | at most 1.35 | |
+| write_margin | 0.176 V | at least 0.13 V | write of '1' |
+| read_current | 1.26 of sram8t | at least 0.625 | |
+| written_level | 0.799 V | at least 0.77 V | write of '0' |
+
+The objective is 0.0236, at tt. The area and the leakage at sf_hot bind most closely. The run of `stile-sizer size --check` in the `.ci/run` of commit 0055a08 chose the same trial and wrote a file equal to the committed one.
+
+## Crossings
+
+The specification's ranges allow crossings that its corners leave out. The sized cell's hold, hold_one and leak benches were run once at four of them with `signoff sim signoff/qsram.toml hold hold_one leak --corner P --at ... --samples 0` on the extracted cells, outside CI, in the work tree that was then committed as 0055a08 with the same sizes and generators. Levels are fractions of VDD.
+
+| crossing | QB, hold '0', bitlines high / WBLB low | Q, hold '1', bitlines high / WBL low | hold1_ratio | hold1_ratio_same_size |
+|---|---|---|---|---|
+| ss, 27 °C, 0.8 V | 0.9978 / 0.9978 | 0.9999 / 0.9995 | 0.0057 | 0.116 |
+| ff, 85 °C, 0.8 V | 0.9996 / 0.9996 | 1.0000 / 1.0000 | 0.0252 | 0.999 |
+| sf, 85 °C, 1.2 V | 0.9863 / 0.9791 | 0.9985 / 0.9862 | 0.375 | 0.999 |
+| fs, 85 °C, 1.2 V | 0.9995 / 0.9995 | 1.0000 / 1.0000 | 0.0256 | 1.000 |
+
+Every state holds, and hold1_ratio stays under 0.5 at all four. The first sized cell, before sf_hot was a corner of the sizer, gave 0.524 at sf and 85 °C, which is why that crossing is now a corner of the sizer and a row of the project's own. The same runs also held the cell at 0.6 V at sf and 85 °C (QB at 0.986) and lost the written '0' at fs and 85 °C (QB at 0.0003), as the stretch row hold0_qb_low_supply does at fs and 27 °C.
+
+## Stretch rows
+
+The stretch rows of the cell were printed by `signoff run signoff/qsram.toml` in the `.ci/run` of commit 0055a08, on the extracted cells.
+
+| row | limit | figure | state |
+|---|---|---|---|
+| hold1_leakage_stretch | at most 0.2 at tt and ff_hot | 0.0127 at tt, 0.0214 at ff_hot | met |
+| hold0_qb_low_supply | at least 0.65 at 0.6 V | 0.984 at sf, 0.9996 at ff_hot, 2.9e-5 at fs, no value at tt, ss and ff | unmet, in `signoff/pending` |
+| read0_access | at most 2.0 | | not measured, the access bench is not built |
+
+At 0.6 V the write of a '0' fails at tt, ss, ff and fs. At tt, ss and ff the written run ends with QB near 0 V while the run started at 0.65 VDD holds QB near 0.6 V, so the hold bench decides no level. At fs both runs end with QB low. The sizer checks writes at 0.8 V only, and its write margin there is 0.162 V in ngspice.

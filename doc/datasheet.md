@@ -1,0 +1,73 @@
+# Datasheet
+
+## qsram9t
+
+qsram9t is a 9T quasi-static RAM cell on SKY130. Its cross-coupled pair is fed from a virtual supply VV through the header M9, a pfet_01v8_lvt gated by WWLB, which is off in both hold states and on while the cell's row is written. Each stored level is therefore set by a ratio of off-currents, and the hold-'1' leakage is cut by the sizes of all nine devices. Writes use WWL with the differential pair WBL and WBLB, and reads use RWL with the single-ended RBL through M7 and M8.
+
+### Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | supply and ground, with the cell's own n-well and substrate taps |
+| WWL | input | write word line, active high |
+| WWLB | input | complement of WWL, gate of M9 |
+| RWL | input | read word line, active high |
+| WBL, WBLB | inout | write bitlines, both at VDD whenever the column is not written |
+| RBL | inout | read bitline, precharged to VDD, pulled low by a stored '0' |
+| Q, QB, VV | internal | labelled in the top cell for the benches |
+
+### Sizes
+
+The sizes were chosen by `stile-sizer size --kit sky130`, trial 105 of 150 with seed 9, and are committed in `cells/sky130/qsram9t.sizes.json`.
+
+| device | role | model | W (um) | L (um) |
+|---|---|---|---|---|
+| M1 | Q pull-down | nfet_01v8 | 0.42 | 0.18 |
+| M2 | Q access | nfet_01v8 | 0.55 | 0.25 |
+| M3 | Q pull-up | pfet_01v8 | 0.55 | 0.18 |
+| M4 | QB pull-down | nfet_01v8 | 0.42 | 0.15 |
+| M5 | QB access | nfet_01v8 | 0.42 | 0.15 |
+| M6 | QB pull-up | pfet_01v8 | 0.42 | 0.25 |
+| M7 | read buffer | nfet_01v8_lvt | 0.42 | 0.18 |
+| M8 | read access | nfet_01v8 | 0.42 | 0.18 |
+| M9 | supply header | pfet_01v8_lvt | 0.42 | 0.35 |
+
+### Write cycle at 0.8 V
+
+The array's write and read at 0.8 V are checked at ss and 27 °C. The write pulse below is the design value that the sizer's written-level constraint uses, and the array's write drivers and benches use the same one.
+
+| parameter | value |
+|---|---|
+| supply | 0.8 V |
+| write pulse, WWL at VDD between its edges | 20 ns |
+| rise and fall of WWL, WWLB and the written bitline | 0.1 ns, WWL and WWLB switching together |
+| written bitline | falls with WWL, returns to VDD once WWL is low |
+| written level | taken when WWL begins to fall |
+
+### Figures
+
+Hold levels, leakage and area are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 0055a08, on the extracted cells. The hold levels are fractions of VDD and the worst over the six corners. The write and read figures are from `stile-sizer verify` in the same run, at ss, 27 °C and 0.8 V, with ngspice on the schematic.
+
+| figure | value | limit |
+|---|---|---|
+| hold-'0' QB, bitlines high / WBLB low | 0.981 / 0.963 at sf | at least 0.65 |
+| hold-'1' Q, bitlines high / WBL low | 0.998 / 0.953 at sf | at least 0.65 |
+| hold-'0' QB and hold-'1' Q, worst of 40 mismatch samples at tt | 0.999 / 1.000 | at least 0.65 |
+| hold1_ratio, hold-'1' leakage over sram8t, tt / ff_hot | 0.0127 / 0.0214 | at most 0.5, stretch 0.2 |
+| hold1_ratio at sf and 85 °C | 0.375 | at most 0.5, the project's own row |
+| hold1_ratio_same_size, over sram8t_same, tt / ff_hot | 0.788 / 1.000 | none |
+| hold-'1' leakage at tt / ff_hot | 0.094 pA / 38.6 pA | none |
+| area | 14.906 um², 1.346 of sram8t | goal at most 1.35 |
+| write margin, the worse write | 0.162 V, writing '1' | the sizer's own, at least 0.1 VDD |
+| read current, RBL and RWL at VDD, holding '0' | 1.09 uA | the sizer's own, at least 0.5 of sram8t's |
+| written level at the end of the pulse, the worse write | 0.800 V, writing '0' | the sizer's own, at least 0.9 VDD |
+
+hold1_ratio compares the cell with the fixed minimum 8T reference, and hold1_ratio_same_size with an 8T cell that has the 9T cell's own M1 to M8. The first shows the cut of the sizes and the header together, the second the header's share alone, which is about a fifth at tt and nothing at ff_hot.
+
+## sram8t
+
+sram8t is the conventional 8T reference, the same circuit without M9, with M3 and M6 on VDD. Every device is 0.42 by 0.15 um, M7 is nfet_01v8_lvt, and the cell is drawn by the same generator under the same rules. Its area is 11.072 um². Its sizes are fixed and are never changed to move a ratio.
+
+## sram8t_same
+
+sram8t_same is the 8T circuit with M1 to M8 at the sizes of qsram9t, which it reads from qsram9t's sizes file, drawn by the same generator. It serves only as the reference of hold1_ratio_same_size. Its area is 12.800 um².
