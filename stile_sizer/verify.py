@@ -301,7 +301,6 @@ MARGIN_STEPS = 2000
 LEVEL_STEP_PS = 100.0
 LEVEL_TAIL_NS = 0.5
 READ_NODES = ("q", "qb", "vv")
-WRITTEN_BITLINE = {"0": "wbl", "1": "wblb"}
 SUBCIRCUIT = re.compile(r"^\.subckt\s+(\S+)\s+(.+)$", re.I | re.M)
 UNWRITTEN = re.compile(r"^\s*meas\s+tran\s+write_margin_([01])\b.*failed!", re.I | re.M)
 
@@ -402,7 +401,7 @@ def read_margin_body(design, netlist_file):
     step = nanoseconds(design.ramp_us * 1000 / MARGIN_STEPS)
     control.append(f"tran {step} {design.ramp_us:g}u 0 {step}")
     for state in solve.STATES:
-        bitline = WRITTEN_BITLINE[state]
+        bitline = cycle.WRITTEN_BITLINE[state]
         lines += ["", f"* write margin of '{state}'",
                   *cycle_instance(f"margin_{state}", cell, ports, vdd, {"wwl": f"{vdd:g}", "wwlb": "0", bitline: ramp}),
                   nodeset(f"margin_{state}", solve.OPPOSITE[state], vdd)]
@@ -424,7 +423,8 @@ def level_body(design, netlist_file):
     lines = [".option method=gear", f'.include "{netlist_file}"']
     control = [".control", f"tran {step} {nanoseconds(level_stop(design))} 0 {step}"]
     for state in solve.STATES:
-        drives = {"wwl": waveforms["wwl"], "wwlb": waveforms["wwlb"], WRITTEN_BITLINE[state]: waveforms["bitline"]}
+        drives = {"wwl": waveforms["wwl"], "wwlb": waveforms["wwlb"],
+                  cycle.WRITTEN_BITLINE[state]: waveforms["bitline"]}
         name = f"level_{state}"
         lines += ["", f"* written level of '{state}'", *cycle_instance(name, cell, ports, design.vdd, drives),
                   nodeset(name, solve.OPPOSITE[state], design.vdd)]
