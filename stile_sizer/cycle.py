@@ -137,7 +137,7 @@ def write_margin(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     count = len(WRITES)
     fixed = hold_bias(vdd, count) | {"wwl": np.full(count, vdd), "wwlb": np.zeros(count)}
     circuit, _ = circuit_of(kit_name, cell, sizes, folder, fixed)
-    lines = [fixed[WRITTEN_BITLINE[write]] for write in WRITES]
+    lines = [circuit.fixed[WRITTEN_BITLINE[write]] for write in WRITES]
     rows = np.arange(count)
     starts = np.stack([old_state(circuit.unknown, vdd, write) for write in WRITES])
     voltages, converged = solve.newton(circuit, starts, rows, np.zeros(starts.shape, dtype=bool),
