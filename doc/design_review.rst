@@ -125,7 +125,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A long M9 may leave the written high node part-way when the write pulse ends.
      - lesser
      - The optimiser holds the level reached by the end of the write pulse at ss and 0.8 V, and verification compares it with ngspice.
-     - The constraint written_level of ``stile-sizer size`` (``tests/test_size.py`` for its limit and its worse write), and the written-level rows of ``stile-sizer verify`` in ``make sizing``, within 50 mV, for the sized cell and for the ratio-held case, whose 4 um M9 leaves the node about 20 mV below VDD at the end of the 20 ns pulse. ``test_a_long_header_charges_the_written_node_more_slowly`` in ``tests/test_cycle.py``.
+     - The constraint written_level of ``stile-sizer size`` (``tests/test_size.py`` for its limit and its worse write), and the written-level rows of ``stile-sizer verify`` in ``make sizing``, within 50 mV, for the sized cell and for the ratio-held case, whose 4 um M9 leaves the node 19 to 32 mV below VDD at the end of the 20 ns pulse in ngspice (``.ci/run`` of commit 0055a08). ``test_a_long_header_charges_the_written_node_more_slowly`` in ``tests/test_cycle.py``.
    * - T7
      - A search sized for 18 mV cannot bracket the half-width fault, so the fault would count as a crash.
      - lesser

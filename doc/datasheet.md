@@ -34,7 +34,7 @@ The sizes were chosen by `stile-sizer size --kit sky130`, trial 105 of 150 with 
 
 ### Write cycle at 0.8 V
 
-The array's write and read at 0.8 V are checked at ss and 27 °C. The write pulse below is the design value that the sizer's written-level constraint uses, and the array's write drivers and benches use the same one.
+The array's write and read at 0.8 V are checked at ss and 27 °C. The write pulse below is the design value that the sizer's written-level constraint and the verification runs use.
 
 | parameter | value |
 |---|---|

@@ -252,7 +252,7 @@ Its hold-'1' leakage at tt is 0.591 pA predicted and simulated, 0.079 times that
 
 The ratio does not count the tables, which cost 4.34 core-minutes for SKY130 in the same commit's `.ci/run` and serve every solve after them.
 
-`benchmarks/trial_speed.py` times one trial of the optimiser on a candidate, the holds at the seven corners and the write and read figures at 0.8 V, against ngspice on the same candidate, the qsram9t half of the seven verify decks and the two decks of the write and read figures, run one after another on one thread. In one run on commit 0055a08, pinned to one core while a clone of the same commit ran its `.ci/run` on the other cores, the trial on the committed cell took 11.02 s and ngspice 48.67 s, a ratio of 4.4. A trial that fails the area or a hold stops early, and the 150 trials of the optimiser took 632 s in all in that `.ci/run`, 4.2 s a trial.
+`benchmarks/trial_speed.py` times one trial of the optimiser on a candidate, the holds at the seven corners and the write and read figures at 0.8 V, against ngspice on the same candidate, the qsram9t half of the seven verify decks and the two decks of the write and read figures, run one after another on one thread. In one run on commit 0055a08, pinned to one core with taskset while a clone of the same commit ran its `.ci/run` on the same machine, the trial on the committed cell took 11.02 s and ngspice 48.67 s, a ratio of 4.4. A trial that fails the area or a hold stops early, and the 150 trials of the optimiser took 632 s in all in that `.ci/run`, 4.2 s a trial.
 
 ## Write and read at 0.8 V
 
@@ -291,7 +291,7 @@ The corner sf_hot (sf, 85 °C, 1.2 V) is listed in `cells/sky130/corners.toml`, 
 
 ### Write pulse
 
-The write pulse was set from the written-level constraint. At ss and 0.8 V a pfet_01v8 of 0.42 by 0.15 um carries 0.46 uA with its gate at VSS and 0.5 V across it, so the written node is charged slowly, and a longer pull-up, which cuts the hold-'1' leakage, charges it more slowly still. With a 10 ns pulse, in runs made before sf_hot was added, the optimiser's best objective was 0.348 with seed 9 and 0.182 with seed 5, each with the written level and the area binding. With 20 ns the same settings reached 0.026. The pulse is 20 ns.
+The write pulse was set from the written-level constraint. At ss and 0.8 V a pfet_01v8 of 0.42 by 0.15 um carries 0.46 uA with its gate at VSS and 0.5 V across it, so the written node is charged slowly, and a longer pull-up, which cuts the hold-'1' leakage, charges it more slowly still. With a 10 ns pulse, in runs made before sf_hot was added, the optimiser's best objective was 0.348 with seed 9 and 0.182 with seed 5, each with the area within 0.011 of its limit and the written level within 30 mV of its own. With 20 ns the same settings reached 0.026. The pulse is 20 ns.
 
 ### Result
 
