@@ -87,7 +87,7 @@ def load_setting(kit_name, path=None):
 
 
 def number(path, name, value, kind):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value < 0:
+    if not cycle.finite(value) or value < 0:
         raise SizeError(f"{path}: {name} = {value!r} is not a number at or above zero")
     if kind is int and value != int(value):
         raise SizeError(f"{path}: {name} = {value!r} is not a whole number")
