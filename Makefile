@@ -7,7 +7,7 @@ CORES ?= $(shell nproc)
 SHELL := /bin/bash
 export TIMEFORMAT = stage %R s wall, %U s user, %S s system
 
-.PHONY: all venv netlists layouts views sizing signoff check clean
+.PHONY: all venv netlists layouts views sizing mismatch signoff check clean
 
 all: sizing signoff
 
@@ -36,6 +36,12 @@ sizing: venv
 	time $(STILE) solve --kit sky130
 	time $(STILE) verify --kit sky130 --jobs $(CORES)
 	time $(STILE) verify --kit sky130 --sizes tests/cases/qsram9t_ratio_held.sizes.json --jobs $(CORES)
+	time $(STILE) pelgrom --kit sky130 --jobs $(CORES)
+	time $(STILE) mismatch --kit sky130
+	time $(MAKE) --no-print-directory mismatch
+
+mismatch: venv
+	time $(STILE) mismatch --kit sky130 --sizes tests/cases/qsram9t_mismatch.sizes.json --acceptance
 
 signoff: views
 	time signoff run signoff/qsram.toml

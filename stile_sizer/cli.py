@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import capacitance, cycle, fit, kits, netlists, size, sizes, solve, spice, tables, verify
+from . import capacitance, cycle, fit, kits, mismatch, netlists, pelgrom, size, sizes, solve, spice, tables, verify
 
 
 def build_netlists(args):
@@ -52,6 +52,15 @@ def verify_holds(args):
     return 0 if passed else 1
 
 
+def measure_pelgrom(args):
+    pelgrom.run(args.kit, folder=args.tables, jobs=args.jobs)
+
+
+def predict_mismatch(args):
+    passed = mismatch.run(args.kit, args.sizes, args.tables, acceptance=args.acceptance)
+    return 0 if passed else 1
+
+
 def size_cell(args):
     if args.check:
         target = size.RUNS / args.kit / f"{size.CELL}.sizes.json"
@@ -67,6 +76,8 @@ COMMANDS = {
     "fit": (fit_tables, "fit the subthreshold law to every table and print the report"),
     "solve": (solve_holds, "solve the hold states of qsram9t and sram8t at every corner from the tables"),
     "verify": (verify_holds, "compare the solved hold states with ngspice transients at every corner"),
+    "pelgrom": (measure_pelgrom, "measure sigma(VT) of every bin with the kit's mismatch and derive A_VT"),
+    "mismatch": (predict_mismatch, "predict the worst held levels of 40 mismatch samples and run the Monte Carlo"),
     "size": (size_cell, "choose the bins of qsram9t's devices with optuna and write its sizes file"),
 }
 
@@ -77,19 +88,22 @@ def main(argv=None):
     for name, (_, text) in COMMANDS.items():
         command = commands.add_parser(name, help=text)
         command.add_argument("--kit", default="sky130")
-        if name in ("tables", "fit", "verify"):
+        if name in ("tables", "fit", "verify", "pelgrom"):
             command.add_argument("--jobs", type=int, default=None, help="workers, by default one for each core")
-        if name in ("solve", "verify"):
+        if name in ("solve", "verify", "mismatch"):
             command.add_argument("--sizes", type=Path, default=None,
                                  help="sizes of qsram9t, by default the committed ones")
             command.add_argument("--tables", type=Path, default=tables.TABLES)
+        if name == "mismatch":
+            command.add_argument("--acceptance", action="store_true",
+                                 help="fail unless the transistor worst QB of 40 lies within 40 mV of the prediction")
         if name == "verify":
             command.add_argument("--name", default=None, help="the case's name in signoff/pending")
         if name == "tables":
             command.add_argument("--tiny", action="store_true",
                                  help="a coarse grid of the test cells' sizes only, into tests/cases/tables")
             command.add_argument("--out", type=Path, default=None)
-        if name in ("fit", "size"):
+        if name in ("fit", "size", "pelgrom"):
             command.add_argument("--tables", type=Path, default=tables.TABLES)
         if name == "size":
             command.add_argument("--settings", type=Path, default=None,
@@ -101,6 +115,7 @@ def main(argv=None):
     try:
         return COMMANDS[args.command][0](args) or 0
     except (kits.KitError, sizes.SizesError, spice.SpiceError, tables.TableError, fit.FitError, solve.SolveError,
-            verify.VerifyError, size.SizeError, cycle.CycleError) as error:
+            verify.VerifyError, size.SizeError, cycle.CycleError, pelgrom.PelgromError,
+            mismatch.MismatchError) as error:
         print(f"stile-sizer {args.command}: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,5 @@
 import functools
+import math
 import os
 import re
 from pathlib import Path
@@ -79,6 +80,77 @@ def validity_range(file):
     return (Bin(lmin, lmax, wmin, wmax),)
 
 
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\{[^{}]*\}|'[^']*'|[^\s{}']+)")
+FUNCTIONS = {"sqrt": math.sqrt, "max": max, "min": min, "abs": abs, "exp": math.exp, "log": math.log}
+
+
+def assignments(text):
+    return {name.lower(): value.strip("{}'").lower() for name, value in ASSIGNMENT.findall(text)}
+
+
+@functools.cache
+def delvto_term(file, subcircuit):
+    """(delvto expression, {name: expression} of the subcircuit's own parameters) of a device subcircuit."""
+    inside, local, expression = False, {}, None
+    for line in joined_lines(Path(file).read_text()):
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subcircuit:
+            inside = True
+        elif keyword == ".ends" and inside:
+            break
+        elif inside and keyword == ".param":
+            local |= assignments(line)
+        elif inside and keyword.startswith("m"):
+            expression = assignments(line).get("delvto")
+    if expression is None:
+        raise KitError(f"{file}: {subcircuit} has no transistor with a delvto")
+    return expression, local
+
+
+@functools.cache
+def global_parameters(file):
+    return {name: value for line in joined_lines(Path(file).read_text()) if line.lower().startswith(".param")
+            for name, value in assignments(line).items()}
+
+
+@functools.cache
+def section_parameters(file, section):
+    found, inside = {}, False
+    for line in joined_lines(Path(file).read_text()):
+        words = line.lower().split()
+        if words[:2] == [".lib", section]:
+            inside = True
+        elif inside and words[0] == ".endl":
+            return found
+        elif inside and words[0] == ".param":
+            found |= assignments(line)
+    raise KitError(f"{file}: no section {section}")
+
+
+class Names(dict):
+    """Parameter values for eval, each expression evaluated when first named. A name that no file defines
+    is a corner shift of another section and is taken as zero."""
+
+    def __init__(self, expressions, draw):
+        super().__init__(FUNCTIONS, agauss=lambda *_: draw)
+        self.expressions = expressions
+
+    def __missing__(self, name):
+        if name not in self.expressions:
+            return 0.0
+        text = self.expressions[name]
+        self[name] = eval(text, {"__builtins__": {}}, self) if isinstance(text, str) else text
+        return self[name]
+
+
+def evaluate(expression, expressions, draw):
+    try:
+        return float(eval(expression, {"__builtins__": {}}, Names(expressions, draw)))
+    except (SyntaxError, NameError, TypeError, ZeroDivisionError, RecursionError) as error:
+        raise KitError(f"the kit's expression {expression!r} cannot be evaluated: {error}") from None
+
+
 class Kit:
     name = ""
     folder = ""
@@ -152,7 +224,7 @@ class Kit:
         raise KitError(f"{self.name}: no vth0 mismatch slope is read from this kit")
 
     def vt_sigma(self, device, w, l):
-        """sigma(VT) in V of one device of W by L um from the kit's mismatch slope."""
+        """sigma(VT) in V of one device of W by L um as the kit's own mismatch term gives it."""
         return self.vt_slope(device) / (w * l) ** 0.5
 
     def instance(self, name, nodes, device, w, l):
@@ -210,6 +282,25 @@ class Sky130(Kit):
         if not found:
             raise KitError(f"{self.name}: {file} sets no {name}")
         return float(found.group(1))
+
+    def vt_sigma(self, device, w, l):
+        """The coefficient of the unit Gaussian draw in the delvto of the device's subcircuit, in V.
+
+        For nfet_01v8 the kit multiplies the whole VT shift, its mismatch part included, by a factor of W and L
+        that reaches 4.2 at 0.42 by 0.15 um, so the slope alone understates the term of its small bins."""
+        expression, local = delvto_term(self.root / "libs.tech/combined/continuous/models_fet.spice",
+                                        self.model(device))
+        shared = {**global_parameters(self.root / "libs.tech/combined/continuous/models_global.spice"),
+                  **section_parameters(self.library_file, self.section_name("tt", True))}
+        size = {"w": float(w), "l": float(l), "mult": 1.0, "nf": 1.0}
+        values = [evaluate(expression, {**shared, **local, **size}, draw) for draw in (0.0, 1.0, 2.0)]
+        if abs((values[2] - values[1]) - (values[1] - values[0])) > 1e-9 * max(1.0, abs(values[1])):
+            raise KitError(f"{self.name} {device}: the delvto of {self.model(device)} is not linear in its draw")
+        return values[1] - values[0]
+
+    def vt_path(self, instance, device):
+        """The ngspice name of the kit's transistor inside a device instance, under its subcircuit path."""
+        return f"m.{instance}.m{self.model(device)}"
 
     def init_lines(self):
         return ["set ngbehavior=hsa", "set ng_nomodcheck"]

@@ -6,6 +6,8 @@ import subprocess
 import tomllib
 from pathlib import Path
 
+import numpy as np
+
 from . import ROOT, kits
 from .files import write_atomic
 
@@ -173,3 +175,42 @@ def run(deck_body, kit, process, temp, folder, mismatch=False, seed=None, scale_
         return values(result.stdout, wanted)
     except SpiceError as error:
         raise SpiceError(f"{folder}: {error}") from None
+
+
+def read_raw(path):
+    """(names, [point, variable] array) of a real binary raw file as ngspice's write command makes it."""
+    path = Path(path)
+    try:
+        data = path.read_bytes()
+    except FileNotFoundError:
+        raise SpiceError(f"{path}: ngspice wrote no raw file") from None
+    start = data.find(b"Binary:\n")
+    if start < 0:
+        raise SpiceError(f"{path}: not a binary raw file")
+    header = data[:start].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    for line in header:
+        name, colon, value = line.partition(":")
+        if colon and not line.startswith(("\t", " ")):
+            fields[name.strip().lower()] = value.strip()
+    try:
+        count, points = int(fields["no. variables"]), int(fields["no. points"])
+    except (KeyError, ValueError):
+        raise SpiceError(f"{path}: the header gives no number of variables or points") from None
+    if "complex" in fields.get("flags", "").lower():
+        raise SpiceError(f"{path}: holds complex values, a real analysis was expected")
+    try:
+        listed = header[header.index("Variables:") + 1:]
+    except ValueError:
+        raise SpiceError(f"{path}: the header lists no variables") from None
+    names = [line.split()[1].lower() for line in listed if len(line.split()) >= 3]
+    if len(names) != count:
+        raise SpiceError(f"{path}: the header lists {len(names)} variables where it counts {count}")
+    body = data[start + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise SpiceError(f"{path}: {len(body)} bytes of values where {count} variables at {points} points need "
+                         f"{8 * count * points}")
+    values = np.frombuffer(body, dtype="<f8").reshape(points, count)
+    if not np.all(np.isfinite(values)):
+        raise SpiceError(f"{path}: holds a value that is not a finite number")
+    return names, values

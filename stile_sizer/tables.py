@@ -89,9 +89,9 @@ def steps(start, stop, step):
     return [round(start + index * step, 4) for index in range(count + 1)]
 
 
-# The gate axis reaches 0.2 V past the rails, room for a VT shift of 5 sigma of the smallest SKY130 bin
-# (142 mV for pfet_01v8_lvt at 0.42 by 0.35 um) on a device whose gate sits at a rail.
-GATE_ROOM = 0.2
+# The gate axis reaches 0.3 V past the rails, room for a VT shift of 5 sigma of the smallest SKY130 bin
+# (277 mV for nfet_01v8 at 0.42 by 0.15 um, by the kit's own mismatch term) on a device whose gate sits at a rail.
+GATE_ROOM = 0.3
 DRAIN_ROOM = 0.1
 
 

@@ -22,7 +22,7 @@ def test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table(corner):
             assert found.shape == node.shape and np.all(np.isfinite(found))
 
 
-@pytest.mark.parametrize("point, axis", [((1.41, 0.6, 0.0), "Vgs 1.41"), ((-1.41, 0.6, 0.0), "Vgs -1.41"),
+@pytest.mark.parametrize("point, axis", [((1.51, 0.6, 0.0), "Vgs 1.51"), ((-1.51, 0.6, 0.0), "Vgs -1.51"),
                                          ((0.0, -0.01, 0.0), "Vds -0.01"), ((0.0, 1.31, 0.0), "Vds 1.31"),
                                          ((0.0, 0.6, 1.21), "Vsb 1.21")])
 def test_a_point_outside_the_table_raises(point, axis):

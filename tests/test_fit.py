@@ -104,7 +104,7 @@ def test_the_threshold_is_found_and_a_curve_that_starts_above_it_fails():
     assert found[0] == pytest.approx(0.64, abs=0.1)
     assert np.all(np.diff(found) > 0)
     table.currents["source"][:, :, 1:, :] -= 1.0
-    with pytest.raises(fit.FitError, match="already at Vgs -1.4 V"):
+    with pytest.raises(fit.FitError, match="already at Vgs -1.5 V"):
         fit.threshold(table, index)
 
 

@@ -1,5 +1,6 @@
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from stile_sizer import spice
@@ -90,3 +91,41 @@ def test_leakage_of_a_minimum_nfet(tmp_path):
     assert 5e-15 < nominal < 100e-15
     assert abs(lower - nominal) < 0.01 * nominal, \
         f"leakage {nominal:.4g} A at the project floors and {lower:.4g} A with floors 1000 times lower"
+
+
+def raw_file(path, names, values, points=None, flags="real"):
+    header = ["Title: test", "Plotname: DC transfer characteristic", f"Flags: {flags}",
+              f"No. Variables: {len(names)}", f"No. Points: {points if points is not None else len(values)}",
+              "Variables:", *(f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)), "Binary:", ""]
+    path.write_bytes("\n".join(header).encode() + np.asarray(values, dtype="<f8").tobytes())
+    return path
+
+
+def test_raw_file_reads_back(tmp_path):
+    names, values = spice.read_raw(raw_file(tmp_path / "a.raw", ["v(g)", "i(vd0)"], [[0.0, 1e-9], [0.1, 2e-9]]))
+    assert names == ["v(g)", "i(vd0)"] and values[1, 1] == 2e-9
+
+
+def test_truncated_raw_file_fails(tmp_path):
+    path = raw_file(tmp_path / "a.raw", ["v(g)", "i(vd0)"], [[0.0, 1e-9], [0.1, 2e-9]])
+    path.write_bytes(path.read_bytes()[:-4])
+    with pytest.raises(spice.SpiceError, match="bytes of values"):
+        spice.read_raw(path)
+
+
+def test_raw_file_with_a_garbled_header_fails(tmp_path):
+    path = raw_file(tmp_path / "a.raw", ["v(g)"], [[0.0]])
+    path.write_bytes(path.read_bytes().replace(b"No. Points: 1", b"No. Points: x"))
+    with pytest.raises(spice.SpiceError, match="no number"):
+        spice.read_raw(path)
+
+
+def test_complex_raw_file_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="complex"):
+        spice.read_raw(raw_file(tmp_path / "a.raw", ["v(g)"], [[0.0]], flags="complex"))
+
+
+def test_text_file_is_not_a_raw_file(tmp_path):
+    (tmp_path / "a.raw").write_text("v(g) 0\n")
+    with pytest.raises(spice.SpiceError, match="not a binary raw file"):
+        spice.read_raw(tmp_path / "a.raw")

@@ -20,7 +20,7 @@ def test_full_grid_spans_every_terminal_voltage_a_cell_can_give(kit_name, own):
     for corner in found:
         grid = tables.full_grid(corner.vdd)
         top = corner.vdd + 0.1
-        assert (grid.vgs[0], grid.vgs[-1]) == pytest.approx((-corner.vdd - 0.2, corner.vdd + 0.2))
+        assert (grid.vgs[0], grid.vgs[-1]) == pytest.approx((-corner.vdd - 0.3, corner.vdd + 0.3))
         assert (grid.vds[0], grid.vds[-1]) == pytest.approx((0, top))
         assert (grid.vsb[0], grid.vsb[-1]) == pytest.approx((0, corner.vdd))
         near_zero = [value for value in grid.vgs if -0.2 <= value <= 0.2]
@@ -34,7 +34,7 @@ def test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_
     for job in planned:
         table = tables.load(job.target)
         assert table.key == job.key, f"{job.target} is stale; rerun the commands in tests/cases/tables/README.md"
-        assert (table.grid.vgs[0], table.grid.vgs[-1]) == pytest.approx((-1.4, 1.4))
+        assert (table.grid.vgs[0], table.grid.vgs[-1]) == pytest.approx((-1.5, 1.5))
         assert (table.grid.vds[-1], table.grid.vsb[-1]) == pytest.approx((1.3, 1.2))
         for w, l in job.sizes:
             table.index(w, l)

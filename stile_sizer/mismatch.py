@@ -1,0 +1,359 @@
+import math
+import shutil
+from pathlib import Path
+from typing import NamedTuple
+
+import numpy as np
+
+from . import ROOT, benches, kits, netlists, pelgrom, solve, spice, tables, verify
+from .files import write_atomic
+
+RUNS = ROOT / "build" / "runs" / "mismatch"
+PENDING = ROOT / "signoff" / "pending"
+CELL = "qsram9t"
+SAMPLES = 40
+DRAWS = 10000
+DRAW_SEED = 5
+RUN_SEED = 3
+WINDOW = 0.040
+SPAN = 0.080
+STATES = ("0", "1")
+
+
+class MismatchError(RuntimeError):
+    pass
+
+
+class Prediction(NamedTuple):
+    state: str
+    levels: np.ndarray
+    set_aside: int
+    median_worst: float
+
+    @property
+    def node(self):
+        return solve.HIGH_NODE[self.state]
+
+    def chance_outside(self, window=WINDOW, count=SAMPLES):
+        """The chance that the worst of count samples of this distribution lies more than window from the
+        median worst, with the draws set aside counted at the low end."""
+        return chance_outside(self.levels, self.set_aside, self.median_worst, window, count)
+
+
+class Sample(NamedTuple):
+    number: int
+    state: str
+    level: float
+    undecided: str
+    shifts: dict
+    solved: float
+
+
+def share(count=SAMPLES):
+    """The quantile of one sample that is the median of the lowest of count samples."""
+    return 1 - 0.5 ** (1 / count)
+
+
+def worst(values):
+    """The lowest of a set of held levels."""
+    return min(values)
+
+
+def median_worst(levels, set_aside=0, count=SAMPLES):
+    """The median worst of count samples from the solved levels, with the draws set aside at the low end."""
+    ordered = np.concatenate([np.full(set_aside, -np.inf), np.sort(levels)])
+    if not ordered.size:
+        raise MismatchError("no draw was solved")
+    found = float(np.quantile(ordered, share(count), method="inverted_cdf"))
+    if not math.isfinite(found):
+        raise MismatchError(f"{set_aside} of {ordered.size} draws were set aside, more than the quantile allows")
+    return found
+
+
+def chance_outside(levels, set_aside, centre, window=WINDOW, count=SAMPLES):
+    total = len(levels) + set_aside
+    below = (np.count_nonzero(levels < centre - window) + set_aside) / total
+    at_or_below = (np.count_nonzero(levels <= centre + window) + set_aside) / total
+    lowest_below = 1 - (1 - below) ** count
+    lowest_above = (1 - at_or_below) ** count
+    return lowest_below + lowest_above
+
+
+def corner(kit_name):
+    return pelgrom.corner(kit_name)
+
+
+def sigmas(kit_name, sizes_file, coefficients):
+    """{instance: sigma(VT) in V} of the cell's devices."""
+    instances, _ = solve.cell_devices(kit_name, CELL, sizes_file)
+    return {name: pelgrom.sigma(coefficients, device, w, l)
+            for name, (*_, device, w, l) in sorted(instances.items())}
+
+
+def draw(found_sigmas, count=DRAWS, seed=DRAW_SEED):
+    """{instance: VT shifts in V}, count draws with a fixed seed, in the device's own sense."""
+    generator = np.random.default_rng(seed)
+    unit = generator.standard_normal((count, len(found_sigmas)))
+    return {name: value * unit[:, index] for index, (name, value) in enumerate(found_sigmas.items())}
+
+
+def solve_levels(kit_name, sizes_file, shifts, state, folder=tables.TABLES):
+    """The held level of the high node of state for each row of shifts.
+
+    Each draw starts Newton from the nominal held root, which a shift of some tens of millivolts moves little.
+    A draw that does not converge there, or reaches an unstable root, is settled from the written start as the
+    hold solve does, which takes about ten times as long."""
+    count = len(next(iter(shifts.values())))
+    rows = [(state, "high", "written")] * count
+    at = corner(kit_name)
+    circuit = solve.build(kit_name, CELL, at, sizes_file, folder, shifts, rows)
+    nominal = solve.build(kit_name, CELL, at, sizes_file, folder, None, rows[:1])
+    index = np.arange(count)
+    try:
+        start, held = solve.starts(nominal, at.vdd, rows[:1])
+        root = solve.settle(nominal, solve.settle(nominal, start, index[:1], held), index[:1])
+        roots, converged = solve.newton(circuit, np.repeat(root, count, axis=0), index,
+                                        np.zeros((count, root.shape[1]), dtype=bool),
+                                        iterations=solve.ROOT_ITERATIONS)
+        again = np.flatnonzero(~converged | (solve.unstable(circuit, roots, index) > solve.UNSTABLE_SIEMENS))
+        if again.size:
+            start, held = solve.starts(circuit, at.vdd, [rows[row] for row in again])
+            begun = solve.settle(circuit, start, again, held)
+            roots[again] = solve.settle(circuit, begun, again)
+    except solve.RowError as error:
+        raise MismatchError(f"{CELL} at {at.name}, hold '{state}', draw {error.row}: {error.text}") from None
+    return roots[:, circuit.unknown.index(solve.HIGH_NODE[state])]
+
+
+def predict(kit_name, sizes_file=None, folder=tables.TABLES, count=DRAWS, seed=DRAW_SEED):
+    """A Prediction for each state from count draws. A draw that shifts a VT past the tables' gate room is set
+    aside, since the tables cannot hold that device at a rail."""
+    kits.kit(kit_name)
+    found_sigmas = sigmas(kit_name, sizes_file, pelgrom.load(kit_name, folder))
+    shifts = draw(found_sigmas, count, seed)
+    inside = np.all([np.abs(value) < tables.GATE_ROOM for value in shifts.values()], axis=0)
+    kept = {name: value[inside] for name, value in shifts.items()}
+    found = []
+    for state in STATES:
+        levels = solve_levels(kit_name, sizes_file, kept, state, folder)
+        set_aside = int(count - inside.sum())
+        found.append(Prediction(state, levels, set_aside, median_worst(levels, set_aside)))
+    return found, found_sigmas
+
+
+def instance_name(number, state):
+    return f"xs{number}_{state}"
+
+
+def deck_body(vdd, netlist_file, instances, chosen, samples=SAMPLES):
+    """Samples of the cell for each state, written and held as the hold bench does, rerun with the high node
+    started at 0.65 VDD, and every device's delvto printed."""
+    lines = [f".param vdd={vdd:g}", f'.include "{verify.BIASES_FILE}"', f'.include "{netlist_file}"', "",
+             "vdd vdd 0 {vdd}", "vss vss 0 0", ""]
+    starts, saved, printed = [], ["v(vdd)"], []
+    for number in range(samples):
+        for state in STATES:
+            name = instance_name(number, state)
+            short = name[1:]
+            for line, drive in verify.bitlines(state, "high", "written").items():
+                if drive:
+                    lines.append(f"x{line}_{short} {line}_{short} {drive}")
+                else:
+                    lines.append(f"v{line}_{short} {line}_{short} 0 {{vdd}}")
+            lines.append(f"{name} vdd vss wwl wwlb rwl wbl_{short} wblb_{short} vdd {CELL}")
+            high = solve.HIGH_NODE[state]
+            starts.append(f"v({name}.{high})={{{benches.START_FRACTION}*vdd*(1-written)}}")
+            saved += [f"v({name}.{node})" for node in ("q", "qb", "vv")]
+            printed += [f"print {delvto_name(chosen, name, device, kind)}" for device, kind in instances]
+    lines += [f".ic {item}" for item in starts]
+    vectors = " ".join(saved)
+    lines += ["", ".control", "set wr_vecnames", "set wr_singlescale",
+              "tran 10n 10 0 1", f"wrdata {benches.TRACES} {vectors}", *printed,
+              "alterparam written=0", "reset",
+              "tran 10n 10 0 1", f"wrdata {benches.STARTED_LOW} {vectors}", ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def nominal_body(vdd, netlist_file, instances, chosen):
+    lines = [f".param vdd={vdd:g}", f'.include "{netlist_file}"', "vdd vdd 0 {vdd}", "vss vss 0 0",
+             "vwwlb wwlb 0 {vdd}", "vzero zero 0 0",
+             f"xnominal vdd vss zero wwlb zero vdd vdd vdd {CELL}", ".control", "op",
+             *(f"print {delvto_name(chosen, 'xnominal', device, kind)}" for device, kind in instances), ".endc"]
+    return "\n".join(lines) + "\n"
+
+
+def delvto_name(chosen, instance, device, kind):
+    return f"@{chosen.vt_path(f'{instance}.x{device.lower()}', kind)}[delvto]"
+
+
+def simulate(kit_name, sizes_file=None, runs=RUNS / CELL, samples=SAMPLES, seed=RUN_SEED, folder=tables.TABLES):
+    """[Sample] of a transistor-level Monte Carlo at the tt corner, each with its devices' VT shifts."""
+    chosen = kits.kit(kit_name)
+    at = corner(kit_name)
+    runs = Path(runs)
+    shutil.rmtree(runs, ignore_errors=True)
+    runs.mkdir(parents=True)
+    netlist_file = runs / f"{CELL}.spice"
+    text = netlists.render(kit_name, CELL, sizes_file)
+    write_atomic(netlist_file, text)
+    instances = [(name, chosen.device_of(model))
+                 for name, (*_, model, _, _) in sorted(netlists.devices(text).items())]
+
+    nominal = spice.run(nominal_body(at.vdd, netlist_file, instances, chosen), chosen, at.process, at.temp,
+                        runs / "nominal", wanted=[delvto_name(chosen, "xnominal", name, kind)
+                                                  for name, kind in instances])
+    wanted = [delvto_name(chosen, instance_name(number, state), name, kind)
+              for number in range(samples) for state in STATES for name, kind in instances]
+    printed = spice.run(deck_body(at.vdd, netlist_file, instances, chosen, samples), chosen, at.process, at.temp,
+                        runs / "ngspice", mismatch=True, seed=seed, wanted=wanted)
+    written, started = verify.read_runs(runs / "ngspice")
+    found = read_samples(chosen, instances, nominal, printed, written, started, samples)
+    return repeat(kit_name, sizes_file, found, folder)
+
+
+def own_shift(chosen, kind, change):
+    """The VT shift in the device's own sense from a change of delvto. delvto adds to the model's signed vth0,
+    so a positive one weakens an n-channel device and strengthens a p-channel one."""
+    return -change if chosen.is_p_channel(kind) else change
+
+
+def read_samples(chosen, instances, nominal, printed, written, started, samples=SAMPLES):
+    """[Sample] from the printed delvto values of the nominal and the Monte Carlo runs and the traces of its
+    two transients. A missing value or trace fails."""
+    found = []
+    for number in range(samples):
+        for state in STATES:
+            name = instance_name(number, state)
+            shifts = {}
+            for device, kind in instances:
+                try:
+                    change = (printed[delvto_name(chosen, name, device, kind).lower()]
+                              - nominal[delvto_name(chosen, "xnominal", device, kind).lower()])
+                except KeyError as error:
+                    raise MismatchError(f"ngspice printed no {error.args[0]}") from None
+                shifts[device] = own_shift(chosen, kind, change)
+            probes = [f"v({name}.{node})" for node in ("q", "qb", "vv")]
+            high = f"v({name}.{solve.HIGH_NODE[state]})"
+            try:
+                level = benches.final(written, high)
+            except benches.BenchError as error:
+                raise MismatchError(f"the Monte Carlo traces: {error}") from None
+            found.append(Sample(number, state, level, verify.undecided(written, started, probes, high), shifts,
+                                math.nan))
+    return found
+
+
+def repeat(kit_name, sizes_file, found, folder=tables.TABLES):
+    """The samples with the solver's level from each sample's own VT shifts."""
+    solved = {}
+    for state in STATES:
+        chosen = [sample for sample in found if sample.state == state]
+        shifts = {name: np.array([sample.shifts[name] for sample in chosen]) for name in chosen[0].shifts}
+        solved |= {(sample.number, state): float(level)
+                   for sample, level in zip(chosen, solve_levels(kit_name, sizes_file, shifts, state, folder))}
+    return [sample._replace(solved=solved[(sample.number, sample.state)]) for sample in found]
+
+
+class Judged(NamedTuple):
+    state: str
+    simulated_worst: float
+    solved_worst: float
+    predicted: float
+    span: float
+    model_error: float
+    chance: float
+    miss: str
+
+
+def judge(prediction, found, window=WINDOW, span=SPAN):
+    """The transistor worst of one state against the predicted median worst. A state whose samples span no
+    more than span, or that holds an undecided sample, is undecided and fails."""
+    chosen = [sample for sample in found if sample.state == prediction.state]
+    levels = [sample.level for sample in chosen]
+    solved = [sample.solved for sample in chosen]
+    simulated_worst = worst(levels)
+    spread = max(levels) - min(levels)
+    model_error = max(abs(sample.level - sample.solved) for sample in chosen)
+    undecided = [sample for sample in chosen if sample.undecided]
+    if undecided:
+        miss = f"sample {undecided[0].number} is undecided: {undecided[0].undecided}"
+    elif spread <= span:
+        miss = (f"undecided: the {len(chosen)} samples span {spread * 1e3:.3g} mV, not more than "
+                f"{span * 1e3:.3g} mV")
+    elif abs(simulated_worst - prediction.median_worst) > window:
+        miss = (f"the transistor worst {simulated_worst:.4f} V lies {abs(simulated_worst - prediction.median_worst) * 1e3:.3g}"
+                f" mV from the predicted {prediction.median_worst:.4f} V, more than {window * 1e3:.3g} mV")
+    else:
+        miss = ""
+    return Judged(prediction.state, simulated_worst, worst(solved), prediction.median_worst, spread, model_error,
+                  prediction.chance_outside(window), miss)
+
+
+def pending_key(name):
+    return f"sizer:mismatch:{name}"
+
+
+def verdict(judged, name, pending_file=PENDING):
+    """(passed, text) of the acceptance, judged on hold '0'. A miss passes only while signoff/pending lists it."""
+    row = next(item for item in judged if item.state == "0")
+    if not row.miss:
+        return True, f"mismatch acceptance of {name}: the transistor worst QB lies within {WINDOW * 1e3:g} mV"
+    if pending_key(name) in verify.listed(pending_file):
+        return True, f"mismatch acceptance of {name}: missed and listed in signoff/pending as {pending_key(name)}"
+    return False, f"mismatch acceptance of {name} fails: {row.miss}"
+
+
+def prediction_report(name, predictions, found_sigmas, count):
+    lines = [f"mismatch {name}: VT shifts drawn for the nine devices, {count} draws with seed {DRAW_SEED}, "
+             f"median worst of {SAMPLES} as the {share() * 100:.2f}% quantile",
+             "",
+             "| device | sigma(VT), mV |", "|---|---|",
+             *(f"| {device} | {value * 1e3:.2f} |" for device, value in found_sigmas.items()),
+             "",
+             "| state | node | mean, V | sigma, mV | median worst of 40, V | draws set aside |", "|---|---|---|---|---|---|"]
+    for item in predictions:
+        lines.append(f"| {item.state} | {item.node.upper()} | {np.mean(item.levels):.4f} | "
+                     f"{np.std(item.levels) * 1e3:.2f} | {item.median_worst:.4f} | {item.set_aside} |")
+    return lines
+
+
+def samples_report(name, found, devices):
+    lines = [f"mismatch {name}: transistor Monte Carlo at tt with seed {RUN_SEED}, each sample's VT shifts in mV "
+             "and the solver's level from them", "",
+             "| sample | state | ngspice, V | solver, V | difference, mV | " + " | ".join(devices) + " | note |",
+             "|---|---|---|---|---|" + "---|" * len(devices) + "---|"]
+    for sample in found:
+        shifts = " | ".join(f"{sample.shifts[device] * 1e3:.1f}" for device in devices)
+        lines.append(f"| {sample.number} | {sample.state} | {sample.level:.4f} | {sample.solved:.4f} | "
+                     f"{(sample.solved - sample.level) * 1e3:.2f} | {shifts} | {sample.undecided or ''} |")
+    return lines
+
+
+def judged_report(name, judged):
+    lines = ["", f"| state | transistor worst, V | solver worst on the same shifts, V | predicted median worst, V | "
+                 f"span, mV | largest paired difference, mV | chance of a sampling failure | result |",
+             "|---|---|---|---|---|---|---|---|"]
+    for row in judged:
+        lines.append(f"| {row.state} | {row.simulated_worst:.4f} | {row.solved_worst:.4f} | {row.predicted:.4f} | "
+                     f"{row.span * 1e3:.1f} | {row.model_error * 1e3:.2f} | {row.chance:.3g} | "
+                     f"{row.miss or 'within ' + format(WINDOW * 1e3, 'g') + ' mV'} |")
+    return lines
+
+
+def run(kit_name, sizes_file=None, folder=tables.TABLES, acceptance=False, name=None, echo=print):
+    name = name or (Path(sizes_file).name.removesuffix(".sizes.json") if sizes_file else CELL)
+    predictions, found_sigmas = predict(kit_name, sizes_file, folder)
+    for line in prediction_report(name, predictions, found_sigmas, DRAWS):
+        echo(line)
+    found = simulate(kit_name, sizes_file, RUNS / name, folder=folder)
+    echo("")
+    for line in samples_report(name, found, list(found_sigmas)):
+        echo(line)
+    judged = [judge(prediction, found) for prediction in predictions]
+    for line in judged_report(name, judged):
+        echo(line)
+    if not acceptance:
+        return True
+    passed, text = verdict(judged, name)
+    echo(text)
+    return passed
