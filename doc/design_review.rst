@@ -50,12 +50,12 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - Two independent worst-of-40 values differ by about 0.67 σ(QB), so an exact model fails 40 mV for about one seed in seven.
      - serious
      - The prediction is the median worst of 40, and the solver repeats every transistor sample from its printed VT shifts.
-     - Not built: ``stile-sizer mismatch`` and its acceptance. The row hold0_qb_mismatch runs 40 transistor samples in every sign-off run.
+     - ``stile-sizer mismatch --acceptance`` on ``tests/cases/qsram9t_mismatch.sizes.json`` in ``make sizing``, whose largest paired difference was 4.6 mV and whose transistor worst QB lay 3.4 mV from the predicted median worst (``.ci/run`` of commit 59ea412). ``test_model_error_is_the_largest_paired_difference`` and ``test_samples_carry_shifts_in_each_device_own_sense`` in ``tests/test_mismatch.py``. The row hold0_qb_mismatch runs 40 transistor samples of the extracted cell in every sign-off run.
    * - R8
      - Where QB barely spreads, a min-for-max swap still lands within 40 mV, and a section without mismatch gives A_VT = 0.
      - serious
-     - The acceptance is undecided, and fails, unless the 40 samples span more than 80 mV. A_VT is held to the kit's vth0 slope within a factor of 1.5.
-     - Not built: the mismatch acceptance and its planted bug min_for_max.
+     - The acceptance is undecided, and fails, unless the 40 samples span more than 80 mV. A_VT is held to the kit's vth0 mismatch term within a factor of 1.5. For nfet_01v8 that term is the slope times the factor of W and L by which the kit scales the whole delvto, up to 4.15.
+     - The fault min_for_max, caught by ``make mismatch`` in every sign-off run. ``test_samples_that_barely_spread_are_undecided``, the selector's tests with unequal samples in both orders in ``tests/test_mismatch.py``, and ``test_a_deck_without_the_mismatch_section_is_caught`` and ``test_a_coefficient_just_past_the_factor_is_named`` in ``tests/test_pelgrom.py``. ``stile-sizer pelgrom`` in ``make sizing`` fails for a bin outside the factor.
    * - R9
      - The budget was in 8-core minutes and did not add up.
      - lesser
@@ -99,8 +99,8 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
    * - T1
      - The tables stopped short of the hold states' own operating points, so every hold solve would leave them.
      - serious
-     - Every device is swept over Vgs from -(VDD + 0.2 V) to VDD + 0.2 V, Vds to VDD + 0.1 V and Vsb, with a solve of every state, bias and corner at ±5 σ on the committed table. The review's 0.1 V of gate room was widened to 0.2 V, since 5 σ from the kit's vth0 mismatch slopes reaches 117 mV for pfet_01v8 at 0.42 by 0.15 um and 142 mV for pfet_01v8_lvt at 0.42 by 0.35 um, and the solve at -5 σ left the table at 1.3 V.
-     - ``test_full_grid_spans_every_terminal_voltage_a_cell_can_give`` and ``test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit`` in ``tests/test_tables.py``, and ``test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table`` in ``tests/test_devices.py``, and ``test_every_hold_solves_inside_the_tiny_table_with_every_vt_shifted_five_sigma`` in ``tests/test_solve.py``, which solves both states under both biases at every corner for qsram9t, sram8t and the ratio-held case with every device at +5 σ and at -5 σ.
+     - Every device is swept over Vgs from -(VDD + 0.3 V) to VDD + 0.3 V, Vds to VDD + 0.1 V and Vsb, with a solve of every state, bias and corner at ±5 σ on the committed table. The review's 0.1 V of gate room was widened to 0.2 V, since 5 σ from the kit's vth0 mismatch slopes reaches 142 mV for pfet_01v8_lvt at 0.42 by 0.35 um, and the solve at -5 σ left the table at 1.3 V. It was widened again to 0.3 V, since the kit's whole mismatch term of nfet_01v8 gives 277 mV at 0.42 by 0.15 um.
+     - ``test_full_grid_spans_every_terminal_voltage_a_cell_can_give`` and ``test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit`` in ``tests/test_tables.py``, and ``test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table`` in ``tests/test_devices.py``, and ``test_every_hold_stays_inside_the_tiny_table_with_every_vt_shifted_five_sigma`` in ``tests/test_solve.py``, which solves both states under both biases at every corner for qsram9t, sram8t and the ratio-held case with every device at +5 σ and at -5 σ of the kit's whole term, and fails when a solve leaves the table. At fs, sram8t with every device at +5 σ keeps one root for both writes, which the solve reports. ``test_gate_room_holds_five_sigma_of_every_table_size`` in ``tests/test_pelgrom.py``.
    * - T2
      - A node relaxing at 0.1 pA moves under 1 mV per early decade, so the settling rule could accept it at the written level.
      - serious
@@ -135,9 +135,9 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The transistor worst of 40 spreads by about 0.48 σ(QB), so the 40 mV acceptance is reliable only near σ(QB) = 30 mV.
      - lesser
      - The ratio case is sized for σ(QB) near 30 mV and its predicted chance of a sampling failure is recorded.
-     - Not built: the mismatch acceptance.
+     - ``tests/cases/qsram9t_mismatch.sizes.json``, predicted σ(QB) 31 mV, 40 transistor samples spanning 150 mV, predicted chance of a sampling failure 0.016 (``make sizing`` in the ``.ci/run`` of commit 59ea412).
    * - T9
      - 10,000 sets of 40 are 400,000 solves.
      - lesser
      - The median worst of 40 is the 1.72% quantile of one sample, from about 10,000 draws solved in one vectorised pass.
-     - Not built: ``stile-sizer mismatch``.
+     - ``stile-sizer mismatch``, which solves 10,000 draws for each state from the nominal root in one batch, and ``test_median_worst_of_evenly_spread_levels``, ``test_share_is_the_median_of_the_lowest_of_forty`` and ``test_solved_levels_from_the_nominal_root_match_the_settled_ones`` in ``tests/test_mismatch.py``.

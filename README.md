@@ -32,18 +32,19 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3.11 or later, the 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment, runs `make sizing`, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
-| `make sizing` | sweeps every device of both kits at every corner into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`), sizes qsram9t again and fails unless the result equals the committed sizes file (`stile-sizer size --check`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`), and compares the holds and the write and read figures at 0.8 V with ngspice for the committed cell and the ratio-held case (`stile-sizer verify`), printing each report; this is the main job |
+| `make sizing` | sweeps every device of both kits at every corner into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`), sizes qsram9t again and fails unless the result equals the committed sizes file (`stile-sizer size --check`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`), compares the holds and the write and read figures at 0.8 V with ngspice for the committed cell and the ratio-held case (`stile-sizer verify`), measures σ(VT) and A_VT of every bin with the kit's mismatch (`stile-sizer pelgrom`), predicts the worst held levels of 40 mismatch samples of the committed cell beside a transistor Monte Carlo (`stile-sizer mismatch`) and runs `make mismatch`, printing each report; this is the main job |
+| `make mismatch` | holds the predicted worst QB of 40 against a 40-sample transistor Monte Carlo for the case `tests/cases/qsram9t_mismatch.sizes.json`, and fails unless it lies within 40 mV with the samples spanning more than 80 mV |
 | `make check` | runs pytest with one worker per core (`CORES`, by default what `nproc` gives), then `make sizing`, the build and sign-off; this is the test command of CI |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is printed by CI.
 
-Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-off report to `build/signoff/qsram/report.json`. A device table is rerun only when its deck or a file of the kit's models has changed. Its file, `build/tables/KIT/DEVICE/PROCESS_TEMP.npz`, holds the key of both, and the fit is written beside it as `PROCESS_TEMP.fit.json`. The terminal capacitances of the write transient, measured at the cycle's corner and supply, are written beside them as `PROCESS_TEMP_VDDV.caps.json`. `stile-sizer size --kit sky130` writes `cells/sky130/qsram9t.sizes.json`, which is committed with the netlists and layout that it changes.
+Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-off report to `build/signoff/qsram/report.json`. A device table is rerun only when its deck or a file of the kit's models has changed. Its file, `build/tables/KIT/DEVICE/PROCESS_TEMP.npz`, holds the key of both, and the fit is written beside it as `PROCESS_TEMP.fit.json`. The terminal capacitances of the write transient, measured at the cycle's corner and supply, are written beside them as `PROCESS_TEMP_VDDV.caps.json`. The Pelgrom coefficients of a kit are written to `build/tables/KIT/pelgrom.json` and are also rerun only when their decks or the kit's models change. `stile-sizer size --kit sky130` writes `cells/sky130/qsram9t.sizes.json`, which is committed with the netlists and layout that it changes.
 
 ## Layout of the repository
 
 | path | holds |
 |---|---|
-| `stile_sizer/` | kits, ngspice runner, device tables, subthreshold fit, device query, hold-state solver, write and read figures, optimiser, their verification, netlists, layout generators, bench post-processing, command line |
+| `stile_sizer/` | kits, ngspice runner, device tables, subthreshold fit, device query, hold-state solver, write and read figures, optimiser, their verification, Pelgrom coefficients and the mismatch prediction, netlists, layout generators, bench post-processing, command line |
 | `benchmarks/` | the speed of a solve and of an optimiser trial against ngspice |
 | `cells/sky130/` | netlist templates, the committed sizes files, the sizer's settings, its own corner and the write and read cycle at 0.8 V |
 | `benches/` | ngspice decks for sign-off, and the hold biases that `stile-sizer verify` shares with them |

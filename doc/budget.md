@@ -70,17 +70,43 @@ On 8 cores the ngspice runs alone took 5.43 core-minutes for SKY130 and 1.98 for
 
 The optimiser runs its trials one after another, as its single worker requires, so its wall time does not shrink with cores. It takes 10.6 core-minutes, 4.2 s a trial.
 
+## Mismatch
+
+`make sizing` also measures the Pelgrom coefficients, predicts the worst held levels of 40 for the committed cell beside its transistor Monte Carlo, and runs `make mismatch`, the acceptance of the ratio case. `signoff run` runs `make mismatch` twice more, on a clean copy and on the copy with the fault min_for_max. The figures below come from `.ci/run` on commit 59ea412, in a fresh clone with an empty HOME, once with the machine's 8 cores and once under `taskset -c 0,1`. Every table and the coefficients were rebuilt in both runs.
+
+| stage | core-minutes, 8 cores | wall minutes, 8 cores | core-minutes, 2 cores | wall minutes, 2 cores |
+|---|---|---|---|---|
+| system packages (apt) | 0.05 | 0.05 | 0.04 | 0.04 |
+| Python environment (pip) | 0.49 | 0.51 | 0.34 | 0.35 |
+| pytest, 371 tests | 3.86 | 0.86 | 2.54 | 1.30 |
+| `stile-sizer tables --kit sky130`, 28 decks and the capacitances | 8.67 | 1.41 | 5.99 | 3.03 |
+| `stile-sizer fit --kit sky130` | 0.52 | 0.09 | 0.33 | 0.17 |
+| `stile-sizer tables --kit ihp-sg13g2` | 2.91 | 0.61 | 1.91 | 1.02 |
+| `stile-sizer fit --kit ihp-sg13g2` | 0.24 | 0.05 | 0.13 | 0.07 |
+| `stile-sizer size --kit sky130 --check`, 150 trials | 10.88 | 10.86 | 9.88 | 9.88 |
+| `stile-sizer solve --kit sky130` | 0.18 | 0.16 | 0.14 | 0.14 |
+| `stile-sizer verify`, sized qsram9t | 1.50 | 0.74 | 0.89 | 0.62 |
+| `stile-sizer verify`, ratio-held case | 1.38 | 0.59 | 0.95 | 0.63 |
+| `stile-sizer pelgrom --kit sky130`, four decks of 178 bins | 3.07 | 0.99 | 2.65 | 1.34 |
+| `stile-sizer mismatch --kit sky130`, sized qsram9t | 0.82 | 0.80 | 0.91 | 0.91 |
+| `make mismatch`, the ratio case | 0.82 | 0.80 | 0.78 | 0.78 |
+| netlists and layouts | 0.09 | 0.04 | 0.04 | 0.03 |
+| `signoff run signoff/qsram.toml`, whole, five faults | 3.79 | 1.83 | 3.15 | 2.35 |
+| whole script | 39.27 | 20.37 | 30.69 | 22.68 |
+
+The prediction and the transistor run of `stile-sizer mismatch` each take one core, so their wall time does not shrink with cores.
+
 ## Against the budget
 
-The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the first run above. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.
+The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the run of commit 0055a08, and the planted faults again in the work tree holding the files of commit 59ea412. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.
 
 | line | budget, core-minutes | measured, core-minutes | measured, wall minutes | measured by |
 |---|---|---|---|---|
-| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 26.35 | 14.89 | system packages, Python environment, pytest and the stages of `make sizing` from the tables to verify, on commit 0055a08 with 8 cores; over its line, mostly by the optimiser's 10.63, which the line did not foresee; the mismatch acceptance is not built |
+| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 35.39 | 18.52 | system packages, Python environment, pytest and the stages of `make sizing` from the tables to `make mismatch`, on commit 59ea412 with 8 cores; over its line, mostly by the optimiser's 10.88, which the line did not foresee, and by the 3.07 of the Pelgrom coefficients |
 | layouts and netlists | 2 | 0.09 | 0.04 | the netlists and layouts stage of the same run |
 | signoff: DRC, LVS and extraction of five blocks | 8 | 0.11 | 0.06 | `--only drc,lvs,pex`, on qsram9t and sram8t, the two blocks built |
 | signoff: hold, leak and access at six corners, the 40-sample hold row and the 0.6 V stretch row | 12 | 1.13 | 0.18 | `--only spec`; the access bench is not built |
 | signoff: offset, 2 x 40 samples with trim searches | 10 | | | not built |
 | signoff: column and pattern at their corners | 18 | | | not built |
-| signoff: planted faults | 10 | 1.67 | 0.82 | `--only faults`, four faults |
+| signoff: planted faults | 10 | 3.86 | 1.82 | `--only faults`, five faults, in the work tree holding the files of commit 59ea412 |
 | signoff: SG13G2 schematic rows | 5 | | | not built |

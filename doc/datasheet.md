@@ -46,13 +46,14 @@ The array's write and read at 0.8 V are checked at ss and 27 °C. The write puls
 
 ### Figures
 
-Hold levels, leakage and area are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 0055a08, on the extracted cells. The hold levels are fractions of VDD and the worst over the six corners. The write and read figures are from `stile-sizer verify` in the same run, at ss, 27 °C and 0.8 V, with ngspice on the schematic.
+Hold levels, leakage and area are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 0055a08, on the extracted cells. The hold levels are fractions of VDD and the worst over the six corners. The write and read figures are from `stile-sizer verify` in the same run, at ss, 27 °C and 0.8 V, with ngspice on the schematic. The predicted median worst of 40 is from `stile-sizer mismatch` in the `.ci/run` of commit 59ea412, whose 40-sample transistor Monte Carlo of the schematic gave 0.9988 and 0.9999.
 
 | figure | value | limit |
 |---|---|---|
 | hold-'0' QB, bitlines high / WBLB low | 0.981 / 0.963 at sf | at least 0.65 |
 | hold-'1' Q, bitlines high / WBL low | 0.998 / 0.953 at sf | at least 0.65 |
 | hold-'0' QB and hold-'1' Q, worst of 40 mismatch samples at tt | 0.999 / 1.000 | at least 0.65 |
+| hold-'0' QB and hold-'1' Q, median worst of 40 predicted by `stile-sizer mismatch` at tt | 0.9986 / 0.9999 | none |
 | hold1_ratio, hold-'1' leakage over sram8t, tt / ff_hot | 0.0127 / 0.0214 | at most 0.5, stretch 0.2 |
 | hold1_ratio at sf and 85 °C | 0.375 | at most 0.5, the project's own row |
 | hold1_ratio_same_size, over sram8t_same, tt / ff_hot | 0.788 / 1.000 | none |

@@ -67,11 +67,11 @@ The law holds best on the sizes that the cells use. On the minimum-width sizes o
 
 | axis | range | step |
 |---|---|---|
-| Vgs | -(VDD + 0.2 V) to VDD + 0.2 V | 10 mV from -0.2 to 0.2 V, 50 mV beyond |
+| Vgs | -(VDD + 0.3 V) to VDD + 0.3 V | 10 mV from -0.2 to 0.2 V, 50 mV beyond |
 | Vds | 0 to VDD + 0.1 V | 5 mV at first, rising to 100 mV from 0.4 V |
 | Vsb | 0 to VDD | 0, 0.1, 0.2, 0.4, 0.6 and 0.9 V, then VDD |
 
-The gate axis reaches 0.2 V past the rails so that a device whose gate sits at a rail stays inside the table with its VT shifted by 5 σ. From the kit's vth0 mismatch slopes, 5 σ is 67 mV for nfet_01v8 at 0.42 by 0.15 um, 109 mV for nfet_01v8_lvt and 117 mV for pfet_01v8 at the same size, and 142 mV for pfet_01v8_lvt at 0.42 by 0.35 um, the largest of any SKY130 bin. With 0.1 V of room the solve of the committed cell at -5 σ left the table at Vgs = 1.3 V. The fit report above was printed again, unchanged, by the run of the next section.
+The gate axis reaches 0.3 V past the rails so that a device whose gate sits at a rail stays inside the table with its VT shifted by 5 σ. By the kit's own mismatch term, read as in the section on mismatch, 5 σ is 277 mV for nfet_01v8 at 0.42 by 0.15 um, the largest of any SKY130 bin, 109 mV for nfet_01v8_lvt and 117 mV for pfet_01v8 at the same size, and 142 mV for pfet_01v8_lvt at 0.42 by 0.35 um. With 0.1 V of room the solve of the committed cell at -5 σ left the table at Vgs = 1.3 V. The points added by the last widening lie outside the fitted region, and the fit report of SKY130 printed by the `.ci/run` of commit 59ea412 equals the one above, line for line.
 
 One deck holds every size of one device at one corner. The source of every device is grounded and the body is stepped through Vsb, while the gate and drain follow two index sweeps through piecewise-linear sources, so that the grid can be uneven. The deck records the drain, gate and source currents of each device through its own zero-volt sources. Voltages and currents of p-channel devices are stored with their signs reversed, so that a positive Vgs turns either type on.
 
@@ -333,3 +333,99 @@ The stretch rows of the cell were printed by `signoff run signoff/qsram.toml` in
 | read0_access | at most 2.0 | | not measured, the access bench is not built |
 
 At 0.6 V the write of a '0' fails at tt, ss, ff and fs. At tt, ss and ff the written run ends with QB near 0 V while the run started at 0.65 VDD holds QB near 0.6 V, so the hold bench decides no level. At fs both runs end with QB low. The sizer checks writes at 0.8 V only, and its write margin there is 0.162 V in ngspice.
+
+## Mismatch
+
+### Pelgrom coefficients
+
+`stile-sizer pelgrom --kit sky130` measures σ(VT) of every bin of the four devices. One deck for each device holds 100 instances of each of its bins at the bin's least W and L, loads the kit's tt_mm section at tt, 27 °C and 1.2 V with a fixed seed, and gives each instance a drain source of its own at a |Vds| of 0.1 V. The gate is swept from 0 to VDD in 20 mV steps, and the VT of an instance is the gate voltage at which it passes 100 nA per square, interpolated in log current. σ(VT) is the sample deviation of the 100 values and A_VT = σ(VT)·√(WL). The coefficients are written to `build/tables/sky130/pelgrom.json`, keyed like the tables by the decks and the kit's model files.
+
+Each A_VT is held within a factor of 1.5 of the kit's own term, the coefficient of the Gaussian draw in the delvto of the device's subcircuit at that W and L, which `Sky130.vt_sigma` reads from the model file. For nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt the term is the vth0 mismatch slope of the global parameters over √(WL). For nfet_01v8 the kit multiplies the whole delvto, its mismatch part included, by a factor of W and L that reaches 4.15 at 0.42 by 0.15 um, so the slope of 3.356 mV·um alone would put 20 of its 48 bins outside the factor of 1.5, the worst at 4.7 times. The check therefore takes the whole term, and the slope is given beside it.
+
+The tables below are from `stile-sizer pelgrom` in the `.ci/run` of commit 59ea412. Each entry is the measured A_VT over the kit's term, both in mV·um. Every bin lies within the factor, the ratios running from 0.86 to 1.13 for nfet_01v8, 0.89 to 1.19 for nfet_01v8_lvt, 0.87 to 1.13 for pfet_01v8 and 0.76 to 1.07 for pfet_01v8_lvt. With 100 instances σ(VT) carries a sampling error of about 7%. pfet_01v8_lvt lies lower on average, at 0.89 against 0.98 to 1.00 for the other three, a bias beyond the sampling error of its 42 bins that this study leaves unexplained.
+
+#### nfet_01v8
+
+The kit's slope is 3.356 mV·um.
+
+| L, um | W 0.42 um | W 0.55 um | W 1 um | W 3 um | W 5 um | W 7 um |
+|---|---|---|---|---|---|---|
+| 0.15 | 15.78 / 13.92 | 11.92 / 11.27 | 7.34 / 7.91 | 6.22 / 5.60 | 5.33 / 5.18 | 4.38 / 5.01 |
+| 0.18 | 11.37 / 12.18 | 10.00 / 9.98 | 6.57 / 7.17 | 4.66 / 5.22 | 5.28 / 4.87 | 4.48 / 4.72 |
+| 0.25 | 10.53 / 9.94 | 7.44 / 8.31 | 5.74 / 6.20 | 4.56 / 4.71 | 3.83 / 4.43 | 4.81 / 4.32 |
+| 0.5 | 7.15 / 7.37 | 6.47 / 6.38 | 5.48 / 5.05 | 3.55 / 4.08 | 4.17 / 3.89 | 3.60 / 3.81 |
+| 1 | 5.58 / 6.21 | 5.68 / 5.50 | 4.50 / 4.52 | 3.83 / 3.77 | 3.64 / 3.63 | 3.72 / 3.57 |
+| 2 | 5.75 / 5.67 | 4.51 / 5.09 | 3.66 / 4.27 | 3.70 / 3.63 | 2.99 / 3.50 | 3.57 / 3.45 |
+| 4 | 5.67 / 5.41 | 4.48 / 4.89 | 3.95 / 4.15 | 3.67 / 3.55 | 3.50 / 3.44 | 3.03 / 3.39 |
+| 8 | 5.26 / 5.28 | 4.96 / 4.79 | 4.14 / 4.08 | 3.52 / 3.52 | 3.00 / 3.40 | 3.45 / 3.36 |
+
+#### nfet_01v8_lvt
+
+The kit's slope is 5.456 mV·um.
+
+| L, um | W 0.42 um | W 1 um | W 3 um | W 5 um | W 7 um |
+|---|---|---|---|---|---|
+| 0.15 | 5.61 / 5.46 | 5.65 / 5.46 | 4.98 / 5.46 | 5.82 / 5.46 | 5.77 / 5.46 |
+| 0.18 | 5.28 / 5.46 | 4.97 / 5.46 | 5.37 / 5.46 | 6.19 / 5.46 | 5.47 / 5.46 |
+| 0.25 | 5.87 / 5.46 | 5.48 / 5.46 | 4.86 / 5.46 | 5.29 / 5.46 | 5.64 / 5.46 |
+| 0.5 | 5.91 / 5.46 | 5.42 / 5.46 | 5.37 / 5.46 | 5.46 / 5.46 | 5.72 / 5.46 |
+| 1 | 5.48 / 5.46 | 6.51 / 5.46 | 5.82 / 5.46 | 5.35 / 5.46 | 5.63 / 5.46 |
+| 2 | 5.55 / 5.46 | 5.26 / 5.46 | 5.58 / 5.46 | 5.66 / 5.46 | 5.31 / 5.46 |
+| 4 | 4.95 / 5.46 | 5.30 / 5.46 | 5.28 / 5.46 | 5.24 / 5.46 | 5.20 / 5.46 |
+| 8 | 5.28 / 5.46 | 5.96 / 5.46 | 5.04 / 5.46 | 4.96 / 5.46 | 4.93 / 5.46 |
+
+#### pfet_01v8
+
+The kit's slope is 5.856 mV·um.
+
+| L, um | W 0.42 um | W 0.55 um | W 1 um | W 3 um | W 5 um | W 7 um |
+|---|---|---|---|---|---|---|
+| 0.15 | 5.60 / 5.86 | 5.65 / 5.86 | 5.52 / 5.86 | 5.20 / 5.86 | 5.17 / 5.86 | 5.78 / 5.86 |
+| 0.18 | 5.07 / 5.86 | 6.14 / 5.86 | 5.97 / 5.86 | 5.58 / 5.86 | 5.41 / 5.86 | 5.41 / 5.86 |
+| 0.25 | 5.68 / 5.86 | 5.71 / 5.86 | 5.70 / 5.86 | 5.33 / 5.86 | 5.20 / 5.86 | 5.97 / 5.86 |
+| 0.5 | 5.77 / 5.86 | 5.46 / 5.86 | 6.34 / 5.86 | 5.41 / 5.86 | 5.68 / 5.86 | 5.89 / 5.86 |
+| 1 | 5.45 / 5.86 | 5.55 / 5.86 | 6.15 / 5.86 | 6.63 / 5.86 | 5.88 / 5.86 | 6.20 / 5.86 |
+| 2 | 5.96 / 5.86 | 5.86 / 5.86 | 5.77 / 5.86 | 6.31 / 5.86 | 6.00 / 5.86 | 6.51 / 5.86 |
+| 4 | 6.27 / 5.86 | 5.72 / 5.86 | 5.97 / 5.86 | 5.97 / 5.86 | 5.94 / 5.86 | 5.76 / 5.86 |
+| 8 | 5.80 / 5.86 | 5.66 / 5.86 | 5.49 / 5.86 | 6.39 / 5.86 | 6.10 / 5.86 | 5.53 / 5.86 |
+
+#### pfet_01v8_lvt
+
+The kit's slope is 10.89 mV·um.
+
+| L, um | W 0.42 um | W 0.55 um | W 1 um | W 3 um | W 5 um | W 7 um |
+|---|---|---|---|---|---|---|
+| 0.35 | 9.52 / 10.89 | 9.44 / 10.89 | 10.14 / 10.89 | 9.33 / 10.89 | 8.73 / 10.89 | 10.01 / 10.89 |
+| 0.5 | 11.62 / 10.89 | 10.53 / 10.89 | 9.63 / 10.89 | 9.44 / 10.89 | 10.59 / 10.89 | 9.23 / 10.89 |
+| 1 | 10.50 / 10.89 | 10.80 / 10.89 | 9.01 / 10.89 | 9.70 / 10.89 | 8.27 / 10.89 | 10.11 / 10.89 |
+| 1.5 | 10.42 / 10.89 | 10.16 / 10.89 | 9.75 / 10.89 | 10.13 / 10.89 | 10.32 / 10.89 | 9.51 / 10.89 |
+| 2 | 9.87 / 10.89 | 8.88 / 10.89 | 9.26 / 10.89 | 9.23 / 10.89 | 8.43 / 10.89 | 9.78 / 10.89 |
+| 4 | 10.86 / 10.89 | 8.40 / 10.89 | 9.41 / 10.89 | 10.44 / 10.89 | 8.43 / 10.89 | 10.49 / 10.89 |
+| 8 | 9.88 / 10.89 | 9.35 / 10.89 | 9.17 / 10.89 | 10.47 / 10.89 | 9.73 / 10.89 | 9.94 / 10.89 |
+
+### Prediction
+
+`stile-sizer mismatch --kit sky130 --sizes FILE` draws 10,000 sets of VT shifts for the nine devices with seed 5, each from the σ(VT) of its device's bin, and solves the hold of each set with the tables of tt at 27 °C and 1.2 V. Each draw starts Newton from the nominal held root, and a draw that does not converge there, or reaches an unstable root, is settled from the written start as the hold solve does. A draw that shifts a VT by more than the tables' 0.3 V of gate room would be set aside and counted at the low end, and none was. The worst of 40 samples has the median 1 - 0.5^(1/40), the 1.72% quantile of one sample, so that quantile of the 10,000 solved levels is the prediction. The chance that the worst of 40 lies more than 40 mV from it is computed from the same 10,000 levels and printed with the result.
+
+The gate room of the tables was widened from 0.2 to 0.3 V for this, since 5 σ of nfet_01v8 at 0.42 by 0.15 um is 277 mV by the kit's whole term. In the `.ci/run` of commit 59ea412, on the wider tables, `stile-sizer size --check` wrote a file equal to the committed sizes. Each run of `stile-sizer mismatch` there, with its 20,000 solves, the transistor deck and the repeat of the 80 samples, took 48 s on one core.
+
+### Acceptance
+
+The prediction is held against a transistor-level Monte Carlo at tt with seed 3. One deck holds 40 cells writing '0' and 40 writing '1', each written and held for 10 s as the hold bench does and run again from the high node at 0.65 of VDD, with bitlines high. It prints the delvto of every device of every cell, and a nominal run prints the same without mismatch. The difference is the device's VT shift, taken with the opposite sign for a p-channel device, because delvto adds to the signed vth0. The solver then repeats every sample from its own shifts, so the largest paired difference measures the model's error apart from sampling. The acceptance is judged on hold '0'. A sample whose two runs do not agree, as the hold bench requires, fails it, and so do 40 samples that span no more than 80 mV, as undecided. Otherwise the transistor worst QB of 40 must lie within 40 mV of the predicted median worst. Hold '1' is judged the same way and printed beside it.
+
+The acceptance runs on `tests/cases/qsram9t_mismatch.sizes.json`. In hold '0' QB follows VV, which is set by the off current of M9 into VV against that of M3 out of VV into Q, so QB moves by about 4 V for each volt of VT shift on M3 or M9. These sensitivities and the spreads of the candidate cases were found by solves outside CI, with each shift at 10 mV and with 2,000 draws of `stile-sizer mismatch`'s sampler. With every device at its minimum and M9 at 0.42 by 4 um, as in the ratio-held case of verification, σ(QB) was 118 mV. The case widens M3 and M6 to 3 by 0.15 um (σ(VT) 7.7 mV) and sets M9 at 1 by 1 um (9.0 mV), which leaves QB at 0.967 V with σ(QB) of 31 mV in the 10,000 draws of the table below. The other devices stay at 0.42 by 0.15 um.
+
+The figures below are from `make sizing` in the `.ci/run` of commit 59ea412. Levels are in V at 1.2 V.
+
+| cell | state | predicted σ, mV | predicted median worst of 40 | transistor worst of 40 | solver worst on the transistor shifts | span, mV | largest paired difference, mV | chance of a sampling failure | result |
+|---|---|---|---|---|---|---|---|---|---|
+| qsram9t, committed | '0', QB | 0.40 | 1.1983 | 1.1986 | 1.1985 | 1.4 | 0.08 | 0 | printed, undecided by the span |
+| qsram9t, committed | '1', Q | 0.02 | 1.1999 | 1.1999 | 1.1999 | 0.06 | 0.00 | 0 | printed, undecided by the span |
+| ratio case | '0', QB | 31.33 | 0.9000 | 0.9034 | 0.9000 | 150.5 | 4.55 | 0.016 | passed, 3.4 mV apart |
+| ratio case | '1', Q | 31.19 | 0.9009 | 0.8965 | 0.8931 | 149.4 | 4.29 | 0.028 | printed, 4.4 mV apart |
+
+The ratio case passes on hold '0' with its transistor worst 3.4 mV from the prediction, and its hold '1' lies 4.4 mV from its own. The sized cell holds both levels at the rail, so its 40 samples span 1.4 mV and 0.06 mV and its acceptance would be undecided. It is printed, not judged. The paired differences stay under 5 mV, which shows the error of the model to be small against the sampling spread that the 40 mV window allows for.
+
+The shift given to the solver is delvto itself. `test_delvto_shift_is_the_constant_current_shift_of_either_channel` in `tests/test_mismatch.py` holds the shift in gate voltage at 100 nA per square within 10% of it for nfet_01v8 and pfet_01v8 at 0.42 by 0.15 um. In a run of the same deck outside CI, with four instances of each and seed 4, the ratio was 1.02 for nfet_01v8 and 0.93 for pfet_01v8, at 100, 10 and 1 nA per square alike.
+
+The planted fault min_for_max takes the highest of the 40 levels as the worst. `signoff run` applies it to a copy and runs `make mismatch`, the acceptance of the ratio case, which must then fail. In the same `.ci/run` it failed, with the transistor worst QB of the faulted copy at 1.0539 V, 154 mV from the prediction.
