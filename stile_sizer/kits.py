@@ -44,25 +44,35 @@ def joined_lines(text):
 
 
 @functools.cache
-def model_card_bins(file, subcircuit):
-    """Bins in um from the binned .model cards inside one subcircuit of a model file."""
-    lines = joined_lines(Path(file).read_text())
-    inside = False
-    bins = []
-    for line in lines:
+def subcircuit_lines(file, subcircuit):
+    """The joined lines inside one subcircuit of a model file, its .subckt and .ends lines left out."""
+    found, inside = [], False
+    for line in joined_lines(Path(file).read_text()):
         words = line.split()
         keyword = words[0].lower()
         if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subcircuit:
             inside = True
         elif keyword == ".ends" and inside:
             break
-        elif keyword == ".model" and inside:
-            fields = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
-            try:
-                bins.append(Bin(*(float(fields[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))))
-            except (KeyError, ValueError):
-                raise KitError(f"{file}: model card {words[1]} of {subcircuit} has no numeric lmin, lmax, wmin "
-                               f"and wmax") from None
+        elif inside:
+            found.append(line)
+    return tuple(found)
+
+
+@functools.cache
+def model_card_bins(file, subcircuit):
+    """Bins in um from the binned .model cards inside one subcircuit of a model file."""
+    bins = []
+    for line in subcircuit_lines(file, subcircuit):
+        words = line.split()
+        if words[0].lower() != ".model":
+            continue
+        fields = {key.lower(): value for key, value in re.findall(r"(\w+)\s*=\s*(\S+)", line)}
+        try:
+            bins.append(Bin(*(float(fields[key]) * 1e6 for key in ("lmin", "lmax", "wmin", "wmax"))))
+        except (KeyError, ValueError):
+            raise KitError(f"{file}: model card {words[1]} of {subcircuit} has no numeric lmin, lmax, wmin "
+                           f"and wmax") from None
     if not bins:
         raise KitError(f"{file}: no binned model cards for {subcircuit}")
     return tuple(sorted(bins))
@@ -91,17 +101,12 @@ def assignments(text):
 @functools.cache
 def delvto_term(file, subcircuit):
     """(delvto expression, {name: expression} of the subcircuit's own parameters) of a device subcircuit."""
-    inside, local, expression = False, {}, None
-    for line in joined_lines(Path(file).read_text()):
-        words = line.split()
-        keyword = words[0].lower()
-        if keyword == ".subckt" and len(words) > 1 and words[1].lower() == subcircuit:
-            inside = True
-        elif keyword == ".ends" and inside:
-            break
-        elif inside and keyword == ".param":
+    local, expression = {}, None
+    for line in subcircuit_lines(file, subcircuit):
+        keyword = line.split()[0].lower()
+        if keyword == ".param":
             local |= assignments(line)
-        elif inside and keyword.startswith("m"):
+        elif keyword.startswith("m"):
             expression = assignments(line).get("delvto")
     if expression is None:
         raise KitError(f"{file}: {subcircuit} has no transistor with a delvto")

@@ -281,8 +281,9 @@ def judge(prediction, found, window=WINDOW, span=SPAN):
         miss = (f"undecided: the {len(chosen)} samples span {spread * 1e3:.3g} mV, not more than "
                 f"{span * 1e3:.3g} mV")
     elif abs(simulated_worst - prediction.median_worst) > window:
-        miss = (f"the transistor worst {simulated_worst:.4f} V lies {abs(simulated_worst - prediction.median_worst) * 1e3:.3g}"
-                f" mV from the predicted {prediction.median_worst:.4f} V, more than {window * 1e3:.3g} mV")
+        gap = abs(simulated_worst - prediction.median_worst)
+        miss = (f"the transistor worst {simulated_worst:.4f} V lies {gap * 1e3:.3g} mV from the predicted "
+                f"{prediction.median_worst:.4f} V, more than {window * 1e3:.3g} mV")
     else:
         miss = ""
     return Judged(prediction.state, simulated_worst, worst(solved), prediction.median_worst, spread, model_error,
@@ -310,7 +311,8 @@ def prediction_report(name, predictions, found_sigmas, count):
              "| device | sigma(VT), mV |", "|---|---|",
              *(f"| {device} | {value * 1e3:.2f} |" for device, value in found_sigmas.items()),
              "",
-             "| state | node | mean, V | sigma, mV | median worst of 40, V | draws set aside |", "|---|---|---|---|---|---|"]
+             "| state | node | mean, V | sigma, mV | median worst of 40, V | draws set aside |",
+             "|---|---|---|---|---|---|"]
     for item in predictions:
         lines.append(f"| {item.state} | {item.node.upper()} | {np.mean(item.levels):.4f} | "
                      f"{np.std(item.levels) * 1e3:.2f} | {item.median_worst:.4f} | {item.set_aside} |")
@@ -329,9 +331,9 @@ def samples_report(name, found, devices):
     return lines
 
 
-def judged_report(name, judged):
-    lines = ["", f"| state | transistor worst, V | solver worst on the same shifts, V | predicted median worst, V | "
-                 f"span, mV | largest paired difference, mV | chance of a sampling failure | result |",
+def judged_report(judged):
+    lines = ["", "| state | transistor worst, V | solver worst on the same shifts, V | predicted median worst, V | "
+                 "span, mV | largest paired difference, mV | chance of a sampling failure | result |",
              "|---|---|---|---|---|---|---|---|"]
     for row in judged:
         lines.append(f"| {row.state} | {row.simulated_worst:.4f} | {row.solved_worst:.4f} | {row.predicted:.4f} | "
@@ -350,7 +352,7 @@ def run(kit_name, sizes_file=None, folder=tables.TABLES, acceptance=False, name=
     for line in samples_report(name, found, list(found_sigmas)):
         echo(line)
     judged = [judge(prediction, found) for prediction in predictions]
-    for line in judged_report(name, judged):
+    for line in judged_report(judged):
         echo(line)
     if not acceptance:
         return True

@@ -216,7 +216,8 @@ def report(kit_name, coefficients):
     lines = [f"pelgrom {kit_name}: sigma(VT) at {fit.K_PER_SQUARE * 1e9:g} nA per square and |Vds| {DRAIN:g} V, "
              f"{CORNER} with mismatch, A_VT = sigma(VT) sqrt(WL) against the kit's own term within {FACTOR:g} times",
              "",
-             "| device | W/L, um | instances | sigma(VT), mV | A_VT, mV um | kit's term, mV um | ratio | kit's slope, mV um |",
+             "| device | W/L, um | instances | sigma(VT), mV | A_VT, mV um | kit's term, mV um | ratio "
+             "| kit's slope, mV um |",
              "|---|---|---|---|---|---|---|---|"]
     for item in coefficients:
         lines.append(f"| {item.device} | {item.w:g}/{item.l:g} | {item.instances} | {item.sigma * 1e3:.2f} | "

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from stile_sizer import benches, fit, kits, mismatch, pelgrom, spice, tables
+from stile_sizer import benches, fit, kits, mismatch, pelgrom, solve, spice, tables
 
 SKY130 = kits.kit("sky130")
 RATIO_HELD = tables.ROOT / "tests" / "cases" / "qsram9t_ratio_held.sizes.json"
@@ -190,8 +190,6 @@ def test_solved_levels_from_the_nominal_root_match_the_settled_ones():
     sigmas = {name: 0.03 for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9")}
     shifts = mismatch.draw(sigmas, 6, seed=2)
     fast = mismatch.solve_levels("sky130", RATIO_HELD, shifts, "0", tables.TINY)
-    from stile_sizer import solve
-
     corner = mismatch.corner("sky130")
     rows = [("0", "high", "written")] * 6
     circuit = solve.build("sky130", "qsram9t", corner, RATIO_HELD, tables.TINY, shifts, rows)
