@@ -100,7 +100,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The tables stopped short of the hold states' own operating points, so every hold solve would leave them.
      - serious
      - Every device is swept over Vgs from -(VDD + 0.3 V) to VDD + 0.3 V, Vds to VDD + 0.1 V and Vsb, with a solve of every state, bias and corner at ±5 σ on the committed table. The review's 0.1 V of gate room was widened to 0.2 V, since 5 σ from the kit's vth0 mismatch slopes reaches 142 mV for pfet_01v8_lvt at 0.42 by 0.35 um, and the solve at -5 σ left the table at 1.3 V. It was widened again to 0.3 V, since the kit's whole mismatch term of nfet_01v8 gives 277 mV at 0.42 by 0.15 um.
-     - ``test_full_grid_spans_every_terminal_voltage_a_cell_can_give`` and ``test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit`` in ``tests/test_tables.py``, and ``test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table`` in ``tests/test_devices.py``, and ``test_every_hold_stays_inside_the_tiny_table_with_every_vt_shifted_five_sigma`` in ``tests/test_solve.py``, which solves both states under both biases at every corner for qsram9t, sram8t and the ratio-held case with every device at +5 σ and at -5 σ of the kit's whole term, and fails when a solve leaves the table. At fs, sram8t with every device at +5 σ keeps one root for both writes, which the solve reports. ``test_gate_room_holds_five_sigma_of_every_table_size`` in ``tests/test_pelgrom.py``.
+     - ``test_full_grid_spans_every_terminal_voltage_a_cell_can_give`` and ``test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit`` in ``tests/test_tables.py``, and ``test_the_hold_states_and_a_mismatch_room_lie_inside_the_tiny_table`` in ``tests/test_devices.py``, and ``test_every_hold_solves_inside_the_tiny_table_with_every_vt_shifted_five_sigma_of_the_slope`` in ``tests/test_solve.py``, which solves both states under both biases at every corner for qsram9t, sram8t and the ratio-held case with every device at +5 σ and at -5 σ of the kit's vth0 slope. ``test_every_hold_stays_inside_the_tiny_table_with_every_vt_shifted_five_sigma`` does the same at ±5 σ of the kit's whole term and fails when a solve leaves the table. At fs, sram8t with every device at +5 σ of the whole term keeps one root for both writes, which the solve reports. ``test_gate_room_holds_five_sigma_of_every_table_size`` in ``tests/test_pelgrom.py``.
    * - T2
      - A node relaxing at 0.1 pA moves under 1 mV per early decade, so the settling rule could accept it at the written level.
      - serious

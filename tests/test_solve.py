@@ -163,8 +163,20 @@ def test_ratios_pair_each_corner_in_either_order(order):
     assert math.isnan(ratios["sf"])
 
 
-# Every VT shifted by 5 sigma the same way can leave a cell with one root, which the solve reports, so only a
-# solve that leaves the table fails here.
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_every_hold_solves_inside_the_tiny_table_with_every_vt_shifted_five_sigma_of_the_slope(corner):
+    chosen = kits.kit("sky130")
+    for cell, sizes_file in (("qsram9t", None), ("sram8t", None), ("qsram9t", RATIO_HELD)):
+        instances, _ = solve.cell_devices("sky130", cell, sizes_file)
+        for sign in (1, -1):
+            shifts = {name: sign * 5 * chosen.vt_slope(device) / math.sqrt(w * l)
+                      for name, (*_, device, w, l) in instances.items()}
+            found = solve.holds("sky130", cell, CORNERS[corner], sizes_file, TINY, shifts)
+            assert len(found) == 4
+
+
+# Every VT shifted by 5 sigma of the kit's whole term the same way can leave a cell with one root, which the
+# solve reports, so only a solve that leaves the table fails here.
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_every_hold_stays_inside_the_tiny_table_with_every_vt_shifted_five_sigma(corner):
     chosen = kits.kit("sky130")
