@@ -79,10 +79,6 @@ def chance_outside(levels, set_aside, centre, window=WINDOW, count=SAMPLES):
     return lowest_below + lowest_above
 
 
-def corner(kit_name):
-    return pelgrom.corner(kit_name)
-
-
 def sigmas(kit_name, sizes_file, coefficients):
     """{instance: sigma(VT) in V} of the cell's devices."""
     instances, _ = solve.cell_devices(kit_name, CELL, sizes_file)
@@ -105,7 +101,7 @@ def solve_levels(kit_name, sizes_file, shifts, state, folder=tables.TABLES):
     hold solve does, which takes about ten times as long."""
     count = len(next(iter(shifts.values())))
     rows = [(state, "high", "written")] * count
-    at = corner(kit_name)
+    at = pelgrom.corner(kit_name)
     circuit = solve.build(kit_name, CELL, at, sizes_file, folder, shifts, rows)
     nominal = solve.build(kit_name, CELL, at, sizes_file, folder, None, rows[:1])
     index = np.arange(count)
@@ -133,10 +129,10 @@ def predict(kit_name, sizes_file=None, folder=tables.TABLES, count=DRAWS, seed=D
     shifts = draw(found_sigmas, count, seed)
     inside = np.all([np.abs(value) < tables.GATE_ROOM for value in shifts.values()], axis=0)
     kept = {name: value[inside] for name, value in shifts.items()}
+    set_aside = int(count - inside.sum())
     found = []
     for state in STATES:
         levels = solve_levels(kit_name, sizes_file, kept, state, folder)
-        set_aside = int(count - inside.sum())
         found.append(Prediction(state, levels, set_aside, median_worst(levels, set_aside)))
     return found, found_sigmas
 
@@ -155,23 +151,14 @@ def deck_body(vdd, netlist_file, instances, chosen, samples=SAMPLES):
         for state in STATES:
             name = instance_name(number, state)
             short = name[1:]
-            for line, drive in verify.bitlines(state, "high", "written").items():
-                if drive:
-                    lines.append(f"x{line}_{short} {line}_{short} {drive}")
-                else:
-                    lines.append(f"v{line}_{short} {line}_{short} 0 {{vdd}}")
-            lines.append(f"{name} vdd vss wwl wwlb rwl wbl_{short} wblb_{short} vdd {CELL}")
+            lines += [*verify.bitline_sources(state, "high", "written", short),
+                      f"{name} vdd vss wwl wwlb rwl wbl_{short} wblb_{short} vdd {CELL}"]
             high = solve.HIGH_NODE[state]
             starts.append(f"v({name}.{high})={{{benches.START_FRACTION}*vdd*(1-written)}}")
             saved += [f"v({name}.{node})" for node in ("q", "qb", "vv")]
             printed += [f"print {delvto_name(chosen, name, device, kind)}" for device, kind in instances]
     lines += [f".ic {item}" for item in starts]
-    vectors = " ".join(saved)
-    lines += ["", ".control", "set wr_vecnames", "set wr_singlescale",
-              "tran 10n 10 0 1", f"wrdata {benches.TRACES} {vectors}", *printed,
-              "alterparam written=0", "reset",
-              "tran 10n 10 0 1", f"wrdata {benches.STARTED_LOW} {vectors}", ".endc"]
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines + ["", *verify.two_runs(saved, printed)]) + "\n"
 
 
 def nominal_body(vdd, netlist_file, instances, chosen):
@@ -189,7 +176,7 @@ def delvto_name(chosen, instance, device, kind):
 def simulate(kit_name, sizes_file=None, runs=RUNS / CELL, samples=SAMPLES, seed=RUN_SEED, folder=tables.TABLES):
     """[Sample] of a transistor-level Monte Carlo at the tt corner, each with its devices' VT shifts."""
     chosen = kits.kit(kit_name)
-    at = corner(kit_name)
+    at = pelgrom.corner(kit_name)
     runs = Path(runs)
     shutil.rmtree(runs, ignore_errors=True)
     runs.mkdir(parents=True)

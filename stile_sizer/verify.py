@@ -93,12 +93,8 @@ def deck_body(vdd, netlist_files, cells=CELLS):
     for cell, state, bias, start in rows(cells):
         name = instance(cell, state, bias, start)
         short = name[1:]
-        lines += [f"vdd_{short} vdd_{short} 0 {{vdd}}", f"vrbl_{short} rbl_{short} 0 {{vdd}}"]
-        for line, drive in bitlines(state, bias, start).items():
-            if drive:
-                lines.append(f"x{line}_{short} {line}_{short} {drive}")
-            else:
-                lines.append(f"v{line}_{short} {line}_{short} 0 {{vdd}}")
+        lines += [f"vdd_{short} vdd_{short} 0 {{vdd}}", f"vrbl_{short} rbl_{short} 0 {{vdd}}",
+                  *bitline_sources(state, bias, start, short)]
         word_lines = "wwl wwlb rwl" if cell == "qsram9t" else "wwl rwl"
         lines.append(f"{name} vdd_{short} vss {word_lines} wbl_{short} wblb_{short} rbl_{short} {cell}")
         high = solve.HIGH_NODE[solve.written_state(state, start)]
@@ -106,12 +102,23 @@ def deck_body(vdd, netlist_files, cells=CELLS):
         saved += probes(cell, state, bias, start) + [f"i({source})" for source in sources(cell, state, bias, start)]
         lines.append("")
     lines += [f".ic {item}" for item in starts]
+    return "\n".join(lines + ["", *two_runs(saved)]) + "\n"
+
+
+def bitline_sources(state, bias, start, short):
+    """The sources of the two write bitlines of one instance, named after it."""
+    return [f"x{line}_{short} {line}_{short} {drive}" if drive else f"v{line}_{short} {line}_{short} 0 {{vdd}}"
+            for line, drive in bitlines(state, bias, start).items()]
+
+
+def two_runs(saved, between=()):
+    """The control block of the hold benches: the written run, then the same cells run again without a write
+    from their .ic values. between holds commands run after the first run's traces are written."""
     vectors = " ".join(saved)
-    lines += ["", ".control", "set wr_vecnames", "set wr_singlescale",
-              "tran 10n 10 0 1", f"wrdata {benches.TRACES} {vectors}",
-              "alterparam written=0", "reset",
-              "tran 10n 10 0 1", f"wrdata {benches.STARTED_LOW} {vectors}", ".endc"]
-    return "\n".join(lines) + "\n"
+    return [".control", "set wr_vecnames", "set wr_singlescale",
+            "tran 10n 10 0 1", f"wrdata {benches.TRACES} {vectors}", *between,
+            "alterparam written=0", "reset",
+            "tran 10n 10 0 1", f"wrdata {benches.STARTED_LOW} {vectors}", ".endc"]
 
 
 def undecided(written, started, nodes, high):

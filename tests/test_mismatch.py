@@ -190,7 +190,7 @@ def test_solved_levels_from_the_nominal_root_match_the_settled_ones():
     sigmas = {name: 0.03 for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9")}
     shifts = mismatch.draw(sigmas, 6, seed=2)
     fast = mismatch.solve_levels("sky130", RATIO_HELD, shifts, "0", tables.TINY)
-    corner = mismatch.corner("sky130")
+    corner = pelgrom.corner("sky130")
     rows = [("0", "high", "written")] * 6
     circuit = solve.build("sky130", "qsram9t", corner, RATIO_HELD, tables.TINY, shifts, rows)
     index = np.arange(6)

@@ -163,16 +163,20 @@ def test_ratios_pair_each_corner_in_either_order(order):
     assert math.isnan(ratios["sf"])
 
 
-@pytest.mark.parametrize("corner", list(CORNERS))
-def test_every_hold_solves_inside_the_tiny_table_with_every_vt_shifted_five_sigma_of_the_slope(corner):
-    chosen = kits.kit("sky130")
+def shifted_cells(sigma):
+    """(cell, sizes file, shifts) with every device at +5 and at -5 times sigma(device, w, l)."""
     for cell, sizes_file in (("qsram9t", None), ("sram8t", None), ("qsram9t", RATIO_HELD)):
         instances, _ = solve.cell_devices("sky130", cell, sizes_file)
         for sign in (1, -1):
-            shifts = {name: sign * 5 * chosen.vt_slope(device) / math.sqrt(w * l)
-                      for name, (*_, device, w, l) in instances.items()}
-            found = solve.holds("sky130", cell, CORNERS[corner], sizes_file, TINY, shifts)
-            assert len(found) == 4
+            yield cell, sizes_file, {name: sign * 5 * sigma(device, w, l)
+                                     for name, (*_, device, w, l) in instances.items()}
+
+
+@pytest.mark.parametrize("corner", list(CORNERS))
+def test_every_hold_solves_inside_the_tiny_table_with_every_vt_shifted_five_sigma_of_the_slope(corner):
+    chosen = kits.kit("sky130")
+    for cell, sizes_file, shifts in shifted_cells(lambda device, w, l: chosen.vt_slope(device) / math.sqrt(w * l)):
+        assert len(solve.holds("sky130", cell, CORNERS[corner], sizes_file, TINY, shifts)) == 4
 
 
 # Every VT shifted by 5 sigma of the kit's whole term the same way can leave a cell with one root, which the
@@ -180,14 +184,10 @@ def test_every_hold_solves_inside_the_tiny_table_with_every_vt_shifted_five_sigm
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_every_hold_stays_inside_the_tiny_table_with_every_vt_shifted_five_sigma(corner):
     chosen = kits.kit("sky130")
-    for cell, sizes_file in (("qsram9t", None), ("sram8t", None), ("qsram9t", RATIO_HELD)):
-        instances, _ = solve.cell_devices("sky130", cell, sizes_file)
-        for sign in (1, -1):
-            shifts = {name: sign * 5 * chosen.vt_sigma(device, w, l)
-                      for name, (*_, device, w, l) in instances.items()}
-            try:
-                found = solve.holds("sky130", cell, CORNERS[corner], sizes_file, TINY, shifts)
-            except solve.SolveError as error:
-                assert not isinstance(error, solve.LeftTablesError), str(error)
-            else:
-                assert len(found) == 4
+    for cell, sizes_file, shifts in shifted_cells(chosen.vt_sigma):
+        try:
+            found = solve.holds("sky130", cell, CORNERS[corner], sizes_file, TINY, shifts)
+        except solve.SolveError as error:
+            assert not isinstance(error, solve.LeftTablesError), str(error)
+        else:
+            assert len(found) == 4
