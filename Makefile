@@ -7,7 +7,7 @@ CORES ?= $(shell nproc)
 SHELL := /bin/bash
 export TIMEFORMAT = stage %R s wall, %U s user, %S s system
 
-.PHONY: all venv netlists layouts views sizing mismatch signoff check clean
+.PHONY: all venv netlists layouts views sizing mismatch reference-line check-layout signoff check clean
 
 all: sizing signoff
 
@@ -43,12 +43,22 @@ sizing: venv
 mismatch: venv
 	time $(STILE) mismatch --kit sky130 --sizes tests/cases/qsram9t_mismatch.sizes.json --acceptance
 
+# REF's capacitance against RBL's of a 16-cell column, both from signoff's extraction
+reference-line: views
+	time signoff extract signoff/qsram.toml qsram9t sense_amp
+	time $(STILE) reference-line --kit $(KIT) --jobs $(CORES)
+
+check-layout: layouts
+	$(STILE) check-layout build/gds/sense_amp.gds
+
 signoff: views
+	time $(STILE) check-layout build/gds/sense_amp.gds
 	time signoff run signoff/qsram.toml
 
 check: venv
 	time PYTHONPATH=$(CURDIR) $(PYTHON) -m pytest -q -n $(CORES)
 	$(MAKE) sizing
+	$(MAKE) reference-line
 	$(MAKE) signoff
 
 clean:

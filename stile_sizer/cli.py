@@ -2,7 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import capacitance, cycle, fit, kits, mismatch, netlists, pelgrom, size, sizes, solve, spice, tables, verify
+from . import (ROOT, capacitance, cycle, fit, kits, mismatch, netlists, pelgrom, sense, size, sizes, solve, spice,
+               tables, verify)
 
 
 def build_netlists(args):
@@ -69,6 +70,24 @@ def size_cell(args):
     size.run(args.kit, args.settings, args.tables, args.out)
 
 
+def compare_lines(args):
+    runs = ROOT / "build" / "runs" / "reference_line"
+    lines = sense.line_capacitances(args.kit, runs, args.extracted, jobs=args.jobs)
+    passed, text = sense.judge_lines(lines, sense.bench_column_cap())
+    print(text)
+    return 0 if passed else 1
+
+
+def check_layout(args):
+    from .layout import ring
+
+    try:
+        print(ring.report(ring.check(args.gds, args.cell)))
+    except ring.RingError as error:
+        print(f"stile-sizer check-layout: {args.gds}: {error}", file=sys.stderr)
+        return 1
+
+
 COMMANDS = {
     "netlists": (build_netlists, "render the cell netlists into build/netlists"),
     "layout": (build_layouts, "draw the cell layouts into build/gds"),
@@ -78,6 +97,8 @@ COMMANDS = {
     "verify": (verify_holds, "compare the solved hold states with ngspice transients at every corner"),
     "pelgrom": (measure_pelgrom, "measure sigma(VT) of every bin with the kit's mismatch and derive A_VT"),
     "mismatch": (predict_mismatch, "predict the worst held levels of 40 mismatch samples and run the Monte Carlo"),
+    "reference-line": (compare_lines, "compare REF's extracted capacitance with RBL's of a 16-cell column at every corner"),
+    "check-layout": (check_layout, "hold that a closed substrate tap ring encloses the sense amplifier's input pair"),
     "size": (size_cell, "choose the bins of qsram9t's devices with optuna and write its sizes file"),
 }
 
@@ -87,8 +108,15 @@ def main(argv=None):
     commands = parser.add_subparsers(dest="command", required=True)
     for name, (_, text) in COMMANDS.items():
         command = commands.add_parser(name, help=text)
+        if name == "check-layout":
+            command.add_argument("gds", type=Path)
+            command.add_argument("--cell", default="sense_amp")
+            continue
         command.add_argument("--kit", default="sky130")
-        if name in ("tables", "fit", "verify", "pelgrom"):
+        if name == "reference-line":
+            command.add_argument("--extracted", type=Path, default=sense.EXTRACTED,
+                                 help="the folder of signoff extract's netlists of qsram9t and sense_amp")
+        if name in ("tables", "fit", "verify", "pelgrom", "reference-line"):
             command.add_argument("--jobs", type=int, default=None, help="workers, by default one for each core")
         if name in ("solve", "verify", "mismatch"):
             command.add_argument("--sizes", type=Path, default=None,
@@ -116,6 +144,6 @@ def main(argv=None):
         return COMMANDS[args.command][0](args) or 0
     except (kits.KitError, sizes.SizesError, spice.SpiceError, tables.TableError, fit.FitError, solve.SolveError,
             verify.VerifyError, size.SizeError, cycle.CycleError, pelgrom.PelgromError,
-            mismatch.MismatchError) as error:
+            mismatch.MismatchError, sense.SenseError) as error:
         print(f"stile-sizer {args.command}: {error}", file=sys.stderr)
         return 1

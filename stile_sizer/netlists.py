@@ -5,7 +5,7 @@ import jinja2
 from . import ROOT, kits, sizes
 from .files import write_atomic
 
-CELLS = ("qsram9t", "sram8t", "sram8t_same")
+CELLS = ("qsram9t", "sram8t", "sram8t_same", "sense_amp")
 DEVICE = re.compile(r"^X(M\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$", re.M)
 
 

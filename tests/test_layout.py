@@ -49,7 +49,7 @@ def written(tmp_path_factory):
 
 def test_build_writes_every_cell(written):
     folder, paths = written
-    assert sorted(paths) == sorted(folder / f"{cell}.gds" for cell in layout.CELLS)
+    assert sorted(paths) == sorted(folder / f"{cell}.gds" for cell in layout.CELLS + layout.PERIPHERY)
     assert all(path.stat().st_size > 0 for path in paths)
 
 

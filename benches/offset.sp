@@ -1,0 +1,187 @@
+* offset: input offset of sense_amp, by a trim search of REF's precharge level within one sample
+
+.param vdd=1.2
+.include sense.inc
+
+* A '0' is written into the read cell while RBL and REF are precharged, and both are released together.
+.param ramp=1n write_on=1.5n
+.param release={vdd < 1.0 ? 30n : 12n}
+.param read_on={release+1n}
+
+* RWL is held only long enough to bring RBL near VREF, so that the pair is measured at the common mode of a
+* read close to its trip, and it falls well before SAE, so that RBL is static when the latch fires.
+.param rwl_width={vdd < 1.0 ? 2n : 0.15n}
+.param sense_on={read_on+sae_delay}
+.param sample_at={sense_on+sample_delay}
+.param stop={sample_at+0.5n}
+.param column_cap=14.3f
+.param ref_level={vref_fraction*vdd}
+.param driven=0
+.csparam supply={vdd}
+.csparam vref_fraction={vref_fraction}
+.csparam sense_on={sense_on}
+.csparam sample_at={sample_at}
+.csparam stop={stop}
+
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vss vss 0 0
+vwwl wwl 0 pwl(0 0 {write_on} 0 {write_on+0.1n} {vdd} {release-1n} {vdd} {release-0.9n} 0)
+vwwlb wwlb 0 pwl(0 0 {ramp} {vdd} {write_on} {vdd} {write_on+0.1n} 0 {release-1n} 0 {release-0.9n} {vdd})
+vwbl wbl 0 0
+vwblb wblb 0 pwl(0 0 {ramp} {vdd})
+vrwl rwl 0 pwl(0 0 {read_on} 0 {read_on+0.05n} {vdd} {read_on+rwl_width} {vdd} {read_on+rwl_width+0.05n} 0)
+vpreb preb 0 pwl(0 0 {release} 0 {release+0.1n} {vdd})
+vpreb_ref preb_ref 0 pwl(0 0 {release} 0 {release+0.1n} {vdd*(1-driven)})
+vsae sae 0 pwl(0 0 {sense_on} 0 {sense_on+0.05n} {vdd})
+vvref vref 0 {ref_level}
+
+* the read cell stores '0', so its read stack discharges RBL while RWL is high
+xcell vdd vss wwl wwlb rwl wbl wblb rbl qsram9t
+xprecharge rbl preb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
+ccolumn rbl vss {column_cap}
+
+xsense vdd vss rbl vref preb_ref sae out outb sense_amp
+
+.control
+set noaskquit
+set state = 1
+set lower = 0
+set upper = 0
+set steps = 0
+let window = 32e-3
+
+* The offset is REF less RBL at the pair's gates when SAE rises, at the trip found by trimming the level to
+* which REF is precharged, so that the kick of the pair after SAE enters it and the feedthrough of the two
+* precharge devices, which the column's margins carry, does not.
+*
+* One sample is run repeatedly, each time with REF precharged to another level. The trip level is first
+* bracketed 32 mV either side of the design VREF, and only where it lies outside is the bracket widened to
+* VDD/2 from VREF, clipped at VDD since REF's precharge device passes no higher level. The bracket is then
+* halved to the resolution of 0.5 mV.
+while $steps < 40
+  destroy all
+  if $state = 1
+    let level = vref_fraction*supply - window
+  end
+  if $state = 2
+    let level = vref_fraction*supply + window
+  end
+  if $state = 3
+    let level = ($lower + $upper)/2
+  end
+  if $state = 4
+    let level = vref_fraction*supply - supply/2
+  end
+  if $state = 5
+    let level = vref_fraction*supply + supply/2
+    if level > supply
+      let level = supply
+    end
+  end
+  set level = "$&level"
+  let count = $steps + 1
+  set steps = "$&count"
+  alterparam ref_level = $level
+  reset
+  tran 10p $&stop 0 50p uic
+  let reached = time[length(time) - 1]
+  if reached < stop - 1p
+    echo offset: step $steps at REF level $level V stopped at $&reached s, before the sampling instant
+    quit 1
+  end
+
+  * values at the first time point at or after each instant, read without meas, which would print them
+  let sensing = length(time) - mean(time ge sense_on)*length(time)
+  let sampling = length(time) - mean(time ge sample_at)*length(time)
+  let rbl_at = v(rbl)[sensing]
+  let ref_at = v(xsense.ref)[sensing]
+  let out_at = v(out)[sampling]
+  let outb_at = v(outb)[sampling]
+  set rbl_level = "$&rbl_at"
+  set ref_now = "$&ref_at"
+
+  * OUT high reads RBL above REF, so the trip level lies above this step's level
+  set decision = 0
+  if out_at > 0.9*supply & outb_at < 0.1*supply
+    set decision = 1
+  end
+  if outb_at > 0.9*supply & out_at < 0.1*supply
+    set decision = -1
+  end
+  if $decision = 0
+    echo offset: step $steps at REF level $level V is undecided, OUT $&out_at V and OUTB $&outb_at V
+    quit 1
+  end
+
+  if $decision = 1
+    set ref_lower = $ref_now
+  else
+    set ref_upper = $ref_now
+  end
+
+  if $state = 1
+    if $decision = 1
+      set lower = $level
+      set state = 2
+    else
+      set upper = $level
+      set state = 4
+    end
+    continue
+  end
+  if $state = 2
+    if $decision = -1
+      set upper = $level
+      set state = 3
+    else
+      set lower = $level
+      set state = 5
+      continue
+    end
+  end
+  if $state = 4
+    if $decision = -1
+      let offset_mv = 1000*($ref_now - $rbl_level)
+      let trip_level_v = $level
+      echo offset beyond the trim range, the latch reads '0' with REF at its lowest level
+      break
+    end
+    set lower = $level
+    set state = 3
+  end
+  if $state = 5
+    if $decision = 1
+      let offset_mv = 1000*($ref_now - $rbl_level)
+      let trip_level_v = $level
+      echo offset beyond the trim range, the latch reads '1' with REF at its highest level
+      break
+    end
+    set upper = $level
+    set state = 3
+  end
+  if $state = 3
+    if $decision = 1
+      set lower = $level
+    else
+      set upper = $level
+    end
+  end
+  let width = $upper - $lower
+  if width <= 0.5e-3
+    let offset_mv = 1000*(($ref_lower + $ref_upper)/2 - $rbl_level)
+    let trip_level_v = ($lower + $upper)/2
+    break
+  end
+end
+
+if $steps >= 40
+  echo offset: the trim search did not close in 40 steps
+  quit 1
+end
+let rbl_static_v = $rbl_level
+let ref_static_v = $ref_now
+let trim_steps = $steps
+print offset_mv trip_level_v rbl_static_v ref_static_v trim_steps
+.endc
+
+.end

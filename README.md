@@ -9,7 +9,7 @@ stile-sizer sizes, draws and signs off a 9T quasi-static RAM cell on SKY130. The
 | qsram9t | the 9T cell, sized by `stile-sizer size` | drawn, extracted and signed off by `signoff` |
 | sram8t | the 8T reference, every device 0.42 by 0.15 um | drawn, extracted and signed off by `signoff` |
 | sram8t_same | the 8T circuit with M1 to M8 at qsram9t's sizes, which it reads from qsram9t's sizes file | drawn, extracted and signed off by `signoff` |
-| sense_amp | StrongARM latch comparing RBL with VREF | not built |
+| sense_amp | StrongARM latch comparing RBL with the reference line REF, precharged to VREF and matched to the RBL of a 16-cell column | drawn by its own generator and router, extracted and signed off by `signoff` |
 | read_column16 | 16 cells on one RBL with precharge and one sense_amp | not built |
 | qsram8x8 | 8 by 8 array with precharge, write drivers and sense amplifiers | not built |
 
@@ -34,7 +34,9 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3.11 or later, the 
 | `make` | sets up the Python environment, runs `make sizing`, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
 | `make sizing` | sweeps every device of both kits at every corner into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`), sizes qsram9t again and fails unless the result equals the committed sizes file (`stile-sizer size --check`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`), compares the holds and the write and read figures at 0.8 V with ngspice for the committed cell and the ratio-held case (`stile-sizer verify`), measures σ(VT) and A_VT of every bin with the kit's mismatch (`stile-sizer pelgrom`), predicts the worst held levels of 40 mismatch samples of the committed cell beside a transistor Monte Carlo (`stile-sizer mismatch`) and runs `make mismatch`, printing each report; this is the main job |
 | `make mismatch` | holds the predicted worst QB of 40 against a 40-sample transistor Monte Carlo for the case `tests/cases/qsram9t_mismatch.sizes.json`, and fails unless it lies within 40 mV with the samples spanning more than 80 mV |
-| `make check` | runs pytest with one worker per core (`CORES`, by default what `nproc` gives), then `make sizing`, the build and sign-off; this is the test command of CI |
+| `make reference-line` | extracts qsram9t and sense_amp with `signoff extract` and compares REF's capacitance with RBL's of a 16-cell column at every corner of the limits (`stile-sizer reference-line`), failing beyond 10%, and the offset bench's column capacitance with the extracted RBL of 15 cells, failing beyond 5% |
+| `make check-layout` | holds that a closed substrate tap ring encloses the sense amplifier's input pair and its dummies in `build/gds/sense_amp.gds` (`stile-sizer check-layout GDS`) |
+| `make check` | runs pytest with one worker per core (`CORES`, by default what `nproc` gives), then `make sizing`, `make reference-line`, the build, `stile-sizer check-layout` and sign-off; this is the test command of CI |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is printed by CI.
 
