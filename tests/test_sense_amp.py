@@ -1,5 +1,7 @@
+import concurrent.futures
 import copy
 import math
+import os
 import statistics
 
 import klayout.db as db
@@ -10,7 +12,7 @@ from stile_sizer.layout import ring, sense_amp
 from stile_sizer.layout.rules_sky130 import LABELS, LAYERS
 
 TT = tables.Corner("tt", "tt", 27.0, 1.2)
-PORTS = {"VDD", "VSS", "RBL", "VREF", "PREB", "SAE", "OUT", "OUTB"}
+PORTS = set(sense_amp.PORTS)
 
 
 def committed():
@@ -73,7 +75,7 @@ def test_a_half_width_input_device_is_still_drawn_in_its_ring(tmp_path):
 def test_a_pair_wider_than_the_pitch_fails():
     wide = copy.deepcopy(committed())
     wide["M1"]["w"] = wide["M2"]["w"] = 4 * 3.0
-    with pytest.raises(sense_amp.SenseLayoutError, match="leaves the cell"):
+    with pytest.raises(sense_amp.SenseLayoutError, match="don't fit between the pair's gate contacts"):
         sense_amp.draw(wide, layout.drawn("sky130", "qsram9t").outline.width())
 
 
@@ -114,8 +116,12 @@ def test_offset_sigma_against_a_hand_calculation(tmp_path, schematics):
     hand_mv = 1000 * math.sqrt(2) * a_vt / math.sqrt(devices["M1"]["w"] * length)
 
     files = [schematics / "qsram9t.spice", schematics / "sense_amp.spice"]
-    offsets = [sense.run_offset("sky130", "tt", 27, 1.2, tmp_path / f"seed_{seed}", files, mismatch=True,
-                                seed=seed)["offset_mv"] for seed in range(1, 17)]
+    def sample(seed):
+        return sense.run_offset("sky130", "tt", 27, 1.2, tmp_path / f"seed_{seed}", files, mismatch=True,
+                                seed=seed)["offset_mv"]
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, os.cpu_count())) as pool:
+        offsets = list(pool.map(sample, range(1, 17)))
     simulated = statistics.stdev(offsets)
     print(f"offset sigma at tt on the schematic, 16 samples: {simulated:.2f} mV; pair alone by hand: "
           f"{hand_mv:.2f} mV")

@@ -4,7 +4,7 @@ import klayout.db as db
 
 from ..sizes import SizesError
 from .canvas import Canvas, snap, snap_up, to_nm
-from .device import CUT, CUT_PITCH, HALF_CUT, TO_END, TO_GATE, column, poly_contact
+from .device import CUT, HALF_CUT, TO_END, TO_GATE, column, poly_contact
 from .router import Router
 from .rules_sky130 import nm
 
@@ -17,10 +17,11 @@ BOTTOM = 230
 # a poly contact's centre from the diffusion edge, clear of licon.14 and of the contact pads by li.3
 PAD_CLEARANCE = HALF_CUT + nm("li.5") + nm("li.3") + HALF_CUT + 10
 
-TAP_SIDE = 150
+TAP_SIDE = nm("difftap.1")
 RING_LICON_HEIGHT = CUT + 2 * nm("licon.7")
 
 PAIR_FINGERS = 4
+PAIR_COLUMNS = (1, 8)
 PAIR_GATES = ("dummy", "M1", "M1", "M2", "M2", "M2", "M2", "M1", "M1", "dummy")
 PAIR_CONTACTS = ("TAIL", "TAIL", "DRBL", "TAIL", "DREF", "TAIL", "DREF", "TAIL", "DRBL", "TAIL", "TAIL")
 
@@ -168,11 +169,14 @@ def pair(drawing, sizes, bottom_row):
     step_rows = -(-(length + 2 * TO_GATE) // PITCH)
     step = step_rows * PITCH
 
-    # left and right columns of the gate contacts, with the diffusion centred between them
-    centre = snap(drawing.width / 2)
+    # The gate contacts take fixed columns of the routing grid, which is anchored to the cell's RBL rather than
+    # to its width, and the diffusion is centred between them.
+    left_column, right_column = PAIR_COLUMNS
+    centre = snap((x_of(left_column) + x_of(right_column)) / 2)
     widest = max(finger_width, other_width)
-    left_column = (centre - widest // 2 - PAD_CLEARANCE - LEFT) // PITCH
-    right_column = -(-(centre + widest // 2 + PAD_CLEARANCE - LEFT) // PITCH)
+    if x_of(left_column) + PAD_CLEARANCE > centre - widest // 2:
+        raise SenseLayoutError(f"fingers of {widest / 1000:g} um don't fit between the pair's gate contacts at "
+                               f"columns {left_column} and {right_column}")
 
     # contact rows and the ring
     first_contact = bottom_row + 2
@@ -379,6 +383,7 @@ def draw(sizes, width):
         implant = "psdm" if p_type else "nsdm"
         enclosure = nm("psd.5a") if p_type else nm("nsd.5a")
         canvas.box(implant, box.left - enclosure, box.bottom - enclosure, box.right + enclosure, box.top + enclosure)
+
     # The well runs past both sides by half its spacing, since the first column's p-diffusion sits nearer
     # the side than difftap.8, and the wells of neighbouring amplifiers merge.
     overhang = nm("nwell.2a") // 2

@@ -72,3 +72,52 @@ sram8t is the conventional 8T reference, the same circuit without M9, with M3 an
 ## sram8t_same
 
 sram8t_same is the 8T circuit with M1 to M8 at the sizes of qsram9t, which it reads from qsram9t's sizes file, drawn by the same generator. It serves only as the reference of hold1_ratio_same_size. Its area is 12.800 um².
+
+## sense_amp
+
+sense_amp is the single-ended sense amplifier that sits below each column. It is a StrongARM latch clocked by SAE that compares RBL with a reference line REF. REF is precharged to VREF through M20 while PREB is low and is released with RBL, so it floats during the read as RBL does. Its load, the MOS capacitor M21 with REF's own wiring, is sized so that REF's extracted capacitance matches that of the RBL of a 16-cell column, and the charge that the input pair kicks back when SAE rises is then common to both inputs. While SAE is low, M8 to M11 hold the latch nodes and the drains of the pair at VDD. Each latch node drives two inverters, so OUT and OUTB are both high while SAE is low, and after SAE rises OUT stays high for RBL above REF, a read '1', and falls for a read '0'.
+
+The input pair M1 and M2 is a common-centroid group of four fingers each, stacked across the cell as dummy, A, A, B, B, B, B, A, A, dummy, where A is M1 on RBL and B is M2 on REF. The two dummy gates are tied to the pair's common source, which also lies on both their sides, so they carry no current. A closed substrate tap ring encloses the group. The block is drawn to the pitch of qsram9t, 4.68 um, and every net is wired by the project's maze router on li1, met1 and met2. RBL is brought out on met2 at the x of the cell's RBL.
+
+### Ports
+
+| port | direction | function |
+|---|---|---|
+| VDD, VSS | supply | VDD rail on met1 along the bottom edge, VSS rail along the top edge |
+| RBL | input | read bitline of the column, on met2 at the top edge |
+| VREF | input | level to which REF is precharged, on met2 at the bottom edge |
+| PREB | input | precharge, active low, releases REF when high |
+| SAE | input | sense enable, the latch resets while it is low |
+| OUT, OUTB | output | read bit and its complement, both high while SAE is low |
+| REF | internal | the reference line, labelled in the top cell |
+
+### Read timing and reference
+
+These design values are set once in `benches/sense.inc`, which the offset bench includes and the column and pattern benches are to include.
+
+| parameter | 1.2 V | 0.8 V |
+|---|---|---|
+| VREF | 0.9 VDD, 1.08 V | 0.9 VDD, 0.72 V |
+| SAE delay, RWL rising to SAE rising | 1 ns | 5 ns |
+| sampling time, SAE rising to OUT and OUTB read | 5 ns | 80 ns |
+| a decided read | one of OUT and OUTB above 0.9 VDD and the other below 0.1 VDD | same |
+
+The sampling time at 0.8 V is long because at ss the latch regenerates with every device of its cross-coupled pair near threshold, and 40 ns left 3 of 40 samples undecided at a step close to the trip.
+
+### Sizes
+
+The sizes are committed in `cells/sky130/sense_amp.sizes.json`.
+
+| device | role | model | W (um) | L (um) |
+|---|---|---|---|---|
+| M1, M2 | input pair on RBL and REF, four fingers of 2.2 um each | nfet_01v8_lvt | 8.8 | 0.64 |
+| M3 | tail, two fingers | nfet_01v8 | 4 | 0.15 |
+| M4, M5 | latch pull-downs | nfet_01v8_lvt | 3 | 0.25 |
+| M6, M7 | latch pull-ups | pfet_01v8_lvt | 2 | 0.35 |
+| M8 to M11 | reset of the latch nodes and the pair's drains | pfet_01v8 | 0.42 | 0.15 |
+| M12, M16 and M13, M17 | first inverters of the output buffers | nfet_01v8 and pfet_01v8 | 1 | 0.15 |
+| M14, M18 and M15, M19 | output inverters | nfet_01v8 and pfet_01v8 | 1 and 1.68 | 0.15 |
+| M20 | REF's precharge from VREF | pfet_01v8 | 1 | 0.15 |
+| M21 | REF's load capacitor, source, drain and body at VSS | nfet_01v8 | 1.28 | 1 |
+
+The buffers' first inverters are 1 um wide because at 0.42 um the vth0 mismatch of nfet_01v8 left a first inverter at ss and 0.8 V unable to pull its output below half of VDD in one of 40 samples.
