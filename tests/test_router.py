@@ -280,3 +280,37 @@ def test_drawn_nets_keep_spacing_enclosure_and_area():
     assert cuts == sum(len(found) for found in router.vias.values()) > 0
     assert {layer for layer, _, _ in router.vias["C"]} == {"li", "met1"}
     assert drawn["D"] == [("met2", db.Box(300, 2140, 620, 2460))]
+
+
+# A pin given as a list is a shape of the net, and the route takes the nearest of its nodes: here column 3 of
+# a strip that spans columns 1 to 3, two steps from the pin at column 5, where column 1 would be four.
+def test_a_pin_of_several_nodes_uses_the_nearest_one():
+    router = Router(0, 0, 7, 3)
+    router.route("A", [[("li", column, 1) for column in (1, 2, 3)], ("li", 5, 1)])
+    assert router.paths["A"] == {("li", 3, 1), ("li", 4, 1), ("li", 5, 1)}
+
+
+def test_a_pin_of_several_nodes_with_none_open_fails():
+    router = Router(0, 0, 7, 3)
+    router.route("B", [("li", 1, 1), ("li", 2, 1)])
+    with pytest.raises(RouteError, match="pin li \\(1, 1\\) is taken by net B"):
+        router.route("A", [[("li", 1, 1), ("li", 2, 1)], ("li", 5, 1)])
+    assert "A" not in router.paths
+
+
+# Five steps on li cost 5 with li_cost 0 and 25 with li_cost 4, against 5 on met1 and 8 for its two vias, so the
+# run climbs to met1 only in the second case.
+@pytest.mark.parametrize("li_cost, layers", [(0, {"li"}), (4, {"li", "met1"})])
+def test_li_cost_moves_a_long_run_to_metal(li_cost, layers):
+    router = Router(0, 0, 6, 3, li_cost=li_cost)
+    router.route("A", [("li", 0, 1), ("li", 5, 1)])
+    assert {layer for layer, _, _ in router.paths["A"]} == layers
+
+
+# A wire that leaves a same-net shape straight on, through a pad that covers the gap, leaves no notch and stays
+# open. The shape ends 85 nm short of the node's pad edge on the way out, nearer than li's 170 nm spacing.
+def test_a_wire_leaving_its_own_shape_through_a_pad_stays_open():
+    router = Router(0, 0, 3, 4)
+    router.block("li", (-85, 330, 85, 545), "A")
+    router.route("A", [("li", 0, 1), ("li", 0, 3)])
+    assert ("li", 0, 2) in router.paths["A"]

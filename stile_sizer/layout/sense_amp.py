@@ -384,9 +384,10 @@ def draw(sizes, width):
         enclosure = nm("psd.5a") if p_type else nm("nsd.5a")
         canvas.box(implant, box.left - enclosure, box.bottom - enclosure, box.right + enclosure, box.top + enclosure)
 
-    # The well runs past both sides by half its spacing, since the first column's p-diffusion sits nearer
-    # the side than difftap.8, and the wells of neighbouring amplifiers merge.
-    overhang = nm("nwell.2a") // 2
+    # The well runs past each side by what a p-diffusion on the first column lacks of difftap.8, 85 nm, which
+    # the wells of neighbouring amplifiers share. Moving the first column in by a pitch instead rerouted the
+    # latch and left a systematic offset near 20 mV.
+    overhang = max(0, nm("difftap.8") - (x_of(0) - TO_END))
     canvas.box("nwell", -overhang, min(well_bottom, ntap.bottom - nm("difftap.8")), width + overhang, well_top)
     for finger, gate in drawing.gates:
         if finger.lvt:
