@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table follows each finding of the design review of the architecture (R1 to R11), of the second review of the plan (S1 to S5) and of the review of the sizing and read path (T1 to T9) to the test or sign-off run that covers it, or to the part that is not built yet. Such a part has its row in ``signoff/pending``.
+This table follows each finding of the design review of the architecture (R1 to R11), of the second review of the plan (S1 to S5), of the review of the sizing and read path (T1 to T9) and of the review of the read path and periphery (U1 to U5) to the test or sign-off run that covers it, or to the part that is not built yet. Such a part has its row in ``signoff/pending``.
 
-The third review graded T1 to T9 itself, and the first graded R11 as lesser. The other grades were assigned here from the failing case. A finding is serious where a row could pass, or a figure be wrong, without any check failing.
+The third review graded T1 to T9 itself, and the first graded R11 as lesser. The other grades, U1 to U5 among them, were assigned here from the failing case. A finding is serious where a row could pass, or a figure be wrong, without any check failing.
 
 Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on commit 3d1c87a, on the extracted cells, unless a row names another run.
 
@@ -85,7 +85,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The column and pattern benches sensed at different delays and swings, so every row could pass at a read point with half the margin.
      - serious
      - One VREF, a fraction of VDD, and one RWL-to-SAE delay for each supply, both design values of the sense amplifier, used by the offset, column and pattern benches.
-     - Not built: the sense amplifier and its benches.
+     - ``benches/sense.inc`` sets VREF at 0.9 of VDD, the SAE delay at 1 ns for 1.2 V and 5 ns for 0.8 V, and the sampling time at 5 ns and 80 ns, once, and ``benches/offset.sp`` includes it. ``stile-sizer reference-line`` reads VREF from it. The column and pattern benches, which are to include it too, are not built.
    * - S4
      - The column's swing counted the whole difference between a read '1' and a read '0', while the amplifier sees at most half.
      - serious
@@ -120,7 +120,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The input pair kicks tens of millivolts back onto a floating RBL when SAE rises, and neither bench saw it.
      - serious
      - The offset bench presents RBL as the column does and trims VREF, so the kick enters the mean of sense_offset.
-     - Not built: the sense amplifier and the offset bench.
+     - ``benches/offset.sp`` precharges RBL, writes a '0' into a qsram9t whose read stack discharges RBL onto 14.3 fF for the other 15 cells, and releases REF with RBL. ``make reference-line`` holds the 14.3 fF within 5% of the extracted RBL of 15 cells (14.28 fF at tt). The offset is REF less RBL at the pair's gates when SAE rises, so the kick that follows enters it. sense_offset gave a mean of -0.33 mV and a sigma of 4.80 mV over 40 extracted samples at tt in the ``.ci/run`` of commit 77bf57d.
    * - T6
      - A long M9 may leave the written high node part-way when the write pulse ends.
      - lesser
@@ -130,7 +130,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A search sized for 18 mV cannot bracket the half-width fault, so the fault would count as a crash.
      - lesser
      - The trim search covers ±VDD/2 and prints the bound reached.
-     - Not built: the offset bench and the fault pair_half_width.
+     - The search of ``benches/offset.sp`` covers VREF ± VDD/2, its upper bound clipped at VDD, since REF's precharge device passes no higher level. ``test_just_past_the_upper_bound`` and ``test_just_past_the_lower_bound`` in ``tests/test_offset.py`` print the bound, and ``test_trip_inside_the_window_takes_the_short_search`` and ``test_search_closes_at_the_resolution`` hold the 0.5 mV bracket. The fault pair_half_width was caught by sense_offset in the ``.ci/run`` of commit 77bf57d.
    * - T8
      - The transistor worst of 40 spreads by about 0.48 σ(QB), so the 40 mV acceptance is reliable only near σ(QB) = 30 mV.
      - lesser
@@ -141,3 +141,28 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - lesser
      - The median worst of 40 is the 1.72% quantile of one sample, from about 10,000 draws solved in one vectorised pass.
      - ``stile-sizer mismatch``, which solves 10,000 draws for each state from the nominal root in one batch, and ``test_median_worst_of_evenly_spread_levels``, ``test_share_is_the_median_of_the_lowest_of_forty`` and ``test_solved_levels_from_the_nominal_root_match_the_settled_ones`` in ``tests/test_mismatch.py``.
+   * - U1
+     - A deck with CMOS periphery stops at its first time point at the project's floors.
+     - lesser
+     - Such a deck starts with uic from a supply ramp written in the deck, every state is reached by a driven input, and the floors are never raised.
+     - ``benches/offset.sp`` ramps VDD from 0 V with uic, writes its read cell through WWL and precharges RBL and REF through their devices, and runs at gmin 1e-18 and abstol 1e-19 from ``[spice] options``, in all 80 runs of sense_offset and sense_offset_sigma_slow in the ``.ci/run`` of commit 77bf57d. Each step fails the sample when its transient stops before the sampling instant. The column and pattern benches are not built.
+   * - U2
+     - A driven VREF against a floating RBL puts the whole kick into the offset, and no size of the pair meets 18 mV.
+     - serious
+     - VREF reaches the pair on a reference line REF, precharged to VREF and released with RBL, whose capacitance matches the extracted RBL of its column within 10% at every corner.
+     - ``make reference-line`` in every ``.ci/run``, which compares REF with the RBL of a 16-cell column at the six corners (within 5.1% in the ``.ci/run`` of commit 77bf57d), with the tests of ``tests/test_reference_line.py``. ``test_reference_line_cuts_the_kick_against_a_driven_vref`` in ``tests/test_sense_amp.py`` gave 9.02 mV with REF matched against -39.34 mV with VREF driven through its precharge device, on the schematic at tt. On the extracted netlists of commit 77bf57d the same bench gave -0.44 mV against -53.58 mV. The column's own variant of REF is not built.
+   * - U3
+     - The offset bench counted the slew of a read, and the read stack's mismatch, as offset.
+     - serious
+     - The offset bench leaves RBL static at SAE, with RWL falling before SAE.
+     - RWL is high for 0.15 ns at 1.2 V and 2 ns at 0.8 V and falls at least 0.85 ns before SAE in ``benches/offset.sp``, and the offset is taken against RBL's level at SAE in the same sample, so the read stack's mismatch moves RBL but not the offset. The slew is to be credited in the column's margins, whose bench is not built.
+   * - U4
+     - σ = 2 mV and a mean of -12 mV pass sense_offset, and a 15 mV read margin passes the swing row, while the latch sees 3 mV.
+     - serious
+     - The column bench finds each margin through its own amplifier with the offset bench's trim, and rbl_swing_mv is the smaller distance from the design VREF to the two trip points.
+     - Not built: the column bench.
+   * - U5
+     - Both outputs reset high, so a latch that has not decided scores as a read '1'.
+     - serious
+     - A read is decided only when OUT and OUTB are complementary at the sampling instant, and an undecided read counts as wrong and fails a trim step.
+     - A step of ``benches/offset.sp`` whose OUT and OUTB are not one above 0.9 of VDD and the other below 0.1 of VDD makes ngspice exit with status 1, which fails the sample (``test_undecided_latch_fails`` in ``tests/test_offset.py``). The column and pattern benches are not built.

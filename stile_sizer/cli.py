@@ -97,7 +97,7 @@ COMMANDS = {
     "verify": (verify_holds, "compare the solved hold states with ngspice transients at every corner"),
     "pelgrom": (measure_pelgrom, "measure sigma(VT) of every bin with the kit's mismatch and derive A_VT"),
     "mismatch": (predict_mismatch, "predict the worst held levels of 40 mismatch samples and run the Monte Carlo"),
-    "reference-line": (compare_lines, "compare REF's extracted capacitance with RBL's of a 16-cell column at every corner"),
+    "reference-line": (compare_lines, "compare REF's capacitance with the RBL of a 16-cell column at every corner"),
     "check-layout": (check_layout, "hold that a closed substrate tap ring encloses the sense amplifier's input pair"),
     "size": (size_cell, "choose the bins of qsram9t's devices with optuna and write its sizes file"),
 }

@@ -123,6 +123,6 @@ def test_offset_sigma_against_a_hand_calculation(tmp_path, schematics):
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, os.cpu_count())) as pool:
         offsets = list(pool.map(sample, range(1, 17)))
     simulated = statistics.stdev(offsets)
-    print(f"offset sigma at tt on the schematic, 16 samples: {simulated:.2f} mV; pair alone by hand: "
-          f"{hand_mv:.2f} mV")
+    print(f"offset sigma at tt on the schematic, 16 samples: {simulated:.2f} mV; the pair alone from the hand "
+          f"calculation: {hand_mv:.2f} mV")
     assert 0.9 * hand_mv < simulated < 2.2 * hand_mv

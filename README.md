@@ -46,10 +46,10 @@ Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-o
 
 | path | holds |
 |---|---|
-| `stile_sizer/` | kits, ngspice runner, device tables, subthreshold fit, device query, hold-state solver, write and read figures, optimiser, their verification, Pelgrom coefficients and the mismatch prediction, netlists, layout generators, bench post-processing, command line |
+| `stile_sizer/` | kits, ngspice runner, device tables, subthreshold fit, device query, hold-state solver, write and read figures, optimiser, their verification, Pelgrom coefficients and the mismatch prediction, netlists, layout generators with the sense amplifier's maze router and guard-ring check, the reference line's capacitance and the offset bench's runner, bench post-processing, command line |
 | `benchmarks/` | the speed of a solve and of an optimiser trial against ngspice |
 | `cells/sky130/` | netlist templates, the committed sizes files, the sizer's settings, its own corner and the write and read cycle at 0.8 V |
-| `benches/` | ngspice decks for sign-off, and the hold biases that `stile-sizer verify` shares with them |
+| `benches/` | ngspice decks for sign-off, the hold biases that `stile-sizer verify` shares with them, and the sense amplifier's VREF and read timing that its benches share |
 | `signoff/` | the configurations, which also hold each kit's simulator floors, the copies of the locked limits, and the list of open items |
 | `tests/` | pytest, with own inputs in `tests/cases` and planted bugs in `tests/faults` |
 | `doc/` | the datasheet, the sizing study, the design review table and the budget |

@@ -96,6 +96,21 @@ The optimiser runs its trials one after another, as its single worker requires, 
 
 The prediction and the transistor run of `stile-sizer mismatch` each take one core, so their wall time does not shrink with cores.
 
+## Sense amplifier
+
+The sense amplifier adds tests to pytest, the stage `make reference-line`, `stile-sizer check-layout`, and to sign-off its four views, the 80 runs of the offset bench and three planted faults. The figures below come from `.ci/run` on commit 77bf57d, in a fresh clone with an empty HOME, once with the machine's 8 cores and once under `taskset -c 0,1`.
+
+| stage | core-minutes, 8 cores | wall minutes, 8 cores | core-minutes, 2 cores | wall minutes, 2 cores |
+|---|---|---|---|---|
+| pytest, 466 tests | 6.91 | 1.00 | 7.12 | 3.63 |
+| the stages of `make sizing`, unchanged | 27.40 | 16.07 | 27.54 | 20.33 |
+| `make reference-line`: netlists, layouts, `signoff extract` of qsram9t and sense_amp, and `stile-sizer reference-line` at six corners | 0.65 | 0.16 | 0.71 | 0.38 |
+| `stile-sizer check-layout` | 0.04 | 0.01 | 0.02 | 0.02 |
+| `signoff run signoff/qsram.toml`, whole, eight faults | 21.14 | 5.27 | 22.90 | 12.30 |
+| whole script | 56.63 | 22.97 | 58.82 | 37.21 |
+
+The offset bench alone, its 80 runs at tt and at ss and 0.8 V, took 16.32 core-minutes and 2.93 wall minutes in a `signoff sim signoff/qsram.toml offset` on the work tree of the same commit, pinned to 6 cores. A run of the extracted amplifier at tt takes 9 to 11 transients of 19.5 ns, and one at ss and 0.8 V transients of 116.5 ns, most of them the 80 ns sampling time. On 2 cores the whole script ends in 37.21 minutes, within the 60 of CI, but its 58.82 core-minutes leave about 21 of the 80 for the column, the pattern and SG13G2.
+
 ## Against the budget
 
 The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the run of commit 0055a08, and the planted faults again in the work tree holding the files of commit 59ea412. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.
@@ -106,7 +121,7 @@ The sign-off lines were split by running `signoff run --only` one group at a tim
 | layouts and netlists | 2 | 0.09 | 0.04 | the netlists and layouts stage of the same run |
 | signoff: DRC, LVS and extraction of five blocks | 8 | 0.11 | 0.06 | `--only drc,lvs,pex`, on qsram9t and sram8t, the two blocks built |
 | signoff: hold, leak and access at six corners, the 40-sample hold row and the 0.6 V stretch row | 12 | 1.13 | 0.18 | `--only spec`; the access bench is not built |
-| signoff: offset, 2 x 40 samples with trim searches | 10 | | | not built |
+| signoff: offset, 2 x 40 samples with trim searches | 10 | 16.32 | 2.93 | `signoff sim signoff/qsram.toml offset` on commit 77bf57d, pinned to 6 cores; over its line by the sampling time of 80 ns at 0.8 V, which the slow regeneration of the latch at ss needs |
 | signoff: column and pattern at their corners | 18 | | | not built |
 | signoff: planted faults | 10 | 3.86 | 1.82 | `--only faults`, five faults, in the work tree holding the files of commit 59ea412 |
 | signoff: SG13G2 schematic rows | 5 | | | not built |

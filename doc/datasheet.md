@@ -77,7 +77,7 @@ sram8t_same is the 8T circuit with M1 to M8 at the sizes of qsram9t, which it re
 
 sense_amp is the single-ended sense amplifier that sits below each column. It is a StrongARM latch clocked by SAE that compares RBL with a reference line REF. REF is precharged to VREF through M20 while PREB is low and is released with RBL, so it floats during the read as RBL does. Its load, the MOS capacitor M21 with REF's own wiring, is sized so that REF's extracted capacitance matches that of the RBL of a 16-cell column, and the charge that the input pair kicks back when SAE rises is then common to both inputs. While SAE is low, M8 to M11 hold the latch nodes and the drains of the pair at VDD. Each latch node drives two inverters, so OUT and OUTB are both high while SAE is low, and after SAE rises OUT stays high for RBL above REF, a read '1', and falls for a read '0'.
 
-The input pair M1 and M2 is a common-centroid group of four fingers each, stacked across the cell as dummy, A, A, B, B, B, B, A, A, dummy, where A is M1 on RBL and B is M2 on REF. The two dummy gates are tied to the pair's common source, which also lies on both their sides, so they carry no current. A closed substrate tap ring encloses the group. The block is drawn to the pitch of qsram9t, 4.68 um, and every net is wired by the project's maze router on li1, met1 and met2. RBL is brought out on met2 at the x of the cell's RBL.
+The input pair M1 and M2 is a common-centroid group of four fingers each, stacked across the cell as dummy, A, A, B, B, B, B, A, A, dummy, where A is M1 on RBL and B is M2 on REF. The two dummy gates are tied to the pair's common source, which also lies on both their sides, so they carry no current. A closed substrate tap ring encloses the group. The block is drawn to the pitch of qsram9t, 4.68 um, and is 37.72 um high. Its n-well runs 85 nm past each side, where the wells of neighbouring amplifiers merge, so signoff's area figure, taken over every layer, is 182.94 um². Every net is wired by the project's maze router on li1, met1 and met2, and RBL is brought out on met2 at the x of the cell's RBL.
 
 ### Ports
 
@@ -121,3 +121,36 @@ The sizes are committed in `cells/sky130/sense_amp.sizes.json`.
 | M21 | REF's load capacitor, source, drain and body at VSS | nfet_01v8 | 1.28 | 1 |
 
 The buffers' first inverters are 1 um wide because at 0.42 um the vth0 mismatch of nfet_01v8 left a first inverter at ss and 0.8 V unable to pull its output below half of VDD in one of 40 samples.
+
+### Reference line
+
+REF's capacitance is compared with that of the RBL of a 16-cell column by `make reference-line`, at VREF and at the corners of the specification, with every cell storing '0' and M8 off. The column is 16 extracted qsram9t cells, a pfet_01v8 of 1 by 0.15 um standing for the column's precharge device, and the extracted amplifier's own RBL input. The figures are from the `.ci/run` of commit 77bf57d.
+
+| corner | RBL of the column, fF | REF, fF | REF / RBL |
+|---|---|---|---|
+| tt | 29.69 | 28.87 | 0.972 |
+| ss | 29.84 | 28.61 | 0.959 |
+| ff | 29.56 | 29.20 | 0.988 |
+| sf | 29.08 | 29.05 | 0.999 |
+| fs | 30.26 | 28.73 | 0.949 |
+| ff_hot | 30.31 | 29.96 | 0.988 |
+
+One extracted cell adds 0.952 fF to RBL at tt, so the other 15 cells of the column are 14.28 fF, which the offset bench puts on RBL as 14.3 fF.
+
+### Offset
+
+The offset is REF less RBL at the gates of the pair at the instant SAE rises, at the level of REF's precharge where the decision flips. RBL is precharged, discharged a little through the read stack of a qsram9t storing '0' and left static before SAE, so the kick of the pair after SAE enters the offset, and the feedthrough of the two precharge devices, which the column's margins carry, does not. The trim search brackets the flip from 32 mV either side of VREF, widens to VREF ± VDD/2 with the upper bound clipped at VDD where the flip lies outside, and halves the bracket to 0.5 mV, in 9 to 11 runs of the transient for each sample. A positive offset means that REF must stand above RBL for the latch to read '0'.
+
+The rows below are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 77bf57d, on the extracted amplifier, and the nominal and kick figures from runs of the same bench on the same commit as named.
+
+| figure | value | limit |
+|---|---|---|
+| sense_offset, 40 samples at tt and 1.2 V | mean -0.33 mV, sigma 4.80 mV, mean ± 3 sigma from -14.72 to 14.06 mV | within ±18 mV |
+| sense_offset_sigma_slow, 40 samples at ss and 0.8 V | 5.88 mV | none, stretch |
+| nominal offset at the six corners at 1.2 V, `signoff sim signoff/qsram.toml offset --samples 0` | -3.88 mV at fs to 3.98 mV at ff_hot, -0.44 mV at tt | none |
+| nominal offset at tt with REF released and with REF held at VREF through M20 during the read, the bench's parameter driven at 0 and 1, extracted | -0.44 mV and -53.58 mV | none |
+| the same on the schematic, with the bench's column set so that RBL matches the schematic's REF, `test_reference_line_cuts_the_kick_against_a_driven_vref` | 9.02 mV and -39.34 mV | none |
+| offset sigma at tt on the schematic, 16 samples, `test_offset_sigma_against_a_hand_calculation` | 4.02 mV, against 3.25 mV for the pair alone from the hand calculation | none |
+
+The difference between the two runs of the fourth row, 53 mV, is the kick that the reference line cancels. The planted fault pair_half_width, M1 at half width in the template and the generator, moved sense_offset to a mean of 13.5 mV and a band up to 31.97 mV in the same `.ci/run`.
+

@@ -429,3 +429,21 @@ The ratio case passes on hold '0' with its transistor worst 3.4 mV from the pred
 The shift given to the solver is delvto itself. `test_delvto_shift_is_the_constant_current_shift_of_either_channel` in `tests/test_mismatch.py` holds the shift in gate voltage at 100 nA per square within 10% of it for nfet_01v8 and pfet_01v8 at 0.42 by 0.15 um. In a run of the same deck outside CI, with four instances of each and seed 4, the ratio was 1.02 for nfet_01v8 and 0.93 for pfet_01v8, at 100, 10 and 1 nA per square alike.
 
 The planted fault min_for_max takes the highest of the 40 levels as the worst. `signoff run` applies it to a copy and runs `make mismatch`, the acceptance of the ratio case, which must then fail. In the same `.ci/run` it failed, with the transistor worst QB of the faulted copy at 1.0539 V, 154 mV from the prediction.
+
+## Sense amplifier
+
+### Input pair
+
+The pair was sized by calculation from the kit's mismatch term, not by the optimiser. Its offset budget is |mean| + 3σ at most 18 mV over 40 samples at tt. Each input device is four fingers of nfet_01v8_lvt at 2.2 by 0.64 um. The kit's term gives 4.60 mV for one finger, so the pair alone gives σ = √2 · 4.60 / √4 = 3.25 mV, which is the hand figure that `test_offset_sigma_against_a_hand_calculation` holds the schematic's 16-sample sigma to. The fingers are as wide as the ring allows within the pitch of qsram9t, and 0.64 um is the longest gate that keeps the finger pitch at two routing rows.
+
+The latch's pull-downs M4 and M5 add to the pair's share. A 10 mV source in series with the gate of one device moved the nominal offset of the schematic at tt by 10.3 mV for M1, 4.0 mV for M4, 0.35 mV for M6 and M8 and less for the others, in runs of the offset bench on edited copies of the schematic that are not committed. With the kit's 6.30 mV for M4 at 3 by 0.25 um, the latch adds √2 · 0.40 · 6.30 = 3.56 mV, and the two together give 4.8 mV. The 40 extracted samples of sense_offset gave 4.80 mV in the `.ci/run` of commit 77bf57d.
+
+nfet_01v8 has the smaller term at this size, 3.45 mV for one finger. An earlier version with an nfet_01v8 pair of the same size gave σ = 3.37 mV over 40 extracted samples at tt. At ss and 0.8 V the kick of that pair brought its inputs down to about 0.5 V in the schematic's nominal waveform, where an nfet_01v8 pair conducts little, and 16 of its 40 samples there were undecided 40 ns after SAE. That version also had 0.42 um buffers, which were later found to fail on their own, so the share of each cause in those 16 samples was not separated. The low-threshold pair was kept for its larger current at that corner, at a cost of about 1.4 mV of sigma at tt.
+
+### Reference line
+
+REF is matched to RBL by M21, a 1 um long nfet_01v8 used as a capacitor, whose gate lies on REF. Matching the small-signal capacitance is not enough for the offset, since the kick moves both lines by about 0.3 V at tt and 1.2 V and RBL's junctions and REF's gate capacitance change differently over that swing. The width of M21 was therefore set by the nominal offset of the extracted amplifier at tt, from `signoff sim signoff/qsram.toml offset --samples 0` at states of the design that were not committed. Widths of 1.4, 1.3, 1.28 and 1.2 um gave -7.75, -1.06, 0.12 and 4.99 mV, about 2.3 mV for each percent of REF's capacitance, and 1.28 um was kept. REF's small-signal capacitance then lies 2.8% below RBL's at tt and within 5.1% at every corner. The nominal offset of the committed layout runs from -3.88 mV at fs to 3.98 mV at ff_hot over the six corners at 1.2 V, and is -0.44 mV at tt, from the same command on commit 77bf57d.
+
+### Symmetry of the wiring
+
+The router wires the latch's nets one after another, so the two halves of the latch are not mirror images. On commit 77bf57d the wiring that `signoff extract` gives puts 5.4 fF on DRBL against 8.4 fF on DREF and 6.5 fF on LRBL against 7.2 fF on LREF, and the nominal offset is near zero at tt only because the width of M21 was set to cancel them there. Moving the routing grid by one pitch, with every device in place, gave a nominal offset of 19.8 mV at tt and 17.6 to 21.2 mV over the corners, with REF within 4% of RBL, in a `signoff sim signoff/qsram.toml offset --samples 0` of an uncommitted state. That change was taken back. Each change to the placement or the router must therefore be followed by the nominal offset, and a router that draws the two halves as mirror images would remove this dependence.
