@@ -6,11 +6,18 @@ from pathlib import Path
 from typing import NamedTuple
 
 from . import ROOT, spice, tables
+from .capacitance import FREQUENCY
 from .files import write_atomic
+from .verify import SUBCIRCUIT
 
 BENCH = ROOT / "benches" / "offset.sp"
+EXTRACTED = ROOT / "build" / "extracted"
+COLUMN = 16
+MATCH = 0.10
+BENCH_CAP = 0.05
 INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.I)
 PARAMETER = re.compile(r"^\.param\s+(\w+)\s*=", re.I)
+COLUMN_CAP = re.compile(r"^\.param\s+column_cap\s*=\s*([0-9.eE+-]+)f\s*$", re.I | re.M)
 
 
 class SenseError(RuntimeError):
@@ -50,19 +57,10 @@ def bench_body(vdd, netlists, overrides=(), bench=BENCH):
 
 
 def run_offset(kit, process, temp, vdd, folder, netlists, overrides=(), mismatch=False, seed=None, bench=BENCH):
-    """offset_mv, rbl_static_v and trim_steps of one run of the offset bench."""
+    """offset_mv, trip_level_v, rbl_static_v, ref_static_v and trim_steps of one run of the offset bench."""
     body = bench_body(vdd, netlists, overrides, bench)
     return spice.run(body, kit, process, temp, folder, mismatch=mismatch, seed=seed,
                      wanted=("offset_mv", "trip_level_v", "rbl_static_v", "ref_static_v", "trim_steps"))
-
-
-EXTRACTED = ROOT / "build" / "extracted"
-FREQUENCY = 1e6
-COLUMN = 16
-MATCH = 0.10
-BENCH_CAP = 0.05
-SUBCIRCUIT = re.compile(r"^\.subckt[ \t]+(\S+)((?:[ \t]+\S+)*)[ \t]*$", re.I | re.M)
-COLUMN_CAP = re.compile(r"^\.param\s+column_cap\s*=\s*([0-9.eE+-]+)f\s*$", re.I | re.M)
 
 
 class Line(NamedTuple):
@@ -83,7 +81,7 @@ def with_port(text, cell, net):
         raise SenseError(f"the netlist holds {len(found)} subcircuits named {cell}, one is needed")
     if not re.search(rf"(?<![\w.]){re.escape(net)}(?![\w])", text[found[0].end():], re.I):
         raise SenseError(f"the netlist of {cell} has no net {net}")
-    header = f".subckt {cell}_{net}{found[0][2]} {net}"
+    header = f".subckt {cell}_{net} {found[0][2].strip()} {net}"
     renamed = text[:found[0].start()] + header + text[found[0].end():]
     return re.sub(rf"^\.ends\s+{cell}\s*$", f".ends {cell}_{net}", renamed, flags=re.I | re.M)
 
@@ -151,7 +149,10 @@ def design_values(path=ROOT / "benches" / "sense.inc"):
 
 def bench_column_cap(bench=BENCH):
     """The column capacitance that the offset bench puts on RBL, in fF."""
-    found = COLUMN_CAP.findall(Path(bench).read_text())
+    try:
+        found = COLUMN_CAP.findall(Path(bench).read_text())
+    except FileNotFoundError:
+        raise SenseError(f"no bench at {bench}") from None
     if len(found) != 1:
         raise SenseError(f"{bench} sets column_cap in fF {len(found)} times, once is needed")
     return float(found[0])

@@ -14,13 +14,7 @@ RESOLUTION = 0.5e-3
 ACCURACY_MV = 1000 * RESOLUTION / 2 + 0.05
 
 
-def vref_fraction():
-    found = re.search(r"^\.param vref_fraction=(\S+)\s*$", (ROOT / "benches" / "sense.inc").read_text(), re.M)
-    assert found, "benches/sense.inc sets no vref_fraction on a line of its own"
-    return float(found[1])
-
-
-VREF = vref_fraction() * VDD
+VREF = sense.design_values()["vref_fraction"] * VDD
 WINDOW = 32e-3
 LOWER = VREF - VDD / 2
 UPPER = min(VDD, VREF + VDD / 2)

@@ -79,6 +79,8 @@ def test_bench_column_cap_must_be_set_once(tmp_path):
     path.write_text("* offset\n.param column_cap=14.3p\n")
     with pytest.raises(sense.SenseError, match="0 times"):
         sense.bench_column_cap(path)
+    with pytest.raises(sense.SenseError, match="no bench at"):
+        sense.bench_column_cap(tmp_path / "absent.sp")
 
 
 # Hand calculation: each stand-in cell puts 1 fF on RBL, the stand-in amplifier 5 fF on RBL and 21 fF on REF,
