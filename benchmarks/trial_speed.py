@@ -2,26 +2,26 @@ import argparse
 import shutil
 import time
 
-from stile_sizer import ROOT, netlists, size, sizes, spice, tables, verify
+from stile_sizer import ROOT, kits, netlists, size, sizes, spice, tables, verify
 
 RUNS = ROOT / "build" / "runs" / "benchmark_trial"
 
 
-def picked_of(kit_name, sizes_file):
-    return {name: (size_of["w"], size_of["l"]) for name, size_of in sizes.load(kit_name, size.CELL, sizes_file).items()}
+def picked_of(kit, sizes_file):
+    return {name: (size_of["w"], size_of["l"]) for name, size_of in sizes.load(kit, size.CELL, sizes_file).items()}
 
 
-def ngspice_once(kit_name, sizes_file):
+def ngspice_once(kit, sizes_file):
     """The holds of every corner and the write and read figures of the candidate, one ngspice run after another."""
     start = time.perf_counter()
-    for corner in tables.corners(kit_name):
+    for corner in tables.corners(kit):
         run = RUNS / corner.name
         run.mkdir(parents=True)
         netlist = run / "qsram9t.spice"
-        netlist.write_text(netlists.render(kit_name, "qsram9t", sizes_file))
-        spice.run(verify.deck_body(corner.vdd, [netlist], cells=("qsram9t",)), kit_name, corner.process,
+        netlist.write_text(netlists.render(kit, "qsram9t", sizes_file))
+        spice.run(verify.deck_body(corner.vdd, [netlist], cells=("qsram9t",)), kit, corner.process,
                   corner.temp, run / "ngspice")
-    verify.simulate_cycle(kit_name, sizes_file, RUNS)
+    verify.simulate_cycle(kit, sizes_file, RUNS)
     return time.perf_counter() - start
 
 
@@ -32,18 +32,19 @@ def main():
     parser.add_argument("--sizes", default=None, help="the candidate, by default the committed qsram9t")
     parser.add_argument("--tables", default=str(tables.TABLES))
     args = parser.parse_args()
+    kit = kits.kit(args.kit)
     shutil.rmtree(RUNS, ignore_errors=True)
 
     # The sizer's setup solves the reference cell and reads the tables, which every trial then shares.
-    sizer = size.Sizer(args.kit, size.load_setting(args.kit), args.tables)
-    picked = picked_of(args.kit, args.sizes)
+    sizer = size.Sizer(kit, size.load_setting(kit), args.tables)
+    picked = picked_of(kit, args.sizes)
     sizer.evaluate(picked)
     start = time.perf_counter()
     evaluation = sizer.evaluate(picked)
     trial = time.perf_counter() - start
     if not size.feasible(evaluation):
         print("the candidate fails a constraint, so the trial stopped before its write and read figures")
-    simulated = ngspice_once(args.kit, args.sizes)
+    simulated = ngspice_once(kit, args.sizes)
 
     print(f"optimiser trial: {trial:.2f} s")
     print(f"ngspice, one thread, holds at every corner and the write and read runs: {simulated:.2f} s")

@@ -46,19 +46,18 @@ def deck_body(chosen, device, sizes, vdd):
     return "\n".join(lines) + "\n"
 
 
-def path_of(folder, kit_name, device, corner):
-    return Path(folder) / kit_name / device / f"{corner.label}_{corner.vdd:g}V.caps.json"
+def path_of(folder, kit, device, corner):
+    return Path(folder) / kit.name / device / f"{corner.label}_{corner.vdd:g}V.caps.json"
 
 
-def run(kit_name, device, sizes, corner, folder, runs, generator):
+def run(kit, device, sizes, corner, folder, runs, generator):
     """Measure and write the capacitances of the sizes of one device at a corner and supply."""
-    chosen = kits.kit(kit_name)
-    body = deck_body(chosen, device, sizes, corner.vdd)
-    run_folder = Path(runs) / kit_name / device / f"{corner.label}_{corner.vdd:g}V_caps"
+    body = deck_body(kit, device, sizes, corner.vdd)
+    run_folder = Path(runs) / kit.name / device / f"{corner.label}_{corner.vdd:g}V_caps"
     shutil.rmtree(run_folder, ignore_errors=True)
     wanted = [f"{terminal}_{number}_{index}" for terminal in ("gate", "drain")
               for number in range(len(points())) for index in range(len(sizes))]
-    found = spice.run(body, chosen, corner.process, corner.temp, run_folder, wanted=wanted)
+    found = spice.run(body, kit, corner.process, corner.temp, run_folder, wanted=wanted)
     values = {}
     for terminal in ("gate", "drain"):
         means = []
@@ -72,10 +71,10 @@ def run(kit_name, device, sizes, corner, folder, runs, generator):
                                        f"{terminal} capacitance whose mean is not positive: {samples}")
             means.append(mean)
         values[terminal] = means
-    data = {"format": FORMAT, "kit": kit_name, "device": device, "process": corner.process, "temp": corner.temp,
+    data = {"format": FORMAT, "kit": kit.name, "device": device, "process": corner.process, "temp": corner.temp,
             "vdd": corner.vdd, "generator": generator, "sizes": [list(size) for size in sizes],
             "gate": values["gate"], "drain": values["drain"]}
-    target = path_of(folder, kit_name, device, corner)
+    target = path_of(folder, kit, device, corner)
     write_atomic(target, json.dumps(data, indent=1) + "\n")
     return target
 
@@ -110,20 +109,19 @@ class Capacitances:
         raise CapacitanceError(f"{self.path}: W {w:g} L {l:g} um is not among the measured sizes")
 
 
-def load(kit_name, device, corner, folder=tables.TABLES):
-    return Capacitances(path_of(folder, kit_name, device, corner))
+def load(kit, device, corner, folder=tables.TABLES):
+    return Capacitances(path_of(folder, kit, device, corner))
 
 
-def build(kit_name, place, folder=tables.TABLES, only=None, jobs=None, runs=tables.RUNS,
+def build(kit, place, folder=tables.TABLES, only=None, jobs=None, runs=tables.RUNS,
           generator="stile-sizer tables", echo=print):
     """Measure every device of the kit, or the sizes of only, at one corner and supply."""
-    chosen = kits.kit(kit_name)
-    work = {device: (only[device] if only is not None else chosen.table_sizes(device))
-            for device in chosen.devices if only is None or device in only}
+    work = {device: (only[device] if only is not None else kit.table_sizes(device))
+            for device in kit.devices if only is None or device in only}
     workers = max(1, min(jobs or tables.cores(), len(work)))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run, kit_name, device, sizes, place, folder, runs, generator): device
+        futures = {pool.submit(run, kit, device, sizes, place, folder, runs, generator): device
                    for device, sizes in work.items()}
         written = [future.result() for future in futures]
-    echo(f"capacitances {kit_name}: {len(written)} devices at {place.name} and {place.vdd:g} V")
+    echo(f"capacitances {kit.name}: {len(written)} devices at {place.name} and {place.vdd:g} V")
     return written

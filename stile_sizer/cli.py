@@ -20,7 +20,7 @@ def build_layouts(args):
 
 def build_tables(args):
     if args.tiny:
-        generator = f"stile-sizer tables --kit {args.kit} --tiny"
+        generator = f"stile-sizer tables --kit {args.kit.name} --tiny"
         folder, only = args.out or tables.TINY, tables.tiny_sizes(args.kit)
         tables.build(args.kit, folder=folder, grid_name="tiny", only=only, jobs=args.jobs, generator=generator)
     else:
@@ -64,7 +64,7 @@ def predict_mismatch(args):
 
 def size_cell(args):
     if args.check:
-        target = size.RUNS / args.kit / f"{size.CELL}.sizes.json"
+        target = size.RUNS / args.kit.name / f"{size.CELL}.sizes.json"
         size.run(args.kit, args.settings, args.tables, target)
         return size.compare(args.kit, target)
     size.run(args.kit, args.settings, args.tables, args.out)
@@ -141,6 +141,8 @@ def main(argv=None):
                                  help="write into build/runs/size and fail unless it equals the committed file")
     args = parser.parse_args(argv)
     try:
+        if "kit" in args:
+            args.kit = kits.kit(args.kit)
         return COMMANDS[args.command][0](args) or 0
     except (kits.KitError, sizes.SizesError, spice.SpiceError, tables.TableError, fit.FitError, solve.SolveError,
             verify.VerifyError, size.SizeError, cycle.CycleError, pelgrom.PelgromError,

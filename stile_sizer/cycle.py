@@ -45,22 +45,21 @@ class Design(NamedTuple):
         return (self.start_ns + self.write_pulse_ns) * 1e-9
 
 
-def design_file(kit_name):
-    kits.kit(kit_name)
-    return ROOT / "cells" / kit_name / "cycle.toml"
+def design_file(kit):
+    return ROOT / "cells" / kit.name / "cycle.toml"
 
 
 def finite(value):
     return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
 
 
-def design(kit_name, file=None):
+def design(kit, file=None):
     """The write and read cycle of the kit's array at its low supply, from cells/KIT/cycle.toml."""
-    file = Path(file or design_file(kit_name))
+    file = Path(file or design_file(kit))
     try:
         found = tomllib.loads(file.read_text())
     except FileNotFoundError:
-        raise CycleError(f"{file} is missing, so the cycle of {kit_name} is unknown") from None
+        raise CycleError(f"{file} is missing, so the cycle of {kit.name} is unknown") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CycleError(f"{file} is not valid TOML: {error}") from None
 
@@ -85,13 +84,13 @@ def design(kit_name, file=None):
     return Design(**{key: found[key] if key == "process" else float(found[key]) for key in FIELDS})
 
 
-def corner(kit_name, chosen=None):
+def corner(kit, chosen=None):
     """The table corner of the cycle's process and temperature, at the cycle's supply."""
-    chosen = chosen or design(kit_name)
-    for found in tables.corners(kit_name):
+    chosen = chosen or design(kit)
+    for found in tables.corners(kit):
         if found.process == chosen.process and found.temp == chosen.temp:
             return tables.Corner(found.name, chosen.process, chosen.temp, chosen.vdd)
-    raise CycleError(f"{kit_name} has no table at {chosen.process} and {chosen.temp:g} C for the cycle")
+    raise CycleError(f"{kit.name} has no table at {chosen.process} and {chosen.temp:g} C for the cycle")
 
 
 def hold_bias(vdd, count):
@@ -109,8 +108,8 @@ def old_state(unknown, vdd, write):
     return start
 
 
-def circuit_of(kit_name, cell, sizes, folder, fixed):
-    elements, unknown, instances = solve.parts(kit_name, cell, corner(kit_name), sizes, folder)
+def circuit_of(kit, cell, sizes, folder, fixed):
+    elements, unknown, instances = solve.parts(kit, cell, corner(kit), sizes, folder)
     return solve.Circuit(elements, unknown, fixed), instances
 
 
@@ -126,17 +125,17 @@ def settled(circuit, starts, rows, high):
         raise error.kind(f"row {error.row}: {error.text}") from None
 
 
-def write_margin(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
+def write_margin(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     """{write: the highest level of the written bitline, in V, at which the cell flips} at the cycle corner, with
     WWL at VDD and WWLB at VSS.
 
     The old state is followed as a DC root while its written bitline is lowered in steps from VDD. The first
     level at which no stable root of the old state is left is bracketed, and the bracket is halved. Raises
     CycleError where a write does not flip the cell even with its bitline at VSS."""
-    vdd = design(kit_name).vdd
+    vdd = design(kit).vdd
     count = len(WRITES)
     fixed = hold_bias(vdd, count) | {"wwl": np.full(count, vdd), "wwlb": np.zeros(count)}
-    circuit, _ = circuit_of(kit_name, cell, sizes, folder, fixed)
+    circuit, _ = circuit_of(kit, cell, sizes, folder, fixed)
     lines = [circuit.fixed[WRITTEN_BITLINE[write]] for write in WRITES]
     rows = np.arange(count)
     starts = np.stack([old_state(circuit.unknown, vdd, write) for write in WRITES])
@@ -163,7 +162,7 @@ def write_margin(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
         bad[active[~holds_here]] = level
     if np.isnan(bad).any():
         write = WRITES[int(np.flatnonzero(np.isnan(bad))[0])]
-        raise CycleError(f"{cell} at {corner(kit_name).name} and {vdd:g} V: a write of '{write}' does not flip the "
+        raise CycleError(f"{cell} at {corner(kit).name} and {vdd:g} V: a write of '{write}' does not flip the "
                          f"cell even with {WRITTEN_BITLINE[write].upper()} at VSS")
 
     for _ in range(BISECTIONS):
@@ -186,12 +185,12 @@ def keeps_old(circuit, voltages, rows, converged):
     return converged & stable & ((voltages[:, q] > voltages[:, qb]) == old_one)
 
 
-def read_current(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
+def read_current(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     """(current drawn from RBL in A, levels) of a cell that holds '0' at its settled level, with RWL and RBL at
     VDD and the hold bias otherwise, at the cycle corner."""
-    vdd = design(kit_name).vdd
+    vdd = design(kit).vdd
     fixed = hold_bias(vdd, 1) | {"rwl": np.full(1, vdd)}
-    circuit, _ = circuit_of(kit_name, cell, sizes, folder, fixed)
+    circuit, _ = circuit_of(kit, cell, sizes, folder, fixed)
     start = old_state(circuit.unknown, vdd, "1")[None]
     high = circuit.unknown.index("qb")
     root = settled(circuit, start, np.arange(1), [high])[0]
@@ -202,12 +201,12 @@ def read_current(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     return float(total["rbl"][0]), levels
 
 
-def node_capacitance(kit_name, circuit, instances, folder=tables.TABLES):
+def node_capacitance(kit, circuit, instances, folder=tables.TABLES):
     """The capacitance in F of each unknown node, the sum of the terminal capacitances of the devices on it."""
-    place = corner(kit_name)
+    place = corner(kit)
     found = np.zeros(len(circuit.unknown))
     for drain, gate, source, _, device, w, l in instances.values():
-        values = capacitance.load(kit_name, device, place, folder).of(float(w), float(l))
+        values = capacitance.load(kit, device, place, folder).of(float(w), float(l))
         for net, terminal in ((drain, "drain"), (gate, "gate"), (source, "source")):
             if net in circuit.unknown:
                 found[circuit.unknown.index(net)] += values[terminal]
@@ -235,14 +234,14 @@ def breakpoints(chosen):
     return sorted({start, start + edge, chosen.measured_at})
 
 
-def written_level(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
+def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     """{write: (level of the written high node at the end of the write pulse, that of the low node)} at the cycle
     corner, for each write from the settled old state, by backward-Euler steps with each node's capacitance."""
-    chosen = design(kit_name)
+    chosen = design(kit)
     vdd = chosen.vdd
     count = len(WRITES)
     fixed = hold_bias(vdd, count)
-    circuit, instances = circuit_of(kit_name, cell, sizes, folder, fixed)
+    circuit, instances = circuit_of(kit, cell, sizes, folder, fixed)
     unknown = circuit.unknown
     rows = np.arange(count)
     starts = np.stack([old_state(unknown, vdd, write) for write in WRITES])
@@ -253,7 +252,7 @@ def written_level(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
         if (voltages[row, unknown.index("qb")] > voltages[row, unknown.index("q")]) != (old == "0"):
             raise solve.SolveError(f"{cell} does not hold '{old}' at {vdd:g} V before the write: "
                                    f"{solve.describe(circuit, voltages[row])}")
-    nodes = np.repeat(node_capacitance(kit_name, circuit, instances, folder)[None], count, axis=0)
+    nodes = np.repeat(node_capacitance(kit, circuit, instances, folder)[None], count, axis=0)
 
     time, step, taken = 0.0, FIRST_STEP, 0
     marks = breakpoints(chosen)
@@ -289,10 +288,10 @@ def written_level(kit_name, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     return levels
 
 
-def predict(kit_name, sizes=None, folder=tables.TABLES):
+def predict(kit, sizes=None, folder=tables.TABLES):
     """The figures of qsram9t that verification compares with ngspice, keyed as verify keys them."""
-    margins = write_margin(kit_name, sizes, folder)
-    current, _ = read_current(kit_name, sizes, folder)
-    levels = written_level(kit_name, sizes, folder)
+    margins = write_margin(kit, sizes, folder)
+    current, _ = read_current(kit, sizes, folder)
+    levels = written_level(kit, sizes, folder)
     return {"write_margin_0": margins["0"], "write_margin_1": margins["1"], "read_current": current,
             "written_level_0": levels["0"][0], "written_level_1": levels["1"][0]}

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import fit, kits, tables
+from . import fit, tables
 
 # Grid edges are compared with this margin, so a point computed as VDD + 0.1 V still lies inside.
 EDGE = 1e-9
@@ -107,19 +107,18 @@ class Device:
 
 
 @functools.cache
-def table_of(kit_name, device_name, corner, folder):
-    return tables.find(kit_name, device_name, corner, Path(folder))
+def table_of(kit, device_name, corner, folder):
+    return tables.find(kit, device_name, corner, Path(folder))
 
 
 @functools.cache
-def device(kit_name, device_name, w, l, corner, folder=tables.TABLES):
-    chosen = kits.kit(kit_name)
-    chosen.model(device_name)
-    table = table_of(kit_name, device_name, corner, str(folder))
+def device(kit, device_name, w, l, corner, folder=tables.TABLES):
+    kit.model(device_name)
+    table = table_of(kit, device_name, corner, str(folder))
     index = table.index(w, l)
     return Device(table, index, fit.load(table)[index])
 
 
-def current(kit_name, device_name, w, l, corner, vgs, vds, vsb, terminal="drain", folder=tables.TABLES):
+def current(kit, device_name, w, l, corner, vgs, vds, vsb, terminal="drain", folder=tables.TABLES):
     """The solver's one query: the current of a device and size at a corner, from the tables in folder."""
-    return device(kit_name, device_name, float(w), float(l), corner, str(folder)).current(vgs, vds, vsb, terminal)
+    return device(kit, device_name, float(w), float(l), corner, str(folder)).current(vgs, vds, vsb, terminal)

@@ -7,7 +7,7 @@ from typing import NamedTuple
 import numpy as np
 from scipy.optimize import least_squares
 
-from . import kits, tables
+from . import tables
 from .files import write_atomic
 
 BOLTZMANN_OVER_Q = 8.617333262e-5
@@ -200,11 +200,10 @@ def fit_file(path):
     return table, fits
 
 
-def run(kit_name, folder=tables.TABLES, jobs=None, bound=BOUND_DECADES, echo=print):
+def run(kit, folder=tables.TABLES, jobs=None, bound=BOUND_DECADES, echo=print):
     """Fit every table of the kit, write the fits beside the tables, print the report and fail over the bound."""
-    chosen = kits.kit(kit_name)
-    paths = [tables.path_of(folder, kit_name, device, corner)
-             for corner in tables.corners(kit_name) for device in chosen.devices]
+    paths = [tables.path_of(folder, kit, device, corner)
+             for corner in tables.corners(kit) for device in kit.devices]
     missing = [str(path) for path in paths if not path.is_file()]
     if missing:
         raise FitError("no table at " + ", ".join(missing) + "; run `stile-sizer tables` first")
@@ -217,15 +216,15 @@ def run(kit_name, folder=tables.TABLES, jobs=None, bound=BOUND_DECADES, echo=pri
         worst = worst_fit(fits)
         rows.append((table.device, table.corner, len(fits), worst))
         failures += over_bound(table, fits, bound)
-    for line in report(kit_name, rows, bound):
+    for line in report(kit, rows, bound):
         echo(line)
     if failures:
         raise FitError("\n".join(failures))
     return results
 
 
-def report(kit_name, rows, bound=BOUND_DECADES):
-    lines = [f"fit {kit_name}: worst error of the subthreshold law over the visited region, bound {bound:g} decades",
+def report(kit, rows, bound=BOUND_DECADES):
+    lines = [f"fit {kit.name}: worst error of the subthreshold law over the visited region, bound {bound:g} decades",
              "",
              "| device | corner | sizes | worst, decades | at W/L, um | at Vgs, Vds, Vsb, V |",
              "|---|---|---|---|---|---|"]

@@ -169,6 +169,15 @@ class Kit:
         if not self.library_file.is_file():
             raise KitError(f"{self.name}: model library {self.library_file} is missing")
 
+    # Two objects of one kit are equal, so that the caches keyed on a kit hit for either.
+    def __eq__(self, other):
+        if not isinstance(other, Kit):
+            return NotImplemented
+        return self.name == other.name
+
+    def __hash__(self):
+        return hash(self.name)
+
     @property
     def devices(self):
         return tuple(self.subcircuits)

@@ -5,7 +5,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import ROOT, benches, kits, netlists, pelgrom, solve, spice, tables, verify
+from . import ROOT, benches, netlists, pelgrom, solve, spice, tables, verify
 from .files import write_atomic
 
 RUNS = ROOT / "build" / "runs" / "mismatch"
@@ -79,9 +79,9 @@ def chance_outside(levels, set_aside, centre, window=WINDOW, count=SAMPLES):
     return lowest_below + lowest_above
 
 
-def sigmas(kit_name, sizes_file, coefficients):
+def sigmas(kit, sizes_file, coefficients):
     """{instance: sigma(VT) in V} of the cell's devices."""
-    instances, _ = solve.cell_devices(kit_name, CELL, sizes_file)
+    instances, _ = solve.cell_devices(kit, CELL, sizes_file)
     return {name: pelgrom.sigma(coefficients, device, w, l)
             for name, (*_, device, w, l) in sorted(instances.items())}
 
@@ -93,7 +93,7 @@ def draw(found_sigmas, count=DRAWS, seed=DRAW_SEED):
     return {name: value * unit[:, index] for index, (name, value) in enumerate(found_sigmas.items())}
 
 
-def solve_levels(kit_name, sizes_file, shifts, state, folder=tables.TABLES):
+def solve_levels(kit, sizes_file, shifts, state, folder=tables.TABLES):
     """The held level of the high node of state for each row of shifts.
 
     Each draw starts Newton from the nominal held root, which a shift of some tens of millivolts moves little.
@@ -101,9 +101,9 @@ def solve_levels(kit_name, sizes_file, shifts, state, folder=tables.TABLES):
     hold solve does, which takes about ten times as long."""
     count = len(next(iter(shifts.values())))
     rows = [(state, "high", "written")] * count
-    at = pelgrom.corner(kit_name)
-    circuit = solve.build(kit_name, CELL, at, sizes_file, folder, shifts, rows)
-    nominal = solve.build(kit_name, CELL, at, sizes_file, folder, None, rows[:1])
+    at = pelgrom.corner(kit)
+    circuit = solve.build(kit, CELL, at, sizes_file, folder, shifts, rows)
+    nominal = solve.build(kit, CELL, at, sizes_file, folder, None, rows[:1])
     index = np.arange(count)
     try:
         start, held = solve.starts(nominal, at.vdd, rows[:1])
@@ -121,18 +121,17 @@ def solve_levels(kit_name, sizes_file, shifts, state, folder=tables.TABLES):
     return roots[:, circuit.unknown.index(solve.HIGH_NODE[state])]
 
 
-def predict(kit_name, sizes_file=None, folder=tables.TABLES, count=DRAWS, seed=DRAW_SEED):
+def predict(kit, sizes_file=None, folder=tables.TABLES, count=DRAWS, seed=DRAW_SEED):
     """A Prediction for each state from count draws. A draw that shifts a VT past the tables' gate room is set
     aside, since the tables cannot hold that device at a rail."""
-    kits.kit(kit_name)
-    found_sigmas = sigmas(kit_name, sizes_file, pelgrom.load(kit_name, folder))
+    found_sigmas = sigmas(kit, sizes_file, pelgrom.load(kit, folder))
     shifts = draw(found_sigmas, count, seed)
     inside = np.all([np.abs(value) < tables.GATE_ROOM for value in shifts.values()], axis=0)
     kept = {name: value[inside] for name, value in shifts.items()}
     set_aside = int(count - inside.sum())
     found = []
     for state in STATES:
-        levels = solve_levels(kit_name, sizes_file, kept, state, folder)
+        levels = solve_levels(kit, sizes_file, kept, state, folder)
         found.append(Prediction(state, levels, set_aside, median_worst(levels, set_aside)))
     return found, found_sigmas
 
@@ -173,29 +172,28 @@ def delvto_name(chosen, instance, device, kind):
     return f"@{chosen.vt_path(f'{instance}.x{device.lower()}', kind)}[delvto]"
 
 
-def simulate(kit_name, sizes_file=None, runs=RUNS / CELL, samples=SAMPLES, seed=RUN_SEED, folder=tables.TABLES):
+def simulate(kit, sizes_file=None, runs=RUNS / CELL, samples=SAMPLES, seed=RUN_SEED, folder=tables.TABLES):
     """[Sample] of a transistor-level Monte Carlo at the tt corner, each with its devices' VT shifts."""
-    chosen = kits.kit(kit_name)
-    at = pelgrom.corner(kit_name)
+    at = pelgrom.corner(kit)
     runs = Path(runs)
     shutil.rmtree(runs, ignore_errors=True)
     runs.mkdir(parents=True)
     netlist_file = runs / f"{CELL}.spice"
-    text = netlists.render(kit_name, CELL, sizes_file)
+    text = netlists.render(kit, CELL, sizes_file)
     write_atomic(netlist_file, text)
-    instances = [(name, chosen.device_of(model))
+    instances = [(name, kit.device_of(model))
                  for name, (*_, model, _, _) in sorted(netlists.devices(text).items())]
 
-    nominal = spice.run(nominal_body(at.vdd, netlist_file, instances, chosen), chosen, at.process, at.temp,
-                        runs / "nominal", wanted=[delvto_name(chosen, "xnominal", name, kind)
+    nominal = spice.run(nominal_body(at.vdd, netlist_file, instances, kit), kit, at.process, at.temp,
+                        runs / "nominal", wanted=[delvto_name(kit, "xnominal", name, kind)
                                                   for name, kind in instances])
-    wanted = [delvto_name(chosen, instance_name(number, state), name, kind)
+    wanted = [delvto_name(kit, instance_name(number, state), name, kind)
               for number in range(samples) for state in STATES for name, kind in instances]
-    printed = spice.run(deck_body(at.vdd, netlist_file, instances, chosen, samples), chosen, at.process, at.temp,
+    printed = spice.run(deck_body(at.vdd, netlist_file, instances, kit, samples), kit, at.process, at.temp,
                         runs / "ngspice", mismatch=True, seed=seed, wanted=wanted)
     written, started = verify.read_runs(runs / "ngspice")
-    found = read_samples(chosen, instances, nominal, printed, written, started, samples)
-    return repeat(kit_name, sizes_file, found, folder)
+    found = read_samples(kit, instances, nominal, printed, written, started, samples)
+    return repeat(kit, sizes_file, found, folder)
 
 
 def own_shift(chosen, kind, change):
@@ -230,14 +228,14 @@ def read_samples(chosen, instances, nominal, printed, written, started, samples=
     return found
 
 
-def repeat(kit_name, sizes_file, found, folder=tables.TABLES):
+def repeat(kit, sizes_file, found, folder=tables.TABLES):
     """The samples with the solver's level from each sample's own VT shifts."""
     solved = {}
     for state in STATES:
         chosen = [sample for sample in found if sample.state == state]
         shifts = {name: np.array([sample.shifts[name] for sample in chosen]) for name in chosen[0].shifts}
         solved |= {(sample.number, state): float(level)
-                   for sample, level in zip(chosen, solve_levels(kit_name, sizes_file, shifts, state, folder))}
+                   for sample, level in zip(chosen, solve_levels(kit, sizes_file, shifts, state, folder))}
     return [sample._replace(solved=solved[(sample.number, sample.state)]) for sample in found]
 
 
@@ -329,12 +327,12 @@ def judged_report(judged):
     return lines
 
 
-def run(kit_name, sizes_file=None, folder=tables.TABLES, acceptance=False, name=None, echo=print):
+def run(kit, sizes_file=None, folder=tables.TABLES, acceptance=False, name=None, echo=print):
     name = name or (Path(sizes_file).name.removesuffix(".sizes.json") if sizes_file else CELL)
-    predictions, found_sigmas = predict(kit_name, sizes_file, folder)
+    predictions, found_sigmas = predict(kit, sizes_file, folder)
     for line in prediction_report(name, predictions, found_sigmas, DRAWS):
         echo(line)
-    found = simulate(kit_name, sizes_file, RUNS / name, folder=folder)
+    found = simulate(kit, sizes_file, RUNS / name, folder=folder)
     echo("")
     for line in samples_report(name, found, list(found_sigmas)):
         echo(line)

@@ -10,13 +10,13 @@ DEVICE = re.compile(r"^X(M\d+) (\S+) (\S+) (\S+) (\S+) (\S+) w=(\S+) l=(\S+)$", 
 
 
 def template(kit, cell):
-    folder = ROOT / "cells" / kit
+    folder = ROOT / "cells" / kit.name
     environment = jinja2.Environment(loader=jinja2.FileSystemLoader(folder), undefined=jinja2.StrictUndefined,
                                      keep_trailing_newline=True)
     try:
         return environment.get_template(f"{cell}.spice.j2")
     except jinja2.TemplateNotFound:
-        raise kits.KitError(f"no netlist template for {cell} on {kit}") from None
+        raise kits.KitError(f"no netlist template for {cell} on {kit.name}") from None
 
 
 def devices(text):
@@ -26,17 +26,16 @@ def devices(text):
 
 def render(kit, cell, sizes_file=None):
     """The cell netlist for the committed sizes, a sizes file or a dict of sizes, as sizes.load takes them."""
-    chosen = kits.kit(kit)
     sized = sizes.load(kit, cell, sizes_file)
     try:
         text = template(kit, cell).render(**sized)
     except jinja2.UndefinedError as error:
-        raise sizes.SizesError(f"{cell} on {kit}: the sizes lack a device: {error}") from None
+        raise sizes.SizesError(f"{cell} on {kit.name}: the sizes lack a device: {error}") from None
     found = devices(text)
     if set(found) != set(sized):
-        raise sizes.SizesError(f"{cell} on {kit}: the template has {sorted(found)} and the sizes {sorted(sized)}")
+        raise sizes.SizesError(f"{cell} on {kit.name}: the template has {sorted(found)} and the sizes {sorted(sized)}")
     for name, (*_, model, w, l) in found.items():
-        chosen.check_size(chosen.device_of(model), w, l, where=f"{cell}.{name}")
+        kit.check_size(kit.device_of(model), w, l, where=f"{cell}.{name}")
     return text
 
 

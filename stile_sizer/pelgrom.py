@@ -42,15 +42,15 @@ class Coefficient(NamedTuple):
         return self.a_vt / self.kit_a_vt if self.kit_a_vt > 0 else math.inf
 
 
-def corner(kit_name):
-    found = [item for item in tables.corners(kit_name) if item.name == CORNER]
+def corner(kit):
+    found = [item for item in tables.corners(kit) if item.name == CORNER]
     if not found:
-        raise PelgromError(f"{kit_name}: the limits list no corner {CORNER}")
+        raise PelgromError(f"{kit.name}: the limits list no corner {CORNER}")
     return found[0]
 
 
-def path_of(folder, kit_name):
-    return Path(folder) / kit_name / "pelgrom.json"
+def path_of(folder, kit):
+    return Path(folder) / kit.name / "pelgrom.json"
 
 
 def instance_name(size_index, number):
@@ -130,46 +130,43 @@ def outside(coefficients, factor=FACTOR):
     return lines
 
 
-def run_device(kit_name, device, process, temp, vdd, runs, seed):
-    chosen = kits.kit(kit_name)
-    sizes = chosen.table_sizes(device)
+def run_device(kit, device, process, temp, vdd, runs, seed):
+    sizes = kit.table_sizes(device)
     folder = Path(runs) / device
     shutil.rmtree(folder, ignore_errors=True)
-    spice.run(deck_body(chosen, device, sizes, vdd), chosen, process, temp, folder, mismatch=True, seed=seed)
+    spice.run(deck_body(kit, device, sizes, vdd), kit, process, temp, folder, mismatch=True, seed=seed)
     names, values = spice.read_raw(folder / "sweep.raw")
-    return coefficients_of(chosen, device, sizes, names, values)
+    return coefficients_of(kit, device, sizes, names, values)
 
 
-def key(kit_name):
-    chosen = kits.kit(kit_name)
-    at = corner(kit_name)
-    decks = [spice.deck(deck_body(chosen, device, chosen.table_sizes(device), at.vdd), chosen, at.process,
+def key(kit):
+    at = corner(kit)
+    decks = [spice.deck(deck_body(kit, device, kit.table_sizes(device), at.vdd), kit, at.process,
                         at.temp, mismatch=True, seed=SEED + index)
-             for index, device in enumerate(chosen.devices)]
-    return tables.key(chosen, "\n".join(decks))
+             for index, device in enumerate(kit.devices)]
+    return tables.key(kit, "\n".join(decks))
 
 
-def save(kit_name, coefficients, path, digest):
-    at = corner(kit_name)
-    data = {"format": FORMAT, "kit": kit_name, "generator": "written by stile-sizer pelgrom, do not edit",
+def save(kit, coefficients, path, digest):
+    at = corner(kit)
+    data = {"format": FORMAT, "kit": kit.name, "generator": "written by stile-sizer pelgrom, do not edit",
             "corner": at._asdict(), "instances": INSTANCES, "seed": SEED, "key": digest,
             "coefficients": [item._asdict() for item in coefficients]}
     write_atomic(path, json.dumps(data, indent=1) + "\n")
 
 
-def load(kit_name, folder=tables.TABLES, digest=None):
+def load(kit, folder=tables.TABLES, digest=None):
     """{(device, w, l): Coefficient} of the kit, which must be keyed to the kit's models and decks as they are."""
-    kits.kit(kit_name)
-    path = path_of(folder, kit_name)
+    path = path_of(folder, kit)
     try:
         data = json.loads(path.read_text())
-        if data["format"] != FORMAT or data["kit"] != kit_name:
-            raise PelgromError(f"{path}: not a coefficient file of {kit_name} in format {FORMAT}")
-        if data["key"] != (digest or key(kit_name)):
+        if data["format"] != FORMAT or data["kit"] != kit.name:
+            raise PelgromError(f"{path}: not a coefficient file of {kit.name} in format {FORMAT}")
+        if data["key"] != (digest or key(kit)):
             raise PelgromError(f"{path}: made from other models or decks; run `stile-sizer pelgrom`")
         found = [Coefficient(**item) for item in data["coefficients"]]
     except FileNotFoundError:
-        raise PelgromError(f"{path}: no coefficients; `stile-sizer pelgrom --kit {kit_name}` writes them") from None
+        raise PelgromError(f"{path}: no coefficients; `stile-sizer pelgrom --kit {kit.name}` writes them") from None
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
         raise PelgromError(f"{path}: not a coefficient file: {error}") from None
     return {(item.device, item.w, item.l): item for item in found}
@@ -184,36 +181,35 @@ def sigma(coefficients, device, w, l):
     raise PelgromError(f"no coefficient of {device} at W {w:g} L {l:g} um")
 
 
-def run(kit_name, folder=tables.TABLES, jobs=None, runs=RUNS, echo=print):
+def run(kit, folder=tables.TABLES, jobs=None, runs=RUNS, echo=print):
     """Measure every bin of every device of the kit, or reuse the file where its key is current, print the
     report and fail for a bin outside the factor."""
-    chosen = kits.kit(kit_name)
-    at = corner(kit_name)
-    digest = key(kit_name)
-    path = path_of(folder, kit_name)
+    at = corner(kit)
+    digest = key(kit)
+    path = path_of(folder, kit)
     try:
-        found, reused = list(load(kit_name, folder, digest).values()), True
-        echo(f"pelgrom {kit_name}: reused {path}")
+        found, reused = list(load(kit, folder, digest).values()), True
+        echo(f"pelgrom {kit.name}: reused {path}")
     except PelgromError:
         reused = False
-        workers = max(1, min(jobs or tables.cores(), len(chosen.devices)))
+        workers = max(1, min(jobs or tables.cores(), len(kit.devices)))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            parts = list(pool.map(lambda pair: run_device(kit_name, pair[1], at.process, at.temp, at.vdd, runs,
-                                                          SEED + pair[0]), enumerate(chosen.devices)))
+            parts = list(pool.map(lambda pair: run_device(kit, pair[1], at.process, at.temp, at.vdd, runs,
+                                                          SEED + pair[0]), enumerate(kit.devices)))
         found = [item for part in parts for item in part]
-        echo(f"pelgrom {kit_name}: {len(found)} bins of {INSTANCES} instances")
-    for line in report(kit_name, found):
+        echo(f"pelgrom {kit.name}: {len(found)} bins of {INSTANCES} instances")
+    for line in report(kit, found):
         echo(line)
     failures = outside(found)
     if failures:
         raise PelgromError("\n".join(failures))
     if not reused:
-        save(kit_name, found, path, digest)
+        save(kit, found, path, digest)
     return found
 
 
-def report(kit_name, coefficients):
-    lines = [f"pelgrom {kit_name}: sigma(VT) at {fit.K_PER_SQUARE * 1e9:g} nA per square and |Vds| {DRAIN:g} V, "
+def report(kit, coefficients):
+    lines = [f"pelgrom {kit.name}: sigma(VT) at {fit.K_PER_SQUARE * 1e9:g} nA per square and |Vds| {DRAIN:g} V, "
              f"{CORNER} with mismatch, A_VT = sigma(VT) sqrt(WL) against the kit's own term within {FACTOR:g} times",
              "",
              "| device | W/L, um | instances | sigma(VT), mV | A_VT, mV um | kit's term, mV um | ratio "

@@ -110,7 +110,7 @@ def capacitance_body(vdd, level, netlists):
 def line_capacitances(kit, runs, extracted=EXTRACTED, corners=None, fraction=None, jobs=None):
     """REF's capacitance against RBL's in a 16-cell column at each corner of the limits, in fF, at VREF."""
     fraction = fraction if fraction is not None else design_values()["vref_fraction"]
-    corners = corners or tables.listed_corners(tables.LIMITS[kit])
+    corners = corners or tables.listed_corners(tables.LIMITS[kit.name])
     netlists = {}
     for cell in ("qsram9t", "sense_amp"):
         path = Path(extracted) / f"{cell}.spice"

@@ -48,17 +48,16 @@ class Verdict(NamedTuple):
     measured: bool = True
 
 
-def settings_file(kit_name):
-    kits.kit(kit_name)
-    return ROOT / "cells" / kit_name / f"{CELL}.sizing.toml"
+def settings_file(kit):
+    return ROOT / "cells" / kit.name / f"{CELL}.sizing.toml"
 
 
-def load_setting(kit_name, path=None):
-    path = Path(path or settings_file(kit_name))
+def load_setting(kit, path=None):
+    path = Path(path or settings_file(kit))
     try:
         data = tomllib.loads(path.read_text())
     except FileNotFoundError:
-        raise SizeError(f"{path}: no sizing settings for {kit_name}") from None
+        raise SizeError(f"{path}: no sizing settings for {kit.name}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise SizeError(f"{path}: not readable: {error}") from None
     expected = set(SETTINGS) | {"choices", "objective", "limits"}
@@ -73,7 +72,7 @@ def load_setting(kit_name, path=None):
             raise SizeError(f"{path}: choices.{name} needs w and l, the largest of each in um")
         largest[name] = tuple(number(path, f"choices.{name}.{key}", size[key], float) for key in ("w", "l"))
     objective = data["objective"]
-    known = {corner.name for corner in tables.corners(kit_name)}
+    known = {corner.name for corner in tables.corners(kit)}
     if (not isinstance(objective, dict) or set(objective) != {"corners", "held_corners"} or not objective["corners"]
             or not set(objective["corners"]) | set(objective["held_corners"]) <= known):
         raise SizeError(f"{path}: objective.corners and objective.held_corners must list corners of "
@@ -94,18 +93,17 @@ def number(path, name, value, kind):
     return kind(value)
 
 
-def choices(kit_name, setting, folder=tables.TABLES):
+def choices(kit, setting, folder=tables.TABLES):
     """{instance: [(W, L) the sizer may give it]}: the tabled bins of its device up to its largest W and L."""
-    chosen = kits.kit(kit_name)
-    instances, _ = solve.cell_devices(kit_name, CELL)
+    instances, _ = solve.cell_devices(kit, CELL)
     if set(setting.largest) != set(instances):
         raise SizeError(f"{setting.path}: choices must name exactly {', '.join(sorted(instances))}")
-    place = tables.corners(kit_name)[0]
+    place = tables.corners(kit)[0]
     found = {}
     for name, (*_, device, _, _) in sorted(instances.items()):
-        tabled = {(float(w), float(l)) for w, l in tables.find(kit_name, device, place.name, Path(folder)).sizes}
+        tabled = {(float(w), float(l)) for w, l in tables.find(kit, device, place.name, Path(folder)).sizes}
         widest, longest = setting.largest[name]
-        allowed = [size for size in chosen.table_sizes(device) if size in tabled
+        allowed = [size for size in kit.table_sizes(device) if size in tabled
                    and size[0] <= widest + kits.TOLERANCE and size[1] <= longest + kits.TOLERANCE]
         if not allowed:
             raise SizeError(f"{name} ({device}) has no tabled bin within W {widest:g} and L {longest:g} um")
@@ -199,26 +197,26 @@ class Evaluation(NamedTuple):
 class Sizer:
     """Everything fixed across the trials: the reference cell's figures, the corners and the choices."""
 
-    def __init__(self, kit_name, setting, folder=tables.TABLES):
+    def __init__(self, kit, setting, folder=tables.TABLES):
         from . import layout
 
-        self.kit, self.setting, self.folder = kit_name, setting, folder
-        self.corners = tables.corners(kit_name)
+        self.kit, self.setting, self.folder = kit, setting, folder
+        self.corners = tables.corners(kit)
         self.corner_vdd = {corner.name: corner.vdd for corner in self.corners}
-        self.cycle = cycle.design(kit_name)
-        self.choices = choices(kit_name, setting, folder)
+        self.cycle = cycle.design(kit)
+        self.choices = choices(kit, setting, folder)
         self.layout = layout
-        reference_sizes = sizes.load(kit_name, REFERENCE)
+        reference_sizes = sizes.load(kit, REFERENCE)
         self.reference_area = layout.area_um2(REFERENCE, reference_sizes)
         self.reference = {}
         for corner in self.corners:
             if corner.name in setting.objective_corners + setting.held_corners:
-                holds = solve.holds(kit_name, REFERENCE, corner, None, folder)
+                holds = solve.holds(kit, REFERENCE, corner, None, folder)
                 leak = [hold for hold in holds if hold.state == "1" and hold.bias == "high"][0]
                 if leak.lost:
                     raise SizeError(f"{REFERENCE} loses its '1' at {corner.name}")
                 self.reference[corner.name] = leak.leakage
-        self.reference_current, _ = cycle.read_current(kit_name, None, folder, cell=REFERENCE)
+        self.reference_current, _ = cycle.read_current(kit, None, folder, cell=REFERENCE)
 
     def evaluate(self, picked):
         devices = devices_of(picked)
@@ -288,13 +286,13 @@ def feasible(evaluation):
     return all(verdict.value <= 0 for verdict in evaluation.verdicts.values())
 
 
-def optimise(kit_name, setting, folder=tables.TABLES, echo=print):
+def optimise(kit, setting, folder=tables.TABLES, echo=print):
     """Run the study and return (the best feasible trial's number, its sizes, its Evaluation, and every
     (trial number, Evaluation, sizes) in the order run)."""
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sizer = Sizer(kit_name, setting, folder)
+    sizer = Sizer(kit, setting, folder)
     evaluations = []
 
     sampler = optuna.samplers.TPESampler(seed=setting.seed, n_startup_trials=setting.startup_trials)
@@ -316,7 +314,7 @@ def optimise(kit_name, setting, folder=tables.TABLES, echo=print):
         return evaluation.objective if math.isfinite(evaluation.objective) else LOST_OBJECTIVE
 
     study.optimize(objective, n_trials=setting.trials, n_jobs=1)
-    echo(f"size {kit_name}: {setting.trials} trials in {time.monotonic() - started:.1f} s")
+    echo(f"size {kit.name}: {setting.trials} trials in {time.monotonic() - started:.1f} s")
     good = [(number, evaluation, picked) for number, evaluation, picked in evaluations if feasible(evaluation)]
     if not good:
         name, verdict, number = binding([(number, evaluation) for number, evaluation, _ in evaluations])
@@ -326,18 +324,18 @@ def optimise(kit_name, setting, folder=tables.TABLES, echo=print):
     return number, picked, evaluation, evaluations
 
 
-def sizes_text(kit_name, setting, number, picked):
-    origin = {"command": f"stile-sizer size --kit {kit_name}",
+def sizes_text(kit, setting, number, picked):
+    origin = {"command": f"stile-sizer size --kit {kit.name}",
               "settings": str(setting.path.relative_to(ROOT)) if setting.path.is_relative_to(ROOT)
               else str(setting.path),
               "sampler": "optuna TPESampler", "seed": setting.seed, "trials": setting.trials, "trial": number}
-    data = {"cell": CELL, "kit": kit_name, "generator": "written by stile-sizer size, do not edit",
+    data = {"cell": CELL, "kit": kit.name, "generator": "written by stile-sizer size, do not edit",
             "origin": origin, "unit": "um", "devices": devices_of(picked)}
     return json.dumps(data, indent=2) + "\n"
 
 
-def report(kit_name, setting, number, evaluation, evaluations):
-    lines = [f"{CELL} on {kit_name}: trial {number} of {setting.trials}, seed {setting.seed}",
+def report(kit, setting, number, evaluation, evaluations):
+    lines = [f"{CELL} on {kit.name}: trial {number} of {setting.trials}, seed {setting.seed}",
              f"objective: hold-'1' leakage over {REFERENCE} {evaluation.objective:.4g} at "
              f"{evaluation.objective_corner}", "",
              f"{'constraint':14} {'value':>9}  case"]
@@ -349,20 +347,20 @@ def report(kit_name, setting, number, evaluation, evaluations):
     return "\n".join(lines)
 
 
-def run(kit_name, settings_path=None, folder=tables.TABLES, out=None, echo=print):
-    setting = load_setting(kit_name, settings_path)
-    number, picked, evaluation, evaluations = optimise(kit_name, setting, folder, echo)
-    text = sizes_text(kit_name, setting, number, picked)
-    target = Path(out) if out else sizes.path(kit_name, CELL)
+def run(kit, settings_path=None, folder=tables.TABLES, out=None, echo=print):
+    setting = load_setting(kit, settings_path)
+    number, picked, evaluation, evaluations = optimise(kit, setting, folder, echo)
+    text = sizes_text(kit, setting, number, picked)
+    target = Path(out) if out else sizes.path(kit, CELL)
     write_atomic(target, text)
-    echo(report(kit_name, setting, number, evaluation, evaluations))
+    echo(report(kit, setting, number, evaluation, evaluations))
     echo(f"wrote {target}")
     return target, picked, evaluation
 
 
-def compare(kit_name, written):
+def compare(kit, written):
     """0 when the sizes file written equals the committed one, else 1 with the differences printed."""
-    committed = sizes.path(kit_name, CELL)
+    committed = sizes.path(kit, CELL)
     new, old = Path(written).read_text(), committed.read_text() if committed.is_file() else ""
     if new == old:
         print(f"{written} equals {committed}")

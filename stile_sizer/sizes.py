@@ -14,7 +14,7 @@ class SizesError(ValueError):
 
 
 def path(kit, cell):
-    return ROOT / "cells" / kit / f"{cell}.sizes.json"
+    return ROOT / "cells" / kit.name / f"{cell}.sizes.json"
 
 
 def checked(where, devices):
@@ -34,11 +34,12 @@ def read(kit, cell, file=None):
     try:
         data = json.loads(file.read_text())
     except FileNotFoundError:
-        raise SizesError(f"{file}: no sizes file for {cell} on {kit}") from None
+        raise SizesError(f"{file}: no sizes file for {cell} on {kit.name}") from None
     except (json.JSONDecodeError, UnicodeDecodeError) as error:
         raise SizesError(f"{file}: not a sizes file: {error}") from None
-    if not isinstance(data, dict) or data.get("cell") != cell or data.get("kit") != kit or data.get("unit") != "um":
-        raise SizesError(f"{file}: names another cell, kit or unit than {cell} on {kit} in um")
+    if (not isinstance(data, dict) or data.get("cell") != cell or data.get("kit") != kit.name
+            or data.get("unit") != "um"):
+        raise SizesError(f"{file}: names another cell, kit or unit than {cell} on {kit.name} in um")
     return checked(file, data.get("devices")), file
 
 

@@ -3,7 +3,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import benches, devices, kits, netlists, tables
+from . import benches, devices, netlists, tables
 
 STATES = ("0", "1")
 BIASES = ("high", "low")
@@ -271,12 +271,11 @@ class Hold(NamedTuple):
     lost: bool
 
 
-def cell_devices(kit_name, cell, sizes_file=None):
+def cell_devices(kit, cell, sizes_file=None):
     """({instance: (drain, gate, source, body, device, w, l)}, ports) of a rendered cell netlist."""
-    chosen = kits.kit(kit_name)
-    text = netlists.render(kit_name, cell, sizes_file)
+    text = netlists.render(kit, cell, sizes_file)
     ports = next(line.split()[2:] for line in text.splitlines() if line.lower().startswith(".subckt"))
-    found = {name: (*(net.lower() for net in nets), chosen.device_of(model), w, l)
+    found = {name: (*(net.lower() for net in nets), kit.device_of(model), w, l)
              for name, (*nets, model, w, l) in netlists.devices(text).items()}
     return found, [port.lower() for port in ports]
 
@@ -296,25 +295,24 @@ def bias_voltages(vdd, rows):
     return columns
 
 
-def build(kit_name, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=None, rows=None):
+def build(kit, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=None, rows=None):
     """The circuit of a cell at a corner with the hold biases of rows, and its unknown nodes.
 
     shifts maps an instance name to its VT shift in V, a number or one value for each row."""
-    elements, unknown, _ = parts(kit_name, cell, corner, sizes_file, folder, shifts)
+    elements, unknown, _ = parts(kit, cell, corner, sizes_file, folder, shifts)
     return Circuit(elements, unknown, bias_voltages(corner.vdd, rows or cases()))
 
 
-def parts(kit_name, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=None):
+def parts(kit, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=None):
     """(elements, unknown nodes, instances) of a cell at a corner, for a Circuit with any fixed voltages."""
-    chosen = kits.kit(kit_name)
-    instances, ports = cell_devices(kit_name, cell, sizes_file)
+    instances, ports = cell_devices(kit, cell, sizes_file)
     shifts = shifts or {}
     unknown = sorted({net for *nets, _, _, _ in instances.values() for net in nets} - set(ports),
                      key=lambda net: ("q", "qb", "vv").index(net) if net in ("q", "qb", "vv") else 3)
     groups = {}
     for name, (drain, gate, source, body, device, w, l) in instances.items():
-        query = devices.device(kit_name, device, float(w), float(l), corner.name, str(folder))
-        groups.setdefault(id(query), (query, chosen.is_p_channel(device), []))[2].append(
+        query = devices.device(kit, device, float(w), float(l), corner.name, str(folder))
+        groups.setdefault(id(query), (query, kit.is_p_channel(device), []))[2].append(
             (name, drain, gate, source, body, np.asarray(shifts.get(name, 0.0), dtype=float)))
     unknown_shifts = set(shifts) - set(instances)
     if unknown_shifts:
@@ -381,9 +379,9 @@ def leakage(circuit, voltages, rows, vdd):
     return drawn
 
 
-def holds(kit_name, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=None):
+def holds(kit, cell, corner, sizes_file=None, folder=tables.TABLES, shifts=None):
     """A Hold for each state and bias of a cell at one corner."""
-    return held_states(build(kit_name, cell, corner, sizes_file, folder, shifts, cases()), cell, corner)
+    return held_states(build(kit, cell, corner, sizes_file, folder, shifts, cases()), cell, corner)
 
 
 def held_states(circuit, cell, corner):
@@ -418,12 +416,12 @@ def describe(circuit, voltages):
     return ", ".join(f"{node} {value:.4g} V" for node, value in zip(circuit.unknown, voltages))
 
 
-def solve(kit_name, sizes_file=None, folder=tables.TABLES, cells=("qsram9t", "sram8t"), corners=None):
+def solve(kit, sizes_file=None, folder=tables.TABLES, cells=("qsram9t", "sram8t"), corners=None):
     """Every Hold of the cells at every corner. sizes_file applies to qsram9t, sram8t keeps its committed sizes."""
     found = []
-    for corner in corners or tables.corners(kit_name):
+    for corner in corners or tables.corners(kit):
         for cell in cells:
-            found += holds(kit_name, cell, corner, sizes_of(cell, sizes_file), folder)
+            found += holds(kit, cell, corner, sizes_of(cell, sizes_file), folder)
     return found
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import ROOT, kits
+from . import ROOT
 from .files import write_atomic
 
 SETTINGS = ROOT / "signoff" / "qsram.toml"
@@ -41,14 +41,14 @@ def number(text):
     return value if math.isfinite(value) else None
 
 
-def settings_file(kit="sky130"):
+def settings_file(kit):
     files = {"sky130": SETTINGS, "ihp-sg13g2": SETTINGS_SG13G2}
-    if kit not in files:
-        raise SpiceError(f"no sign-off configuration holds the simulator options of kit {kit!r}")
-    return files[kit]
+    if kit.name not in files:
+        raise SpiceError(f"no sign-off configuration holds the simulator options of kit {kit.name!r}")
+    return files[kit.name]
 
 
-def options(scale_floors=1.0, kit="sky130"):
+def options(kit, scale_floors=1.0):
     """The simulator .option string of the kit's sign-off configuration, with gmin and abstol scaled by scale_floors."""
     settings_path = settings_file(kit)
     try:
@@ -129,16 +129,15 @@ def prepare(folder):
 
 def deck(deck_body, kit, process, temp, mismatch=False, seed=None, scale_floors=1.0):
     """The whole deck as the runner writes it: title, models, options, temperature, body and end."""
-    chosen = kits.kit(kit) if isinstance(kit, str) else kit
     if mismatch and seed is None:
-        raise SpiceError(f"{chosen.name} {process}: a mismatch run needs a fixed seed")
+        raise SpiceError(f"{kit.name} {process}: a mismatch run needs a fixed seed")
 
     # The seed is given as .option seed in the deck. A set rndseed line in .spiceinit left the
     # mismatch draws of the kit's agauss() changing from run to run.
     return "\n".join([
-        f"stile-sizer {chosen.name} {chosen.sections(process, mismatch)} {temp:g} C",
-        *chosen.model_lines(process, mismatch),
-        f".option {options(scale_floors, chosen.name)}",
+        f"stile-sizer {kit.name} {kit.sections(process, mismatch)} {temp:g} C",
+        *kit.model_lines(process, mismatch),
+        f".option {options(kit, scale_floors)}",
         *([f".option seed={int(seed)}"] if seed is not None else []),
         f".temp {temp:g}",
         with_marker(deck_body).rstrip("\n"),
@@ -148,10 +147,9 @@ def deck(deck_body, kit, process, temp, mismatch=False, seed=None, scale_floors=
 
 
 def run(deck_body, kit, process, temp, folder, mismatch=False, seed=None, scale_floors=1.0, wanted=()):
-    chosen = kits.kit(kit) if isinstance(kit, str) else kit
-    text = deck(deck_body, chosen, process, temp, mismatch, seed, scale_floors)
+    text = deck(deck_body, kit, process, temp, mismatch, seed, scale_floors)
     folder = prepare(folder)
-    write_atomic(folder / ".spiceinit", "\n".join(chosen.spiceinit_lines()) + "\n")
+    write_atomic(folder / ".spiceinit", "\n".join(kit.spiceinit_lines()) + "\n")
     write_atomic(folder / "deck.spice", text)
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), OMP_NUM_THREADS="1")

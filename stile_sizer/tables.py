@@ -57,15 +57,15 @@ class Grid(NamedTuple):
         return len(self.vsb), len(self.vds), len(self.vgs)
 
 
-def corners(kit_name):
+def corners(kit):
     """The corners of the kit's locked limits, in the order they are listed, then the project's own corners of
     cells/KIT/corners.toml where that file exists."""
-    if kit_name not in LIMITS:
-        raise kits.KitError(f"unknown kit {kit_name!r}, the known kits are {', '.join(LIMITS)}")
-    found = listed_corners(LIMITS[kit_name])
+    if kit.name not in LIMITS:
+        raise kits.KitError(f"unknown kit {kit.name!r}, the known kits are {', '.join(LIMITS)}")
+    found = listed_corners(LIMITS[kit.name])
     if not found:
-        raise TableError(f"{LIMITS[kit_name]} lists no corners")
-    own = ROOT / "cells" / kit_name / "corners.toml"
+        raise TableError(f"{LIMITS[kit.name]} lists no corners")
+    own = ROOT / "cells" / kit.name / "corners.toml"
     if own.is_file():
         extra = listed_corners(own)
         if not extra or {corner.name for corner in extra} & {corner.name for corner in found}:
@@ -150,18 +150,17 @@ def deck_body(chosen, device, sizes, grid):
 
 
 @functools.cache
-def kit_digest(kit_name):
-    chosen = kits.kit(kit_name)
+def kit_digest(kit):
     digest = hashlib.sha256()
-    for file in chosen.model_files():
-        digest.update(str(file.relative_to(chosen.root)).encode() + b"\0")
+    for file in kit.model_files():
+        digest.update(str(file.relative_to(kit.root)).encode() + b"\0")
         digest.update(hashlib.sha256(file.read_bytes()).digest())
     return digest.hexdigest()
 
 
 def key(chosen, deck):
     digest = hashlib.sha256()
-    for part in (deck, "\n".join(chosen.spiceinit_lines()), kit_digest(chosen.name)):
+    for part in (deck, "\n".join(chosen.spiceinit_lines()), kit_digest(chosen)):
         digest.update(part.encode() + b"\0")
     return digest.hexdigest()
 
@@ -296,35 +295,32 @@ def load(path):
     return Table(fields, path)
 
 
-def path_of(folder, kit_name, device, corner):
-    return Path(folder) / kit_name / device / f"{corner.label}.npz"
+def path_of(folder, kit, device, corner):
+    return Path(folder) / kit.name / device / f"{corner.label}.npz"
 
 
-def find(kit_name, device, corner_name, folder=TABLES):
-    chosen = kits.kit(kit_name)
-    chosen.model(device)
-    for corner in corners(kit_name):
+def find(kit, device, corner_name, folder=TABLES):
+    kit.model(device)
+    for corner in corners(kit):
         if corner.name == corner_name:
-            return load(path_of(folder, kit_name, device, corner))
-    raise TableError(f"{kit_name} has no corner {corner_name!r}, the corners are "
-                     f"{', '.join(corner.name for corner in corners(kit_name))}")
+            return load(path_of(folder, kit, device, corner))
+    raise TableError(f"{kit.name} has no corner {corner_name!r}, the corners are "
+                     f"{', '.join(corner.name for corner in corners(kit))}")
 
 
-def tiny_sizes(kit_name):
+def tiny_sizes(kit):
     """The sizes of the committed tiny tables, those of the test cells."""
-    kits.kit(kit_name)
-    if kit_name not in TINY_CELLS:
-        raise TableError(f"{kit_name} has no test cells, so it has no tiny tables")
-    return cell_sizes(kit_name, TINY_CELLS[kit_name])
+    if kit.name not in TINY_CELLS:
+        raise TableError(f"{kit.name} has no test cells, so it has no tiny tables")
+    return cell_sizes(kit, TINY_CELLS[kit.name])
 
 
-def cell_sizes(kit_name, cells):
+def cell_sizes(kit, cells):
     """{device: sorted sizes} of the devices in the given (cell, sizes file) pairs."""
-    chosen = kits.kit(kit_name)
     found = {}
     for cell, sizes_file in cells:
-        for *_, model, w, l in netlists.devices(netlists.render(kit_name, cell, sizes_file)).values():
-            found.setdefault(chosen.device_of(model), set()).add((w, l))
+        for *_, model, w, l in netlists.devices(netlists.render(kit, cell, sizes_file)).values():
+            found.setdefault(kit.device_of(model), set()).add((w, l))
     return {device: sorted(sizes) for device, sizes in found.items()}
 
 
@@ -338,23 +334,22 @@ class Job(NamedTuple):
     target: Path
 
 
-def plan(kit_name, folder=TABLES, grid_name="full", only=None, corner_names=None):
-    chosen = kits.kit(kit_name)
+def plan(kit, folder=TABLES, grid_name="full", only=None, corner_names=None):
     jobs = []
-    for corner in corners(kit_name):
+    for corner in corners(kit):
         if corner_names is not None and corner.name not in corner_names:
             continue
         grid = GRIDS[grid_name](corner.vdd)
-        for device in chosen.devices:
+        for device in kit.devices:
             if only is not None and device not in only:
                 continue
-            sizes = only[device] if only is not None else chosen.table_sizes(device)
+            sizes = only[device] if only is not None else kit.table_sizes(device)
             for w, l in sizes:
-                chosen.check_size(device, w, l, where=f"table of {device}")
-            body = deck_body(chosen, device, sizes, grid)
-            deck = spice.deck(body, chosen, corner.process, corner.temp)
-            jobs.append(Job(device, corner, sizes, grid, body, key(chosen, deck),
-                            path_of(folder, kit_name, device, corner)))
+                kit.check_size(device, w, l, where=f"table of {device}")
+            body = deck_body(kit, device, sizes, grid)
+            deck = spice.deck(body, kit, corner.process, corner.temp)
+            jobs.append(Job(device, corner, sizes, grid, body, key(kit, deck),
+                            path_of(folder, kit, device, corner)))
     return jobs
 
 
@@ -365,14 +360,13 @@ def current(job):
         return False
 
 
-def run_job(kit_name, job, runs, generator):
-    chosen = kits.kit(kit_name)
-    folder = Path(runs) / kit_name / job.device / job.corner.label
+def run_job(kit, job, runs, generator):
+    folder = Path(runs) / kit.name / job.device / job.corner.label
     shutil.rmtree(folder, ignore_errors=True)
     started = time.monotonic()
-    spice.run(job.body, chosen, job.corner.process, job.corner.temp, folder)
+    spice.run(job.body, kit, job.corner.process, job.corner.temp, folder)
 
-    sign = -1 if chosen.is_p_channel(job.device) else 1
+    sign = -1 if kit.is_p_channel(job.device) else 1
     shape = (len(job.sizes), len(TERMINALS), *job.grid.shape)
     currents = np.empty(shape)
     for step, vsb in enumerate(job.grid.vsb):
@@ -381,10 +375,10 @@ def run_job(kit_name, job, runs, generator):
             raise TableError(f"{folder}: the body sits at {body_volts:g} V in the sweep for Vsb {vsb:g} V")
         currents[:, :, step] = sweep
 
-    fields = {"format": np.array(FORMAT), "kit": np.array(kit_name), "device": np.array(job.device),
+    fields = {"format": np.array(FORMAT), "kit": np.array(kit.name), "device": np.array(job.device),
               "corner": np.array(job.corner.name), "process": np.array(job.corner.process),
               "temp": np.array(job.corner.temp), "vdd": np.array(job.corner.vdd), "key": np.array(job.key),
-              "options": np.array(spice.options(kit=kit_name)), "generator": np.array(generator),
+              "options": np.array(spice.options(kit)), "generator": np.array(generator),
               "w": np.array([w for w, _ in job.sizes]), "l": np.array([l for _, l in job.sizes]),
               **{name: np.array(values) for name, values in zip(Grid._fields, job.grid)},
               **{name: currents[:, position] for position, name in enumerate(TERMINALS)}}
@@ -396,25 +390,25 @@ def cores():
     return len(os.sched_getaffinity(0))
 
 
-def build(kit_name, folder=TABLES, grid_name="full", only=None, jobs=None, runs=RUNS,
+def build(kit, folder=TABLES, grid_name="full", only=None, jobs=None, runs=RUNS,
           generator="stile-sizer tables", echo=print, corner_names=None):
     """Run every deck whose table is missing or keyed to another deck or kit, through a pool of workers."""
-    planned = plan(kit_name, folder, grid_name, only, corner_names)
+    planned = plan(kit, folder, grid_name, only, corner_names)
     pending = [job for job in planned if not current(job)]
     workers = max(1, min(jobs or cores(), len(pending) or 1))
-    echo(f"tables {kit_name}: {len(planned)} decks, {len(planned) - len(pending)} reused, "
+    echo(f"tables {kit.name}: {len(planned)} decks, {len(planned) - len(pending)} reused, "
          f"{len(pending)} to run on {workers} workers")
 
     started, before = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
     failures = []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(run_job, kit_name, job, runs, generator): job for job in pending}
+        futures = {pool.submit(run_job, kit, job, runs, generator): job for job in pending}
         for future in concurrent.futures.as_completed(futures):
             job = futures[future]
             try:
                 seconds = future.result()
             except (spice.SpiceError, TableError, kits.KitError) as error:
-                failures.append(f"{kit_name} {job.device} {job.corner.name}: {error}")
+                failures.append(f"{kit.name} {job.device} {job.corner.name}: {error}")
                 for other in futures:
                     other.cancel()
                 continue
@@ -425,5 +419,5 @@ def build(kit_name, folder=TABLES, grid_name="full", only=None, jobs=None, runs=
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     core_minutes = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / 60
     wall_minutes = (time.monotonic() - started) / 60
-    echo(f"tables {kit_name}: {core_minutes:.2f} core-minutes, {wall_minutes:.2f} wall minutes")
+    echo(f"tables {kit.name}: {core_minutes:.2f} core-minutes, {wall_minutes:.2f} wall minutes")
     return planned

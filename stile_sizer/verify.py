@@ -205,31 +205,31 @@ def worst(compared):
     return max(judged, key=lambda row: row.node_mv) if judged else None
 
 
-def corner_rows(kit_name, sizes_file, corner, folder, runs):
+def corner_rows(kit, sizes_file, corner, folder, runs):
     predicted = {(hold.cell, hold.state, hold.bias): hold for cell in CELLS
-                 for hold in solve.holds(kit_name, cell, corner, solve.sizes_of(cell, sizes_file), folder)}
+                 for hold in solve.holds(kit, cell, corner, solve.sizes_of(cell, sizes_file), folder)}
     run = runs / corner.name
     run.mkdir(parents=True)
     files = []
     for cell in CELLS:
         file = run / f"{cell}.spice"
-        write_atomic(file, netlists.render(kit_name, cell, solve.sizes_of(cell, sizes_file)))
+        write_atomic(file, netlists.render(kit, cell, solve.sizes_of(cell, sizes_file)))
         files.append(file)
     simulation = run / "ngspice"
-    spice.run(deck_body(corner.vdd, files), kit_name, corner.process, corner.temp, simulation)
+    spice.run(deck_body(corner.vdd, files), kit, corner.process, corner.temp, simulation)
     simulated = measure(*read_runs(simulation))
     return [Row(cell, corner.name, state, bias, predicted[(cell, state, bias)], simulated[(cell, state, bias)],
                 *compare(predicted[(cell, state, bias)], simulated[(cell, state, bias)]))
             for cell, state, bias in predicted]
 
 
-def verify(kit_name, sizes_file=None, folder=tables.TABLES, jobs=None, runs=None, name=None):
+def verify(kit, sizes_file=None, folder=tables.TABLES, jobs=None, runs=None, name=None):
     name = name or (Path(sizes_file).name.removesuffix(".sizes.json") if sizes_file else "qsram9t")
     runs = Path(runs or RUNS / name)
     shutil.rmtree(runs, ignore_errors=True)
-    chosen = tables.corners(kit_name)
+    chosen = tables.corners(kit)
     with ThreadPoolExecutor(max_workers=jobs or os.cpu_count() or 1) as pool:
-        found = list(pool.map(lambda corner: corner_rows(kit_name, sizes_file, corner, folder, runs), chosen))
+        found = list(pool.map(lambda corner: corner_rows(kit, sizes_file, corner, folder, runs), chosen))
     return [row for rows_of_corner in found for row in rows_of_corner]
 
 
@@ -487,14 +487,14 @@ def cycle_figures(found, cell):
     return dict(found)
 
 
-def simulate_cycle(kit_name, sizes_file=None, runs=None, cell="qsram9t"):
+def simulate_cycle(kit, sizes_file=None, runs=None, cell="qsram9t"):
     """ngspice's figures and levels of a cell at the cycle corner of its kit. For sram8t only the read op is run."""
-    design = cycle.design(kit_name)
+    design = cycle.design(kit)
     name = Path(sizes_file).name.removesuffix(".sizes.json") if sizes_file else "qsram9t"
     folder = Path(runs or RUNS / name).resolve() / "cycle" / cell
     if folder.exists():
         raise VerifyError(f"run folder {folder} is already in use, each run needs a fresh one")
-    text = netlists.render(kit_name, cell, solve.sizes_of(cell, sizes_file))
+    text = netlists.render(kit, cell, solve.sizes_of(cell, sizes_file))
     netlist = write_atomic(folder / f"{cell}.spice", text)
     _, _, nodes = subcircuit(text)
 
@@ -504,7 +504,7 @@ def simulate_cycle(kit_name, sizes_file=None, runs=None, cell="qsram9t"):
         simulation = folder / run
         log = simulation / "ngspice.log"
         try:
-            spice.run(body(design, netlist), kit_name, design.process, design.temp, simulation,
+            spice.run(body(design, netlist), kit, design.process, design.temp, simulation,
                       wanted=cycle_printed(run, cell, nodes))
         except spice.SpiceError as error:
             if log.is_file():

@@ -3,18 +3,19 @@ import pytest
 
 from stile_sizer import cycle, kits, sizes, tables
 
+SKY130 = kits.kit("sky130")
 DESIGN = cycle.Design(vdd=0.8, process="ss", temp=27.0, start_ns=0.2, edge_ns=0.1, write_pulse_ns=2.0, ramp_us=10.0)
 
 
 def test_the_committed_cycle_design():
-    design = cycle.design("sky130")
+    design = cycle.design(SKY130)
     assert (design.vdd, design.process, design.temp) == (0.8, "ss", 27.0)
     assert all(value > 0 for value in design[3:])
 
 
 def test_an_unknown_kit_has_no_cycle_design():
     with pytest.raises(kits.KitError, match="nokit"):
-        cycle.design("nokit")
+        cycle.design(kits.kit("nokit"))
 
 
 CYCLE_TEXT = """vdd = 0.8
@@ -43,22 +44,22 @@ def test_a_garbled_cycle_design_fails(tmp_path, fault, message):
     file.write_text(CYCLE_TEXT.replace(*fault))
     assert file.read_text() != CYCLE_TEXT
     with pytest.raises(cycle.CycleError, match=message):
-        cycle.design("sky130", file)
+        cycle.design(SKY130, file)
 
 
 def test_a_missing_cycle_design_fails(tmp_path):
     file = tmp_path / "cycle.toml"
     with pytest.raises(cycle.CycleError, match="missing"):
-        cycle.design("sky130", file)
+        cycle.design(SKY130, file)
     file.write_text(CYCLE_TEXT)
-    assert cycle.design("sky130", file) == DESIGN
+    assert cycle.design(SKY130, file) == DESIGN
 
 
 def test_the_cycle_corner_takes_the_table_of_its_process_at_its_supply():
-    found = cycle.corner("sky130")
+    found = cycle.corner(SKY130)
     assert (found.name, found.process, found.vdd) == ("ss", "ss", 0.8)
     with pytest.raises(cycle.CycleError, match="no table at ss and 85 C"):
-        cycle.corner("sky130", DESIGN._replace(temp=85.0))
+        cycle.corner(SKY130, DESIGN._replace(temp=85.0))
 
 
 def test_the_write_pulse_waveforms():
@@ -74,23 +75,23 @@ def test_the_write_pulse_waveforms():
 
 
 def test_the_committed_cell_is_written_and_read_on_the_tiny_tables():
-    margins = cycle.write_margin("sky130", None, tables.TINY)
+    margins = cycle.write_margin(SKY130, None, tables.TINY)
     assert all(0.05 < margins[write] < 0.3 for write in cycle.WRITES)
-    current, levels = cycle.read_current("sky130", None, tables.TINY)
+    current, levels = cycle.read_current(SKY130, None, tables.TINY)
     assert current > 1e-7 and levels["qb"] > 0.7
-    written = cycle.written_level("sky130", None, tables.TINY)
+    written = cycle.written_level(SKY130, None, tables.TINY)
     assert all(written[write][0] > 0.7 and written[write][1] < 0.05 for write in cycle.WRITES)
 
 
 def test_a_long_header_charges_the_written_node_more_slowly(monkeypatch):
-    monkeypatch.setattr(cycle, "design", lambda kit_name, file=None: DESIGN._replace(write_pulse_ns=5.0))
+    monkeypatch.setattr(cycle, "design", lambda kit, file=None: DESIGN._replace(write_pulse_ns=5.0))
     long_header = tables.ROOT / "tests" / "cases" / "qsram9t_ratio_held.sizes.json"
-    short_header = sizes.load("sky130", "qsram9t", long_header) | {"M9": {"w": 0.42, "l": 0.35}}
-    short = cycle.written_level("sky130", short_header, tables.TINY)
-    long = cycle.written_level("sky130", long_header, tables.TINY)
+    short_header = sizes.load(SKY130, "qsram9t", long_header) | {"M9": {"w": 0.42, "l": 0.35}}
+    short = cycle.written_level(SKY130, short_header, tables.TINY)
+    long = cycle.written_level(SKY130, long_header, tables.TINY)
     assert all(long[write][0] < short[write][0] - 0.1 for write in cycle.WRITES)
 
 
 def test_missing_capacitances_fail(tmp_path):
     with pytest.raises(cycle.capacitance.CapacitanceError, match="no capacitances"):
-        cycle.capacitance.load("sky130", "nfet_01v8", cycle.corner("sky130"), tmp_path)
+        cycle.capacitance.load(SKY130, "nfet_01v8", cycle.corner(SKY130), tmp_path)

@@ -3,11 +3,12 @@ import pytest
 
 from stile_sizer import devices, fit, kits, spice, tables
 
+SKY130 = kits.kit("sky130")
 TINY = tables.TINY
 
 
 def query(device, w, l, corner, vgs, vds, vsb, terminal="drain", folder=TINY):
-    return devices.current("sky130", device, w, l, corner, vgs, vds, vsb, terminal, folder=folder)
+    return devices.current(SKY130, device, w, l, corner, vgs, vds, vsb, terminal, folder=folder)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff", "sf", "fs", "ff_hot"])
@@ -36,7 +37,7 @@ def test_the_table_edges_themselves_are_inside():
 
 
 def test_the_query_returns_the_table_at_its_grid_points():
-    table = tables.find("sky130", "nfet_01v8", "sf", TINY)
+    table = tables.find(SKY130, "nfet_01v8", "sf", TINY)
     index = table.index(0.42, 0.15)
     for vgs, vds, vsb in ((0.0, 1.3, 0.0), (0.1, 0.3, 0.6), (1.0, 0.6, 0.3)):
         point = (index, table.grid.vsb.index(vsb), table.grid.vds.index(vds), table.grid.vgs.index(vgs))
@@ -55,7 +56,7 @@ def test_a_p_channel_device_is_queried_in_its_own_sense():
 
 def test_an_unknown_kit_device_size_or_terminal_fails():
     with pytest.raises(kits.KitError, match="nokit"):
-        devices.current("nokit", "nfet_01v8", 0.42, 0.15, "tt", 0, 1.2, 0)
+        devices.current(kits.kit("nokit"), "nfet_01v8", 0.42, 0.15, "tt", 0, 1.2, 0)
     with pytest.raises(kits.KitError, match="unknown device"):
         query("nfet_01v8_hvt", 0.42, 0.15, "tt", 0, 1.2, 0)
     with pytest.raises(tables.TableError, match="not a tabled size"):
@@ -65,20 +66,19 @@ def test_an_unknown_kit_device_size_or_terminal_fails():
 
 
 def operating_point(device, w, l, corner, vgs, vds, vsb, folder):
-    chosen = kits.kit("sky130")
-    sign = -1 if chosen.is_p_channel(device) else 1
+    sign = -1 if SKY130.is_p_channel(device) else 1
     body = "\n".join([
         f"vg g 0 {sign * vgs:g}", f"vd d 0 {sign * vds:g}", f"vb b 0 {-sign * vsb:g}", "vs 0 s 0",
-        "vsense d dd 0", chosen.instance("m1", ["dd", "g", "s", "b"], device, w, l),
+        "vsense d dd 0", SKY130.instance("m1", ["dd", "g", "s", "b"], device, w, l),
         ".control", "op", f"let drain = {sign} * i(vsense)", "print drain", ".endc", ""])
-    found = [item for item in tables.corners("sky130") if item.name == corner][0]
-    return spice.run(body, "sky130", found.process, found.temp, folder, wanted=["drain"])["drain"]
+    found = [item for item in tables.corners(SKY130) if item.name == corner][0]
+    return spice.run(body, SKY130, found.process, found.temp, folder, wanted=["drain"])["drain"]
 
 
 def test_the_full_table_agrees_with_a_second_simulation_off_its_grid(tmp_path):
-    tables.build("sky130", folder=tmp_path / "tables", only={"nfet_01v8": [(0.42, 0.15)]}, jobs=1,
+    tables.build(SKY130, folder=tmp_path / "tables", only={"nfet_01v8": [(0.42, 0.15)]}, jobs=1,
                  runs=tmp_path / "runs", corner_names=["tt"], echo=lambda line: None)
-    fit.fit_file(tables.path_of(tmp_path / "tables", "sky130", "nfet_01v8", tables.corners("sky130")[0]))
+    fit.fit_file(tables.path_of(tmp_path / "tables", SKY130, "nfet_01v8", tables.corners(SKY130)[0]))
     for number, point in enumerate([(0.055, 0.65, 0.3), (0.975, 0.45, 0.3)]):
         second = operating_point("nfet_01v8", 0.42, 0.15, "tt", *point, tmp_path / f"op{number}")
         found = query("nfet_01v8", 0.42, 0.15, "tt", *point, folder=tmp_path / "tables")

@@ -5,13 +5,14 @@ import shutil
 import numpy as np
 import pytest
 
-from stile_sizer import fit, tables
+from stile_sizer import fit, kits, tables
 
+SKY130 = kits.kit("sky130")
 TINY = tables.TINY
 
 
 def tiny(device="nfet_01v8", corner="tt"):
-    return tables.find("sky130", device, corner, TINY)
+    return tables.find(SKY130, device, corner, TINY)
 
 
 def test_the_law_at_a_table_point_worked_by_hand():
@@ -57,7 +58,7 @@ def test_a_fit_just_past_its_bound_is_named_and_one_just_inside_is_not():
 def test_a_fit_over_its_bound_fails_the_command(tmp_path):
     shutil.copytree(TINY / "sky130", tmp_path / "sky130")
     with pytest.raises(fit.FitError) as failure:
-        fit.run("sky130", folder=tmp_path, jobs=2, bound=0.01, echo=lambda line: None)
+        fit.run(SKY130, folder=tmp_path, jobs=2, bound=0.01, echo=lambda line: None)
     assert "sky130 nfet_01v8 tt: W 0.42 L 0.15 um fits to" in str(failure.value)
     assert "sky130 pfet_01v8_lvt ff_hot: W 0.42 L 4 um" in str(failure.value)
 
@@ -110,7 +111,7 @@ def test_the_threshold_is_found_and_a_curve_that_starts_above_it_fails():
 
 def test_a_stale_garbled_or_missing_fit_fails(tmp_path):
     shutil.copytree(TINY / "sky130", tmp_path / "sky130")
-    table = tables.find("sky130", "nfet_01v8", "tt", tmp_path)
+    table = tables.find(SKY130, "nfet_01v8", "tt", tmp_path)
     path = fit.fit_path(table.path)
     data = json.loads(path.read_text())
     path.write_text(json.dumps({**data, "table_key": "0" * 64}))

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from stile_sizer import kits, netlists, sizes
+from stile_sizer import devices, kits, netlists, sizes, tables
 
+SKY130 = kits.kit("sky130")
 CASES = Path(__file__).parent / "cases"
 
 
@@ -22,6 +23,15 @@ def test_missing_kit_file_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(kits.KitError, match="sky130.lib.spice"):
         kits.kit("sky130")
+
+
+def test_objects_of_one_kit_are_equal_and_share_the_caches():
+    first, second = kits.kit("sky130"), kits.kit("sky130")
+    assert first is not second
+    assert first == second and hash(first) == hash(second)
+    assert first != kits.kit("ihp-sg13g2") and first != "sky130"
+    folder = str(tables.TINY)
+    assert devices.table_of(first, "nfet_01v8", "tt", folder) is devices.table_of(second, "nfet_01v8", "tt", folder)
 
 
 def test_unknown_device_fails(sky130):
@@ -86,7 +96,7 @@ def test_spiceinit_lines(sky130):
 
 @pytest.mark.parametrize("cell", netlists.CELLS)
 def test_committed_sizes_fit_the_bins(cell):
-    assert netlists.devices(netlists.render("sky130", cell))
+    assert netlists.devices(netlists.render(SKY130, cell))
 
 
 def test_garbled_sizes_file_fails(tmp_path):
@@ -94,7 +104,7 @@ def test_garbled_sizes_file_fails(tmp_path):
     garbled = tmp_path / "qsram9t.sizes.json"
     garbled.write_text(text.replace('"w": 0.42', '"w": 0.4#2', 1))
     with pytest.raises(sizes.SizesError, match="not a sizes file"):
-        sizes.load("sky130", "qsram9t", garbled)
+        sizes.load(SKY130, "qsram9t", garbled)
 
 
 def test_truncated_sizes_file_fails(tmp_path):
@@ -102,7 +112,7 @@ def test_truncated_sizes_file_fails(tmp_path):
     truncated = tmp_path / "qsram9t.sizes.json"
     truncated.write_text(text[: len(text) // 2])
     with pytest.raises(sizes.SizesError, match="not a sizes file"):
-        sizes.load("sky130", "qsram9t", truncated)
+        sizes.load(SKY130, "qsram9t", truncated)
 
 
 def test_netlist_with_a_size_outside_every_bin_fails(tmp_path):
@@ -112,7 +122,7 @@ def test_netlist_with_a_size_outside_every_bin_fails(tmp_path):
     unbinned = tmp_path / "qsram9t.sizes.json"
     unbinned.write_text(json.dumps(data))
     with pytest.raises(kits.KitError, match=r"qsram9t\.M7.*nfet_01v8_lvt"):
-        netlists.render("sky130", "qsram9t", unbinned)
+        netlists.render(SKY130, "qsram9t", unbinned)
 
 
 RATIO_HELD = CASES / "qsram9t_ratio_held.sizes.json"
@@ -142,31 +152,31 @@ def with_devices(tmp_path, devices):
 def test_same_size_netlist_takes_m1_to_m8_of_qsram9t(tmp_path, source):
     given = {"ratio_held": RATIO_HELD, "distinct_file": with_devices(tmp_path, distinct_sizes()),
              "distinct_dict": distinct_sizes()}[source]
-    nine = netlists.devices(netlists.render("sky130", "qsram9t", given))
-    same = netlists.devices(netlists.render("sky130", "sram8t_same", given))
-    eight = netlists.devices(netlists.render("sky130", "sram8t"))
+    nine = netlists.devices(netlists.render(SKY130, "qsram9t", given))
+    same = netlists.devices(netlists.render(SKY130, "sram8t_same", given))
+    eight = netlists.devices(netlists.render(SKY130, "sram8t"))
     assert sorted(same) == list(EIGHT)
     assert {name: device[5:] for name, device in same.items()} == {name: nine[name][5:] for name in EIGHT}
     assert {name: device[:5] for name, device in same.items()} == {name: device[:5] for name, device in eight.items()}
 
 
 def test_same_size_netlist_follows_the_committed_qsram9t_sizes():
-    nine = sizes_in(netlists.render("sky130", "qsram9t"))
-    assert sizes_in(netlists.render("sky130", "sram8t_same")) == {name: nine[name] for name in EIGHT}
+    nine = sizes_in(netlists.render(SKY130, "qsram9t"))
+    assert sizes_in(netlists.render(SKY130, "sram8t_same")) == {name: nine[name] for name in EIGHT}
 
 
 def test_same_size_netlist_without_m8_fails(tmp_path):
     devices = json.loads(RATIO_HELD.read_text())["devices"]
     del devices["M8"]
     with pytest.raises(sizes.SizesError, match="lacks M8, which sram8t_same takes from qsram9t"):
-        netlists.render("sky130", "sram8t_same", with_devices(tmp_path, devices))
+        netlists.render(SKY130, "sram8t_same", with_devices(tmp_path, devices))
     with pytest.raises(sizes.SizesError, match="lacks M8, which sram8t_same takes from qsram9t"):
-        sizes.load("sky130", "sram8t_same", devices)
+        sizes.load(SKY130, "sram8t_same", devices)
 
 
 def test_same_size_cell_refuses_a_sizes_file_of_another_cell():
     with pytest.raises(sizes.SizesError, match="than qsram9t on sky130"):
-        sizes.load("sky130", "sram8t_same", sizes.path("sky130", "sram8t"))
+        sizes.load(SKY130, "sram8t_same", sizes.path(SKY130, "sram8t"))
 
 
 @pytest.mark.parametrize("cell", ["qsram9t", "sram8t_same"])
@@ -180,9 +190,9 @@ def test_same_size_cell_refuses_a_sizes_file_of_another_cell():
 def test_garbled_sizes_dict_fails(cell, garbled, message):
     devices = json.loads(RATIO_HELD.read_text())["devices"] | {"M3": garbled}
     with pytest.raises(sizes.SizesError, match=f"the sizes given for qsram9t: {message}"):
-        sizes.load("sky130", cell, devices)
+        sizes.load(SKY130, cell, devices)
 
 
 def test_empty_sizes_dict_fails():
     with pytest.raises(sizes.SizesError, match="has no devices"):
-        sizes.load("sky130", "sram8t_same", {})
+        sizes.load(SKY130, "sram8t_same", {})

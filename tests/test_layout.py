@@ -4,16 +4,16 @@ import re
 import klayout.db as db
 import pytest
 
-from stile_sizer import ROOT, layout, sizes
-from stile_sizer.kits import KitError
+from stile_sizer import ROOT, cli, kits, layout, sizes
 from stile_sizer.layout.cells import draw
 from stile_sizer.layout.rules_sky130 import LABELS, LAYERS
 
+SKY130 = kits.kit("sky130")
 INTERNAL = {"qsram9t": {"Q", "QB", "VV"}, "sram8t": {"Q", "QB"}, "sram8t_same": {"Q", "QB"}}
 
 
 def hand_sizes(cell):
-    return sizes.load("sky130", cell)
+    return sizes.load(SKY130, cell)
 
 
 def other_sizes(cell):
@@ -44,7 +44,7 @@ def area(path, cell):
 @pytest.fixture(scope="module")
 def written(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
-    return folder, layout.build("sky130", folder)
+    return folder, layout.build(SKY130, folder)
 
 
 def test_build_writes_every_cell(written):
@@ -87,13 +87,20 @@ def drawing(canvas):
 
 def test_same_size_cell_is_the_8t_drawing_at_the_sizes_of_qsram9t():
     nine = other_sizes("qsram9t")
-    same = sizes.load("sky130", "sram8t_same", nine)
+    same = sizes.load(SKY130, "sram8t_same", nine)
     assert sorted(same) == [f"M{number}" for number in range(1, 9)]
     assert all(same[name] == nine[name] for name in same)
     assert drawing(draw("sram8t_same", same)) == drawing(draw("sram8t", same))
     assert layout.area_um2("sram8t_same", same) > layout.area_um2("sram8t_same", hand_sizes("sram8t_same"))
 
 
-def test_unknown_kit_fails(tmp_path):
-    with pytest.raises(KitError, match="nokit"):
-        layout.build("nokit", tmp_path)
+def test_unknown_kit_fails(tmp_path, capsys):
+    assert cli.main(["layout", "--kit", "nokit"]) == 1
+    assert "nokit" in capsys.readouterr().err
+
+    # a kit that the command line cannot name, given straight to the generator
+    class Nokit(kits.Sky130):
+        name = "nokit"
+
+    with pytest.raises(kits.KitError, match="no layout generator for the kit 'nokit'"):
+        layout.build(Nokit(), tmp_path)

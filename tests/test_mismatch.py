@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from stile_sizer import benches, fit, kits, mismatch, pelgrom, solve, spice, tables
+from stile_sizer import benches, cli, fit, kits, mismatch, pelgrom, solve, spice, tables
 
 SKY130 = kits.kit("sky130")
 RATIO_HELD = tables.ROOT / "tests" / "cases" / "qsram9t_ratio_held.sizes.json"
@@ -173,9 +173,9 @@ def test_garbled_traces_fail(tmp_path):
         benches.read_traces(tmp_path / benches.TRACES)
 
 
-def test_nokit_fails():
-    with pytest.raises(kits.KitError):
-        mismatch.run("nokit")
+def test_nokit_fails(capsys):
+    assert cli.main(["mismatch", "--kit", "nokit"]) == 1
+    assert "nokit" in capsys.readouterr().err
 
 
 def test_draws_are_fixed_by_the_seed():
@@ -189,10 +189,10 @@ def test_draws_are_fixed_by_the_seed():
 def test_solved_levels_from_the_nominal_root_match_the_settled_ones():
     sigmas = {name: 0.03 for name in ("M1", "M2", "M3", "M4", "M5", "M6", "M7", "M8", "M9")}
     shifts = mismatch.draw(sigmas, 6, seed=2)
-    fast = mismatch.solve_levels("sky130", RATIO_HELD, shifts, "0", tables.TINY)
-    corner = pelgrom.corner("sky130")
+    fast = mismatch.solve_levels(SKY130, RATIO_HELD, shifts, "0", tables.TINY)
+    corner = pelgrom.corner(SKY130)
     rows = [("0", "high", "written")] * 6
-    circuit = solve.build("sky130", "qsram9t", corner, RATIO_HELD, tables.TINY, shifts, rows)
+    circuit = solve.build(SKY130, "qsram9t", corner, RATIO_HELD, tables.TINY, shifts, rows)
     index = np.arange(6)
     start, held = solve.starts(circuit, corner.vdd, rows)
     settled = solve.settle(circuit, solve.settle(circuit, start, index, held), index)

@@ -3,8 +3,9 @@ from pathlib import Path
 
 import pytest
 
-from stile_sizer import ROOT, netlists, sense, spice
+from stile_sizer import ROOT, kits, netlists, sense, spice
 
+SKY130 = kits.kit("sky130")
 STAND_IN = Path(__file__).parent / "cases" / "sense_amp_behavioural.spice"
 DEFAULTS = "offset=0 undecided=0"
 VDD = 1.2
@@ -48,13 +49,13 @@ def stand_in(folder, offset, undecided=0):
 
 def run(folder, cell, offset, undecided=0):
     folder.mkdir()
-    return sense.run_offset("sky130", "tt", 27, VDD, folder / "run", [cell, stand_in(folder, offset, undecided)])
+    return sense.run_offset(SKY130, "tt", 27, VDD, folder / "run", [cell, stand_in(folder, offset, undecided)])
 
 
 @pytest.fixture(scope="module")
 def cell(tmp_path_factory):
     path = tmp_path_factory.mktemp("netlists") / "qsram9t.spice"
-    path.write_text(netlists.render("sky130", "qsram9t"))
+    path.write_text(netlists.render(SKY130, "qsram9t"))
     return path
 
 
@@ -115,12 +116,12 @@ def test_undecided_latch_fails(tmp_path, cell):
 
 def test_missing_bench_fails(tmp_path, cell):
     with pytest.raises(sense.SenseError, match="no bench at"):
-        sense.run_offset("sky130", "tt", 27, VDD, tmp_path / "run", [cell, STAND_IN], bench=tmp_path / "absent.sp")
+        sense.run_offset(SKY130, "tt", 27, VDD, tmp_path / "run", [cell, STAND_IN], bench=tmp_path / "absent.sp")
     assert not (tmp_path / "run").exists()
 
 
 def test_override_of_an_unset_parameter_fails(tmp_path, cell):
     with pytest.raises(sense.SenseError, match="sets no parameter column_resistance"):
-        sense.run_offset("sky130", "tt", 27, VDD, tmp_path / "run", [cell, STAND_IN],
+        sense.run_offset(SKY130, "tt", 27, VDD, tmp_path / "run", [cell, STAND_IN],
                          overrides={"column_resistance": "1k"})
     assert not (tmp_path / "run").exists()

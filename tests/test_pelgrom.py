@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from stile_sizer import fit, kits, pelgrom, spice, tables
+from stile_sizer import cli, fit, kits, pelgrom, spice, tables
 
 SKY130 = kits.kit("sky130")
 
@@ -79,26 +79,26 @@ def test_a_sweep_that_lacks_an_instance_fails():
         pelgrom.coefficients_of(SKY130, "nfet_01v8", [(0.42, 0.15)], names[:-1], values[:, :-1], instances=2)
 
 
-def test_nokit_fails():
-    with pytest.raises(kits.KitError):
-        pelgrom.run("nokit")
+def test_nokit_fails(capsys):
+    assert cli.main(["pelgrom", "--kit", "nokit"]) == 1
+    assert "nokit" in capsys.readouterr().err
 
 
 def test_a_garbled_coefficient_file_fails(tmp_path):
-    path = pelgrom.path_of(tmp_path, "sky130")
+    path = pelgrom.path_of(tmp_path, SKY130)
     path.parent.mkdir()
     path.write_text('{"format": 1, "kit": "sky130"')
     with pytest.raises(pelgrom.PelgromError, match="not a coefficient file"):
-        pelgrom.load("sky130", tmp_path, digest="any")
+        pelgrom.load(SKY130, tmp_path, digest="any")
 
 
 def test_a_coefficient_file_of_other_decks_fails(tmp_path):
-    path = pelgrom.path_of(tmp_path, "sky130")
+    path = pelgrom.path_of(tmp_path, SKY130)
     path.parent.mkdir()
-    pelgrom.save("sky130", [coefficient(0.02)], path, "old")
+    pelgrom.save(SKY130, [coefficient(0.02)], path, "old")
     with pytest.raises(pelgrom.PelgromError, match="other models or decks"):
-        pelgrom.load("sky130", tmp_path, digest="new")
-    assert pelgrom.load("sky130", tmp_path, digest="old")[("nfet_01v8", 0.42, 0.15)].sigma == 0.02
+        pelgrom.load(SKY130, tmp_path, digest="new")
+    assert pelgrom.load(SKY130, tmp_path, digest="old")[("nfet_01v8", 0.42, 0.15)].sigma == 0.02
 
 
 def run_small(tmp_path, mismatch):

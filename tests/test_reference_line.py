@@ -1,8 +1,9 @@
 import pytest
 
-from stile_sizer import sense, tables
+from stile_sizer import kits, sense, tables
 from stile_sizer.sense import Line
 
+SKY130 = kits.kit("sky130")
 TT = tables.Corner("tt", "tt", 27.0, 1.2)
 
 
@@ -60,7 +61,7 @@ def test_with_port_of_a_garbled_netlist_fails():
 
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(sense.SenseError, match="no extracted netlist"):
-        sense.line_capacitances("sky130", tmp_path / "runs", extracted=tmp_path, corners=[TT])
+        sense.line_capacitances(SKY130, tmp_path / "runs", extracted=tmp_path, corners=[TT])
 
 
 def test_design_values_are_read(tmp_path):
@@ -92,7 +93,7 @@ def test_capacitances_against_a_hand_calculation(tmp_path):
     (tmp_path / "sense_amp.spice").write_text(
         ".subckt sense_amp VDD VSS RBL VREF PREB SAE OUT OUTB\nc1 RBL VSS 5f\nc2 ref VSS 21f\n"
         "r1 ref VREF 1e15\n.ends sense_amp\n")
-    found, = sense.line_capacitances("sky130", tmp_path / "runs", extracted=tmp_path, corners=[TT])
+    found, = sense.line_capacitances(SKY130, tmp_path / "runs", extracted=tmp_path, corners=[TT])
     assert found.reference == pytest.approx(21.0, rel=0.01)
     assert found.cell == pytest.approx(1.0, rel=0.01)
     drain = found.column - 16 - 5

@@ -11,26 +11,27 @@ from stile_sizer import kits, layout, netlists, sense, sizes, tables
 from stile_sizer.layout import ring, sense_amp
 from stile_sizer.layout.rules_sky130 import LABELS, LAYERS
 
+SKY130 = kits.kit("sky130")
 TT = tables.Corner("tt", "tt", 27.0, 1.2)
 PORTS = set(sense_amp.PORTS)
 
 
 def committed():
-    return sizes.load("sky130", "sense_amp")
+    return sizes.load(SKY130, "sense_amp")
 
 
 @pytest.fixture(scope="module")
 def built(tmp_path_factory):
     folder = tmp_path_factory.mktemp("gds")
     path = folder / "sense_amp.gds"
-    layout.drawn("sky130", "sense_amp").write(path, "sense_amp")
+    layout.drawn(SKY130, "sense_amp").write(path, "sense_amp")
     return path
 
 
 def test_drawn_to_the_cell_pitch(built):
     found = db.Layout()
     found.read(str(built))
-    cell_width = layout.drawn("sky130", "qsram9t").outline.width()
+    cell_width = layout.drawn(SKY130, "qsram9t").outline.width()
     boundary = found.top_cell().bbox_per_layer(found.layer(*LAYERS["boundary"]))
     assert boundary.width() == cell_width
 
@@ -68,7 +69,7 @@ def test_a_half_width_input_device_is_still_drawn_in_its_ring(tmp_path):
     halved = copy.deepcopy(committed())
     halved["M1"]["w"] /= 2
     path = tmp_path / "sense_amp.gds"
-    sense_amp.draw(halved, layout.drawn("sky130", "qsram9t").outline.width()).write(path, "sense_amp")
+    sense_amp.draw(halved, layout.drawn(SKY130, "qsram9t").outline.width()).write(path, "sense_amp")
     assert ring.check(path).pair_gates == 2 * sense_amp.PAIR_FINGERS
 
 
@@ -76,21 +77,21 @@ def test_a_pair_wider_than_the_pitch_fails():
     wide = copy.deepcopy(committed())
     wide["M1"]["w"] = wide["M2"]["w"] = 4 * 3.0
     with pytest.raises(sense_amp.SenseLayoutError, match="don't fit between the pair's gate contacts"):
-        sense_amp.draw(wide, layout.drawn("sky130", "qsram9t").outline.width())
+        sense_amp.draw(wide, layout.drawn(SKY130, "qsram9t").outline.width())
 
 
 @pytest.fixture(scope="module")
 def schematics(tmp_path_factory):
     folder = tmp_path_factory.mktemp("netlists")
     for cell in ("qsram9t", "sense_amp"):
-        (folder / f"{cell}.spice").write_text(netlists.render("sky130", cell))
+        (folder / f"{cell}.spice").write_text(netlists.render(SKY130, cell))
     return folder
 
 
 # The schematic carries none of the wiring that the layout matches REF to RBL with, so the column is set so that
 # RBL equals the schematic's own REF before the reference line is compared with a driven VREF.
 def test_reference_line_cuts_the_kick_against_a_driven_vref(tmp_path, schematics):
-    line, = sense.line_capacitances("sky130", tmp_path / "caps", extracted=schematics, corners=[TT])
+    line, = sense.line_capacitances(SKY130, tmp_path / "caps", extracted=schematics, corners=[TT])
     bare = line.column - sense.COLUMN * line.cell
     column_cap = line.reference - bare - line.cell
     assert column_cap > 0
@@ -98,7 +99,7 @@ def test_reference_line_cuts_the_kick_against_a_driven_vref(tmp_path, schematics
     found = {}
     for driven in (0, 1):
         overrides = {"column_cap": f"{column_cap:.3f}f", "driven": driven}
-        found[driven] = sense.run_offset("sky130", "tt", 27, 1.2, tmp_path / f"driven_{driven}", files, overrides)
+        found[driven] = sense.run_offset(SKY130, "tt", 27, 1.2, tmp_path / f"driven_{driven}", files, overrides)
     print(f"offset at tt on the schematic with REF matched: {found[0]['offset_mv']:.2f} mV, "
           f"with VREF driven: {found[1]['offset_mv']:.2f} mV")
     assert abs(found[1]["offset_mv"]) > 4 * abs(found[0]["offset_mv"])
@@ -112,12 +113,12 @@ def test_offset_sigma_against_a_hand_calculation(tmp_path, schematics):
     devices = committed()
     finger_width = devices["M1"]["w"] / sense_amp.PAIR_FINGERS
     length = devices["M1"]["l"]
-    a_vt = kits.kit("sky130").vt_sigma("nfet_01v8_lvt", finger_width, length) * math.sqrt(finger_width * length)
+    a_vt = SKY130.vt_sigma("nfet_01v8_lvt", finger_width, length) * math.sqrt(finger_width * length)
     hand_mv = 1000 * math.sqrt(2) * a_vt / math.sqrt(devices["M1"]["w"] * length)
 
     files = [schematics / "qsram9t.spice", schematics / "sense_amp.spice"]
     def sample(seed):
-        return sense.run_offset("sky130", "tt", 27, 1.2, tmp_path / f"seed_{seed}", files, mismatch=True,
+        return sense.run_offset(SKY130, "tt", 27, 1.2, tmp_path / f"seed_{seed}", files, mismatch=True,
                                 seed=seed)["offset_mv"]
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=min(4, os.cpu_count())) as pool:

@@ -3,8 +3,9 @@ import re
 
 import pytest
 
-from stile_sizer import size, sizes, solve, tables
+from stile_sizer import cli, kits, size, sizes, solve, tables
 
+SKY130 = kits.kit("sky130")
 LIMITS = {"hold_fraction": 0.65, "hold_margin": 0.03, "leakage_ratio": 0.5, "leakage_margin": 1.5,
           "write_margin_fraction": 0.1, "write_margin_margin": 0.05,
           "read_current_ratio": 0.5, "read_current_margin": 0.2, "written_level_fraction": 0.9,
@@ -13,7 +14,7 @@ VDD = {"tt": 1.2, "sf": 1.2}
 
 
 def settings_copy(tmp_path, **changes):
-    text = size.settings_file("sky130").read_text()
+    text = size.settings_file(SKY130).read_text()
     for key, value in changes.items():
         text, count = re.subn(rf"^{key} = .*$", f"{key} = {value}", text, flags=re.M)
         assert count == 1, key
@@ -32,7 +33,7 @@ def hold(corner, state, level, leakage=1e-12, lost=False, bias="high"):
 # settings
 
 def test_committed_settings_load():
-    setting = size.load_setting("sky130")
+    setting = size.load_setting(SKY130)
     assert setting.trials >= 1 and set(setting.limits) == set(size.LIMITS)
     assert set(setting.largest) == {f"M{index}" for index in range(1, 10)}
 
@@ -45,33 +46,33 @@ def test_committed_settings_load():
 ])
 def test_garbled_settings_fail(tmp_path, key, value, words):
     with pytest.raises(size.SizeError, match=words):
-        size.load_setting("sky130", settings_copy(tmp_path, **{key: value}))
+        size.load_setting(SKY130, settings_copy(tmp_path, **{key: value}))
 
 
 def test_settings_missing_a_limit_or_a_device_fail(tmp_path):
     path = settings_copy(tmp_path)
     path.write_text(path.read_text().replace("area_ratio = 1.35\n", ""))
     with pytest.raises(size.SizeError, match="limits needs exactly"):
-        size.load_setting("sky130", path)
+        size.load_setting(SKY130, path)
     path = settings_copy(tmp_path)
     path.write_text(path.read_text().replace("M9 = {w = 0.55, l = 1.5}\n", ""))
-    setting = size.load_setting("sky130", path)
+    setting = size.load_setting(SKY130, path)
     with pytest.raises(size.SizeError, match="must name exactly"):
-        size.choices("sky130", setting, tables.TINY)
+        size.choices(SKY130, setting, tables.TINY)
 
 
 def test_settings_missing_or_unknown_corner_fail(tmp_path):
     with pytest.raises(size.SizeError, match="no sizing settings"):
-        size.load_setting("sky130", tmp_path / "none.toml")
+        size.load_setting(SKY130, tmp_path / "none.toml")
     path = settings_copy(tmp_path)
     path.write_text(path.read_text().replace('corners = ["tt", "ff_hot"]', 'corners = ["tt", "hot"]'))
     with pytest.raises(size.SizeError, match="objective.corners and objective.held_corners"):
-        size.load_setting("sky130", path)
+        size.load_setting(SKY130, path)
 
 
-def test_nokit_fails():
-    with pytest.raises(Exception, match="nokit"):
-        size.load_setting("nokit")
+def test_nokit_fails(capsys):
+    assert cli.main(["size", "--kit", "nokit"]) == 1
+    assert "nokit" in capsys.readouterr().err
 
 
 # constraints
@@ -190,8 +191,8 @@ def tiny_settings(tmp_path, **changes):
 
 def test_same_seed_gives_the_same_sizes(tmp_path):
     path = tiny_settings(tmp_path, write_margin_fraction=0.0, written_level_fraction=0.5, leakage_ratio=5)
-    first = size.optimise("sky130", size.load_setting("sky130", path), tables.TINY, echo=lambda text: None)
-    second = size.optimise("sky130", size.load_setting("sky130", path), tables.TINY, echo=lambda text: None)
+    first = size.optimise(SKY130, size.load_setting(SKY130, path), tables.TINY, echo=lambda text: None)
+    second = size.optimise(SKY130, size.load_setting(SKY130, path), tables.TINY, echo=lambda text: None)
     assert first[0] == second[0] and first[1] == second[1]
     assert [item[2] for item in first[3]] == [item[2] for item in second[3]]
 
@@ -199,20 +200,20 @@ def test_same_seed_gives_the_same_sizes(tmp_path):
 def test_infeasible_area_names_the_area(tmp_path):
     path = tiny_settings(tmp_path, area_ratio=1.0)
     with pytest.raises(size.SizeError, match="binding constraint is area"):
-        size.optimise("sky130", size.load_setting("sky130", path), tables.TINY, echo=lambda text: None)
+        size.optimise(SKY130, size.load_setting(SKY130, path), tables.TINY, echo=lambda text: None)
 
 
 def test_infeasible_hold_names_a_hold(tmp_path):
     path = tiny_settings(tmp_path, hold_fraction=0.99, leakage_ratio=5)
     with pytest.raises(size.SizeError, match=r"binding constraint is hold[01]"):
-        size.optimise("sky130", size.load_setting("sky130", path), tables.TINY, echo=lambda text: None)
+        size.optimise(SKY130, size.load_setting(SKY130, path), tables.TINY, echo=lambda text: None)
 
 
 def test_sizes_file_names_its_origin(tmp_path):
-    setting = size.load_setting("sky130")
+    setting = size.load_setting(SKY130)
     picked = {f"M{index}": (0.42, 0.15) for index in range(1, 9)} | {"M9": (0.42, 0.35)}
-    text = size.sizes_text("sky130", setting, 7, picked)
+    text = size.sizes_text(SKY130, setting, 7, picked)
     target = tmp_path / "qsram9t.sizes.json"
     target.write_text(text)
-    assert sizes.load("sky130", "qsram9t", target)["M9"] == {"w": 0.42, "l": 0.35}
+    assert sizes.load(SKY130, "qsram9t", target)["M9"] == {"w": 0.42, "l": 0.35}
     assert '"seed": ' in text and '"trial": 7' in text and "stile-sizer size" in text

@@ -1,13 +1,16 @@
 import math
+import subprocess
+import sys
 
 import numpy as np
 import pytest
 
 from stile_sizer import benches, fit, kits, solve, tables
 
+SKY130 = kits.kit("sky130")
 TINY = tables.TINY
 RATIO_HELD = tables.ROOT / "tests" / "cases" / "qsram9t_ratio_held.sizes.json"
-CORNERS = {corner.name: corner for corner in tables.corners("sky130")}
+CORNERS = {corner.name: corner for corner in tables.corners(SKY130)}
 VDD = 1.2
 
 
@@ -108,35 +111,37 @@ def test_a_cell_with_one_root_stores_nothing():
 
 def test_a_point_outside_the_tables_names_corner_state_and_device():
     with pytest.raises(solve.LeftTablesError, match=r"at ss, hold '0'.*M3: sky130 pfet_01v8"):
-        solve.holds("sky130", "qsram9t", CORNERS["ss"], None, TINY, {"M3": -0.5})
+        solve.holds(SKY130, "qsram9t", CORNERS["ss"], None, TINY, {"M3": -0.5})
 
 
 def test_a_shift_of_an_instance_the_cell_lacks_fails():
     with pytest.raises(solve.SolveError, match="no instance M9"):
-        solve.holds("sky130", "sram8t", CORNERS["tt"], None, TINY, {"M9": 0.01})
+        solve.holds(SKY130, "sram8t", CORNERS["tt"], None, TINY, {"M9": 0.01})
 
 
 def test_an_unknown_kit_fails():
-    with pytest.raises(kits.KitError, match="nokit"):
-        solve.holds("nokit", "qsram9t", CORNERS["tt"], None, TINY)
+    found = subprocess.run([sys.executable, "-m", "stile_sizer", "solve", "--kit", "nokit"], cwd=tables.ROOT,
+                           stdin=subprocess.DEVNULL, capture_output=True, text=True)
+    assert found.returncode == 1
+    assert "nokit" in found.stderr
 
 
 def off_current(device, corner="tt"):
-    table = tables.find("sky130", device, corner, TINY)
+    table = tables.find(SKY130, device, corner, TINY)
     law = fit.load(table)[table.index(0.42, 0.15)]
     return math.exp(fit.law(law, 0.0, VDD, 0.0, 27.0))
 
 
 def test_the_leakage_of_a_held_zero_against_the_fitted_law_by_hand():
     # With Q at VSS and QB at VDD, M2, M3, M4 and M8 each see the full supply with Vgs = 0, and M5 sees none.
-    hold = solve.holds("sky130", "sram8t", CORNERS["tt"], None, TINY)[0]
+    hold = solve.holds(SKY130, "sram8t", CORNERS["tt"], None, TINY)[0]
     assert (hold.state, hold.bias, hold.lost) == ("0", "high", False)
     by_hand = 3 * off_current("nfet_01v8") + off_current("pfet_01v8")
     assert hold.leakage == pytest.approx(by_hand, rel=0.25)
 
 
 def test_the_committed_cell_holds_both_states_near_the_rails_at_tt():
-    found = solve.holds("sky130", "qsram9t", CORNERS["tt"], None, TINY)
+    found = solve.holds(SKY130, "qsram9t", CORNERS["tt"], None, TINY)
     assert [(hold.state, hold.bias) for hold in found] == [("0", "high"), ("0", "low"), ("1", "high"), ("1", "low")]
     for hold in found:
         high, low = ("qb", "q") if hold.state == "0" else ("q", "qb")
@@ -146,9 +151,9 @@ def test_the_committed_cell_holds_both_states_near_the_rails_at_tt():
 
 
 def test_the_ratio_held_case_settles_between_the_rails_at_tt_and_loses_its_state_at_sf():
-    held = solve.holds("sky130", "qsram9t", CORNERS["tt"], RATIO_HELD, TINY)
+    held = solve.holds(SKY130, "qsram9t", CORNERS["tt"], RATIO_HELD, TINY)
     assert all(0.6 < hold.levels["vv"] < 1.0 and not hold.lost for hold in held)
-    assert all(hold.lost for hold in solve.holds("sky130", "qsram9t", CORNERS["sf"], RATIO_HELD, TINY))
+    assert all(hold.lost for hold in solve.holds(SKY130, "qsram9t", CORNERS["sf"], RATIO_HELD, TINY))
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -166,7 +171,7 @@ def test_ratios_pair_each_corner_in_either_order(order):
 def shifted_cells(sigma):
     """(cell, sizes file, shifts) with every device at +5 and at -5 times sigma(device, w, l)."""
     for cell, sizes_file in (("qsram9t", None), ("sram8t", None), ("qsram9t", RATIO_HELD)):
-        instances, _ = solve.cell_devices("sky130", cell, sizes_file)
+        instances, _ = solve.cell_devices(SKY130, cell, sizes_file)
         for sign in (1, -1):
             yield cell, sizes_file, {name: sign * 5 * sigma(device, w, l)
                                      for name, (*_, device, w, l) in instances.items()}
@@ -174,19 +179,17 @@ def shifted_cells(sigma):
 
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_every_hold_solves_inside_the_tiny_table_with_every_vt_shifted_five_sigma_of_the_slope(corner):
-    chosen = kits.kit("sky130")
-    for cell, sizes_file, shifts in shifted_cells(lambda device, w, l: chosen.vt_slope(device) / math.sqrt(w * l)):
-        assert len(solve.holds("sky130", cell, CORNERS[corner], sizes_file, TINY, shifts)) == 4
+    for cell, sizes_file, shifts in shifted_cells(lambda device, w, l: SKY130.vt_slope(device) / math.sqrt(w * l)):
+        assert len(solve.holds(SKY130, cell, CORNERS[corner], sizes_file, TINY, shifts)) == 4
 
 
 # Every VT shifted by 5 sigma of the kit's whole term the same way can leave a cell with one root, which the
 # solve reports, so only a solve that leaves the table fails here.
 @pytest.mark.parametrize("corner", list(CORNERS))
 def test_every_hold_stays_inside_the_tiny_table_with_every_vt_shifted_five_sigma(corner):
-    chosen = kits.kit("sky130")
-    for cell, sizes_file, shifts in shifted_cells(chosen.vt_sigma):
+    for cell, sizes_file, shifts in shifted_cells(SKY130.vt_sigma):
         try:
-            found = solve.holds("sky130", cell, CORNERS[corner], sizes_file, TINY, shifts)
+            found = solve.holds(SKY130, cell, CORNERS[corner], sizes_file, TINY, shifts)
         except solve.SolveError as error:
             assert not isinstance(error, solve.LeftTablesError), str(error)
         else:

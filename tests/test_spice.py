@@ -3,8 +3,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from stile_sizer import spice
+from stile_sizer import kits, spice
 
+SKY130 = kits.kit("sky130")
 CLEAN = (Path(__file__).parent / "cases" / "ngspice_clean.out").read_text()
 
 LEAKAGE_BODY = """\
@@ -53,27 +54,27 @@ def test_missing_wanted_value_fails():
 
 
 def test_options_come_from_the_signoff_file():
-    assert spice.options() == "gmin=1e-18 abstol=1e-19"
-    assert spice.options(scale_floors=1e-3) == "gmin=1e-21 abstol=1e-22"
+    assert spice.options(SKY130) == "gmin=1e-18 abstol=1e-19"
+    assert spice.options(SKY130, scale_floors=1e-3) == "gmin=1e-21 abstol=1e-22"
 
 
 def test_missing_options_fail(monkeypatch, tmp_path):
     monkeypatch.setattr(spice, "SETTINGS", tmp_path / "qsram.toml")
     with pytest.raises(spice.SpiceError, match="missing"):
-        spice.options()
+        spice.options(SKY130)
     (tmp_path / "qsram.toml").write_text('[spice]\noptions = "gmin=1e-18"\n')
     with pytest.raises(spice.SpiceError, match="abstol"):
-        spice.options()
+        spice.options(SKY130)
 
 
 def test_body_without_control_block_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="control"):
-        spice.run("Vd d 0 1.2\n", "sky130", "tt", 27, tmp_path / "run")
+        spice.run("Vd d 0 1.2\n", SKY130, "tt", 27, tmp_path / "run")
 
 
 def test_mismatch_run_without_seed_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="seed"):
-        spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "run", mismatch=True)
+        spice.run(LEAKAGE_BODY, SKY130, "tt", 27, tmp_path / "run", mismatch=True)
 
 
 def test_missing_ngspice_fails(monkeypatch, tmp_path):
@@ -81,12 +82,12 @@ def test_missing_ngspice_fails(monkeypatch, tmp_path):
     empty.mkdir()
     monkeypatch.setenv("PATH", str(empty))
     with pytest.raises(spice.SpiceError, match="ngspice"):
-        spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "run")
+        spice.run(LEAKAGE_BODY, SKY130, "tt", 27, tmp_path / "run")
 
 
 def test_leakage_of_a_minimum_nfet(tmp_path):
-    nominal = spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "nominal", wanted=["leakage"])["leakage"]
-    lower = spice.run(LEAKAGE_BODY, "sky130", "tt", 27, tmp_path / "lower", scale_floors=1e-3,
+    nominal = spice.run(LEAKAGE_BODY, SKY130, "tt", 27, tmp_path / "nominal", wanted=["leakage"])["leakage"]
+    lower = spice.run(LEAKAGE_BODY, SKY130, "tt", 27, tmp_path / "lower", scale_floors=1e-3,
                       wanted=["leakage"])["leakage"]
     assert 5e-15 < nominal < 100e-15
     assert abs(lower - nominal) < 0.01 * nominal, \

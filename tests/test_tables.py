@@ -5,17 +5,18 @@ import pytest
 
 from stile_sizer import kits, tables
 
+SKY130 = kits.kit("sky130")
 TINY = tables.TINY
 SMALL = tables.Grid((-0.1, 0.0, 0.1), (0.0, 0.6), (0.0, 0.3))
 
 
 def tiny(device="nfet_01v8", corner="tt"):
-    return tables.find("sky130", device, corner, TINY)
+    return tables.find(SKY130, device, corner, TINY)
 
 
-@pytest.mark.parametrize("kit_name, own", [("sky130", ["sf_hot"]), ("ihp-sg13g2", [])])
-def test_full_grid_spans_every_terminal_voltage_a_cell_can_give(kit_name, own):
-    found = tables.corners(kit_name)
+@pytest.mark.parametrize("name, own", [("sky130", ["sf_hot"]), ("ihp-sg13g2", [])])
+def test_full_grid_spans_every_terminal_voltage_a_cell_can_give(name, own):
+    found = tables.corners(kits.kit(name))
     assert [corner.name for corner in found] == ["tt", "ss", "ff", "sf", "fs", "ff_hot", *own]
     for corner in found:
         grid = tables.full_grid(corner.vdd)
@@ -29,7 +30,7 @@ def test_full_grid_spans_every_terminal_voltage_a_cell_can_give(kit_name, own):
 
 
 def test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_kit():
-    planned = tables.plan("sky130", TINY, "tiny", tables.tiny_sizes("sky130"))
+    planned = tables.plan(SKY130, TINY, "tiny", tables.tiny_sizes(SKY130))
     assert len(planned) == 7 * 4
     for job in planned:
         table = tables.load(job.target)
@@ -41,8 +42,8 @@ def test_tiny_tables_hold_the_test_cells_at_every_corner_and_match_the_deck_and_
 
 
 def test_a_table_whose_key_differs_is_run_again(tmp_path):
-    only = {"nfet_01v8": tables.tiny_sizes("sky130")["nfet_01v8"]}
-    job = tables.plan("sky130", tmp_path, "tiny", only, ["tt"])[0]
+    only = {"nfet_01v8": tables.tiny_sizes(SKY130)["nfet_01v8"]}
+    job = tables.plan(SKY130, tmp_path, "tiny", only, ["tt"])[0]
     assert not tables.current(job)
     shutil.copytree(TINY / "sky130", tmp_path / "sky130")
     assert tables.current(job)
@@ -102,7 +103,7 @@ def test_a_sweep_with_a_garbled_row_or_no_file_fails(tmp_path):
 
 
 def test_a_garbled_or_truncated_table_fails(tmp_path):
-    source = tables.path_of(TINY, "sky130", "nfet_01v8", tables.corners("sky130")[0])
+    source = tables.path_of(TINY, SKY130, "nfet_01v8", tables.corners(SKY130)[0])
     data = source.read_bytes()
     truncated = tmp_path / "truncated.npz"
     truncated.write_bytes(data[:len(data) // 2])
@@ -130,15 +131,15 @@ def test_a_table_that_lacks_a_field_or_holds_a_nan_fails(tmp_path):
 
 def test_an_unknown_kit_device_corner_or_size_fails():
     with pytest.raises(kits.KitError, match="nokit"):
-        tables.find("nokit", "nfet_01v8", "tt", TINY)
+        tables.find(kits.kit("nokit"), "nfet_01v8", "tt", TINY)
     with pytest.raises(kits.KitError, match="unknown device"):
-        tables.find("sky130", "nfet_5v0", "tt", TINY)
+        tables.find(SKY130, "nfet_5v0", "tt", TINY)
     with pytest.raises(tables.TableError, match="no corner 'tt_hot'"):
-        tables.find("sky130", "nfet_01v8", "tt_hot", TINY)
+        tables.find(SKY130, "nfet_01v8", "tt_hot", TINY)
     with pytest.raises(tables.TableError, match="W 0.5 um L 0.15 um is not a tabled size"):
         tiny().index(0.5, 0.15)
     with pytest.raises(tables.TableError, match="no test cells"):
-        tables.tiny_sizes("ihp-sg13g2")
+        tables.tiny_sizes(kits.kit("ihp-sg13g2"))
 
 
 def test_own_corners_follow_the_limits_and_may_not_reuse_a_name(tmp_path, monkeypatch):
@@ -149,10 +150,10 @@ def test_own_corners_follow_the_limits_and_may_not_reuse_a_name(tmp_path, monkey
     own = tmp_path / "cells" / "sky130" / "corners.toml"
     own.parent.mkdir(parents=True)
     own.write_text('[[corner]]\nname = "sf_hot"\nprocess = "sf"\nvdd = 1.2\ntemp = 85\n')
-    assert [corner.name for corner in tables.corners("sky130")] == ["tt", "sf_hot"]
+    assert [corner.name for corner in tables.corners(SKY130)] == ["tt", "sf_hot"]
     own.write_text('[[corner]]\nname = "tt"\nprocess = "sf"\nvdd = 1.2\ntemp = 85\n')
     with pytest.raises(tables.TableError, match="already use"):
-        tables.corners("sky130")
+        tables.corners(SKY130)
     own.write_text('[[corner]]\nname = "sf_hot"\nprocess = "sf"\n')
     with pytest.raises(tables.TableError, match="cannot be read"):
-        tables.corners("sky130")
+        tables.corners(SKY130)

@@ -4,8 +4,9 @@ import re
 import numpy as np
 import pytest
 
-from stile_sizer import benches, cycle, solve, verify
+from stile_sizer import benches, cycle, kits, solve, verify
 
+SKY130 = kits.kit("sky130")
 TIME = np.array([0.0, *benches.CHECKPOINTS])
 LEVELS = {"q": 0.0, "qb": 0.8, "vv": 0.8}
 
@@ -447,7 +448,7 @@ def test_a_write_that_does_not_start_in_the_old_state_fails(kind):
 def test_a_used_cycle_folder_fails(tmp_path):
     (tmp_path / "cycle" / "qsram9t").mkdir(parents=True)
     with pytest.raises(verify.VerifyError, match="already in use"):
-        verify.simulate_cycle("sky130", runs=tmp_path)
+        verify.simulate_cycle(SKY130, runs=tmp_path)
 
 
 def test_the_cycle_report_lists_every_figure():

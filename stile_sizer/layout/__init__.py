@@ -28,8 +28,8 @@ def drawn(kit, cell):
 
 
 def build(kit, folder=None):
-    if kit not in KITS:
-        raise KitError(f"no layout generator for the kit {kit!r}; there is one for {', '.join(KITS)}")
+    if kit.name not in KITS:
+        raise KitError(f"no layout generator for the kit {kit.name!r}; there is one for {', '.join(KITS)}")
     folder = Path(folder) if folder else ROOT / "build" / "gds"
     folder.mkdir(parents=True, exist_ok=True)
     written = []
