@@ -15,6 +15,10 @@ WRITTEN_BITLINE = {"0": "wbl", "1": "wblb"}
 SWEEP_STEP = 0.01
 BISECTIONS = 6
 
+# The batch of every level only finds where the old state seems lost, which the level's own solve from the
+# level above then decides, so it may give up early on a root that it does not reach.
+SWEEP_ITERATIONS = 8
+
 # transient steps: each step may move a node by at most LARGEST_MOVE, and grows while it moves less than
 # SMALL_MOVE
 FIRST_STEP = 1e-12
@@ -23,6 +27,10 @@ SMALL_MOVE = 0.01
 LARGEST_MOVE = 0.05
 TRANSIENT_STEPS = 5000
 SAME_TIME = 1e-16
+
+# A step's Newton solve starts from the last step's slope and stops once its correction is under 1 mV, since
+# the error left after that correction is of the order of its square.
+STEP_CONVERGED = 1e-3
 
 
 class CycleError(RuntimeError):
@@ -118,9 +126,10 @@ def settled(circuit, starts, rows, high):
     leaves it, and then released."""
     held = np.zeros(starts.shape, dtype=bool)
     held[np.arange(len(rows)), high] = True
+    low = [circuit.unknown.index("q") if circuit.unknown[node] == "qb" else circuit.unknown.index("qb")
+           for node in high]
     try:
-        begun = solve.settle(circuit, starts, rows, held)
-        return solve.settle(circuit, begun, rows)
+        return solve.released(circuit, starts, rows, held, high, low)
     except solve.RowError as error:
         raise error.kind(f"row {error.row}: {error.text}") from None
 
@@ -129,58 +138,81 @@ def write_margin(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     """{write: the highest level of the written bitline, in V, at which the cell flips} at the cycle corner, with
     WWL at VDD and WWLB at VSS.
 
-    The old state is followed as a DC root while its written bitline is lowered in steps from VDD. The first
-    level at which no stable root of the old state is left is bracketed, and the bracket is halved. Raises
-    CycleError where a write does not flip the cell even with its bitline at VSS."""
+    The old state is followed as a DC root while its written bitline is lowered from VDD in steps of SWEEP_STEP.
+    Every level is solved in one batch from the old state's root at VDD. The first level at which no stable root
+    of the old state is left is solved again from the root of the level above, as a sweep that follows the root
+    reaches it, and where the old state still holds there the sweep goes on from that root. The loss is then
+    bracketed and the bracket halved. Raises CycleError where a write does not flip the cell even with its bitline
+    at VSS."""
     vdd = design(kit).vdd
+    levels = [max(0.0, vdd - step * SWEEP_STEP) for step in range(int(round(vdd / SWEEP_STEP)) + 1)]
     count = len(WRITES)
-    fixed = hold_bias(vdd, count) | {"wwl": np.full(count, vdd), "wwlb": np.zeros(count)}
+
+    # the halving row of each write, then each write at every level
+    writes = [*WRITES, *(write for write in WRITES for _ in levels)]
+    fixed = hold_bias(vdd, len(writes)) | {"wwl": np.full(len(writes), vdd), "wwlb": np.zeros(len(writes))}
+    sweeps = [count + number * len(levels) + np.arange(len(levels)) for number in range(count)]
+    for write, rows in zip(WRITES, sweeps):
+        fixed[WRITTEN_BITLINE[write]][rows] = levels
     circuit, _ = circuit_of(kit, cell, sizes, folder, fixed)
-    lines = [circuit.fixed[WRITTEN_BITLINE[write]] for write in WRITES]
-    rows = np.arange(count)
+    width = len(circuit.unknown)
+    free = np.zeros((len(writes), width), dtype=bool)
+
+    # the old state at VDD, then every lower level from it
+    tops = np.array([rows[0] for rows in sweeps])
     starts = np.stack([old_state(circuit.unknown, vdd, write) for write in WRITES])
-    voltages, converged = solve.newton(circuit, starts, rows, np.zeros(starts.shape, dtype=bool),
-                                       iterations=solve.ROOT_ITERATIONS)
-    holding = keeps_old(circuit, voltages, rows, converged)
+    top, converged = solve.newton(circuit, starts, tops, free[tops], iterations=solve.ROOT_ITERATIONS)
+    holding = keeps_old(circuit, top, tops, converged, WRITES)
     if not holding.all():
         write = WRITES[int(np.flatnonzero(~holding)[0])]
         raise CycleError(f"{cell} at {vdd:g} V: WWL alone writes '{write}' with both write bitlines at VDD")
+    lower = np.concatenate([rows[1:] for rows in sweeps])
+    found, converged = solve.newton(circuit, np.repeat(top, len(levels) - 1, axis=0), lower, free[lower],
+                                    iterations=SWEEP_ITERATIONS)
+    kept = keeps_old(circuit, found, lower, converged, [writes[row] for row in lower])
+    roots = np.full((len(writes), width), np.nan)
+    roots[tops], roots[lower] = top, found
+    holds = np.zeros(len(writes), dtype=bool)
+    holds[tops], holds[lower] = True, kept
 
-    good, bad = np.full(count, vdd), np.full(count, np.nan)
-    for step in range(1, int(round(vdd / SWEEP_STEP)) + 1):
-        active = np.flatnonzero(np.isnan(bad))
-        if not active.size:
-            break
-        level = max(0.0, vdd - step * SWEEP_STEP)
-        for row in active:
-            lines[row][row] = level
-        found, converged = solve.newton(circuit, voltages[active], active, np.zeros((len(active), starts.shape[1]),
-                                                                                    dtype=bool))
-        holds_here = keeps_old(circuit, found, active, converged)
-        voltages[active[holds_here]] = found[holds_here]
-        good[active[holds_here]] = level
-        bad[active[~holds_here]] = level
-    if np.isnan(bad).any():
-        write = WRITES[int(np.flatnonzero(np.isnan(bad))[0])]
-        raise CycleError(f"{cell} at {corner(kit).name} and {vdd:g} V: a write of '{write}' does not flip the "
-                         f"cell even with {WRITTEN_BITLINE[write].upper()} at VSS")
+    # the first loss of each write again from the level above, then on down where the old state still holds
+    steps = np.array([int(np.flatnonzero(~holds[rows])[0]) if (~holds[rows]).any() else len(levels)
+                      for rows in sweeps])
+    going = np.flatnonzero(steps < len(levels))
+    while going.size:
+        here = np.array([sweeps[number][steps[number]] for number in going])
+        above = np.array([sweeps[number][steps[number] - 1] for number in going])
+        found, converged = solve.newton(circuit, roots[above], here, free[here])
+        kept = keeps_old(circuit, found, here, converged, [WRITES[number] for number in going])
+        roots[here[kept]] = found[kept]
+        steps[going[kept]] += 1
+        going = going[kept & (steps[going] < len(levels))]
 
+    good, bad, voltages = np.zeros(count), np.zeros(count), np.zeros((count, width))
+    for number, (write, rows) in enumerate(zip(WRITES, sweeps)):
+        step = steps[number]
+        if step == len(levels):
+            raise CycleError(f"{cell} at {corner(kit).name} and {vdd:g} V: a write of '{write}' does not flip the "
+                             f"cell even with {WRITTEN_BITLINE[write].upper()} at VSS")
+        good[number], bad[number], voltages[number] = levels[step - 1], levels[step], roots[rows[step - 1]]
+
+    halving = np.arange(count)
     for _ in range(BISECTIONS):
         middle = (good + bad) / 2
-        for row in rows:
-            lines[row][row] = middle[row]
-        found, converged = solve.newton(circuit, voltages, rows, np.zeros(starts.shape, dtype=bool))
-        holds_here = keeps_old(circuit, found, rows, converged)
+        for row, write in enumerate(WRITES):
+            circuit.fixed[WRITTEN_BITLINE[write]][row] = middle[row]
+        found, converged = solve.newton(circuit, voltages, halving, free[halving])
+        holds_here = keeps_old(circuit, found, halving, converged, WRITES)
         voltages[holds_here] = found[holds_here]
         good = np.where(holds_here, middle, good)
         bad = np.where(holds_here, bad, middle)
     return {write: float(bad[row]) for row, write in enumerate(WRITES)}
 
 
-def keeps_old(circuit, voltages, rows, converged):
-    """Whether each row is a stable DC root that still holds the old state of its write."""
+def keeps_old(circuit, voltages, rows, converged, writes):
+    """Whether each row, a write of writes, is a stable DC root that still holds the old state of its write."""
     q, qb = circuit.unknown.index("q"), circuit.unknown.index("qb")
-    old_one = np.array([solve.OPPOSITE[WRITES[row]] == "1" for row in rows])
+    old_one = np.array([solve.OPPOSITE[write] == "1" for write in writes])
     stable = solve.unstable(circuit, voltages, rows) <= solve.UNSTABLE_SIEMENS
     return converged & stable & ((voltages[:, q] > voltages[:, qb]) == old_one)
 
@@ -198,7 +230,7 @@ def read_current(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     if levels["qb"] <= levels["q"]:
         raise solve.SolveError(f"{cell} loses its '0' while it is read at {vdd:g} V: {solve.describe(circuit, root)}")
     total, _ = circuit.flows(root[None], np.arange(1))
-    return float(total["rbl"][0]), levels
+    return float(total[0, circuit.index["rbl"]]), levels
 
 
 def node_capacitance(kit, circuit, instances, folder=tables.TABLES):
@@ -255,6 +287,7 @@ def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     nodes = np.repeat(node_capacitance(kit, circuit, instances, folder)[None], count, axis=0)
 
     time, step, taken = 0.0, FIRST_STEP, 0
+    rate = np.zeros(voltages.shape)
     marks = breakpoints(chosen)
     held = np.zeros(voltages.shape, dtype=bool)
     end = chosen.measured_at
@@ -269,8 +302,9 @@ def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
         for row, write in enumerate(WRITES):
             for line in ("wbl", "wblb"):
                 circuit.fixed[line][row] = bitline if line == WRITTEN_BITLINE[write] else vdd
-        found, converged = solve.newton(circuit, voltages, rows, held, voltages, np.full(count, length),
-                                        capacitance=nodes)
+        guess = np.minimum(np.maximum(voltages + rate * length, 0.0), vdd)
+        found, converged = solve.newton(circuit, guess, rows, held, voltages, np.full(count, length),
+                                        capacitance=nodes, tolerance=STEP_CONVERGED)
         taken += 1
         move = np.abs(found - voltages).max()
         if not converged.all() or move > LARGEST_MOVE:
@@ -278,6 +312,7 @@ def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
             if step < solve.SHORTEST_STEP:
                 raise CycleError(f"{cell}: no step of the write transient converges at {time * 1e9:.4g} ns")
             continue
+        rate = (found - voltages) / length
         voltages, time = found, time + length
         step = min(LONGEST_STEP, length * 2) if move < SMALL_MOVE else length
 

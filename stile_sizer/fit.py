@@ -52,13 +52,34 @@ def thermal_voltage(temp):
 def law(fit, vgs, vds, vsb, temp):
     """Natural log of K(1-exp(-Vds/vT))exp((Vgs-VT+eta*Vds)/(n*vT)), with VT and n following the body effect."""
     vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-    thermal = thermal_voltage(temp)
-    root, root0 = np.sqrt(fit.phi + vsb), math.sqrt(fit.phi)
-    threshold = fit.vt0 + fit.gamma * (root - root0)
-    slope = 1 + (fit.n0 - 1) * root0 / root
+    gate_term, drain_factor = law_terms(constants(fit, temp), vgs, vds, vsb)
     with np.errstate(divide="ignore"):
-        drain_term = np.log(-np.expm1(-vds / thermal))
-    return math.log(fit.k) + drain_term + (vgs - threshold + fit.eta * vds) / (slope * thermal)
+        return gate_term + np.log(drain_factor)
+
+
+def constants(fit, temp):
+    """(log K, VT0, gamma, phi, sqrt(phi), (n0 - 1) sqrt(phi), eta, vT) of a fit at a temperature, the numbers
+    that law_terms takes, for one device or as arrays with one for each point."""
+    root0 = math.sqrt(fit.phi)
+    return math.log(fit.k), fit.vt0, fit.gamma, fit.phi, root0, (fit.n0 - 1) * root0, fit.eta, thermal_voltage(temp)
+
+
+def law_terms(numbers, vgs, vds, vsb, slopes=False):
+    """(log of K exp((Vgs-VT+eta*Vds)/(n*vT)), 1-exp(-Vds/vT)), the two factors of the law, from the numbers of
+    constants(). Where slopes is true, also the derivatives of the first by Vgs and by Vsb, and the derivative of
+    K exp(...) (1-exp(-Vds/vT)) by Vds over K exp(...)."""
+    log_k, vt0, gamma, phi, root0, body, eta, thermal = numbers
+    root = np.sqrt(phi + vsb)
+    slope = 1 + body / root
+    per_volt = 1 / (slope * thermal)
+    exponent = (vgs - vt0 - gamma * (root - root0) + eta * vds) * per_volt
+    drain_factor = -np.expm1(-vds / thermal)
+    if not slopes:
+        return log_k + exponent, drain_factor
+    half = 0.5 / root
+    per_body = exponent * body * half / (root * root * slope) - gamma * half * per_volt
+    per_drain = eta * per_volt * drain_factor + (1 - drain_factor) / thermal
+    return log_k + exponent, drain_factor, per_volt, per_body, per_drain
 
 
 def floor(table):

@@ -23,6 +23,7 @@ CYCLE_CONSTRAINTS = ("write_margin", "read_current", "written_level")
 
 # A trial whose objective corner loses a state is scored far above any ratio, since optuna needs a number.
 LOST_OBJECTIVE = 1e3
+PROGRESS = 10
 
 
 class SizeError(RuntimeError):
@@ -209,13 +210,15 @@ class Sizer:
         reference_sizes = sizes.load(kit, REFERENCE)
         self.reference_area = layout.area_um2(REFERENCE, reference_sizes)
         self.reference = {}
-        for corner in self.corners:
-            if corner.name in setting.objective_corners + setting.held_corners:
-                holds = solve.holds(kit, REFERENCE, corner, None, folder)
-                leak = [hold for hold in holds if hold.state == "1" and hold.bias == "high"][0]
-                if leak.lost:
-                    raise SizeError(f"{REFERENCE} loses its '1' at {corner.name}")
-                self.reference[corner.name] = leak.leakage
+        held = [corner for corner in self.corners
+                if corner.name in setting.objective_corners + setting.held_corners]
+        for corner_name, holds in solve.solved(kit, REFERENCE, held, None, folder).items():
+            if isinstance(holds, solve.SolveError):
+                raise holds
+            leak = [hold for hold in holds if hold.state == "1" and hold.bias == "high"][0]
+            if leak.lost:
+                raise SizeError(f"{REFERENCE} loses its '1' at {corner_name}")
+            self.reference[corner_name] = leak.leakage
         self.reference_current, _ = cycle.read_current(kit, None, folder, cell=REFERENCE)
 
     def evaluate(self, picked):
@@ -230,13 +233,11 @@ class Sizer:
                      for name in CONSTRAINTS if name != "area"}
             return Evaluation(math.inf, "not solved", verdicts | unmet, {})
         found, levels = [], []
+        solved = solve.solved(self.kit, CELL, self.corners, devices, self.folder)
         for corner in self.corners:
-            try:
-                holds = solve.holds(self.kit, CELL, corner, devices, self.folder)
-            except solve.LeftTablesError:
-                raise
-            except solve.SolveError as error:
-                text = f"not solved: {error}"
+            holds = solved[corner.name]
+            if isinstance(holds, solve.SolveError):
+                text = f"not solved: {holds}"
                 levels += [(state, corner.name, bias, 0.0, text) for state in solve.STATES for bias in solve.BIASES]
                 continue
             found += holds
@@ -309,6 +310,8 @@ def optimise(kit, setting, folder=tables.TABLES, echo=print):
             picked[name] = options[[label(size) for size in options].index(text)]
         evaluation = sizer.evaluate(picked)
         evaluations.append((trial.number, evaluation, picked))
+        if len(evaluations) % PROGRESS == 0:
+            echo(progress(kit, setting, evaluations, time.monotonic() - started))
         for name in CONSTRAINTS:
             trial.set_constraint(name, float(evaluation.verdicts[name].value))
         return evaluation.objective if math.isfinite(evaluation.objective) else LOST_OBJECTIVE
@@ -322,6 +325,13 @@ def optimise(kit, setting, folder=tables.TABLES, echo=print):
                         f"({verdict.where}, {verdict.value:+.4g} past its limit in trial {number})")
     number, evaluation, picked = min(good, key=lambda item: (item[1].objective, item[0]))
     return number, picked, evaluation, evaluations
+
+
+def progress(kit, setting, evaluations, elapsed):
+    """The line printed every PROGRESS trials: trials done, the best feasible objective so far, elapsed time."""
+    best = min((evaluation.objective for _, evaluation, _ in evaluations if feasible(evaluation)), default=None)
+    found = "no feasible trial yet" if best is None else f"best feasible objective {best:.4g}"
+    return f"size {kit.name}: {len(evaluations)} of {setting.trials} trials, {found}, {elapsed:.1f} s"
 
 
 def sizes_text(kit, setting, number, picked):

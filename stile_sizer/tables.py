@@ -22,7 +22,8 @@ TABLES = ROOT / "build" / "tables"
 RUNS = ROOT / "build" / "runs" / "tables"
 TINY = ROOT / "tests" / "cases" / "tables"
 TINY_CELLS = {"sky130": (("qsram9t", None), ("sram8t", None),
-                         ("qsram9t", ROOT / "tests" / "cases" / "qsram9t_ratio_held.sizes.json"))}
+                         ("qsram9t", ROOT / "tests" / "cases" / "qsram9t_ratio_held.sizes.json"),
+                         ("qsram9t", ROOT / "tests" / "cases" / "qsram9t_65393ef.sizes.json"))}
 LIMITS = {"sky130": ROOT / "signoff" / "qsram.limits.toml",
           "ihp-sg13g2": ROOT / "signoff" / "qsram_sg13g2.limits.toml"}
 TERMINALS = ("drain", "gate", "source")

@@ -1,7 +1,9 @@
+import json
+
 import numpy as np
 import pytest
 
-from stile_sizer import cycle, kits, sizes, tables
+from stile_sizer import ROOT, cycle, kits, sizes, tables
 
 SKY130 = kits.kit("sky130")
 DESIGN = cycle.Design(vdd=0.8, process="ss", temp=27.0, start_ns=0.2, edge_ns=0.1, write_pulse_ns=2.0, ramp_us=10.0)
@@ -81,6 +83,28 @@ def test_the_committed_cell_is_written_and_read_on_the_tiny_tables():
     assert current > 1e-7 and levels["qb"] > 0.7
     written = cycle.written_level(SKY130, None, tables.TINY)
     assert all(written[write][0] > 0.7 and written[write][1] < 0.05 for write in cycle.WRITES)
+
+
+# Figures of the sequential sweep and of the write transient that the batch replaced, printed by
+# tests/cases/hold_levels_65393ef.py on that commit.
+TODAY = json.loads((ROOT / "tests" / "cases" / "hold_levels_65393ef.json").read_text())["cycle"]
+
+
+@pytest.mark.parametrize("expected", TODAY, ids=[item["sizes"] for item in TODAY])
+def test_the_write_and_read_figures_keep_those_of_the_sequential_sweep(expected):
+    found = cycle.predict(SKY130, ROOT / expected["sizes"], tables.TINY)
+    for name in ("write_margin_0", "write_margin_1"):
+        assert found[name] == pytest.approx(expected[name], abs=0.5e-3), name
+    for name in ("written_level_0", "written_level_1"):
+        assert found[name] == pytest.approx(expected[name], abs=1e-3), name
+    assert found["read_current"] == pytest.approx(expected["read_current"], rel=0.01)
+
+
+def test_a_sweep_that_gives_up_early_is_carried_on_from_the_level_above(monkeypatch):
+    sizes_file = ROOT / "tests" / "cases" / "qsram9t_ratio_held.sizes.json"
+    expected = cycle.write_margin(SKY130, sizes_file, tables.TINY)
+    monkeypatch.setattr(cycle, "SWEEP_ITERATIONS", 1)
+    assert cycle.write_margin(SKY130, sizes_file, tables.TINY) == expected
 
 
 def test_a_long_header_charges_the_written_node_more_slowly(monkeypatch):

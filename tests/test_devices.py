@@ -60,7 +60,7 @@ def test_an_unknown_kit_device_size_or_terminal_fails():
     with pytest.raises(kits.KitError, match="unknown device"):
         query("nfet_01v8_hvt", 0.42, 0.15, "tt", 0, 1.2, 0)
     with pytest.raises(tables.TableError, match="not a tabled size"):
-        query("nfet_01v8", 0.55, 0.15, "tt", 0, 1.2, 0)
+        query("nfet_01v8", 1.0, 0.15, "tt", 0, 1.2, 0)
     with pytest.raises(ValueError, match="unknown terminal"):
         query("nfet_01v8", 0.42, 0.15, "tt", 0, 1.2, 0, "body")
 
@@ -84,3 +84,23 @@ def test_the_full_table_agrees_with_a_second_simulation_off_its_grid(tmp_path):
         found = query("nfet_01v8", 0.42, 0.15, "tt", *point, folder=tmp_path / "tables")
         assert found == pytest.approx(second, rel=0.02), f"at Vgs, Vds, Vsb {point}: table {found:.5g} A, " \
                                                          f"operating point {second:.5g} A"
+
+
+@pytest.mark.parametrize("device, w, l", [("nfet_01v8", 0.42, 0.15), ("pfet_01v8_lvt", 0.42, 0.35)])
+def test_the_slopes_are_those_of_the_currents_themselves(device, w, l):
+    found = devices.device(SKY130, device, w, l, "tt", str(TINY))
+    generator = np.random.default_rng(7)
+    vgs, vds, vsb = generator.uniform(-1.2, 1.2, 200), generator.uniform(0.0, 1.2, 200), generator.uniform(0, 1, 200)
+    vds[:3] = 0.0
+    layers = np.full(200, found.layer)
+    _, slopes = found.pool.terminals(layers, vgs, vds, vsb, 0.0, slopes=True)
+    step = 1e-7
+    for axis in range(3):
+        shifted = [np.array(value) for value in (vgs, vds, vsb)]
+        up, down = [value.copy() for value in shifted], [value.copy() for value in shifted]
+        up[axis] += step
+        down[axis] = np.maximum(down[axis] - step, 0.0) if axis == 1 else down[axis] - step
+        width = up[axis] - down[axis]
+        differences = (np.array(found.pool.terminals(layers, *up)) - np.array(found.pool.terminals(layers, *down)))
+        expected = differences / width
+        assert np.all(np.abs(slopes[:, axis] - expected) <= 1e-3 * np.abs(expected) + 1e-22), axis

@@ -217,3 +217,24 @@ def test_sizes_file_names_its_origin(tmp_path):
     target.write_text(text)
     assert sizes.load(SKY130, "qsram9t", target)["M9"] == {"w": 0.42, "l": 0.35}
     assert '"seed": ' in text and '"trial": 7' in text and "stile-sizer size" in text
+
+
+def test_a_study_prints_its_progress_every_ten_trials(tmp_path):
+    path = tiny_settings(tmp_path, write_margin_fraction=0.0, written_level_fraction=0.5, leakage_ratio=5)
+    path.write_text(path.read_text().replace("trials = 3\n", "trials = 25\n"))
+    printed = []
+    size.optimise(SKY130, size.load_setting(SKY130, path), tables.TINY, echo=printed.append)
+    progress = [line for line in printed if " of 25 trials, " in line]
+    assert [line.split(" of 25")[0] for line in progress] == ["size sky130: 10", "size sky130: 20"]
+    assert all(line.endswith(" s") for line in progress)
+
+
+def test_the_progress_line_names_the_best_feasible_objective_in_either_order():
+    setting = size.load_setting(SKY130)
+    feasible = size.Evaluation(0.2, "tt", {name: size.Verdict(-1.0, "") for name in size.CONSTRAINTS}, {})
+    better = feasible._replace(objective=0.1)
+    unmet = feasible._replace(objective=0.01, verdicts=feasible.verdicts | {"area": size.Verdict(0.1, "")})
+    for ordered in ([feasible, better, unmet], [unmet, better, feasible]):
+        line = size.progress(SKY130, setting, [(number, item, {}) for number, item in enumerate(ordered)], 2.0)
+        assert "best feasible objective 0.1," in line and line.endswith("2.0 s")
+    assert "no feasible trial yet" in size.progress(SKY130, setting, [(0, unmet, {})], 1.0)

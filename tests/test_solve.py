@@ -1,11 +1,13 @@
+import json
 import math
+import shutil
 import subprocess
 import sys
 
 import numpy as np
 import pytest
 
-from stile_sizer import benches, fit, kits, solve, tables
+from stile_sizer import ROOT, benches, fit, kits, solve, tables
 
 SKY130 = kits.kit("sky130")
 TINY = tables.TINY
@@ -22,6 +24,11 @@ class Resistor:
         current = (voltages[self.one] - voltages[self.other]) / self.ohms
         return [(self.one, current), (self.other, -current)]
 
+    def slopes(self, voltages, rows):
+        conductance = 1 / self.ohms
+        return [(self.one, self.one, conductance), (self.one, self.other, -conductance),
+                (self.other, self.one, -conductance), (self.other, self.other, conductance)]
+
 
 class Sink:
     """A fixed current drawn from a node, whatever its voltage."""
@@ -31,6 +38,9 @@ class Sink:
 
     def flows(self, voltages, rows):
         return [(self.node, np.full(len(rows), self.amperes))]
+
+    def slopes(self, voltages, rows):
+        return []
 
 
 class Cubic:
@@ -44,6 +54,11 @@ class Cubic:
         v = voltages[self.node]
         a, b, c = self.roots
         return [(self.node, self.k * (v - a) * (v - b) * (v - c))]
+
+    def slopes(self, voltages, rows):
+        v = voltages[self.node]
+        a, b, c = self.roots
+        return [(self.node, self.node, self.k * ((v - b) * (v - c) + (v - a) * (v - c) + (v - a) * (v - b)))]
 
 
 def one_node(elements, start):
@@ -194,3 +209,68 @@ def test_every_hold_stays_inside_the_tiny_table_with_every_vt_shifted_five_sigma
             assert not isinstance(error, solve.LeftTablesError), str(error)
         else:
             assert len(found) == 4
+
+
+# the batch over corners
+
+def exchanged_tables(tmp_path, one, other):
+    """A copy of the tiny tables with the tables and fits of two corners at one temperature exchanged."""
+    folder = tmp_path / "tables"
+    shutil.copytree(TINY, folder)
+    for device in SKY130.devices:
+        place = folder / "sky130" / device
+        for suffix in (".npz", ".fit.json"):
+            first, second = place / f"{one.label}{suffix}", place / f"{other.label}{suffix}"
+            swap = place / f"swap{suffix}"
+            first.rename(swap)
+            second.rename(first)
+            swap.rename(second)
+    return folder
+
+
+@pytest.mark.parametrize("order", [("tt", "sf"), ("sf", "tt")])
+def test_the_batched_levels_follow_the_tables_of_their_corner_in_either_order(tmp_path, order):
+    tt, sf = CORNERS["tt"], CORNERS["sf"]
+    own = solve.solved(SKY130, "qsram9t", [tt, sf], None, TINY)
+    swapped = solve.solved(SKY130, "qsram9t", [CORNERS[name] for name in order], None,
+                           exchanged_tables(tmp_path, tt, sf))
+    for corner, other in (("tt", "sf"), ("sf", "tt")):
+        for found, expected in zip(swapped[corner], own[other]):
+            assert found.levels == pytest.approx(expected.levels, abs=1e-7)
+            assert found.leakage == pytest.approx(expected.leakage, rel=1e-6)
+    assert own["sf"][1].levels["qb"] < own["tt"][1].levels["qb"] - 0.01
+
+
+# Numbers of the per-row solve that the batch replaced, printed by tests/cases/hold_levels_65393ef.py on that
+# commit and held in tests/cases/hold_levels_65393ef.json.
+TODAY = json.loads((ROOT / "tests" / "cases" / "hold_levels_65393ef.json").read_text())
+
+
+@pytest.mark.parametrize("sizes_file, corner", sorted({(item["sizes"], item["corner"]) for item in TODAY["holds"]}))
+def test_the_batched_solve_keeps_the_levels_of_the_per_row_solve(sizes_file, corner):
+    found = solve.holds(SKY130, "qsram9t", CORNERS[corner], ROOT / sizes_file, TINY)
+    expected = [item for item in TODAY["holds"] if (item["sizes"], item["corner"]) == (sizes_file, corner)]
+    assert [(hold.state, hold.bias) for hold in found] == [(item["state"], item["bias"]) for item in expected]
+    for hold, item in zip(found, expected):
+        assert hold.lost == item["lost"]
+        assert hold.levels == pytest.approx(item["levels"], abs=1e-4)
+        assert hold.leakage == pytest.approx(item["leakage"], rel=0.01)
+
+
+def test_the_jacobian_is_the_slope_of_the_node_currents():
+    rows = solve.cases()
+    circuit = solve.build(SKY130, "qsram9t", CORNERS["sf"], None, TINY, None, rows)
+    generator = np.random.default_rng(3)
+    voltages = generator.uniform(0.05, 1.15, (len(rows), len(circuit.unknown)))
+    index = np.arange(len(rows))
+    _, size, slopes = circuit.jacobian(voltages, index)
+    step = 1e-7
+
+    # A difference of two node currents carries the rounding of the largest current at the node.
+    noise = 1e-15 * size / step
+    for node in range(len(circuit.unknown)):
+        up, down = voltages.copy(), voltages.copy()
+        up[:, node] += step
+        down[:, node] -= step
+        expected = (circuit.kcl(up, index)[0] - circuit.kcl(down, index)[0]) / (2 * step)
+        assert np.all(np.abs(slopes[:, :, node] - expected) <= 1e-3 * np.abs(expected) + noise), node
