@@ -1,4 +1,5 @@
 import functools
+import threading
 from pathlib import Path
 
 import numpy as np
@@ -92,8 +93,15 @@ class Pool:
         self.axes = (np.array(grid.vsb), np.array(grid.vds), np.array(grid.vgs))
         self.values = Linear(self.axes, 4)
         self.names, self.laws = [], np.empty((0, 8))
+        self.lock = threading.Lock()
 
     def add(self, table, index, size_fit, name):
+        """Append the layer of one size of a table and return its number. Verification solves its corners in
+        threads, so layers are appended under a lock."""
+        with self.lock:
+            return self.append(table, index, size_fit, name)
+
+    def append(self, table, index, size_fit, name):
         grid = table.grid
         ich = fit.channel(table)[index]
         vgs, vds, vsb = fit.mesh(grid)
@@ -156,9 +164,16 @@ class Pool:
         return (channel + drain, gate, source - channel), slopes_of
 
 
-@functools.cache
+POOLS = {}
+POOLS_LOCK = threading.Lock()
+
+
 def pool(grid):
-    return Pool(grid)
+    """The one pool of a grid, made under a lock, since threads that each make one would split its layers."""
+    with POOLS_LOCK:
+        if grid not in POOLS:
+            POOLS[grid] = Pool(grid)
+        return POOLS[grid]
 
 
 class Device:

@@ -1,3 +1,6 @@
+import concurrent.futures
+import shutil
+
 import numpy as np
 import pytest
 
@@ -104,3 +107,15 @@ def test_the_slopes_are_those_of_the_currents_themselves(device, w, l):
         differences = (np.array(found.pool.terminals(layers, *up)) - np.array(found.pool.terminals(layers, *down)))
         expected = differences / width
         assert np.all(np.abs(slopes[:, axis] - expected) <= 1e-3 * np.abs(expected) + 1e-22), axis
+
+
+def test_devices_made_in_threads_keep_their_own_layers(tmp_path):
+    folder = tmp_path / "tables"
+    shutil.copytree(TINY, folder)
+    corners = [corner.name for corner in tables.corners(SKY130)]
+    work = [(device, w, l, corner) for device, sizes in tables.tiny_sizes(SKY130).items() for w, l in sizes
+            for corner in corners]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
+        found = list(pool.map(lambda item: devices.current(SKY130, *item, 0.1, 0.9, 0.2, folder=folder), work))
+    for item, current in zip(work, found):
+        assert current == devices.current(SKY130, *item, 0.1, 0.9, 0.2, folder=TINY), item
