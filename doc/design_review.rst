@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table follows each finding of the design review of the architecture (R1 to R11), of the second review of the plan (S1 to S5), of the review of the sizing and read path (T1 to T9) and of the review of the read path and periphery (U1 to U5) to the test or sign-off run that covers it, or to the part that is not built yet. Such a part has its row in ``signoff/pending``.
+This table follows each finding of the design review of the architecture (R1 to R11), of the second review of the plan (S1 to S5), of the review of the sizing and read path (T1 to T9), of the review of the read path and periphery (U1 to U5) and of the review of the amplifier's robustness (V1 to V5) to the test or sign-off run that covers it, or to the part that is not built yet. Such a part has its row in ``signoff/pending``.
 
-The third review graded T1 to T9 itself, and the first graded R11 as lesser. The other grades, U1 to U5 among them, were assigned here from the failing case. A finding is serious where a row could pass, or a figure be wrong, without any check failing.
+The third review graded T1 to T9 itself, and the first graded R11 as lesser. The other grades, U1 to U5 and V1 to V5 among them, were assigned here from the failing case. A finding is serious where a row could pass, or a figure be wrong, without any check failing.
 
 Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on commit 3d1c87a, on the extracted cells, unless a row names another run.
 
@@ -166,3 +166,28 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - serious
      - A read is decided only when OUT and OUTB are complementary at the sampling instant, and an undecided read counts as wrong and fails a trim step.
      - A step of ``benches/offset.sp`` whose OUT and OUTB are not one above 0.9 of VDD and the other below 0.1 of VDD makes ngspice exit with status 1, which fails the sample (``test_undecided_latch_fails`` in ``tests/test_offset.py``). The column and pattern benches are not built.
+   * - V1
+     - With REF 4.9% under RBL at tt and 1.2 V, which a 5% check accepts, the nominal offset is about 11.3 mV, and with σ = 4.80 mV the mean plus 3σ is 25.7 mV against 18 mV.
+     - serious
+     - REF is held within 1.5% of RBL at every corner, and the nominal offset of each corner is printed beside the ratio.
+     - Not met. ``make reference-line`` holds REF within 10% of the RBL of a 16-cell column at every corner (within 5.1% in the ``.ci/run`` of commit 77bf57d) and prints no nominal offset. REF's load is still one MOS capacitor, not a replica of the column's kinds of capacitance. Listed in ``signoff/pending`` as ``amplifier:reference_line``.
+   * - V2
+     - The offset bench loads RBL with one cell and a fixed 14.3 fF capacitor, matched to 15 extracted cells at one corner. The kit scales the junction capacitance of nfet_01v8 by 0.774 at sf and 1.217 at fs, which REF's load follows and the capacitor does not, so an offset held at every corner would carry up to about ±4 mV that no column has.
+     - serious
+     - The bench's RBL is loaded by the other 15 cells of the column as extracted instances, and REF is held against that RBL at every corner.
+     - Not built. ``benches/offset.sp`` still loads RBL with one cell and the capacitor, which ``make reference-line`` holds within 5% of the extracted RBL of 15 cells at the first corner only. Listed as ``amplifier:offset_column``.
+   * - V3
+     - On the schematic at ss, 27 °C and 0.8 V, with reset devices of 2.1 by 0.15 um, OUT and OUTB are back above 0.9 of VDD 7 ns after SAE falls while DRBL and DREF still differ by 49 mV, and the next read carries an offset of 8.1 mV.
+     - serious
+     - Reset is judged on the pair's drains and the latch nodes, the trim search also runs on the second of two opposite reads, and the read's decision time and the trim's sampling time are separate values.
+     - Not built: the two-read bench sense_cycle. The offset bench clocks SAE once. Listed as ``amplifier:sense_cycle``.
+   * - V4
+     - The tables and fits measured 12.34 core-minutes against a line of 12, and the offset bench's 80 samples 16.32 against 14, so the split of 100 core-minutes ends near 58 wall minutes on 2 cores.
+     - lesser
+     - The total is met by cutting cost: a batched trial of the optimiser, tables only of the bins that a sizer may choose, a trim search in fewer runs and a latch that decides faster at ss and 0.8 V. Serial stages are held to their wall time.
+     - The batched trial, with the optimiser's line in ``doc/budget.md``. The other three cuts are not built, and their stages stand in ``doc/budget.md`` at their measured cost.
+   * - V5
+     - The pair's stack (dummy A A B B B B A A dummy) reads the same from either end, so every mirror maps A onto A, and DREF's drain trunk is about three times shorter than DRBL's.
+     - serious
+     - The pair is arranged so that a mirror maps A onto B, or both trunks are padded to equal length, and DRBL and DREF are held within 2% of each other at every corner.
+     - Not built. The pair is the one-column stack, and no check compares DRBL with DREF. Listed as ``amplifier:mirrored_latch``.

@@ -129,7 +129,11 @@ Every state and bias is solved from three starts, which are the rows of one batc
 | started | high node at 0.65 VDD while the rest settle, then released | the second run of the hold benches |
 | opposite | the other state written into the cell under the same bias | a cell that stores a bit has a second root |
 
-From each start the nodes settle by backward-Euler steps with 1 fF on every node, from 1 ps up to 10^4 s, each step up to ten times the last that converged. A Newton iteration has converged when its full step is below 1 µV. Its Jacobian is taken by central differences of 1 nV, because the slow mode of a held cell, near 1e-13 S, is the difference of conductances near 1e-4 S between the high node and VV. The settled point is then solved for KCL alone, and a root with a Jacobian eigenvalue above 1e-20 S is unstable.
+Every corner, state, bias and start of a cell is a row of one batch, so that a trial solves the seven corners together. The tables of every device, size and corner on one grid are layers of one store, and each row names its layer, so that one interpolation serves the whole batch. The Jacobian is taken from the tables' own slopes, the derivatives of the trilinear interpolation and of the fitted law, at the cost of one query.
+
+Each row first holds its written node where the start leaves it while Newton solves the other nodes, and then releases it. A row whose start is a written state, at the rails, is released by Newton as well. It is settled only where Newton does not converge in 20 iterations, or lands on an unstable root or on a root whose high node lies below its low node. A row started at 0.65 VDD is always settled, since only its trajectory tells whether that start lies in the state's basin, so a cell whose 0.65 VDD start leaves the basin fails the sizer as it fails the second run of the hold bench.
+
+The settling takes backward-Euler steps with 1 fF on every node, from 1 ps up to 10^4 s, each step up to ten times the last that converged. A step is retried ten times shorter when its Newton solve has not brought the correction under 0.1 mV in six iterations. The settled point is then solved for KCL alone until the full Newton step is below 1 µV, and a root with a Jacobian eigenvalue above 1e-20 S is unstable. In every Newton solve a step that leaves a larger share of a free node's current unbalanced is halved, up to six times, and all six halvings are evaluated in one query.
 
 A state is held when the written cell settles with its high node above its low node and the cell written the other way settles at a root at least 1 mV away. Otherwise the state is lost. Its levels and leakage are printed, but no ratio is taken from it and verification does not compare them. The leakage is the current drawn from VDD and from each of WBL, WBLB and RBL that is held at VDD, as in the leak bench.
 
@@ -260,9 +264,9 @@ The array is written and read at 0.8 V, and its slowest corner there is ss at 27
 
 | figure | definition | predicted by | ngspice run |
 |---|---|---|---|
-| write margin | the highest level of the written bitline at which the cell flips, with WWL at VDD and WWLB at VSS, from the old state | the old state followed as a DC root while the bitline falls in 10 mV steps, then six halvings of the step at which it is lost | the bitline ramped from VDD to VSS over 10 us, taken where Q crosses QB |
-| read current | the current drawn from RBL at VDD with RWL at VDD, by a cell that holds '0' at its settled level under the hold bias | the settled root of hold '0' with RWL high | an operating point from a node set of the state |
-| written level | the level of the written high node when WWL falls through half of VDD at the end of the write pulse, from the settled old state | backward-Euler steps with each node's capacitance | a transient from the operating point of the old state |
+| write margin | the highest level of the written bitline at which the cell flips, with WWL at VDD and WWLB at VSS, from the old state | the old state as a DC root at every 10 mV level of the bitline, all levels in one batch from the root at VDD, the first level where it is lost solved again from the root of the level above and the sweep carried on from there while it holds, then six halvings of the step at which it is lost | the bitline ramped from VDD to VSS over 10 us, taken where Q crosses QB |
+| read current | the current drawn from RBL at VDD with RWL at VDD, by a cell that holds '0' at its settled level under the hold bias | the root of hold '0' with RWL high, solved from the written state as a row of the hold solve is | an operating point from a node set of the state |
+| written level | the level of the written high node when WWL falls through half of VDD at the end of the write pulse, from the settled old state | backward-Euler steps with each node's capacitance, each step's Newton solve started from the last step's slope and stopped at a correction under 1 mV | a transient from the operating point of the old state |
 
 During the pulse WWL and WWLB switch together with edges of 0.1 ns, and the written bitline falls with WWL and returns once WWL is low. The written high node is charged through M9 and its pull-up, and M9 turns off when the pulse ends, so a weak header leaves the node part-way.
 
