@@ -111,6 +111,33 @@ The sense amplifier adds tests to pytest, the stage `make reference-line`, `stil
 
 The offset bench alone, its 80 runs at tt and at ss and 0.8 V, took 16.32 core-minutes and 2.93 wall minutes in a `signoff sim signoff/qsram.toml offset` on the work tree of the same commit, pinned to 6 cores. A run of the extracted amplifier at tt takes 9 to 11 transients of 19.5 ns, and one at ss and 0.8 V transients of 116.5 ns, most of them the 80 ns sampling time. On 2 cores the whole script ends in 37.21 minutes, within the 60 of CI, but its 58.82 core-minutes leave about 21 of the 80 for the column, the pattern and SG13G2.
 
+## Batched trial
+
+A trial of the optimiser solves every corner, state and bias of the holds in one batch, and `stile-sizer size --check` runs 400 trials. The figures below come from `.ci/run` on commit 5129342, in a fresh clone with an empty HOME, once with the machine's 8 cores and once under `taskset -c 0,1`.
+
+| stage | core-minutes, 8 cores | wall minutes, 8 cores | core-minutes, 2 cores | wall minutes, 2 cores |
+|---|---|---|---|---|
+| system packages (apt) | 0.05 | 0.05 | 0.04 | 0.05 |
+| Python environment (pip) | 0.34 | 0.35 | 0.31 | 0.33 |
+| pytest, 480 tests | 6.41 | 0.98 | 4.05 | 2.08 |
+| `stile-sizer tables --kit sky130` | 5.89 | 0.91 | 5.94 | 3.01 |
+| `stile-sizer fit --kit sky130` | 0.34 | 0.06 | 0.33 | 0.17 |
+| `stile-sizer tables --kit ihp-sg13g2` | 1.82 | 0.37 | 1.79 | 0.93 |
+| `stile-sizer fit --kit ihp-sg13g2` | 0.17 | 0.04 | 0.13 | 0.07 |
+| `stile-sizer size --kit sky130 --check`, 400 trials | 1.06 | 1.06 | 1.07 | 1.07 |
+| `stile-sizer solve --kit sky130` | 0.04 | 0.04 | 0.04 | 0.04 |
+| `stile-sizer verify`, sized qsram9t | 0.85 | 0.29 | 0.78 | 0.51 |
+| `stile-sizer verify`, ratio-held case | 0.84 | 0.30 | 0.80 | 0.51 |
+| `stile-sizer pelgrom --kit sky130` | 2.58 | 0.80 | 2.58 | 1.33 |
+| `stile-sizer mismatch --kit sky130`, sized qsram9t | 0.53 | 0.54 | 0.64 | 0.64 |
+| `make mismatch`, the ratio case | 0.41 | 0.41 | 0.41 | 0.41 |
+| `make reference-line` | 0.55 | 0.15 | 0.51 | 0.28 |
+| `stile-sizer check-layout` | 0.01 | 0.01 | 0.01 | 0.01 |
+| `signoff run signoff/qsram.toml`, whole, eight faults | 17.45 | 4.19 | 16.61 | 9.11 |
+| whole script | 39.39 | 10.59 | 36.06 | 20.54 |
+
+The optimiser's line fell from 10.88 core-minutes and wall minutes for 150 trials, in the `.ci/run` of commit 59ea412, to 1.06 for 400 on 8 cores and 1.07 on 2. Its trials still run one after another, so its wall time is its core time on any number of cores, within the 1.5 wall minutes that a serial stage may take. The stages of the budget's line for the optimiser checks, verify, the Pelgrom coefficients and the mismatch of both kits, which SKY130 alone fills so far, took 6.31 core-minutes on 8 cores against a line of 10. On 2 cores the whole script ended in 20.54 minutes, where that of commit 77bf57d took 37.21.
+
 ## Against the budget
 
 The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the run of commit 0055a08, and the planted faults again in the work tree holding the files of commit 59ea412. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.

@@ -18,19 +18,19 @@ qsram9t is a 9T quasi-static RAM cell on SKY130. Its cross-coupled pair is fed f
 
 ### Sizes
 
-The sizes were chosen by `stile-sizer size --kit sky130`, trial 105 of 150 with seed 9, and are committed in `cells/sky130/qsram9t.sizes.json`.
+The sizes were chosen by `stile-sizer size --kit sky130`, trial 324 of 400 with seed 9, and are committed in `cells/sky130/qsram9t.sizes.json`.
 
 | device | role | model | W (um) | L (um) |
 |---|---|---|---|---|
 | M1 | Q pull-down | nfet_01v8 | 0.42 | 0.18 |
-| M2 | Q access | nfet_01v8 | 0.55 | 0.25 |
-| M3 | Q pull-up | pfet_01v8 | 0.55 | 0.18 |
+| M2 | Q access | nfet_01v8 | 0.55 | 0.15 |
+| M3 | Q pull-up | pfet_01v8 | 0.42 | 0.18 |
 | M4 | QB pull-down | nfet_01v8 | 0.42 | 0.15 |
-| M5 | QB access | nfet_01v8 | 0.42 | 0.15 |
+| M5 | QB access | nfet_01v8 | 0.42 | 0.18 |
 | M6 | QB pull-up | pfet_01v8 | 0.42 | 0.25 |
 | M7 | read buffer | nfet_01v8_lvt | 0.42 | 0.18 |
 | M8 | read access | nfet_01v8 | 0.42 | 0.18 |
-| M9 | supply header | pfet_01v8_lvt | 0.42 | 0.35 |
+| M9 | supply header | pfet_01v8_lvt | 0.55 | 0.35 |
 
 ### Write cycle at 0.8 V
 
@@ -46,24 +46,24 @@ The array's write and read at 0.8 V are checked at ss and 27 °C. The write puls
 
 ### Figures
 
-Hold levels, leakage and area are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 0055a08, on the extracted cells. The hold levels are fractions of VDD and the worst over the six corners. The write and read figures are from `stile-sizer verify` in the same run, at ss, 27 °C and 0.8 V, with ngspice on the schematic. The predicted median worst of 40 is from `stile-sizer mismatch` in the `.ci/run` of commit 59ea412, whose 40-sample transistor Monte Carlo of the schematic gave 0.9988 and 0.9999.
+Hold levels, leakage and area are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 5129342, on the extracted cells. The hold levels are fractions of VDD and the worst over the six corners. The write and read figures are from `stile-sizer verify` in the same run, at ss, 27 °C and 0.8 V, with ngspice on the schematic. The predicted median worst of 40 is from `stile-sizer mismatch` in the same run, whose 40-sample transistor Monte Carlo of the schematic gave 0.9994 and 0.9999.
 
 | figure | value | limit |
 |---|---|---|
-| hold-'0' QB, bitlines high / WBLB low | 0.981 / 0.963 at sf | at least 0.65 |
-| hold-'1' Q, bitlines high / WBL low | 0.998 / 0.953 at sf | at least 0.65 |
+| hold-'0' QB, bitlines high / WBLB low | 0.985 / 0.983 at sf | at least 0.65 |
+| hold-'1' Q, bitlines high / WBL low | 0.998 / 0.979 at sf | at least 0.65 |
 | hold-'0' QB and hold-'1' Q, worst of 40 mismatch samples at tt | 0.999 / 1.000 | at least 0.65 |
-| hold-'0' QB and hold-'1' Q, median worst of 40 predicted by `stile-sizer mismatch` at tt | 0.9986 / 0.9999 | none |
-| hold1_ratio, hold-'1' leakage over sram8t, tt / ff_hot | 0.0127 / 0.0214 | at most 0.5, stretch 0.2 |
-| hold1_ratio at sf and 85 °C | 0.375 | at most 0.5, the project's own row |
-| hold1_ratio_same_size, over sram8t_same, tt / ff_hot | 0.788 / 1.000 | none |
-| hold-'1' leakage at tt / ff_hot | 0.094 pA / 38.6 pA | none |
-| area | 14.906 um², 1.346 of sram8t | goal at most 1.35 |
-| write margin, the worse write | 0.162 V, writing '1' | the sizer's own, at least 0.1 VDD |
-| read current, RBL and RWL at VDD, holding '0' | 1.09 uA | the sizer's own, at least 0.5 of sram8t's |
+| hold-'0' QB and hold-'1' Q, median worst of 40 predicted by `stile-sizer mismatch` at tt | 0.9993 / 0.9999 | none |
+| hold1_ratio, hold-'1' leakage over sram8t, tt / ff_hot | 0.0162 / 0.0183 | at most 0.5, stretch 0.2 |
+| hold1_ratio at sf and 85 °C | 0.163 | at most 0.5, the project's own row |
+| hold1_ratio_same_size, over sram8t_same, tt / ff_hot | 1.168 / 1.000 | none |
+| hold-'1' leakage at tt / ff_hot | 0.120 pA / 33.1 pA | none |
+| area | 14.683 um², 1.326 of sram8t | goal at most 1.35 |
+| write margin, the worse write | 0.169 V, writing '1' | the sizer's own, at least 0.1 VDD |
+| read current, RBL and RWL at VDD, holding '0' | 1.10 uA | the sizer's own, at least 0.5 of sram8t's |
 | written level at the end of the pulse, the worse write | 0.800 V, writing '0' | the sizer's own, at least 0.9 VDD |
 
-hold1_ratio compares the cell with the fixed minimum 8T reference, and hold1_ratio_same_size with an 8T cell that has the 9T cell's own M1 to M8. The first shows the cut of the sizes and the header together, the second the header's share alone, which is about a fifth at tt and nothing at ff_hot.
+hold1_ratio compares the cell with the fixed minimum 8T reference, and hold1_ratio_same_size with an 8T cell that has the 9T cell's own M1 to M8. The first shows the cut of the sizes and the header together, the second the header's share alone. With the header of 0.55 by 0.35 um that the optimiser chose, the header cuts nothing: the cell leaks 1.17 times as much as sram8t_same at tt and as much at ff_hot.
 
 ## sram8t
 
@@ -71,13 +71,13 @@ sram8t is the conventional 8T reference, the same circuit without M9, with M3 an
 
 ## sram8t_same
 
-sram8t_same is the 8T circuit with M1 to M8 at the sizes of qsram9t, which it reads from qsram9t's sizes file, drawn by the same generator. It serves only as the reference of hold1_ratio_same_size. Its area is 12.800 um².
+sram8t_same is the 8T circuit with M1 to M8 at the sizes of qsram9t, which it reads from qsram9t's sizes file, drawn by the same generator. It serves only as the reference of hold1_ratio_same_size. Its area is 12.032 um².
 
 ## sense_amp
 
 sense_amp is the single-ended sense amplifier that sits below each column. It is a StrongARM latch clocked by SAE that compares RBL with a reference line REF. REF is precharged to VREF through M20 while PREB is low and is released with RBL, so it floats during the read as RBL does. Its load, the MOS capacitor M21 with REF's own wiring, is sized so that REF's extracted capacitance matches that of the RBL of a 16-cell column, and the charge that the input pair kicks back when SAE rises is then common to both inputs. While SAE is low, M8 to M11 hold the latch nodes and the drains of the pair at VDD. Each latch node drives two inverters, so OUT and OUTB are both high while SAE is low, and after SAE rises OUT stays high for RBL above REF, a read '1', and falls for a read '0'.
 
-The input pair M1 and M2 is a common-centroid group of four fingers each, stacked across the cell as dummy, A, A, B, B, B, B, A, A, dummy, where A is M1 on RBL and B is M2 on REF. The two dummy gates are tied to the pair's common source, which also lies on both their sides, so they carry no current. A closed substrate tap ring encloses the group. The block is drawn to the pitch of qsram9t, 4.68 um, and is 37.72 um high. Its n-well runs 85 nm past each side, where the wells of neighbouring amplifiers merge, so signoff's area figure, taken over every layer, is 182.94 um². Every net is wired by the project's maze router on li1, met1 and met2, and RBL is brought out on met2 at the x of the cell's RBL.
+The input pair M1 and M2 is a common-centroid group of four fingers each, stacked across the cell as dummy, A, A, B, B, B, B, A, A, dummy, where A is M1 on RBL and B is M2 on REF. The two dummy gates are tied to the pair's common source, which also lies on both their sides, so they carry no current. A closed substrate tap ring encloses the group. The block is drawn to the pitch of qsram9t, 4.61 um, and is 37.72 um high. Its n-well runs 85 nm past each side, where the wells of neighbouring amplifiers merge, so signoff's area figure, taken over every layer, is 180.30 um². Every net is wired by the project's maze router on li1, met1 and met2, and RBL is brought out on met2 at the x of the cell's RBL.
 
 ### Ports
 
@@ -124,11 +124,11 @@ The buffers' first inverters are 1 um wide because at 0.42 um the vth0 mismatch 
 
 ### Reference line
 
-REF's capacitance is compared with that of the RBL of a 16-cell column by `make reference-line`, at VREF and at the corners of the specification, with every cell storing '0' and M8 off. The column is 16 extracted qsram9t cells, a pfet_01v8 of 1 by 0.15 um standing for the column's precharge device, and the extracted amplifier's own RBL input. The figures are from the `.ci/run` of commit 77bf57d.
+REF's capacitance is compared with that of the RBL of a 16-cell column by `make reference-line`, at VREF and at the corners of the specification, with every cell storing '0' and M8 off. The column is 16 extracted qsram9t cells, a pfet_01v8 of 1 by 0.15 um standing for the column's precharge device, and the extracted amplifier's own RBL input. The figures are from the `.ci/run` of commit 5129342.
 
 | corner | RBL of the column, fF | REF, fF | REF / RBL |
 |---|---|---|---|
-| tt | 29.69 | 28.87 | 0.972 |
+| tt | 29.69 | 28.87 | 0.973 |
 | ss | 29.84 | 28.61 | 0.959 |
 | ff | 29.56 | 29.20 | 0.988 |
 | sf | 29.08 | 29.05 | 0.999 |
@@ -141,16 +141,16 @@ One extracted cell adds 0.952 fF to RBL at tt, so the other 15 cells of the colu
 
 The offset is REF less RBL at the gates of the pair at the instant SAE rises, at the level of REF's precharge where the decision flips. RBL is precharged, discharged a little through the read stack of a qsram9t storing '0' and left static before SAE, so the kick of the pair after SAE enters the offset, and the feedthrough of the two precharge devices, which the column's margins carry, does not. The trim search brackets the flip from 32 mV either side of VREF, widens to VREF ± VDD/2 with the upper bound clipped at VDD where the flip lies outside, and halves the bracket to 0.5 mV, in 9 to 11 runs of the transient for each sample. A positive offset means that REF must stand above RBL for the latch to read '0'.
 
-The rows below are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 77bf57d, on the extracted amplifier, and the nominal and kick figures from runs of the same bench on the same commit as named.
+The rows below are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 5129342, on the extracted amplifier, and the nominal and kick figures from runs of the same bench on the same commit as named.
 
 | figure | value | limit |
 |---|---|---|
-| sense_offset, 40 samples at tt and 1.2 V | mean -0.33 mV, sigma 4.80 mV, mean ± 3 sigma from -14.72 to 14.06 mV | within ±18 mV |
-| sense_offset_sigma_slow, 40 samples at ss and 0.8 V | 5.88 mV | none, stretch |
-| nominal offset at the six corners at 1.2 V, `signoff sim signoff/qsram.toml offset --samples 0` | -3.88 mV at fs to 3.98 mV at ff_hot, -0.44 mV at tt | none |
-| nominal offset at tt with REF released and with REF held at VREF through M20 during the read, the bench's parameter driven at 0 and 1, extracted | -0.44 mV and -53.58 mV | none |
-| the same on the schematic, with the bench's column set so that RBL matches the schematic's REF, `test_reference_line_cuts_the_kick_against_a_driven_vref` | 9.02 mV and -39.34 mV | none |
-| offset sigma at tt on the schematic, 16 samples, `test_offset_sigma_against_a_hand_calculation` | 4.02 mV, against 3.25 mV for the pair alone from the hand calculation | none |
+| sense_offset, 40 samples at tt and 1.2 V | mean -0.35 mV, sigma 4.76 mV, mean ± 3 sigma from -14.63 to 13.93 mV | within ±18 mV |
+| sense_offset_sigma_slow, 40 samples at ss and 0.8 V | 5.65 mV | none, stretch |
+| nominal offset at the six corners at 1.2 V, `signoff sim signoff/qsram.toml offset --samples 0` | -3.82 mV at fs to 3.80 mV at ff_hot, -0.42 mV at tt | none |
+| nominal offset at tt with REF released and with REF held at VREF through M20 during the read, the bench's parameter driven at 0 and 1, extracted | -0.42 mV and -53.89 mV | none |
+| the same on the schematic, with the bench's column set so that RBL matches the schematic's REF, `test_reference_line_cuts_the_kick_against_a_driven_vref` | 9.00 mV and -39.20 mV | none |
+| offset sigma at tt on the schematic, 16 samples, `test_offset_sigma_against_a_hand_calculation` | 4.01 mV, against 3.25 mV for the pair alone from the hand calculation | none |
 
-The difference between the two runs of the fourth row, 53 mV, is the kick that the reference line cancels. The planted fault pair_half_width, M1 at half width in the template and the generator, moved sense_offset to a mean of 13.5 mV and a band up to 31.97 mV in the same `.ci/run`.
+The difference between the two runs of the fourth row, 53.5 mV, is the kick that the reference line cancels. The planted fault pair_half_width, M1 at half width in the template and the generator, moved sense_offset to a mean of 14.6 mV and a band up to 32.71 mV in the same `.ci/run`.
 

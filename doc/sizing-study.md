@@ -131,9 +131,11 @@ Every state and bias is solved from three starts, which are the rows of one batc
 
 Every corner, state, bias and start of a cell is a row of one batch, so that a trial solves the seven corners together. The tables of every device, size and corner on one grid are layers of one store, and each row names its layer, so that one interpolation serves the whole batch. The Jacobian is taken from the tables' own slopes, the derivatives of the trilinear interpolation and of the fitted law, at the cost of one query.
 
-Each row first holds its written node where the start leaves it while Newton solves the other nodes, and then releases it. A row whose start is a written state, at the rails, is released by Newton as well. It is settled only where Newton does not converge in 20 iterations, or lands on an unstable root or on a root whose high node lies below its low node. A row started at 0.65 VDD is always settled, since only its trajectory tells whether that start lies in the state's basin, so a cell whose 0.65 VDD start leaves the basin fails the sizer as it fails the second run of the hold bench.
+Each row first holds its written node where the start leaves it while Newton solves the other nodes, settling them only where Newton fails, and then releases it. A row whose start is a written state, at the rails, is released by Newton as well. It is settled only where Newton does not converge in 20 iterations, or lands on an unstable root or on a root whose high node lies below its low node. A row started at 0.65 VDD is always settled, since only its trajectory tells whether that start lies in the state's basin, so a cell whose 0.65 VDD start leaves the basin fails the sizer as it fails the second run of the hold bench.
 
 The settling takes backward-Euler steps with 1 fF on every node, from 1 ps up to 10^4 s, each step up to ten times the last that converged. A step is retried ten times shorter when its Newton solve has not brought the correction under 0.1 mV in six iterations. The settled point is then solved for KCL alone until the full Newton step is below 1 µV, and a root with a Jacobian eigenvalue above 1e-20 S is unstable. In every Newton solve a step that leaves a larger share of a free node's current unbalanced is halved, up to six times, and all six halvings are evaluated in one query.
+
+The batch was held against the solve of commit 65393ef, which settled every row, corner by corner, from both of its stages. On the full tables, at the seven corners, for the committed sizes of 65393ef, the ratio-held case, the mismatch case and 130 sets of sizes drawn at random from the sizer's choices, the two gave the same held and lost states, levels within 5 nV and leakage within 0.001%. The write margins of the same cells were equal, the written levels within 6 µV and the read currents within 1e-9 of each other. These comparisons were run outside CI, by scripts that the repository does not hold. `tests/test_solve.py` and `tests/test_cycle.py` hold the batch to the figures that the solve of 65393ef printed on the tiny tables, kept in `tests/cases/hold_levels_65393ef.json`.
 
 A state is held when the written cell settles with its high node above its low node and the cell written the other way settles at a root at least 1 mV away. Otherwise the state is lost. Its levels and leakage are printed, but no ratio is taken from it and verification does not compare them. The leakage is the current drawn from VDD and from each of WBL, WBLB and RBL that is held at VDD, as in the leak bench.
 
@@ -155,50 +157,50 @@ A row passes when Q, QB and VV each lie within 30 mV of the prediction and the l
 
 The write and read figures of the section "Write and read at 0.8 V" pass when each write margin and written level lies within 50 mV of the prediction and the read current within 20%, and a miss is listed as for the holds.
 
-The tables below were printed by `make sizing` in the `.ci/run` of commit 0055a08, in a fresh clone with an empty HOME. Levels are in volts, leakage in picoamperes.
+The tables below were printed by `make sizing` in a fresh clone with an empty HOME, those of the sized qsram9t in the `.ci/run` of commit 5129342 and those of the ratio-held case in the `.ci/run` of commit 0055a08. The ratio-held case is the same cell in both, and the run of 5129342 printed the same table, one written level differing by 0.01 mV. Levels are in volts, leakage in picoamperes.
 
 ### Sized qsram9t
 
 | corner | state | bias | predicted Q, QB, VV (V) | simulated Q, QB, VV (V) | state | leakage, predicted (pA) | leakage, simulated (pA) | largest node difference (mV) | leakage factor |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 2.773 | 2.772 | 0.01 (VV) | 1.000 |
-| tt | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 2.782 | 2.781 | 0.01 (VV) | 1.000 |
-| tt | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1763 | 0.1764 | 0.00 (VV) | 1.000 |
-| tt | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.3472 | 0.3473 | 0.00 (VV) | 1.000 |
-| ss | '0' | high | 0.000, 1.197, 1.197 | 0.000, 1.197, 1.197 | held/held | 0.8615 | 0.8613 | 0.05 (VV) | 1.000 |
-| ss | '0' | low | 0.000, 1.197, 1.197 | 0.000, 1.197, 1.197 | held/held | 0.8517 | 0.8516 | 0.05 (QB) | 1.000 |
-| ss | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.0919 | 0.09191 | 0.01 (VV) | 1.000 |
-| ss | '1' | low | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 0.1884 | 0.1884 | 0.03 (Q) | 1.000 |
-| ff | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 13.79 | 13.78 | 0.00 (QB) | 1.000 |
-| ff | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 13.99 | 13.99 | 0.00 (QB) | 1.000 |
-| ff | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.6824 | 0.6824 | 0.00 (VV) | 1.000 |
-| ff | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.98 | 0.98 | 0.00 (Q) | 1.000 |
-| sf | '0' | high | 0.000, 1.177, 1.177 | 0.000, 1.178, 1.178 | held/held | 1.666 | 1.666 | 0.39 (VV) | 1.000 |
-| sf | '0' | low | 0.000, 1.155, 1.155 | 0.000, 1.156, 1.156 | held/held | 2.032 | 2.033 | 0.59 (VV) | 1.000 |
-| sf | '1' | high | 1.197, 0.000, 1.197 | 1.197, 0.000, 1.197 | held/held | 0.5923 | 0.5922 | 0.00 (VV) | 1.000 |
-| sf | '1' | low | 1.144, 0.000, 1.144 | 1.144, 0.000, 1.144 | held/held | 1.574 | 1.574 | 0.81 (VV) | 1.000 |
-| fs | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 41.7 | 41.7 | 0.00 (VV) | 1.000 |
-| fs | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 41.69 | 41.69 | 0.00 (VV) | 1.000 |
-| fs | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.699 | 1.699 | 0.00 (VV) | 1.000 |
-| fs | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.72 | 1.72 | 0.00 (VV) | 1.000 |
-| ff_hot | '0' | high | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 516.9 | 516.9 | 0.02 (QB) | 1.000 |
-| ff_hot | '0' | low | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 523.4 | 523.4 | 0.02 (QB) | 1.000 |
-| ff_hot | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 37.31 | 37.3 | 0.00 (Q) | 1.000 |
-| ff_hot | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 44.68 | 44.68 | 0.00 (Q) | 1.000 |
-| sf_hot | '0' | high | 0.000, 1.184, 1.184 | 0.000, 1.184, 1.184 | held/held | 44.29 | 44.3 | 0.00 (VV) | 1.000 |
-| sf_hot | '0' | low | 0.000, 1.175, 1.175 | 0.000, 1.175, 1.175 | held/held | 54.28 | 54.31 | 0.02 (VV) | 1.001 |
-| sf_hot | '1' | high | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 15.31 | 15.31 | 0.04 (VV) | 1.000 |
-| sf_hot | '1' | low | 1.184, 0.000, 1.184 | 1.184, 0.000, 1.184 | held/held | 35.12 | 35.12 | 0.01 (VV) | 1.000 |
+| tt | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.125 | 1.125 | 0.01 (VV) | 1.000 |
+| tt | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.117 | 1.117 | 0.01 (VV) | 1.000 |
+| tt | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1592 | 0.1593 | 0.00 (VV) | 1.000 |
+| tt | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1966 | 0.1966 | 0.00 (Q) | 1.000 |
+| ss | '0' | high | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 0.213 | 0.213 | 0.02 (VV) | 1.000 |
+| ss | '0' | low | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 0.2032 | 0.2031 | 0.02 (VV) | 1.000 |
+| ss | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.09175 | 0.09182 | 0.01 (VV) | 1.001 |
+| ss | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1044 | 0.1045 | 0.01 (VV) | 1.001 |
+| ff | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 8.074 | 8.074 | 0.00 (QB) | 1.000 |
+| ff | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 8.09 | 8.09 | 0.00 (QB) | 1.000 |
+| ff | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.4913 | 0.4914 | 0.00 (VV) | 1.000 |
+| ff | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.698 | 0.698 | 0.00 (VV) | 1.000 |
+| sf | '0' | high | 0.000, 1.181, 1.181 | 0.000, 1.181, 1.181 | held/held | 1.082 | 1.081 | 0.35 (VV) | 1.000 |
+| sf | '0' | low | 0.000, 1.179, 1.179 | 0.000, 1.179, 1.179 | held/held | 1.118 | 1.118 | 0.39 (QB) | 1.000 |
+| sf | '1' | high | 1.197, 0.000, 1.197 | 1.197, 0.000, 1.197 | held/held | 0.2167 | 0.2167 | 0.01 (Q) | 1.000 |
+| sf | '1' | low | 1.174, 0.000, 1.174 | 1.174, 0.000, 1.174 | held/held | 0.7187 | 0.7183 | 0.50 (VV) | 1.001 |
+| fs | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 30.55 | 30.55 | 0.00 (VV) | 1.000 |
+| fs | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 30.54 | 30.54 | 0.00 (VV) | 1.000 |
+| fs | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.698 | 1.698 | 0.00 (VV) | 1.000 |
+| fs | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.693 | 1.693 | 0.00 (VV) | 1.000 |
+| ff_hot | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 326.4 | 326.4 | 0.01 (QB) | 1.000 |
+| ff_hot | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 327.4 | 327.4 | 0.01 (QB) | 1.000 |
+| ff_hot | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 31.81 | 31.81 | 0.00 (Q) | 1.000 |
+| ff_hot | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 38.19 | 38.19 | 0.00 (Q) | 1.000 |
+| sf_hot | '0' | high | 0.000, 1.191, 1.191 | 0.000, 1.191, 1.191 | held/held | 29.13 | 29.13 | 0.00 (VV) | 1.000 |
+| sf_hot | '0' | low | 0.000, 1.190, 1.190 | 0.000, 1.190, 1.190 | held/held | 30.84 | 30.84 | 0.00 (VV) | 1.000 |
+| sf_hot | '1' | high | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 5.924 | 5.922 | 0.03 (VV) | 1.000 |
+| sf_hot | '1' | low | 1.191, 0.000, 1.191 | 1.191, 0.000, 1.191 | held/held | 18.83 | 18.83 | 0.00 (VV) | 1.000 |
 
-The 28 rows of sram8t in the same run agree within 0.005 mV and 0.1% in leakage. The solver gives a hold-'1' leakage ratio of qsram9t to sram8t of 0.0236 at tt, 0.0206 at ff_hot and 0.354 at sf_hot on the schematic, against 0.0127, 0.0214 and 0.375 for the extracted cells in sign-off.
+The 28 rows of sram8t in the same run agree within 0.005 mV and 0.1% in leakage. The solver gives a hold-'1' leakage ratio of qsram9t to sram8t of 0.0213 at tt, 0.0176 at ff_hot and 0.137 at sf_hot on the schematic, against 0.0162, 0.0183 and 0.163 for the extracted cells in sign-off.
 
 | figure | predicted | simulated | difference |
 |---|---|---|---|
-| write margin, write of '0' | 0.2163 V | 0.2110 V | +5.27 mV |
-| write margin, write of '1' | 0.1756 V | 0.1624 V | +13.25 mV |
-| read current | 1.081 uA | 1.092 uA | -1.06% |
-| written level, write of '0' | 0.7993 V | 0.7998 V | -0.53 mV |
-| written level, write of '1' | 0.8000 V | 0.8000 V | 0.00 mV |
+| write margin, write of '0' | 0.1759 V | 0.1706 V | +5.30 mV |
+| write margin, write of '1' | 0.1778 V | 0.1694 V | +8.45 mV |
+| read current | 1.086 uA | 1.097 uA | -1.01% |
+| written level, write of '0' | 0.7999 V | 0.8000 V | -0.11 mV |
+| written level, write of '1' | 0.8000 V | 0.8000 V | -0.00 mV |
 
 ### Ratio-held case
 
@@ -247,16 +249,16 @@ Its hold-'1' leakage at tt is 0.591 pA predicted and simulated, 0.079 times that
 
 ### Speed
 
-`benchmarks/solve_speed.py` times one solve of qsram9t at all six corners, both states and both biases, against one ngspice run of the same holds, the qsram9t half of the six verify decks run one after another on one thread. In one run on commit 82f2310, with three repeats of each, the solve took 2.09 to 2.13 s after a first solve of 3.30 s that also read the tables, and ngspice took 23.42 to 24.41 s. The median ratio is 11.4.
+`benchmarks/solve_speed.py` times one solve of qsram9t at every corner, both states and both biases, against one ngspice run of the same holds, the qsram9t half of the verify decks run one after another on one thread. `benchmarks/trial_speed.py` times one trial of the optimiser on a candidate, the holds at the seven corners and the write and read figures at 0.8 V, against ngspice on the same candidate, the qsram9t half of the seven verify decks and the two decks of the write and read figures. It pins itself, and with it ngspice, to one core, and takes the median of five trials after a first one that reads the tables.
 
-| figure | solve | ngspice |
-|---|---|---|
-| repeats | 2.13, 2.09, 2.13 s | 24.41, 24.24, 23.42 s |
-| median | 2.13 s | 24.24 s |
+| benchmark | run | solve or trial | ngspice | ratio |
+|---|---|---|---|---|
+| solve, six corners | commit 82f2310, three repeats | 2.09 to 2.13 s | 23.42 to 24.41 s | 11.4 |
+| trial, committed cell of trial 105 | commit 0055a08, pinned with taskset while a `.ci/run` shared the machine | 11.02 s | 48.67 s | 4.4 |
+| solve, seven corners, batched | commit 5129342, pinned with taskset to one core, three repeats | 0.08 s each | 30.73 to 33.56 s | 406.7 |
+| trial, committed cell of trial 324, batched | commit 5129342, pinned to one core, five repeats | 302 to 328 ms, median 318 ms | 44.20 s | 139.2 |
 
-The ratio does not count the tables, which cost 4.34 core-minutes for SKY130 in the same commit's `.ci/run` and serve every solve after them.
-
-`benchmarks/trial_speed.py` times one trial of the optimiser on a candidate, the holds at the seven corners and the write and read figures at 0.8 V, against ngspice on the same candidate, the qsram9t half of the seven verify decks and the two decks of the write and read figures, run one after another on one thread. In one run on commit 0055a08, pinned to one core with taskset while a clone of the same commit ran its `.ci/run` on the same machine, the trial on the committed cell took 11.02 s and ngspice 48.67 s, a ratio of 4.4. A trial that fails the area or a hold stops early, and the 150 trials of the optimiser took 632 s in all in that `.ci/run`, 4.2 s a trial.
+Both runs of commit 5129342 were made after that commit's `.ci/run`, while a second `.ci/run` of it used two other cores of the machine. The ratios do not count the tables, which serve every solve after them. A trial that fails the area or a hold stops early, so the 400 trials of `stile-sizer size --check` took 61.7 s in the 8-core `.ci/run` of commit 5129342, 0.15 s a trial, where 150 trials had taken 632 s in that of commit 0055a08, 4.2 s a trial.
 
 ## Write and read at 0.8 V
 
@@ -276,7 +278,7 @@ The written-level deck integrates with gear. With the trapezoidal rule it stops 
 
 ## Optimiser
 
-`stile-sizer size --kit sky130` chooses the bin of each of the nine devices with optuna's TPESampler, a fixed seed, one worker and a fixed number of trials. The settings are in `cells/sky130/qsram9t.sizing.toml`. Each device's choice is one categorical parameter over the tabled bins up to its largest W and L. Widths of 1 um, or 0.5 um lengths in both columns of the latch, take the cell past its area limit on their own, so the choices stop at 0.55 um wide and 0.5 um long, and M9 at 1.5 um long, since its length only stretches the header row. The first trial has every device at its smallest bin.
+`stile-sizer size --kit sky130` chooses the bin of each of the nine devices with optuna's TPESampler, a fixed seed, one worker and a fixed number of trials, 400. The settings are in `cells/sky130/qsram9t.sizing.toml`. Every 10 trials the command prints the number of trials done, the best feasible objective so far and the elapsed time. Each device's choice is one categorical parameter over the tabled bins up to its largest W and L. Widths of 1 um, or 0.5 um lengths in both columns of the latch, take the cell past its area limit on their own, so the choices stop at 0.55 um wide and 0.5 um long, and M9 at 1.5 um long, since its length only stretches the header row. The first trial has every device at its smallest bin.
 
 The objective is the larger of the predicted hold-'1' leakage ratios against sram8t at tt and ff_hot, with the bitlines high. Every constraint but the leakage has a margin equal to the tolerance within which verification holds its figure to ngspice, so that a prediction that meets its limit with margin meets it in ngspice too. With the leakage tolerance of 1.5 as its margin, no trial of 150 met the leakage constraint, the least violated reaching 0.354 against 0.333. Its margin is therefore 1.2, several times the 3% by which the extracted ratio has stood above the prediction (0.524 against 0.511 for the first sized cell at sf_hot).
 
@@ -297,46 +299,66 @@ The corner sf_hot (sf, 85 °C, 1.2 V) is listed in `cells/sky130/corners.toml`, 
 
 The write pulse was set from the written-level constraint. At ss and 0.8 V a pfet_01v8 of 0.42 by 0.15 um carries 0.46 uA with its gate at VSS and 0.5 V across it, so the written node is charged slowly, and a longer pull-up, which cuts the hold-'1' leakage, charges it more slowly still. With a 10 ns pulse, in runs made before sf_hot was added, the optimiser's best objective was 0.348 with seed 9 and 0.182 with seed 5, each with the area within 0.011 of its limit and the written level within 30 mV of its own. With 20 ns the same settings reached 0.026. The pulse is 20 ns.
 
+### Seeds
+
+With trials of 0.15 s on average the study runs 400 trials, enough that its result does not hang on the seed. Seed 9 is the committed one. Seeds 5 and 21 were run with `stile-sizer size --kit sky130 --settings FILE --out FILE` on commit 5129342, with a copy of the committed settings that changes the seed alone.
+
+| seed | best trial | objective at tt | trials that meet every constraint | best objective after 200 trials |
+|---|---|---|---|---|
+| 9 | 324 | 0.021346 | 57 | 0.02364 |
+| 5 | 349 | 0.021351 | 36 | 0.03095 |
+| 21 | 110 | 0.021347 | 53 | 0.02135 |
+
+The three objectives lie within 0.03% of each other. All three cells share M1 at 0.42 by 0.18 um, M6 at 0.42 by 0.25 um, M8 at 0.42 by 0.18 um and an M9 0.35 um long, and differ in the access devices, the Q pull-up, M4, M7 and the width of M9. The constraints that come closest to their limits move with the seed.
+
+| seed | area, of sram8t (at most 1.35) | write margin (at least 0.13 V) | written level (at least 0.77 V) | hold-'1' leakage at sf_hot (at most 0.417) |
+|---|---|---|---|---|
+| 9 | 1.326 | 175.9 mV, write of '0' | 0.7999 V, write of '0' | 0.137 |
+| 5 | 1.330 | 160.8 mV, write of '0' | 0.7990 V, write of '0' | 0.138 |
+| 21 | 1.339 | 138.4 mV, write of '0' | 0.7927 V, write of '1' | 0.137 |
+
+With 150 trials, the count before the batched trial, seed 9 chose trial 105 with an objective of 0.02364, and after 200 trials seed 5 had found nothing under 0.03.
+
 ### Result
 
-The committed sizes are trial 105 of 150 with seed 9, one of two trials that meet every constraint. The sizes and the signed-off figures are in the datasheet.
+The committed sizes are trial 324 of 400 with seed 9. The sizes and the signed-off figures are in the datasheet. The predicted figures below were printed by `stile-sizer size --check` in the `.ci/run` of commit 5129342, which chose the same trial and wrote a file equal to the committed one.
 
 | constraint | predicted | limit with margin | case |
 |---|---|---|---|
-| hold0 | 1.155 V | at least 0.81 V | sf, WBLB low |
-| hold1 | 1.144 V | at least 0.81 V | sf, WBL low |
-| leakage | 0.354 | at most 0.417 | sf_hot |
-| area | 1.346 | at most 1.35 | |
-| write_margin | 0.176 V | at least 0.13 V | write of '1' |
+| hold0 | 1.179 V | at least 0.81 V | sf, WBLB low |
+| hold1 | 1.174 V | at least 0.81 V | sf, WBL low |
+| leakage | 0.137 | at most 0.417 | sf_hot |
+| area | 1.326 | at most 1.35 | |
+| write_margin | 0.176 V | at least 0.13 V | write of '0' |
 | read_current | 1.26 of sram8t | at least 0.625 | |
-| written_level | 0.799 V | at least 0.77 V | write of '0' |
+| written_level | 0.800 V | at least 0.77 V | write of '0' |
 
-The objective is 0.0236, at tt. The area and the leakage at sf_hot bind most closely. The run of `stile-sizer size --check` in the `.ci/run` of commit 0055a08 chose the same trial and wrote a file equal to the committed one.
+The objective is 0.0213, at tt. The area and the written level come closest to their limits. The cell before it, trial 105 of 150, had an objective of 0.0236 and 0.354 of sram8t at sf_hot.
 
 ## Crossings
 
-The specification's ranges allow crossings that its corners leave out. The sized cell's hold, hold_one and leak benches were run once at four of them with `signoff sim signoff/qsram.toml hold hold_one leak --corner P --at ... --samples 0` on the extracted cells, outside CI, in the work tree that was then committed as 0055a08 with the same sizes and generators. Levels are fractions of VDD.
+The specification's ranges allow crossings that its corners leave out. The sized cell's hold, hold_one and leak benches were run once at four of them with `signoff sim signoff/qsram.toml hold hold_one leak --corner P --at ... --samples 0` on the extracted cells, outside CI, in a clone of commit 5129342 after its `.ci/run`. Levels are fractions of VDD.
 
 | crossing | QB, hold '0', bitlines high / WBLB low | Q, hold '1', bitlines high / WBL low | hold1_ratio | hold1_ratio_same_size |
 |---|---|---|---|---|
-| ss, 27 °C, 0.8 V | 0.9978 / 0.9978 | 0.9999 / 0.9995 | 0.0057 | 0.116 |
-| ff, 85 °C, 0.8 V | 0.9996 / 0.9996 | 1.0000 / 1.0000 | 0.0252 | 0.999 |
-| sf, 85 °C, 1.2 V | 0.9863 / 0.9791 | 0.9985 / 0.9862 | 0.375 | 0.999 |
-| fs, 85 °C, 1.2 V | 0.9995 / 0.9995 | 1.0000 / 1.0000 | 0.0256 | 1.000 |
+| ss, 27 °C, 0.8 V | 0.9994 / 0.9994 | 0.9999 / 0.9998 | not decided | not decided |
+| ff, 85 °C, 0.8 V | 0.9997 / 0.9997 | 1.0000 / 1.0000 | 0.0225 | 1.002 |
+| sf, 85 °C, 1.2 V | 0.9928 / 0.9918 | 0.9987 / 0.9921 | 0.163 | 0.998 |
+| fs, 85 °C, 1.2 V | 0.9997 / 0.9997 | 1.0000 / 1.0000 | 0.0256 | 0.999 |
 
-Every state holds, and hold1_ratio stays under 0.5 at all four. The first sized cell, before sf_hot was a corner of the sizer, gave 0.524 at sf and 85 °C, which is why that crossing is now a corner of the sizer and a row of the project's own. The same runs also held the cell at 0.6 V at sf and 85 °C (QB at 0.986) and lost the written '0' at fs and 85 °C (QB at 0.0003), as the stretch row hold0_qb_low_supply does at fs and 27 °C.
+Every state holds, and hold1_ratio stays under 0.5 where it is decided. At ss, 27 °C and 0.8 V the leak bench withholds its figures: the currents of the 9T cell holding '1' sum to -0.055 pA, while the supply source's current is printed in steps of about 0.06 pA there, so the cell's femtoamperes are not resolved. The first sized cell, before sf_hot was a corner of the sizer, gave 0.524 at sf and 85 °C, which is why that crossing is now a corner of the sizer and a row of the project's own. The same runs also held the cell at 0.6 V at sf and 85 °C (QB at 0.992) and lost the written '0' at fs and 85 °C (QB at 0.0003), as the stretch row hold0_qb_low_supply does at fs and 27 °C.
 
 ## Stretch rows
 
-The stretch rows of the cell were printed by `signoff run signoff/qsram.toml` in the `.ci/run` of commit 0055a08, on the extracted cells.
+The stretch rows of the cell were printed by `signoff run signoff/qsram.toml` in the `.ci/run` of commit 5129342, on the extracted cells.
 
 | row | limit | figure | state |
 |---|---|---|---|
-| hold1_leakage_stretch | at most 0.2 at tt and ff_hot | 0.0127 at tt, 0.0214 at ff_hot | met |
-| hold0_qb_low_supply | at least 0.65 at 0.6 V | 0.984 at sf, 0.9996 at ff_hot, 2.9e-5 at fs, no value at tt, ss and ff | unmet, in `signoff/pending` |
+| hold1_leakage_stretch | at most 0.2 at tt and ff_hot | 0.0162 at tt, 0.0183 at ff_hot | met |
+| hold0_qb_low_supply | at least 0.65 at 0.6 V | 0.986 at sf, 0.9997 at ff_hot, 2.9e-5 at fs, no value at tt, ss and ff | unmet, in `signoff/pending` |
 | read0_access | at most 2.0 | | not measured, the access bench is not built |
 
-At 0.6 V the write of a '0' fails at tt, ss, ff and fs. At tt, ss and ff the written run ends with QB near 0 V while the run started at 0.65 VDD holds QB near 0.6 V, so the hold bench decides no level. At fs both runs end with QB low. The sizer checks writes at 0.8 V only, and its write margin there is 0.162 V in ngspice.
+At 0.6 V the write of a '0' fails at tt, ss, ff and fs. At tt, ss and ff the written run ends with QB near 0 V while the run started at 0.65 VDD holds QB near 0.6 V, so the hold bench decides no level. At fs both runs end with QB low. The sizer checks writes at 0.8 V only, and its write margin there is 0.169 V in ngspice.
 
 ## Mismatch
 
@@ -419,16 +441,16 @@ The prediction is held against a transistor-level Monte Carlo at tt with seed 3.
 
 The acceptance runs on `tests/cases/qsram9t_mismatch.sizes.json`. In hold '0' QB follows VV, which is set by the off current of M9 into VV against that of M3 out of VV into Q, so QB moves by about 4 V for each volt of VT shift on M3 or M9. These sensitivities and the spreads of the candidate cases were found by solves outside CI, with each shift at 10 mV and with 2,000 draws of `stile-sizer mismatch`'s sampler. With every device at its minimum and M9 at 0.42 by 4 um, as in the ratio-held case of verification, σ(QB) was 118 mV. The case widens M3 and M6 to 3 by 0.15 um (σ(VT) 7.7 mV) and sets M9 at 1 by 1 um (9.0 mV), which leaves QB at 0.967 V with σ(QB) of 31 mV in the 10,000 draws of the table below. The other devices stay at 0.42 by 0.15 um.
 
-The figures below are from `make sizing` in the `.ci/run` of commit 59ea412. Levels are in V at 1.2 V.
+The figures below are from `make sizing` in the `.ci/run` of commit 5129342, which printed the rows of the ratio case exactly as the `.ci/run` of commit 59ea412 had. Levels are in V at 1.2 V.
 
 | cell | state | predicted σ, mV | predicted median worst of 40 | transistor worst of 40 | solver worst on the transistor shifts | span, mV | largest paired difference, mV | chance of a sampling failure | result |
 |---|---|---|---|---|---|---|---|---|---|
-| qsram9t, committed | '0', QB | 0.40 | 1.1983 | 1.1986 | 1.1985 | 1.4 | 0.08 | 0 | printed, undecided by the span |
-| qsram9t, committed | '1', Q | 0.02 | 1.1999 | 1.1999 | 1.1999 | 0.06 | 0.00 | 0 | printed, undecided by the span |
+| qsram9t, committed | '0', QB | 0.20 | 1.1992 | 1.1993 | 1.1992 | 0.7 | 0.04 | 0 | printed, undecided by the span |
+| qsram9t, committed | '1', Q | 0.02 | 1.1999 | 1.1999 | 1.1999 | 0.07 | 0.00 | 0 | printed, undecided by the span |
 | ratio case | '0', QB | 31.33 | 0.9000 | 0.9034 | 0.9000 | 150.5 | 4.55 | 0.016 | passed, 3.4 mV apart |
 | ratio case | '1', Q | 31.19 | 0.9009 | 0.8965 | 0.8931 | 149.4 | 4.29 | 0.028 | printed, 4.4 mV apart |
 
-The ratio case passes on hold '0' with its transistor worst 3.4 mV from the prediction, and its hold '1' lies 4.4 mV from its own. The sized cell holds both levels at the rail, so its 40 samples span 1.4 mV and 0.06 mV and its acceptance would be undecided. It is printed, not judged. The paired differences stay under 5 mV, which shows the error of the model to be small against the sampling spread that the 40 mV window allows for.
+The ratio case passes on hold '0' with its transistor worst 3.4 mV from the prediction, and its hold '1' lies 4.4 mV from its own. The sized cell holds both levels at the rail, so its 40 samples span 0.7 mV and 0.07 mV and its acceptance would be undecided. It is printed, not judged. The paired differences stay under 5 mV, which shows the error of the model to be small against the sampling spread that the 40 mV window allows for.
 
 The shift given to the solver is delvto itself. `test_delvto_shift_is_the_constant_current_shift_of_either_channel` in `tests/test_mismatch.py` holds the shift in gate voltage at 100 nA per square within 10% of it for nfet_01v8 and pfet_01v8 at 0.42 by 0.15 um. In a run of the same deck outside CI, with four instances of each and seed 4, the ratio was 1.02 for nfet_01v8 and 0.93 for pfet_01v8, at 100, 10 and 1 nA per square alike.
 
