@@ -121,15 +121,13 @@ def circuit_of(kit, cell, sizes, folder, fixed):
     return solve.Circuit(elements, unknown, fixed), instances
 
 
-def settled(circuit, starts, rows, high):
-    """The held root reached from starts, with each row's high node first held where it starts, as a write
-    leaves it, and then released."""
+def settled(circuit, starts, rows, states):
+    """The held root reached from starts, which hold states, with each row's high node first held where it
+    starts, as a write leaves it, and then released."""
     held = np.zeros(starts.shape, dtype=bool)
-    held[np.arange(len(rows)), high] = True
-    low = [circuit.unknown.index("q") if circuit.unknown[node] == "qb" else circuit.unknown.index("qb")
-           for node in high]
+    held[np.arange(len(rows)), [circuit.unknown.index(solve.HIGH_NODE[state]) for state in states]] = True
     try:
-        return solve.released(circuit, starts, rows, held, high, low)
+        return solve.released(circuit, starts, rows, held, states)
     except solve.RowError as error:
         raise error.kind(f"row {error.row}: {error.text}") from None
 
@@ -224,8 +222,7 @@ def read_current(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     fixed = hold_bias(vdd, 1) | {"rwl": np.full(1, vdd)}
     circuit, _ = circuit_of(kit, cell, sizes, folder, fixed)
     start = old_state(circuit.unknown, vdd, "1")[None]
-    high = circuit.unknown.index("qb")
-    root = settled(circuit, start, np.arange(1), [high])[0]
+    root = settled(circuit, start, np.arange(1), ["0"])[0]
     levels = dict(zip(circuit.unknown, (float(value) for value in root)))
     if levels["qb"] <= levels["q"]:
         raise solve.SolveError(f"{cell} loses its '0' while it is read at {vdd:g} V: {solve.describe(circuit, root)}")
@@ -277,8 +274,7 @@ def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     unknown = circuit.unknown
     rows = np.arange(count)
     starts = np.stack([old_state(unknown, vdd, write) for write in WRITES])
-    highs = [unknown.index(solve.HIGH_NODE[solve.OPPOSITE[write]]) for write in WRITES]
-    voltages = settled(circuit, starts, rows, highs)
+    voltages = settled(circuit, starts, rows, [solve.OPPOSITE[write] for write in WRITES])
     for row, write in enumerate(WRITES):
         old = solve.OPPOSITE[write]
         if (voltages[row, unknown.index("qb")] > voltages[row, unknown.index("q")]) != (old == "0"):

@@ -105,18 +105,16 @@ def solve_levels(kit, sizes_file, shifts, state, folder=tables.TABLES):
     circuit = solve.build(kit, CELL, at, sizes_file, folder, shifts, rows)
     nominal = solve.build(kit, CELL, at, sizes_file, folder, None, rows[:1])
     index = np.arange(count)
-    high = [nominal.unknown.index(solve.HIGH_NODE[state])] * count
-    low = [nominal.unknown.index(solve.LOW_NODE[state])] * count
     try:
         start, held = solve.starts(nominal, at.vdd, rows[:1])
-        root = solve.released(nominal, start, index[:1], held, high[:1], low[:1])
+        root = solve.released(nominal, start, index[:1], held, [state])
         roots, converged = solve.newton(circuit, np.repeat(root, count, axis=0), index,
                                         np.zeros((count, root.shape[1]), dtype=bool),
                                         iterations=solve.ROOT_ITERATIONS)
         again = np.flatnonzero(~converged | (solve.unstable(circuit, roots, index) > solve.UNSTABLE_SIEMENS))
         if again.size:
             start, held = solve.starts(circuit, at.vdd, [rows[row] for row in again])
-            roots[again] = solve.released(circuit, start, again, held, high[:len(again)], low[:len(again)])
+            roots[again] = solve.released(circuit, start, again, held, [state] * len(again))
     except solve.RowError as error:
         raise MismatchError(f"{CELL} at {at.name}, hold '{state}', draw {error.row}: {error.text}") from None
     return roots[:, circuit.unknown.index(solve.HIGH_NODE[state])]

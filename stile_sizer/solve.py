@@ -478,16 +478,14 @@ def hold_roots(circuit, rows, vdd):
     that start lies in the state's basin."""
     start, held = starts(circuit, vdd, rows)
     written = [written_state(state, begin) for state, _, begin in rows]
-    high = [circuit.unknown.index(HIGH_NODE[state]) for state in written]
-    low = [circuit.unknown.index(LOW_NODE[state]) for state in written]
     trusted = np.array([begin != "started" for _, _, begin in rows])
     failures = {}
-    return released(circuit, start, np.arange(len(rows)), held, high, low, trusted, failures), failures
+    return released(circuit, start, np.arange(len(rows)), held, written, trusted, failures), failures
 
 
-def released(circuit, start, rows, held, high, low, trusted=None, failures=None):
+def released(circuit, start, rows, held, written, trusted=None, failures=None):
     """The roots that rows begun at start reach with the held nodes first held, as a write leaves them, and then
-    released, where high and low give the node that the write left high and the one it left low in each row.
+    released, where written gives the state that the write left in each row.
 
     The held stage is one Newton solve, settled only where Newton fails. A row whose start is a written state at
     the rails is released by Newton too, and settled only where Newton does not converge or lands on an unstable
@@ -504,8 +502,10 @@ def released(circuit, start, rows, held, high, low, trusted=None, failures=None)
     alive = ~np.isnan(pinned[:, 0])
     quick = np.flatnonzero(alive & trusted)
     found, converged = newton(circuit, pinned[quick], rows[quick], free[quick])
+    high = [circuit.unknown.index(HIGH_NODE[written[position]]) for position in quick]
+    low = [circuit.unknown.index(LOW_NODE[written[position]]) for position in quick]
     positions = np.arange(len(quick))
-    good = converged & (found[positions, np.take(high, quick)] > found[positions, np.take(low, quick)])
+    good = converged & (found[positions, high] > found[positions, low])
     if good.any():
         good[good] = unstable(circuit, found[good], rows[quick[good]]) <= UNSTABLE_SIEMENS
     roots[quick[good]] = found[good]
