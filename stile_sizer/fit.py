@@ -52,9 +52,13 @@ def thermal_voltage(temp):
 def law(fit, vgs, vds, vsb, temp):
     """Natural log of K(1-exp(-Vds/vT))exp((Vgs-VT+eta*Vds)/(n*vT)), with VT and n following the body effect."""
     vgs, vds, vsb = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (vgs, vds, vsb)))
-    gate_term, drain_factor = law_terms(constants(fit, temp), vgs, vds, vsb)
+    thermal = thermal_voltage(temp)
+    root, root0 = np.sqrt(fit.phi + vsb), math.sqrt(fit.phi)
+    threshold = fit.vt0 + fit.gamma * (root - root0)
+    slope = 1 + (fit.n0 - 1) * root0 / root
     with np.errstate(divide="ignore"):
-        return gate_term + np.log(drain_factor)
+        drain_term = np.log(-np.expm1(-vds / thermal))
+    return math.log(fit.k) + drain_term + (vgs - threshold + fit.eta * vds) / (slope * thermal)
 
 
 def constants(fit, temp):
@@ -67,7 +71,10 @@ def constants(fit, temp):
 def law_terms(numbers, vgs, vds, vsb, slopes=False):
     """(log of K exp((Vgs-VT+eta*Vds)/(n*vT)), 1-exp(-Vds/vT)), the two factors of the law, from the numbers of
     constants(). Where slopes is true, also the derivatives of the first by Vgs and by Vsb, and the derivative of
-    K exp(...) (1-exp(-Vds/vT)) by Vds over K exp(...)."""
+    K exp(...) (1-exp(-Vds/vT)) by Vds over K exp(...).
+
+    The fit keeps law() as it is, since γ and φ of a long device are barely set by its fitted region, and the
+    least-squares fit lands on other values of them when the law's arithmetic is merely reordered."""
     log_k, vt0, gamma, phi, root0, body, eta, thermal = numbers
     root = np.sqrt(phi + vsb)
     slope = 1 + body / root

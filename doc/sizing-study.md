@@ -97,6 +97,8 @@ The fitted region is the off state that a cell can reach. The gate lies between 
 
 The bound of 1 decade is not an accuracy figure, since the query below corrects the law by the table wherever the table lies above its floor. The law alone carries the current only below that floor, where a factor of 3 does not move a node held by femtoamperes. The bound catches a law fitted to something other than a subthreshold channel, such as the junction or GIDL currents above, which miss by 3 to 6 decades.
 
+The fit does not fix γ and φ of a long pfet_01v8 well, since its fitted region spans little of the body effect. Commit 5129342 computed the law with its arithmetic reordered, and its least-squares fit then gave, at sf, γ of 0.97 against 1.96 and φ of 3.0 against 0.66 for 0.42 by 0.5 um, among other sizes 0.5 um and longer, with the same worst error. The solver's levels of cells that lose a state at sf, which sit in the law's region below the floor, moved by up to 1.5 mV. The law is therefore computed in its original order for the fit, and the solver takes the same fitted values in its own arrangement of the law.
+
 ## Device query
 
 `stile_sizer.devices.current` gives the drain, gate or source current of a tabled size at a corner and at any Vgs, Vds and Vsb inside the table, and raises outside it. The channel current is the fitted law times a correction interpolated linearly from the logarithm of the table's ratio to the law. Where the table lies under its floor the correction is zero, so the law carries the current there. Above threshold the correction carries the table's own values, so on-state currents come from the table and never from the law. The junction, gate and GIDL parts of each terminal are interpolated from the table.
