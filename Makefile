@@ -7,7 +7,7 @@ CORES ?= $(shell nproc)
 SHELL := /bin/bash
 export TIMEFORMAT = stage %R s wall, %U s user, %S s system
 
-.PHONY: all venv netlists layouts views sizing mismatch reference-line check-layout signoff check clean
+.PHONY: all venv netlists layouts views extracted drawn sizing mismatch reference-line check-layout signoff check clean
 
 all: sizing signoff
 
@@ -27,14 +27,21 @@ layouts: venv
 views:
 	time $(MAKE) --no-print-directory netlists layouts
 
-sizing: venv
+extracted: views
+	time signoff extract signoff/qsram.toml qsram9t
+
+# the wiring and diffusions of the drawn cell, which the sizer reads; rewritten only after a resizing
+drawn: extracted
+	time $(STILE) drawn --kit $(KIT)
+
+sizing: venv extracted
 	time $(STILE) tables --kit sky130 --jobs $(CORES)
 	time $(STILE) fit --kit sky130 --jobs $(CORES)
 	time $(STILE) tables --kit ihp-sg13g2 --jobs $(CORES)
 	time $(STILE) fit --kit ihp-sg13g2 --jobs $(CORES)
 	time $(STILE) size --kit sky130 --check
 	time $(STILE) solve --kit sky130
-	time $(STILE) verify --kit sky130 --jobs $(CORES)
+	time $(STILE) verify --kit sky130 --jobs $(CORES) --extracted build/extracted/qsram9t.spice
 	time $(STILE) verify --kit sky130 --sizes tests/cases/qsram9t_ratio_held.sizes.json --jobs $(CORES)
 	time $(STILE) pelgrom --kit sky130 --jobs $(CORES)
 	time $(STILE) mismatch --kit sky130

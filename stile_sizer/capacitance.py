@@ -26,12 +26,14 @@ def points():
 
 def deck_body(chosen, device, sizes, vdd):
     """Small-signal capacitances of every size of one device at each bias point: the gate and then the drain is
-    driven with a unit AC source while the other terminals stay at their DC levels."""
+    driven with a unit AC source while the other terminals stay at their DC levels. A size is (W, L) or
+    (W, L, the instance's further parameters)."""
     sign = -1 if chosen.is_p_channel(device) else 1
     lines = ["vg g 0 0", "vd d 0 0", "vb b 0 0"]
-    for index, (w, l) in enumerate(sizes):
+    for index, (w, l, *further) in enumerate(sizes):
+        instance = chosen.instance(f"m{index}", [f"d{index}", f"g{index}", f"s{index}", "b"], device, w, l)
         lines += [f"vd{index} d d{index} 0", f"vg{index} g g{index} 0", f"vs{index} 0 s{index} 0",
-                  chosen.instance(f"m{index}", [f"d{index}", f"g{index}", f"s{index}", "b"], device, w, l)]
+                  " ".join([instance, *further])]
     lines += [".control", "option numdgt=7"]
     omega = 2 * math.pi * FREQUENCY
     for number, (gate, drain) in enumerate(points()):
@@ -50,14 +52,12 @@ def path_of(folder, kit, device, corner):
     return Path(folder) / kit.name / device / f"{corner.label}_{corner.vdd:g}V.caps.json"
 
 
-def run(kit, device, sizes, corner, folder, runs, generator):
-    """Measure and write the capacitances of the sizes of one device at a corner and supply."""
+def measure(kit, device, sizes, corner, folder):
+    """{terminal: [mean capacitance in F of each size]} for the gate and the drain, measured in folder."""
     body = deck_body(kit, device, sizes, corner.vdd)
-    run_folder = Path(runs) / kit.name / device / f"{corner.label}_{corner.vdd:g}V_caps"
-    shutil.rmtree(run_folder, ignore_errors=True)
     wanted = [f"{terminal}_{number}_{index}" for terminal in ("gate", "drain")
               for number in range(len(points())) for index in range(len(sizes))]
-    found = spice.run(body, kit, corner.process, corner.temp, run_folder, wanted=wanted)
+    found = spice.run(body, kit, corner.process, corner.temp, folder, wanted=wanted)
     values = {}
     for terminal in ("gate", "drain"):
         means = []
@@ -67,10 +67,18 @@ def run(kit, device, sizes, corner, folder, runs, generator):
             # mean must be positive.
             mean = sum(samples) / len(samples)
             if not all(math.isfinite(value) for value in samples) or mean <= 0:
-                raise CapacitanceError(f"{run_folder}: {device} W {sizes[index][0]:g} L {sizes[index][1]:g} um has a "
+                raise CapacitanceError(f"{folder}: {device} W {sizes[index][0]:g} L {sizes[index][1]:g} um has a "
                                        f"{terminal} capacitance whose mean is not positive: {samples}")
             means.append(mean)
         values[terminal] = means
+    return values
+
+
+def run(kit, device, sizes, corner, folder, runs, generator):
+    """Measure and write the capacitances of the sizes of one device at a corner and supply."""
+    run_folder = Path(runs) / kit.name / device / f"{corner.label}_{corner.vdd:g}V_caps"
+    shutil.rmtree(run_folder, ignore_errors=True)
+    values = measure(kit, device, sizes, corner, run_folder)
     data = {"format": FORMAT, "kit": kit.name, "device": device, "process": corner.process, "temp": corner.temp,
             "vdd": corner.vdd, "generator": generator, "sizes": [list(size) for size in sizes],
             "gate": values["gate"], "drain": values["drain"]}

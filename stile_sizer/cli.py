@@ -2,8 +2,9 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (ROOT, capacitance, cycle, fit, kits, mismatch, netlists, pelgrom, sense, size, sizes, solve, spice,
-               tables, verify)
+from . import (ROOT, capacitance, cycle, extracted, fit, kits, mismatch, netlists, pelgrom, sense, size, sizes, solve,
+               spice, tables, verify)
+from .files import write_atomic
 
 
 def build_netlists(args):
@@ -44,10 +45,16 @@ def verify_holds(args):
     name = args.name or (args.sizes.name.removesuffix(".sizes.json") if args.sizes else "qsram9t")
     compared = verify.verify(args.kit, args.sizes, args.tables, args.jobs, name=name)
     print(verify.report(compared, name))
-    predicted = cycle.predict(args.kit, args.sizes, args.tables)
-    simulated = verify.simulate_cycle(args.kit, args.sizes, verify.RUNS / name)
+    drawn = None
+    if args.extracted:
+        drawn = extracted.layout(args.kit, args.extracted, args.sizes, verify.RUNS / name / "extracted")
+    predicted = cycle.predict(args.kit, args.sizes, args.tables, drawn)
+    simulated = verify.simulate_cycle(args.kit, args.sizes, verify.RUNS / name, extracted=args.extracted)
     rows = verify.compare_cycle(predicted, simulated)
-    print(verify.cycle_report(rows, name, cycle.design(args.kit), simulated))
+    print(verify.cycle_report(rows, name, cycle.design(args.kit), simulated, extracted=args.extracted))
+    if drawn is not None:
+        print(f"node capacitances of the write at {cycle.corner(args.kit).name} and {cycle.design(args.kit).vdd:g} V")
+        print("\n".join(cycle.capacitance_table(args.kit, drawn, args.sizes, args.tables)))
     passed, text = verify.verdict(compared, name, cycle=rows)
     print(text)
     return 0 if passed else 1
@@ -63,11 +70,20 @@ def predict_mismatch(args):
 
 
 def size_cell(args):
+    drawn = extracted.load_view(args.kit, args.drawn)
     if args.check:
         target = size.RUNS / args.kit.name / f"{size.CELL}.sizes.json"
-        size.run(args.kit, args.settings, args.tables, target)
+        size.run(args.kit, args.settings, args.tables, target, drawn=drawn)
         return size.compare(args.kit, target)
-    size.run(args.kit, args.settings, args.tables, args.out)
+    size.run(args.kit, args.settings, args.tables, args.out, drawn=drawn)
+
+
+def write_view(args):
+    runs = ROOT / "build" / "runs" / "drawn" / args.kit.name
+    drawn = extracted.layout(args.kit, args.extracted, runs=runs)
+    target = args.out or extracted.view_path(args.kit)
+    write_atomic(target, extracted.view_text(args.kit, drawn))
+    print(f"wrote {target}")
 
 
 def compare_lines(args):
@@ -100,6 +116,7 @@ COMMANDS = {
     "reference-line": (compare_lines, "compare REF's capacitance with the RBL of a 16-cell column at every corner"),
     "check-layout": (check_layout, "hold that a closed substrate tap ring encloses the sense amplifier's input pair"),
     "size": (size_cell, "choose the bins of qsram9t's devices with optuna and write its sizes file"),
+    "drawn": (write_view, "write the wiring and diffusion capacitances of the extracted qsram9t for the sizer"),
 }
 
 
@@ -127,6 +144,9 @@ def main(argv=None):
                                  help="fail unless the transistor worst QB of 40 lies within 40 mV of the prediction")
         if name == "verify":
             command.add_argument("--name", default=None, help="the case's name in signoff/pending")
+            command.add_argument("--extracted", type=Path, default=None,
+                                 help="signoff extract's netlist of the sized cell, on which the written level is "
+                                      "predicted and simulated; by default the schematic's")
         if name == "tables":
             command.add_argument("--tiny", action="store_true",
                                  help="a coarse grid of the test cells' sizes only, into tests/cases/tables")
@@ -139,13 +159,20 @@ def main(argv=None):
             command.add_argument("--out", type=Path, default=None, help="by default the committed sizes file")
             command.add_argument("--check", action="store_true",
                                  help="write into build/runs/size and fail unless it equals the committed file")
+            command.add_argument("--drawn", type=Path, default=None,
+                                 help="the drawn view whose wiring and diffusions the written level takes, by default "
+                                      "cells/KIT/qsram9t.drawn.json")
+        if name == "drawn":
+            command.add_argument("--extracted", type=Path, default=extracted.NETLIST,
+                                 help="signoff extract's netlist of the committed cell")
+            command.add_argument("--out", type=Path, default=None, help="by default cells/KIT/qsram9t.drawn.json")
     args = parser.parse_args(argv)
     try:
         if "kit" in args:
             args.kit = kits.kit(args.kit)
         return COMMANDS[args.command][0](args) or 0
     except (kits.KitError, sizes.SizesError, spice.SpiceError, tables.TableError, fit.FitError, solve.SolveError,
-            verify.VerifyError, size.SizeError, cycle.CycleError, pelgrom.PelgromError,
+            verify.VerifyError, size.SizeError, cycle.CycleError, extracted.ExtractedError, pelgrom.PelgromError,
             mismatch.MismatchError, sense.SenseError) as error:
         print(f"stile-sizer {args.command}: {error}", file=sys.stderr)
         return 1

@@ -230,16 +230,28 @@ def read_current(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     return float(total[0, circuit.index["rbl"]]), levels
 
 
-def node_capacitance(kit, circuit, instances, folder=tables.TABLES):
-    """The capacitance in F of each unknown node, the sum of the terminal capacitances of the devices on it."""
+def node_capacitance(kit, circuit, instances, folder=tables.TABLES, drawn=None):
+    """The capacitance in F of each unknown node, the sum of the terminal capacitances of the devices on it,
+    and where drawn gives the extracted cell's Layout, what its wiring and diffusions add."""
     place = corner(kit)
-    found = np.zeros(len(circuit.unknown))
+    found = np.zeros(len(circuit.unknown)) if drawn is None else np.array(drawn.added(instances, circuit.unknown))
     for drain, gate, source, _, device, w, l in instances.values():
         values = capacitance.load(kit, device, place, folder).of(float(w), float(l))
         for net, terminal in ((drain, "drain"), (gate, "gate"), (source, "source")):
             if net in circuit.unknown:
                 found[circuit.unknown.index(net)] += values[terminal]
     return found
+
+
+def capacitance_table(kit, drawn, sizes=None, folder=tables.TABLES, cell="qsram9t"):
+    """The lines that give each unknown node's capacitance, the devices' alone and with what drawn adds."""
+    circuit, instances = circuit_of(kit, cell, sizes, folder, hold_bias(design(kit).vdd, 1))
+    own = node_capacitance(kit, circuit, instances, folder)
+    added = drawn.added(instances, circuit.unknown)
+    lines = [f"{'node':6} {'devices (fF)':>12} {'drawn adds (fF)':>15} {'extracted (fF)':>14}"]
+    for node, value, more in zip(circuit.unknown, own, added):
+        lines.append(f"{node.upper():6} {value * 1e15:12.3f} {more * 1e15:15.3f} {(value + more) * 1e15:14.3f}")
+    return lines
 
 
 def ramp(time, start, edge, low, high):
@@ -263,10 +275,11 @@ def breakpoints(chosen):
     return sorted({start, start + edge, chosen.measured_at})
 
 
-def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
-    """{write: (level of the written high node at the end of the write pulse, that of the low node)} at the cycle
-    corner, for each write from the settled old state, by backward-Euler steps with each node's capacitance."""
-    chosen = design(kit)
+def write_transient(kit, sizes=None, folder=tables.TABLES, cell="qsram9t", drawn=None, chosen=None):
+    """(unknown nodes, times in s, [time, write, node] voltages) of each write of WRITES from the settled old
+    state until WWL begins to fall, at the cycle corner, by backward-Euler steps with each node's capacitance,
+    the extracted cell's where drawn gives its Layout. chosen is the cycle, by default the kit's."""
+    chosen = chosen or design(kit)
     vdd = chosen.vdd
     count = len(WRITES)
     fixed = hold_bias(vdd, count)
@@ -280,9 +293,10 @@ def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
         if (voltages[row, unknown.index("qb")] > voltages[row, unknown.index("q")]) != (old == "0"):
             raise solve.SolveError(f"{cell} does not hold '{old}' at {vdd:g} V before the write: "
                                    f"{solve.describe(circuit, voltages[row])}")
-    nodes = np.repeat(node_capacitance(kit, circuit, instances, folder)[None], count, axis=0)
+    nodes = np.repeat(node_capacitance(kit, circuit, instances, folder, drawn)[None], count, axis=0)
 
     time, step, taken = 0.0, FIRST_STEP, 0
+    times, trace = [time], [voltages]
     rate = np.zeros(voltages.shape)
     marks = breakpoints(chosen)
     held = np.zeros(voltages.shape, dtype=bool)
@@ -310,8 +324,17 @@ def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
             continue
         rate = (found - voltages) / length
         voltages, time = found, time + length
+        times.append(time)
+        trace.append(voltages)
         step = min(LONGEST_STEP, length * 2) if move < SMALL_MOVE else length
+    return unknown, np.array(times), np.stack(trace)
 
+
+def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t", drawn=None):
+    """{write: (level of the written high node when WWL begins to fall, that of the low node)} of
+    write_transient."""
+    unknown, _, trace = write_transient(kit, sizes, folder, cell, drawn)
+    voltages = trace[-1]
     levels = {}
     for row, write in enumerate(WRITES):
         high, low = solve.HIGH_NODE[write], solve.LOW_NODE[write]
@@ -319,10 +342,10 @@ def written_level(kit, sizes=None, folder=tables.TABLES, cell="qsram9t"):
     return levels
 
 
-def predict(kit, sizes=None, folder=tables.TABLES):
+def predict(kit, sizes=None, folder=tables.TABLES, drawn=None):
     """The figures of qsram9t that verification compares with ngspice, keyed as verify keys them."""
     margins = write_margin(kit, sizes, folder)
     current, _ = read_current(kit, sizes, folder)
-    levels = written_level(kit, sizes, folder)
+    levels = written_level(kit, sizes, folder, drawn=drawn)
     return {"write_margin_0": margins["0"], "write_margin_1": margins["1"], "read_current": current,
             "written_level_0": levels["0"][0], "written_level_1": levels["1"][0]}

@@ -198,10 +198,10 @@ class Evaluation(NamedTuple):
 class Sizer:
     """Everything fixed across the trials: the reference cell's figures, the corners and the choices."""
 
-    def __init__(self, kit, setting, folder=tables.TABLES):
+    def __init__(self, kit, setting, folder=tables.TABLES, drawn=None):
         from . import layout
 
-        self.kit, self.setting, self.folder = kit, setting, folder
+        self.kit, self.setting, self.folder, self.drawn = kit, setting, folder, drawn
         self.corners = tables.corners(kit)
         self.corner_vdd = {corner.name: corner.vdd for corner in self.corners}
         self.cycle = cycle.design(kit)
@@ -260,7 +260,8 @@ class Sizer:
             try:
                 figures |= {"write_margin": cycle.write_margin(self.kit, devices, self.folder),
                             "read_current": cycle.read_current(self.kit, devices, self.folder)[0],
-                            "written_level": cycle.written_level(self.kit, devices, self.folder)}
+                            "written_level": cycle.written_level(self.kit, devices, self.folder,
+                                                                 drawn=self.drawn)}
                 verdicts |= cycle_verdicts(figures, limits, self.cycle.vdd, self.reference_current)
             except (cycle.CycleError, solve.SolveError) as error:
                 if isinstance(error, solve.LeftTablesError):
@@ -287,13 +288,14 @@ def feasible(evaluation):
     return all(verdict.value <= 0 for verdict in evaluation.verdicts.values())
 
 
-def optimise(kit, setting, folder=tables.TABLES, echo=print):
+def optimise(kit, setting, folder=tables.TABLES, echo=print, drawn=None):
     """Run the study and return (the best feasible trial's number, its sizes, its Evaluation, and every
-    (trial number, Evaluation, sizes) in the order run)."""
+    (trial number, Evaluation, sizes) in the order run). The written level takes the capacitances that the
+    extracted cell's Layout drawn adds, or the devices' alone where drawn is None."""
     import optuna
 
     optuna.logging.set_verbosity(optuna.logging.WARNING)
-    sizer = Sizer(kit, setting, folder)
+    sizer = Sizer(kit, setting, folder, drawn)
     evaluations = []
 
     sampler = optuna.samplers.TPESampler(seed=setting.seed, n_startup_trials=setting.startup_trials)
@@ -334,11 +336,16 @@ def progress(kit, setting, evaluations, elapsed):
     return f"size {kit.name}: {len(evaluations)} of {setting.trials} trials, {found}, {elapsed:.1f} s"
 
 
-def sizes_text(kit, setting, number, picked):
-    origin = {"command": f"stile-sizer size --kit {kit.name}",
-              "settings": str(setting.path.relative_to(ROOT)) if setting.path.is_relative_to(ROOT)
-              else str(setting.path),
+def shown(path):
+    path = Path(path)
+    return str(path.relative_to(ROOT)) if path.is_relative_to(ROOT) else str(path)
+
+
+def sizes_text(kit, setting, number, picked, drawn=None):
+    origin = {"command": f"stile-sizer size --kit {kit.name}", "settings": shown(setting.path),
               "sampler": "optuna TPESampler", "seed": setting.seed, "trials": setting.trials, "trial": number}
+    if drawn is not None:
+        origin["drawn"] = shown(drawn.path)
     data = {"cell": CELL, "kit": kit.name, "generator": "written by stile-sizer size, do not edit",
             "origin": origin, "unit": "um", "devices": devices_of(picked)}
     return json.dumps(data, indent=2) + "\n"
@@ -357,10 +364,10 @@ def report(kit, setting, number, evaluation, evaluations):
     return "\n".join(lines)
 
 
-def run(kit, settings_path=None, folder=tables.TABLES, out=None, echo=print):
+def run(kit, settings_path=None, folder=tables.TABLES, out=None, echo=print, drawn=None):
     setting = load_setting(kit, settings_path)
-    number, picked, evaluation, evaluations = optimise(kit, setting, folder, echo)
-    text = sizes_text(kit, setting, number, picked)
+    number, picked, evaluation, evaluations = optimise(kit, setting, folder, echo, drawn)
+    text = sizes_text(kit, setting, number, picked, drawn)
     target = Path(out) if out else sizes.path(kit, CELL)
     write_atomic(target, text)
     echo(report(kit, setting, number, evaluation, evaluations))

@@ -487,8 +487,9 @@ def cycle_figures(found, cell):
     return dict(found)
 
 
-def simulate_cycle(kit, sizes_file=None, runs=None, cell="qsram9t"):
-    """ngspice's figures and levels of a cell at the cycle corner of its kit. For sram8t only the read op is run."""
+def simulate_cycle(kit, sizes_file=None, runs=None, cell="qsram9t", extracted=None):
+    """ngspice's figures and levels of a cell at the cycle corner of its kit. For sram8t only the read op is run.
+    The written level is run on the extracted netlist where one is given, the rest on the schematic."""
     design = cycle.design(kit)
     name = Path(sizes_file).name.removesuffix(".sizes.json") if sizes_file else "qsram9t"
     folder = Path(runs or RUNS / name).resolve() / "cycle" / cell
@@ -497,6 +498,11 @@ def simulate_cycle(kit, sizes_file=None, runs=None, cell="qsram9t"):
     text = netlists.render(kit, cell, solve.sizes_of(cell, sizes_file))
     netlist = write_atomic(folder / f"{cell}.spice", text)
     _, _, nodes = subcircuit(text)
+    decks = {run: netlist for run in cycle_runs(cell)}
+    if extracted is not None and "written_level" in decks:
+        if not Path(extracted).is_file():
+            raise VerifyError(f"no extracted netlist at {extracted}; run signoff extract first")
+        decks["written_level"] = Path(extracted).resolve()
 
     found = {}
     for run in cycle_runs(cell):
@@ -504,7 +510,7 @@ def simulate_cycle(kit, sizes_file=None, runs=None, cell="qsram9t"):
         simulation = folder / run
         log = simulation / "ngspice.log"
         try:
-            spice.run(body(design, netlist), kit, design.process, design.temp, simulation,
+            spice.run(body(design, decks[run]), kit, design.process, design.temp, simulation,
                       wanted=cycle_printed(run, cell, nodes))
         except spice.SpiceError as error:
             if log.is_file():
@@ -554,11 +560,14 @@ def difference_text(row):
     return f"{row.difference * 1000:+.2f} mV"
 
 
-def cycle_report(compared, name, design, simulated=None, cell="qsram9t"):
+def cycle_report(compared, name, design, simulated=None, cell="qsram9t", extracted=None):
     voltages = f"{VOLTAGE_MV:g} mV on write margins and written levels and " if cell in CYCLE_FIGURES else ""
     lines = [f"cycle {name}: {cell} predicted against ngspice at {design.process}, {design.temp:g} C and "
-             f"{design.vdd:g} V, {voltages}{CURRENT_RATIO * 100:g} % on the read current",
-             f"{'figure':16} {'predicted':>12} {'simulated':>12} {'difference':>11}  miss"]
+             f"{design.vdd:g} V, {voltages}{CURRENT_RATIO * 100:g} % on the read current"]
+    if cell in CYCLE_FIGURES:
+        lines.append(f"written levels on the extracted cell {extracted}, its wiring and diffusions in the prediction"
+                     if extracted else "written levels on the schematic, with its devices' capacitances alone")
+    lines.append(f"{'figure':16} {'predicted':>12} {'simulated':>12} {'difference':>11}  miss")
     for row in compared:
         lines.append(f"{row.figure:16} {figure_text(row.figure, row.predicted):>12} "
                      f"{figure_text(row.figure, row.simulated):>12} {difference_text(row):>11}  {row.miss or 'pass'}")

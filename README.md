@@ -32,15 +32,16 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3.11 or later, the 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment, runs `make sizing`, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
-| `make sizing` | sweeps every device of both kits at every corner into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`), sizes qsram9t again and fails unless the result equals the committed sizes file (`stile-sizer size --check`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`), compares the holds and the write and read figures at 0.8 V with ngspice for the committed cell and the ratio-held case (`stile-sizer verify`), measures σ(VT) and A_VT of every bin with the kit's mismatch (`stile-sizer pelgrom`), predicts the worst held levels of 40 mismatch samples of the committed cell beside a transistor Monte Carlo (`stile-sizer mismatch`) and runs `make mismatch`, printing each report; this is the main job |
+| `make sizing` | extracts qsram9t with `signoff extract`, sweeps every device of both kits at every corner into `build/tables` (`stile-sizer tables`), fits the subthreshold law to each table (`stile-sizer fit`), sizes qsram9t again and fails unless the result equals the committed sizes file (`stile-sizer size --check`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`), compares the holds and the write and read figures at 0.8 V with ngspice for the committed cell, its written level on the extracted cell, and for the ratio-held case (`stile-sizer verify`), measures σ(VT) and A_VT of every bin with the kit's mismatch (`stile-sizer pelgrom`), predicts the worst held levels of 40 mismatch samples of the committed cell beside a transistor Monte Carlo (`stile-sizer mismatch`) and runs `make mismatch`, printing each report; this is the main job |
 | `make mismatch` | holds the predicted worst QB of 40 against a 40-sample transistor Monte Carlo for the case `tests/cases/qsram9t_mismatch.sizes.json`, and fails unless it lies within 40 mV with the samples spanning more than 80 mV |
 | `make reference-line` | extracts qsram9t and sense_amp with `signoff extract` and compares REF's capacitance with RBL's of a 16-cell column at every corner of the limits (`stile-sizer reference-line`), failing beyond 10%, and the offset bench's column capacitance with the extracted RBL of 15 cells, failing beyond 5% |
+| `make drawn` | extracts qsram9t and writes the wiring and diffusion capacitances that the sizer adds to each node, `cells/sky130/qsram9t.drawn.json` (`stile-sizer drawn`); it is run by hand after a resizing and committed |
 | `make check-layout` | holds that a closed substrate tap ring encloses the sense amplifier's input pair and its dummies in `build/gds/sense_amp.gds` (`stile-sizer check-layout GDS`) |
 | `make check` | runs pytest with one worker per core (`CORES`, by default what `nproc` gives), then `make sizing`, `make reference-line`, the build, `stile-sizer check-layout` and sign-off; this is the test command of CI |
 
 Only a last line of `SIGNOFF PASS` from `signoff` means that the design is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`, which is printed by CI.
 
-Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-off report to `build/signoff/qsram/report.json`. A device table is rerun only when its deck or a file of the kit's models has changed. Its file, `build/tables/KIT/DEVICE/PROCESS_TEMP.npz`, holds the key of both, and the fit is written beside it as `PROCESS_TEMP.fit.json`. The terminal capacitances of the write transient, measured at the cycle's corner and supply, are written beside them as `PROCESS_TEMP_VDDV.caps.json`. The Pelgrom coefficients of a kit are written to `build/tables/KIT/pelgrom.json` and are also rerun only when their decks or the kit's models change. `stile-sizer size --kit sky130` writes `cells/sky130/qsram9t.sizes.json`, which is committed with the netlists and layout that it changes.
+Netlists are written to `build/netlists`, layouts to `build/gds`, and the sign-off report to `build/signoff/qsram/report.json`. A device table is rerun only when its deck or a file of the kit's models has changed. Its file, `build/tables/KIT/DEVICE/PROCESS_TEMP.npz`, holds the key of both, and the fit is written beside it as `PROCESS_TEMP.fit.json`. The terminal capacitances of the write transient, measured at the cycle's corner and supply, are written beside them as `PROCESS_TEMP_VDDV.caps.json`. The Pelgrom coefficients of a kit are written to `build/tables/KIT/pelgrom.json` and are also rerun only when their decks or the kit's models change. `stile-sizer size --kit sky130` writes `cells/sky130/qsram9t.sizes.json`, which is committed with the netlists and layout that it changes. The sizer reads the drawn cell's wiring and diffusions from the committed view `cells/sky130/qsram9t.drawn.json`, not from the extraction of the day, so that `size --check` depends on committed files alone.
 
 ## Layout of the repository
 
