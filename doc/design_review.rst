@@ -1,9 +1,9 @@
 Design review
 =============
 
-This table follows each finding of the design review of the architecture (R1 to R11), of the second review of the plan (S1 to S5), of the review of the sizing and read path (T1 to T9), of the review of the read path and periphery (U1 to U5) and of the review of the amplifier's robustness (V1 to V5) to the test or sign-off run that covers it, or to the part that is not built yet. Such a part has its row in ``signoff/pending``.
+This table follows each finding of the design review of the architecture (R1 to R11), of the second review of the plan (S1 to S5), of the review of the sizing and read path (T1 to T9), of the review of the read path and periphery (U1 to U5), of the review of the amplifier's robustness (V1 to V5) and of the review of the array's pattern (X1 to X5) to the test or sign-off run that covers it, or to the part that is not built yet. Such a part has its row in ``signoff/pending``.
 
-The third review graded T1 to T9 itself, and the first graded R11 as lesser. The other grades, U1 to U5 and V1 to V5 among them, were assigned here from the failing case. A finding is serious where a row could pass, or a figure be wrong, without any check failing.
+The third review graded T1 to T9 itself, and the first graded R11 as lesser. The other grades, U1 to U5, V1 to V5 and X1 to X5 among them, were assigned here from the failing case. A finding is serious where a row could pass, or a figure be wrong, without any check failing.
 
 Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on commit 3d1c87a, on the extracted cells, unless a row names another run.
 
@@ -20,7 +20,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - Gated by QB, a p-channel M9 is diode-connected in hold '0', so the planted M4 swap cannot fail hold0_qb, and in hold '1' it conducts and cuts no leakage.
      - serious
      - M9 is gated by WWLB in the netlist template and the layout generator, so it is off in both hold states and on only while its row is written.
-     - The faults m4_lvt_layout (caught by lvs) and m4_lvt (caught by hold0_qb at 0.539 of VDD at sf, for the sized cell in the ``.ci/run`` of commit 0055a08). The study of the four forms of M9 is not built.
+     - The faults m4_lvt_layout (caught by lvs) and m4_lvt_short, M4 on nfet_01v8_lvt at 0.15 um (caught by hold0_qb at 0.539 of VDD at sf in the ``.ci/run`` of commit bc343e2). The fault m4_lvt, the same device at the sized 0.25 um, keeps QB at 0.868 of VDD at sf there and is not caught; it is listed in ``signoff/pending`` as ``qsram:faults:m4_lvt``. The study of the four forms of M9 is not built.
    * - R2
      - The default gmin and abstol read a 29 fA device as 1.23 pA and pull hold1_ratio toward 1.
      - serious
@@ -125,7 +125,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A long M9 may leave the written high node part-way when the write pulse ends.
      - lesser
      - The optimiser holds the level reached by the end of the write pulse at ss and 0.8 V, and verification compares it with ngspice.
-     - The constraint written_level of ``stile-sizer size`` (``tests/test_size.py`` for its limit and its worse write), and the written-level rows of ``stile-sizer verify`` in ``make sizing``, within 50 mV, for the sized cell and for the ratio-held case, whose 4 um M9 leaves the node 19 to 32 mV below VDD at the end of the 20 ns pulse in ngspice (``.ci/run`` of commit 0055a08). ``test_a_long_header_charges_the_written_node_more_slowly`` in ``tests/test_cycle.py``.
+     - The constraint written_level of ``stile-sizer size`` (``tests/test_size.py`` for its limit and its worse write), and the written-level rows of ``stile-sizer verify`` in ``make sizing``, within 50 mV, for the sized cell and for the ratio-held case, whose 4 um M9 left the node 19 to 32 mV below VDD at the end of the 20 ns pulse in ngspice (``.ci/run`` of commit 0055a08). The sized cell's written level is held on its extracted cell, as in X1. ``test_a_long_header_charges_the_written_node_more_slowly`` in ``tests/test_cycle.py``.
    * - T7
      - A search sized for 18 mV cannot bracket the half-width fault, so the fault would count as a crash.
      - lesser
@@ -191,3 +191,28 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - serious
      - The pair is arranged so that a mirror maps A onto B, or both trunks are padded to equal length, and DRBL and DREF are held within 2% of each other at every corner.
      - Not built. The pair is the one-column stack, and no check compares DRBL with DREF. Listed as ``amplifier:mirrored_latch``.
+   * - X1
+     - A write of '0' over a stored '1' in the extracted array at ss, 27 °C and 0.8 V with the 20 ns pulse leaves QB at about 0.82 of VDD when WWL falls, against the sizer's 799.3 mV, since the model and its verification saw only the schematic's capacitances.
+     - serious
+     - The written-level model and its verification take the extracted cell's capacitances, the optimiser is rerun with them, and the array write at ss is a row of the project's own at 0.9 of VDD.
+     - ``stile-sizer verify --extracted`` in ``make sizing``: the committed cell's written level predicted from its extraction, 0.7924 V, against 0.7971 V from ngspice on the extracted cell, at least 0.77 V, with the 30 ns pulse (``.ci/run`` of commit bc343e2). The sizer takes the drawn view ``cells/sky130/qsram9t.drawn.json``. ``tests/test_extracted.py`` for the reader, the diffusions and the written level with twice the capacitance on QB. The array row is not built, with qsram8x8, listed as ``qsram8x8:block``.
+   * - X2
+     - At ss a check of reads alone accepted a 20 ns maximum step that overstated the read margin by up to 17 mV, with every read right.
+     - serious
+     - A step or solver setting is accepted only against a 50 ps reference on a schedule with both overwrites and a read of each at ss, within 2 mV on the written level, 1 mV on RBL less REF and 1 ns on the decision time.
+     - Not built, with the pattern bench, listed as ``qsram:spec:pattern_errors``.
+   * - X3
+     - The 50 ns cycle does not serve at ss, and a valid ss cycle at an accurate step costs about 20 core-minutes for three corners against a line of 14.
+     - lesser
+     - The column and pattern line is 25 core-minutes from a measured run at the ss cycle and the validated step, and a run that reaches a wrong read stops.
+     - Not built, with the column and the pattern, listed as ``read_column16:block`` and ``qsram8x8:block``.
+   * - X4
+     - Parasitics of "c" for the tiled array would also drop the resistances of the cells and amplifiers on which the offset was balanced.
+     - lesser
+     - The lever is dropped.
+     - Every cell of ``signoff/qsram.toml`` is extracted with "rc". No "c" setting is used.
+   * - X5
+     - A pattern of 128 reads that overwrites each bit once meets the coverage row and writes '0' over '1' on only 32 bits.
+     - serious
+     - The pattern writes the inverse data once before its first pass, prints its counts by data value and by fresh and settled read, and a row of the project's own holds bits_checked to 256 with 64 of each kind.
+     - Not built, with the pattern bench, listed as ``qsram:spec:pattern_coverage``.

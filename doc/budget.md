@@ -138,6 +138,10 @@ A trial of the optimiser solves every corner, state and bias of the holds in one
 
 The optimiser's line fell from 10.88 core-minutes and wall minutes for 150 trials, in the `.ci/run` of commit 59ea412, to 1.06 for 400 on 8 cores and 1.07 on 2. Its trials still run one after another, so its wall time is its core time on any number of cores, within the 1.5 wall minutes that a serial stage may take. The stages of the budget's line for the optimiser checks, verify, the Pelgrom coefficients and the mismatch of both kits, which SKY130 alone fills so far, took 6.31 core-minutes on 8 cores against a line of 10. On 2 cores the whole script ended in 20.54 minutes, where that of commit 77bf57d took 37.21.
 
+## Written level on the extracted cell
+
+`make sizing` now extracts qsram9t before its stages, and verify writes the committed cell through the 30 ns pulse on its extracted netlist. In the `.ci/run` of commit bc343e2, on 8 cores, the extraction took 0.03 core-minutes, `stile-sizer size --check` 1.22, the sized cell's verify 1.06 and the whole signoff run, with nine faults, 18.79. The whole script took 40.32 core-minutes and 11.15 wall minutes. The optimiser's 1.22 wall minutes leave 0.28 of the 1.5 that a serial stage may take. That commit was not run on 2 cores.
+
 ## Against the budget
 
 The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the run of commit 0055a08, and the planted faults again in the work tree holding the files of commit 59ea412. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.

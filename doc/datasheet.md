@@ -18,19 +18,19 @@ qsram9t is a 9T quasi-static RAM cell on SKY130. Its cross-coupled pair is fed f
 
 ### Sizes
 
-The sizes were chosen by `stile-sizer size --kit sky130`, trial 324 of 400 with seed 9, and are committed in `cells/sky130/qsram9t.sizes.json`.
+The sizes were chosen by `stile-sizer size --kit sky130`, trial 319 of 400 with seed 9, and are committed in `cells/sky130/qsram9t.sizes.json`. The sizer's written level took the wiring and diffusion capacitances of the drawn view `cells/sky130/qsram9t.drawn.json`.
 
 | device | role | model | W (um) | L (um) |
 |---|---|---|---|---|
 | M1 | Q pull-down | nfet_01v8 | 0.42 | 0.18 |
-| M2 | Q access | nfet_01v8 | 0.55 | 0.15 |
-| M3 | Q pull-up | pfet_01v8 | 0.42 | 0.18 |
-| M4 | QB pull-down | nfet_01v8 | 0.42 | 0.15 |
+| M2 | Q access | nfet_01v8 | 0.55 | 0.18 |
+| M3 | Q pull-up | pfet_01v8 | 0.42 | 0.25 |
+| M4 | QB pull-down | nfet_01v8 | 0.42 | 0.25 |
 | M5 | QB access | nfet_01v8 | 0.42 | 0.18 |
 | M6 | QB pull-up | pfet_01v8 | 0.42 | 0.25 |
 | M7 | read buffer | nfet_01v8_lvt | 0.42 | 0.18 |
 | M8 | read access | nfet_01v8 | 0.42 | 0.18 |
-| M9 | supply header | pfet_01v8_lvt | 0.55 | 0.35 |
+| M9 | supply header | pfet_01v8_lvt | 0.42 | 0.35 |
 
 ### Write cycle at 0.8 V
 
@@ -39,31 +39,31 @@ The array's write and read at 0.8 V are checked at ss and 27 °C. The write puls
 | parameter | value |
 |---|---|
 | supply | 0.8 V |
-| write pulse, WWL at VDD between its edges | 20 ns |
+| write pulse, WWL at VDD between its edges | 30 ns |
 | rise and fall of WWL, WWLB and the written bitline | 0.1 ns, WWL and WWLB switching together |
 | written bitline | falls with WWL, returns to VDD once WWL is low |
-| written level | taken when WWL begins to fall |
+| written level | the written high node's level when WWL begins to fall, on the extracted cell |
 
 ### Figures
 
-Hold levels, leakage and area are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 5129342, on the extracted cells. The hold levels are fractions of VDD and the worst over the six corners. The write and read figures are from `stile-sizer verify` in the same run, at ss, 27 °C and 0.8 V, with ngspice on the schematic. The predicted median worst of 40 is from `stile-sizer mismatch` in the same run, whose 40-sample transistor Monte Carlo of the schematic gave 0.9994 and 0.9999.
+Hold levels, leakage and area are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit bc343e2, on the extracted cells. The hold levels are fractions of VDD and the worst over the six corners. The write and read figures are from `stile-sizer verify` in the same run, at ss, 27 °C and 0.8 V, with ngspice on the schematic, and the written level with ngspice on the extracted cell. The predicted median worst of 40 is from `stile-sizer mismatch` in the same run, whose 40-sample transistor Monte Carlo of the schematic gave 0.9998 and 0.9999.
 
 | figure | value | limit |
 |---|---|---|
-| hold-'0' QB, bitlines high / WBLB low | 0.985 / 0.983 at sf | at least 0.65 |
-| hold-'1' Q, bitlines high / WBL low | 0.998 / 0.979 at sf | at least 0.65 |
+| hold-'0' QB, bitlines high / WBLB low | 0.941 / 0.937 at sf | at least 0.65 |
+| hold-'1' Q, bitlines high / WBL low | 0.998 / 0.951 at sf | at least 0.65 |
 | hold-'0' QB and hold-'1' Q, worst of 40 mismatch samples at tt | 0.999 / 1.000 | at least 0.65 |
-| hold-'0' QB and hold-'1' Q, median worst of 40 predicted by `stile-sizer mismatch` at tt | 0.9993 / 0.9999 | none |
-| hold1_ratio, hold-'1' leakage over sram8t, tt / ff_hot | 0.0162 / 0.0183 | at most 0.5, stretch 0.2 |
-| hold1_ratio at sf and 85 °C | 0.163 | at most 0.5, the project's own row |
-| hold1_ratio_same_size, over sram8t_same, tt / ff_hot | 1.168 / 1.000 | none |
-| hold-'1' leakage at tt / ff_hot | 0.120 pA / 33.1 pA | none |
-| area | 14.683 um², 1.326 of sram8t | goal at most 1.35 |
-| write margin, the worse write | 0.169 V, writing '1' | the sizer's own, at least 0.1 VDD |
+| hold-'0' QB and hold-'1' Q, median worst of 40 predicted by `stile-sizer mismatch` at tt | 0.9998 / 0.9999 | none |
+| hold1_ratio, hold-'1' leakage over sram8t, tt / ff_hot | 0.0123 / 0.0183 | at most 0.5, stretch 0.2 |
+| hold1_ratio at sf and 85 °C | 0.164 | at most 0.5, the project's own row |
+| hold1_ratio_same_size, over sram8t_same, tt / ff_hot | 0.890 / 0.999 | none |
+| hold-'1' leakage at tt / ff_hot | 0.091 pA / 33.1 pA | none |
+| area | 14.617 um², 1.320 of sram8t | goal at most 1.35 |
+| write margin, the worse write | 0.178 V, writing '1' | the sizer's own, at least 0.1 VDD |
 | read current, RBL and RWL at VDD, holding '0' | 1.10 uA | the sizer's own, at least 0.5 of sram8t's |
-| written level at the end of the pulse, the worse write | 0.800 V, writing '0' | the sizer's own, at least 0.9 VDD |
+| written level on the extracted cell, the worse write | 0.797 V, writing '0' | the sizer's own, at least 0.9 VDD |
 
-hold1_ratio compares the cell with the fixed minimum 8T reference, and hold1_ratio_same_size with an 8T cell that has the 9T cell's own M1 to M8. The first shows the cut of the sizes and the header together, the second the header's share alone. With the header of 0.55 by 0.35 um that the optimiser chose, the header cuts nothing: the cell leaks 1.17 times as much as sram8t_same at tt and as much at ff_hot.
+hold1_ratio compares the cell with the fixed minimum 8T reference, and hold1_ratio_same_size with an 8T cell that has the 9T cell's own M1 to M8. The first shows the cut of the sizes and the header together, the second the header's share alone. With the header of 0.42 by 0.35 um that the optimiser chose, the header cuts 11% of the same-size cell's leakage at tt and nothing at ff_hot, where the cell leaks 0.89 and 0.999 times as much as sram8t_same.
 
 ## sram8t
 
@@ -71,7 +71,7 @@ sram8t is the conventional 8T reference, the same circuit without M9, with M3 an
 
 ## sram8t_same
 
-sram8t_same is the 8T circuit with M1 to M8 at the sizes of qsram9t, which it reads from qsram9t's sizes file, drawn by the same generator. It serves only as the reference of hold1_ratio_same_size. Its area is 12.032 um².
+sram8t_same is the 8T circuit with M1 to M8 at the sizes of qsram9t, which it reads from qsram9t's sizes file, drawn by the same generator. It serves only as the reference of hold1_ratio_same_size. Its area is 12.228 um², in the run of commit bc343e2.
 
 ## sense_amp
 
@@ -124,33 +124,33 @@ The buffers' first inverters are 1 um wide because at 0.42 um the vth0 mismatch 
 
 ### Reference line
 
-REF's capacitance is compared with that of the RBL of a 16-cell column by `make reference-line`, at VREF and at the corners of the specification, with every cell storing '0' and M8 off. The column is 16 extracted qsram9t cells, a pfet_01v8 of 1 by 0.15 um standing for the column's precharge device, and the extracted amplifier's own RBL input. The figures are from the `.ci/run` of commit 5129342.
+REF's capacitance is compared with that of the RBL of a 16-cell column by `make reference-line`, at VREF and at the corners of the specification, with every cell storing '0' and M8 off. The column is 16 extracted qsram9t cells, a pfet_01v8 of 1 by 0.15 um standing for the column's precharge device, and the extracted amplifier's own RBL input. The figures are from the `.ci/run` of commit bc343e2.
 
 | corner | RBL of the column, fF | REF, fF | REF / RBL |
 |---|---|---|---|
-| tt | 29.69 | 28.87 | 0.973 |
-| ss | 29.84 | 28.61 | 0.959 |
-| ff | 29.56 | 29.20 | 0.988 |
-| sf | 29.08 | 29.05 | 0.999 |
-| fs | 30.26 | 28.73 | 0.949 |
-| ff_hot | 30.31 | 29.96 | 0.988 |
+| tt | 29.48 | 28.87 | 0.979 |
+| ss | 29.63 | 28.61 | 0.966 |
+| ff | 29.35 | 29.20 | 0.995 |
+| sf | 28.87 | 29.05 | 1.006 |
+| fs | 30.05 | 28.73 | 0.956 |
+| ff_hot | 30.10 | 29.96 | 0.995 |
 
-One extracted cell adds 0.952 fF to RBL at tt, so the other 15 cells of the column are 14.28 fF, which the offset bench puts on RBL as 14.3 fF.
+One extracted cell adds 0.939 fF to RBL at tt, so the other 15 cells of the column are 14.09 fF, against the 14.3 fF that the offset bench puts on RBL, which was matched to the cell of trial 324.
 
 ### Offset
 
 The offset is REF less RBL at the gates of the pair at the instant SAE rises, at the level of REF's precharge where the decision flips. RBL is precharged, discharged a little through the read stack of a qsram9t storing '0' and left static before SAE, so the kick of the pair after SAE enters the offset, and the feedthrough of the two precharge devices, which the column's margins carry, does not. The trim search brackets the flip from 32 mV either side of VREF, widens to VREF ± VDD/2 with the upper bound clipped at VDD where the flip lies outside, and halves the bracket to 0.5 mV, in 9 to 11 runs of the transient for each sample. A positive offset means that REF must stand above RBL for the latch to read '0'.
 
-The rows below are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 5129342, on the extracted amplifier, and the nominal and kick figures from runs of the same bench on the same commit as named.
+The first two rows are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit bc343e2, on the extracted amplifier. The nominal and kick figures are from runs of the same bench on commit 5129342, whose amplifier is the same and whose RBL held the read stack of the cell of trial 324, as named.
 
 | figure | value | limit |
 |---|---|---|
-| sense_offset, 40 samples at tt and 1.2 V | mean -0.35 mV, sigma 4.76 mV, mean ± 3 sigma from -14.63 to 13.93 mV | within ±18 mV |
-| sense_offset_sigma_slow, 40 samples at ss and 0.8 V | 5.65 mV | none, stretch |
+| sense_offset, 40 samples at tt and 1.2 V | mean -0.49 mV, sigma 4.84 mV, mean ± 3 sigma from -15.00 to 14.03 mV | within ±18 mV |
+| sense_offset_sigma_slow, 40 samples at ss and 0.8 V | 6.07 mV | none, stretch |
 | nominal offset at the six corners at 1.2 V, `signoff sim signoff/qsram.toml offset --samples 0` | -3.82 mV at fs to 3.80 mV at ff_hot, -0.42 mV at tt | none |
 | nominal offset at tt with REF released and with REF held at VREF through M20 during the read, the bench's parameter driven at 0 and 1, extracted | -0.42 mV and -53.89 mV | none |
 | the same on the schematic, with the bench's column set so that RBL matches the schematic's REF, `test_reference_line_cuts_the_kick_against_a_driven_vref` | 9.00 mV and -39.20 mV | none |
 | offset sigma at tt on the schematic, 16 samples, `test_offset_sigma_against_a_hand_calculation` | 4.01 mV, against 3.25 mV for the pair alone from the hand calculation | none |
 
-The difference between the two runs of the fourth row, 53.5 mV, is the kick that the reference line cancels. The planted fault pair_half_width, M1 at half width in the template and the generator, moved sense_offset to a mean of 14.6 mV and a band up to 32.71 mV in the same `.ci/run`.
+The difference between the two runs of the fourth row, 53.5 mV, is the kick that the reference line cancels. The planted fault pair_half_width, M1 at half width in the template and the generator, moved sense_offset to a band from -4.89 to 31.93 mV in the `.ci/run` of commit bc343e2.
 

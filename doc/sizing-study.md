@@ -157,52 +157,52 @@ Each message names the cell, corner, state, bias and start, and for a point outs
 
 A row passes when Q, QB and VV each lie within 30 mV of the prediction and the leakage within a factor of 1.5 either way. A state that one side loses and the other keeps is a miss, and a row that ngspice leaves undecided is a miss. The command fails when a row misses and the case is not listed in `signoff/pending` as `sizer:verify:NAME`, and also when a listed case no longer misses.
 
-The write and read figures of the section "Write and read at 0.8 V" pass when each write margin and written level lies within 50 mV of the prediction and the read current within 20%, and a miss is listed as for the holds.
+The write and read figures of the section "Write and read at 0.8 V" pass when each write margin and written level lies within 50 mV of the prediction and the read current within 20%, and a miss is listed as for the holds. With `--extracted NETLIST`, the written level is predicted with the wiring and diffusions of that netlist and simulated on it, and the node capacitances are printed. `make sizing` gives the committed cell's extraction so, and runs the ratio-held case, which has no layout, on its schematic.
 
-The tables below were printed by `make sizing` in a fresh clone with an empty HOME, those of the sized qsram9t in the `.ci/run` of commit 5129342 and those of the ratio-held case in the `.ci/run` of commit 0055a08. The ratio-held case is the same cell in both, and the run of 5129342 printed the same table, one written level differing by 0.01 mV. Levels are in volts, leakage in picoamperes.
+The tables below were printed by `make sizing` in a fresh clone with an empty HOME, those of the sized qsram9t and the write and read figures of the ratio-held case in the `.ci/run` of commit bc343e2, and the holds of the ratio-held case in the `.ci/run` of commit 0055a08, whose cell is the same. Levels are in volts, leakage in picoamperes.
 
 ### Sized qsram9t
 
 | corner | state | bias | predicted Q, QB, VV (V) | simulated Q, QB, VV (V) | state | leakage, predicted (pA) | leakage, simulated (pA) | largest node difference (mV) | leakage factor |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.125 | 1.125 | 0.01 (VV) | 1.000 |
-| tt | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.117 | 1.117 | 0.01 (VV) | 1.000 |
+| tt | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 0.4517 | 0.4516 | 0.00 (VV) | 1.000 |
+| tt | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 0.4437 | 0.4437 | 0.00 (VV) | 1.000 |
 | tt | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1592 | 0.1593 | 0.00 (VV) | 1.000 |
-| tt | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1966 | 0.1966 | 0.00 (Q) | 1.000 |
-| ss | '0' | high | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 0.213 | 0.213 | 0.02 (VV) | 1.000 |
-| ss | '0' | low | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 0.2032 | 0.2031 | 0.02 (VV) | 1.000 |
-| ss | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.09175 | 0.09182 | 0.01 (VV) | 1.001 |
-| ss | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1044 | 0.1045 | 0.01 (VV) | 1.001 |
-| ff | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 8.074 | 8.074 | 0.00 (QB) | 1.000 |
-| ff | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 8.09 | 8.09 | 0.00 (QB) | 1.000 |
-| ff | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.4913 | 0.4914 | 0.00 (VV) | 1.000 |
-| ff | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.698 | 0.698 | 0.00 (VV) | 1.000 |
-| sf | '0' | high | 0.000, 1.181, 1.181 | 0.000, 1.181, 1.181 | held/held | 1.082 | 1.081 | 0.35 (VV) | 1.000 |
-| sf | '0' | low | 0.000, 1.179, 1.179 | 0.000, 1.179, 1.179 | held/held | 1.118 | 1.118 | 0.39 (QB) | 1.000 |
-| sf | '1' | high | 1.197, 0.000, 1.197 | 1.197, 0.000, 1.197 | held/held | 0.2167 | 0.2167 | 0.01 (Q) | 1.000 |
-| sf | '1' | low | 1.174, 0.000, 1.174 | 1.174, 0.000, 1.174 | held/held | 0.7187 | 0.7183 | 0.50 (VV) | 1.001 |
-| fs | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 30.55 | 30.55 | 0.00 (VV) | 1.000 |
-| fs | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 30.54 | 30.54 | 0.00 (VV) | 1.000 |
+| tt | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.2822 | 0.2822 | 0.00 (VV) | 1.000 |
+| ss | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 0.2274 | 0.2274 | 0.02 (VV) | 1.000 |
+| ss | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 0.2176 | 0.2176 | 0.02 (VV) | 1.000 |
+| ss | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.09177 | 0.09178 | 0.01 (VV) | 1.000 |
+| ss | '1' | low | 1.200, 0.000, 1.200 | 1.199, 0.000, 1.199 | held/held | 0.1648 | 0.1648 | 0.02 (VV) | 1.000 |
+| ff | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.206 | 1.206 | 0.00 (VV) | 1.000 |
+| ff | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.222 | 1.222 | 0.00 (VV) | 1.000 |
+| ff | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.4913 | 0.4913 | 0.00 (VV) | 1.000 |
+| ff | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.7126 | 0.7125 | 0.00 (Q) | 1.000 |
+| sf | '0' | high | 0.000, 1.129, 1.129 | 0.000, 1.130, 1.130 | held/held | 2.458 | 2.458 | 0.70 (QB) | 1.000 |
+| sf | '0' | low | 0.000, 1.126, 1.126 | 0.000, 1.126, 1.126 | held/held | 2.491 | 2.49 | 0.47 (VV) | 1.000 |
+| sf | '1' | high | 1.197, 0.000, 1.197 | 1.197, 0.000, 1.197 | held/held | 0.2167 | 0.2165 | 0.00 (VV) | 1.001 |
+| sf | '1' | low | 1.141, 0.000, 1.141 | 1.142, 0.000, 1.142 | held/held | 1.23 | 1.231 | 0.84 (VV) | 1.000 |
+| fs | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.734 | 1.735 | 0.00 (VV) | 1.000 |
+| fs | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.725 | 1.725 | 0.00 (QB) | 1.000 |
 | fs | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.698 | 1.698 | 0.00 (VV) | 1.000 |
-| fs | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.693 | 1.693 | 0.00 (VV) | 1.000 |
-| ff_hot | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 326.4 | 326.4 | 0.01 (QB) | 1.000 |
-| ff_hot | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 327.4 | 327.4 | 0.01 (QB) | 1.000 |
+| fs | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.704 | 1.704 | 0.00 (VV) | 1.000 |
+| ff_hot | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 47.94 | 47.94 | 0.00 (QB) | 1.000 |
+| ff_hot | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 48.96 | 48.96 | 0.00 (QB) | 1.000 |
 | ff_hot | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 31.81 | 31.81 | 0.00 (Q) | 1.000 |
-| ff_hot | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 38.19 | 38.19 | 0.00 (Q) | 1.000 |
-| sf_hot | '0' | high | 0.000, 1.191, 1.191 | 0.000, 1.191, 1.191 | held/held | 29.13 | 29.13 | 0.00 (VV) | 1.000 |
-| sf_hot | '0' | low | 0.000, 1.190, 1.190 | 0.000, 1.190, 1.190 | held/held | 30.84 | 30.84 | 0.00 (VV) | 1.000 |
-| sf_hot | '1' | high | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 5.924 | 5.922 | 0.03 (VV) | 1.000 |
-| sf_hot | '1' | low | 1.191, 0.000, 1.191 | 1.191, 0.000, 1.191 | held/held | 18.83 | 18.83 | 0.00 (VV) | 1.000 |
+| ff_hot | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 38.23 | 38.22 | 0.00 (Q) | 1.000 |
+| sf_hot | '0' | high | 0.000, 1.182, 1.182 | 0.000, 1.182, 1.182 | held/held | 48.89 | 48.89 | 0.01 (VV) | 1.000 |
+| sf_hot | '0' | low | 0.000, 1.180, 1.180 | 0.000, 1.180, 1.180 | held/held | 50.59 | 50.59 | 0.00 (VV) | 1.000 |
+| sf_hot | '1' | high | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 5.922 | 5.92 | 0.04 (Q) | 1.000 |
+| sf_hot | '1' | low | 1.182, 0.000, 1.182 | 1.182, 0.000, 1.182 | held/held | 27.65 | 27.65 | 0.01 (VV) | 1.000 |
 
-The 28 rows of sram8t in the same run agree within 0.005 mV and 0.1% in leakage. The solver gives a hold-'1' leakage ratio of qsram9t to sram8t of 0.0213 at tt, 0.0176 at ff_hot and 0.137 at sf_hot on the schematic, against 0.0162, 0.0183 and 0.163 for the extracted cells in sign-off.
+The 28 rows of sram8t in the same run agree within 0.005 mV and 0.1% in leakage. The solver gives a hold-'1' leakage ratio of qsram9t to sram8t of 0.0213 at tt, 0.0176 at ff_hot and 0.137 at sf_hot on the schematic, against 0.0123, 0.0183 and 0.164 for the extracted cells in sign-off. The written levels below are those of the extracted cell.
 
 | figure | predicted | simulated | difference |
 |---|---|---|---|
-| write margin, write of '0' | 0.1759 V | 0.1706 V | +5.30 mV |
-| write margin, write of '1' | 0.1778 V | 0.1694 V | +8.45 mV |
-| read current | 1.086 uA | 1.097 uA | -1.01% |
-| written level, write of '0' | 0.7999 V | 0.8000 V | -0.11 mV |
-| written level, write of '1' | 0.8000 V | 0.8000 V | -0.00 mV |
+| write margin, write of '0' | 0.2050 V | 0.1987 V | +6.26 mV |
+| write margin, write of '1' | 0.1891 V | 0.1781 V | +10.99 mV |
+| read current | 1.087 uA | 1.098 uA | -1.00% |
+| written level, write of '0' | 0.7924 V | 0.7971 V | -4.64 mV |
+| written level, write of '1' | 0.7990 V | 0.7996 V | -0.53 mV |
 
 ### Ratio-held case
 
@@ -239,15 +239,15 @@ The case `tests/cases/qsram9t_ratio_held.sizes.json` has a 0.42 by 4 um M9 and e
 | sf_hot | '1' | high | 0.039, 0.039, 0.151 | 0.039, 0.039, 0.151 | lost/lost | 17.28 | 17.29 |  |  |
 | sf_hot | '1' | low | 0.000, 0.068, 0.139 | 0.000, 0.068, 0.140 | lost/lost | 12.44 | 12.43 |  |  |
 
-Its hold-'1' leakage at tt is 0.591 pA predicted and simulated, 0.079 times that of sram8t. Its 4 um M9 charges the written node slowly, so it also tests the written-level prediction.
+Its hold-'1' leakage at tt is 0.591 pA predicted and simulated, 0.079 times that of sram8t. Its 4 um M9 charges the written node slowly, so it also tests the written-level prediction, here on the schematic with the 30 ns pulse.
 
 | figure | predicted | simulated | difference |
 |---|---|---|---|
 | write margin, write of '0' | 0.1370 V | 0.1308 V | +6.23 mV |
 | write margin, write of '1' | 0.1370 V | 0.1299 V | +7.09 mV |
 | read current | 6.568 nA | 6.656 nA | -1.33% |
-| written level, write of '0' | 0.7832 V | 0.7683 V | +14.93 mV |
-| written level, write of '1' | 0.7950 V | 0.7815 V | +13.49 mV |
+| written level, write of '0' | 0.7992 V | 0.7932 V | +6.02 mV |
+| written level, write of '1' | 0.7999 V | 0.7963 V | +3.53 mV |
 
 ### Speed
 
@@ -270,11 +270,33 @@ The array is written and read at 0.8 V, and its slowest corner there is ss at 27
 |---|---|---|---|
 | write margin | the highest level of the written bitline at which the cell flips, with WWL at VDD and WWLB at VSS, from the old state | the old state as a DC root at every 10 mV level of the bitline, all levels in one batch from the root at VDD, the first level where it is lost solved again from the root of the level above and the sweep carried on from there while it holds, then six halvings of the step at which it is lost | the bitline ramped from VDD to VSS over 10 us, taken where Q crosses QB |
 | read current | the current drawn from RBL at VDD with RWL at VDD, by a cell that holds '0' at its settled level under the hold bias | the root of hold '0' with RWL high, solved from the written state as a row of the hold solve is | an operating point from a node set of the state |
-| written level | the level of the written high node when WWL falls through half of VDD at the end of the write pulse, from the settled old state | backward-Euler steps with each node's capacitance, each step's Newton solve started from the last step's slope and stopped at a correction under 1 mV | a transient from the operating point of the old state |
+| written level | the level of the written high node when WWL begins to fall at the end of the write pulse, from the settled old state, on the extracted cell | backward-Euler steps with each node's capacitance, the devices' own from the tables and the wiring and diffusions of the drawn cell, each step's Newton solve started from the last step's slope and stopped at a correction under 1 mV | a transient of the extracted cell from the operating point of the old state, sampled at the same instant |
 
 During the pulse WWL and WWLB switch together with edges of 0.1 ns, and the written bitline falls with WWL and returns once WWL is low. The written high node is charged through M9 and its pull-up, and M9 turns off when the pulse ends, so a weak header leaves the node part-way.
 
-The written-level prediction needs the capacitance of Q, QB, VV and RN. `stile-sizer tables` measures the gate and drain capacitance of every tabled size at the cycle's corner and supply, each as the mean of six small-signal points with the gate at VSS, half of VDD and VDD and the drain at VSS and VDD. A node's capacitance is the sum over the terminals on it, the source taken equal to the drain. The overlap coupling between the word line and the storage nodes is left out.
+The written-level prediction needs the capacitance of Q, QB, VV and RN. `stile-sizer tables` measures the gate and drain capacitance of every tabled size at the cycle's corner and supply, each as the mean of six small-signal points with the gate at VSS, half of VDD and VDD and the drain at VSS and VDD. The devices' share of a node is the sum over the terminals on it, the source taken equal to the drain.
+
+The drawn cell adds its wiring and the drain and source diffusions, which the schematic's devices are not given. The netlist of `signoff extract` is read as one net for each group of pieces that wire resistors join, named by its one piece whose name holds no '__', and each capacitor between two nets counts in full on both. Each extracted device is matched to its instance by its model, its gate and the two nets of its channel, and must have the instance's sizes. Its diffusions are measured at the cycle's corner by the same six points, the device with its drawn areas and perimeters against the same device without them. For other sizes the sizer scales each diffusion by the device's W over the drawn W and keeps the wiring as drawn. The overlap coupling between the word lines and the storage nodes is left out.
+
+The committed cell's node capacitances, printed by `stile-sizer verify --extracted` in the `.ci/run` of commit bc343e2, are these.
+
+| node | devices, fF | drawn wiring and diffusions, fF | extracted, fF |
+|---|---|---|---|
+| Q | 1.791 | 1.545 | 3.336 |
+| QB | 2.045 | 1.723 | 3.768 |
+| VV | 0.634 | 0.905 | 1.539 |
+| RN | 0.456 | 0.285 | 0.741 |
+
+The drawn cell nearly doubles Q and QB and more than doubles VV. On the cell of trial 324, the one committed before, ngspice wrote QB of the extracted cell to 0.690 V with the 20 ns pulse, against 0.7999 V predicted from the devices alone and 0.670 V with the drawn capacitances, in a run outside CI with the model that commit bc343e2 holds. The committed cell was written through pulses of other lengths with the same deck as verification on its extracted netlist, and predicted with the same model, in runs made outside CI on commit bc343e2 by a script that the repository does not hold.
+
+| write pulse | predicted QB, write of '0' | ngspice QB, extracted cell | difference |
+|---|---|---|---|
+| 15 ns | 0.5171 V | 0.5511 V | -34.0 mV |
+| 20 ns | 0.6400 V | 0.6770 V | -37.0 mV |
+| 25 ns | 0.7482 V | 0.7721 V | -23.9 mV |
+| 30 ns | 0.7924 V | 0.7971 V | -4.6 mV |
+
+QB climbs at about 25 mV/ns in both, and the prediction trails ngspice by about 1.5 ns, so it lies low while the node climbs and meets ngspice once it settles. `tests/test_extracted.py` holds the reader to a hand sum of the capacitors of a small netlist, a drawn diffusion of 0.2 um² and 1.9 um to a hand estimate from the junction terms of nfet_01v8 at ss, and the written level with twice the devices' capacitance on QB to the time that a hand integral of QB's capacitance over its charging current gives from half of VDD to 0.9 VDD, within 20%, which also doubles.
 
 The written-level deck integrates with gear. With the trapezoidal rule it stops within its first picoseconds at the project's floors, with a timestep too small on the branch of a word-line source.
 
@@ -299,68 +321,83 @@ The corner sf_hot (sf, 85 °C, 1.2 V) is listed in `cells/sky130/corners.toml`, 
 
 ### Write pulse
 
-The write pulse was set from the written-level constraint. At ss and 0.8 V a pfet_01v8 of 0.42 by 0.15 um carries 0.46 uA with its gate at VSS and 0.5 V across it, so the written node is charged slowly, and a longer pull-up, which cuts the hold-'1' leakage, charges it more slowly still. With a 10 ns pulse, in runs made before sf_hot was added, the optimiser's best objective was 0.348 with seed 9 and 0.182 with seed 5, each with the area within 0.011 of its limit and the written level within 30 mV of its own. With 20 ns the same settings reached 0.026. The pulse is 20 ns.
+The write pulse was set from the written-level constraint. At ss and 0.8 V a pfet_01v8 of 0.42 by 0.15 um carries 0.46 uA with its gate at VSS and 0.5 V across it, so the written node is charged slowly, and a longer pull-up, which cuts the hold-'1' leakage, charges it more slowly still. With a 10 ns pulse and the devices' capacitances alone, in runs made before sf_hot was added, the optimiser's best objective was 0.348 with seed 9 and 0.182 with seed 5. With 20 ns the same settings reached 0.026, and the pulse was 20 ns.
+
+The drawn cell's capacitances move that trade. The study below was run with `stile-sizer size` on commit bc343e2 with the committed drawn view, the pulse set in the cycle design of the run alone, and a copy of the committed settings that changes the seed alone, outside CI by a script that the repository does not hold.
+
+| write pulse | seed | best objective | at | trials that meet every constraint | written level, of at least 0.77 V |
+|---|---|---|---|---|---|
+| 20 ns | 9 | 0.1762 | ff_hot | 6 | 0.7998 V |
+| 20 ns | 5 | 0.1760 | ff_hot | 5 | 0.7993 V |
+| 20 ns | 21 | 0.1759 | ff_hot | 48 | 0.7997 V |
+| 25 ns | 9 | 0.02364 | tt | 81 | 0.7717 V |
+| 25 ns | 21 | 0.02761 | tt | 21 | 0.7760 V |
+| 30 ns | 9 | 0.02135 | tt | 60 | 0.7933 V |
+
+Sizes that reach the written level with the 20 ns pulse exist, but the best cell of each seed there has the QB pull-up M6 at 0.42 by 0.18 um rather than 0.25 um, and its off-current in hold '1' takes the leakage ratio to about 0.176, eight times that of the cell at 30 ns and within 12% of the stretch row's 0.2. At 25 ns the best cells keep the leakage cut but leave the written level within 2 to 6 mV of its limit with margin. The pulse is therefore lengthened to 30 ns rather than the cell given up for the pulse, and the datasheet, the sizer and verification take it from `cells/sky130/cycle.toml`. The 8 by 8 pattern, which is not built, is to take the same value.
+
+### Drawn view
+
+The sizer reads the drawn cell's wiring and diffusions from `cells/sky130/qsram9t.drawn.json`, which `stile-sizer drawn` writes from the netlist of `signoff extract` and which is committed. Reading the extraction of the day does not converge. With the extraction of the layout of trial 373, the sizer chose trial 319, and with that of trial 319 it chose trial 373, five rounds in turn, since the drawn capacitances of the two layouts differ by up to 0.06 fF of wiring on a node and such a difference moves the written-level constraint of every trial and with it the sampler's path. The committed view is that of trial 373's layout, and with it the sizer chooses trial 319, the committed cell. The cell's own extraction then serves its verification: `make sizing` predicts its written level from the extraction of the committed layout and simulates it there. At the committed sizes the view adds 0.16 fF less than the cell's own extraction on Q, 0.03 fF less on QB and 0.04 fF more on VV, and its written level, 0.7933 V, lies 0.9 mV above the one from the cell's own extraction. The view is written again by `make drawn` after a resizing.
 
 ### Seeds
 
-With trials of 0.15 s on average the study runs 400 trials, enough that its result does not hang on the seed. Seed 9 is the committed one. Seeds 5 and 21 were run with `stile-sizer size --kit sky130 --settings FILE --out FILE` on commit 5129342, with a copy of the committed settings that changes the seed alone.
+With trials of about 0.18 s on average the study runs 400 trials, enough that its result does not hang on the seed. Seed 9 is the committed one. Seeds 5 and 21 were run with `stile-sizer size --kit sky130 --settings FILE --out FILE` on commit bc343e2, with a copy of the committed settings that changes the seed alone.
 
 | seed | best trial | objective at tt | trials that meet every constraint | best objective after 200 trials |
 |---|---|---|---|---|
-| 9 | 324 | 0.021346 | 57 | 0.02364 |
-| 5 | 349 | 0.021351 | 36 | 0.03095 |
-| 21 | 110 | 0.021347 | 53 | 0.02135 |
+| 9 | 319 | 0.02135 | 60 | 0.02364 |
+| 5 | 341 | 0.02135 | 68 | none feasible |
+| 21 | 388 | 0.02135 | 79 | 0.02135 |
 
-The three objectives lie within 0.03% of each other. All three cells share M1 at 0.42 by 0.18 um, M6 at 0.42 by 0.25 um, M8 at 0.42 by 0.18 um and an M9 0.35 um long, and differ in the access devices, the Q pull-up, M4, M7 and the width of M9. The constraints that come closest to their limits move with the seed.
+The three objectives are equal to the four digits printed. All three cells share M1 at 0.42 by 0.18 um, M5, M7 and M8 at 0.42 by 0.18 um, M6 at 0.42 by 0.25 um and an M9 0.35 um long, and differ in the access device M2, the Q pull-up M3, M4 and the width of M9. The constraints that come closest to their limits move with the seed.
 
 | seed | area, of sram8t (at most 1.35) | write margin (at least 0.13 V) | written level (at least 0.77 V) | hold-'1' leakage at sf_hot (at most 0.417) |
 |---|---|---|---|---|
-| 9 | 1.326 | 175.9 mV, write of '0' | 0.7999 V, write of '0' | 0.137 |
-| 5 | 1.330 | 160.8 mV, write of '0' | 0.7990 V, write of '0' | 0.138 |
-| 21 | 1.339 | 138.4 mV, write of '0' | 0.7927 V, write of '1' | 0.137 |
-
-With 150 trials, the count before the batched trial, seed 9 chose trial 105 with an objective of 0.02364, and after 200 trials seed 5 had found nothing under 0.03.
+| 9 | 1.320 | 189.1 mV, write of '1' | 0.7933 V, write of '0' | 0.137 |
+| 5 | 1.310 | 171.3 mV, write of '0' | 0.7915 V, write of '0' | 0.137 |
+| 21 | 1.339 | 134.1 mV, write of '0' | 0.7911 V, write of '0' | 0.137 |
 
 ### Result
 
-The committed sizes are trial 324 of 400 with seed 9. The sizes and the signed-off figures are in the datasheet. The predicted figures below were printed by `stile-sizer size --check` in the `.ci/run` of commit 5129342, which chose the same trial and wrote a file equal to the committed one.
+The committed sizes are trial 319 of 400 with seed 9. The sizes and the signed-off figures are in the datasheet. The predicted figures below were printed by `stile-sizer size --check` in the `.ci/run` of commit bc343e2, which chose the same trial and wrote a file equal to the committed one.
 
 | constraint | predicted | limit with margin | case |
 |---|---|---|---|
-| hold0 | 1.179 V | at least 0.81 V | sf, WBLB low |
-| hold1 | 1.174 V | at least 0.81 V | sf, WBL low |
+| hold0 | 1.126 V | at least 0.81 V | sf, WBLB low |
+| hold1 | 1.141 V | at least 0.81 V | sf, WBL low |
 | leakage | 0.137 | at most 0.417 | sf_hot |
-| area | 1.326 | at most 1.35 | |
-| write_margin | 0.176 V | at least 0.13 V | write of '0' |
+| area | 1.320 | at most 1.35 | |
+| write_margin | 0.189 V | at least 0.13 V | write of '1' |
 | read_current | 1.26 of sram8t | at least 0.625 | |
-| written_level | 0.800 V | at least 0.77 V | write of '0' |
+| written_level | 0.793 V | at least 0.77 V | write of '0' |
 
-The objective is 0.0213, at tt. The area and the written level come closest to their limits. The cell before it, trial 105 of 150, had an objective of 0.0236 and 0.354 of sram8t at sf_hot.
+The objective is 0.0213, at tt. The area comes closest to its limit, then the written level. The cell before it, trial 324, sized with the devices' capacitances alone and the 20 ns pulse, had the same objective to three digits, and its extracted cell reached only 0.690 V.
 
 ## Crossings
 
-The specification's ranges allow crossings that its corners leave out. The sized cell's hold, hold_one and leak benches were run once at four of them with `signoff sim signoff/qsram.toml hold hold_one leak --corner P --at ... --samples 0` on the extracted cells, outside CI, in a clone of commit 5129342 after its `.ci/run`. Levels are fractions of VDD.
+The specification's ranges allow crossings that its corners leave out. The sized cell's hold, hold_one and leak benches were run once at four of them with `signoff sim signoff/qsram.toml hold hold_one leak --corner P --at vdd=V --at temp=T --samples 0` on the extracted cells, outside CI, in a clone of commit bc343e2 after its `.ci/run`. Levels are fractions of VDD.
 
 | crossing | QB, hold '0', bitlines high / WBLB low | Q, hold '1', bitlines high / WBL low | hold1_ratio | hold1_ratio_same_size |
 |---|---|---|---|---|
-| ss, 27 °C, 0.8 V | 0.9994 / 0.9994 | 0.9999 / 0.9998 | not decided | not decided |
-| ff, 85 °C, 0.8 V | 0.9997 / 0.9997 | 1.0000 / 1.0000 | 0.0225 | 1.002 |
-| sf, 85 °C, 1.2 V | 0.9928 / 0.9918 | 0.9987 / 0.9921 | 0.163 | 0.998 |
-| fs, 85 °C, 1.2 V | 0.9997 / 0.9997 | 1.0000 / 1.0000 | 0.0256 | 0.999 |
+| ss, 27 °C, 0.8 V | 0.9997 / 0.9997 | 0.9999 / 0.9997 | no value | no value |
+| ff, 85 °C, 0.8 V | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 0.0225 | 1.000 |
+| sf, 85 °C, 1.2 V | 0.9846 / 0.9834 | 0.9984 / 0.9849 | 0.164 | 0.997 |
+| fs, 85 °C, 1.2 V | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 0.0256 | 1.000 |
 
-Every state holds, and hold1_ratio stays under 0.5 where it is decided. At ss, 27 °C and 0.8 V the leak bench withholds its figures: the currents of the 9T cell holding '1' sum to -0.055 pA, while the supply source's current is printed in steps of about 0.06 pA there, so the cell's femtoamperes are not resolved. The first sized cell, before sf_hot was a corner of the sizer, gave 0.524 at sf and 85 °C, which is why that crossing is now a corner of the sizer and a row of the project's own. The same runs also held the cell at 0.6 V at sf and 85 °C (QB at 0.992) and lost the written '0' at fs and 85 °C (QB at 0.0003), as the stretch row hold0_qb_low_supply does at fs and 27 °C.
+Every state holds, and hold1_ratio stays under 0.5 where it is measured. At ss, 27 °C and 0.8 V the leak bench gives no figure: ngspice stopped 5 ps into the run with a timestep too small on the bitline source of sram8t_same. On the cell of trial 324 the same bench ran there and withheld its figures, since the 9T cell's currents, summing to -0.055 pA, lay below the 0.06 pA steps in which the supply source's current is printed. The first sized cell, before sf_hot was a corner of the sizer, gave 0.524 at sf and 85 °C, which is why that crossing is now a corner of the sizer and a row of the project's own.
 
 ## Stretch rows
 
-The stretch rows of the cell were printed by `signoff run signoff/qsram.toml` in the `.ci/run` of commit 5129342, on the extracted cells.
+The stretch rows of the cell were printed by `signoff run signoff/qsram.toml` in the `.ci/run` of commit bc343e2, on the extracted cells.
 
 | row | limit | figure | state |
 |---|---|---|---|
-| hold1_leakage_stretch | at most 0.2 at tt and ff_hot | 0.0162 at tt, 0.0183 at ff_hot | met |
-| hold0_qb_low_supply | at least 0.65 at 0.6 V | 0.986 at sf, 0.9997 at ff_hot, 2.9e-5 at fs, no value at tt, ss and ff | unmet, in `signoff/pending` |
+| hold1_leakage_stretch | at most 0.2 at tt and ff_hot | 0.0123 at tt, 0.0183 at ff_hot | met |
+| hold0_qb_low_supply | at least 0.65 at 0.6 V | 0.99996 at tt, 0.99999 at ff, 0.932 at sf, 0.99994 at ff_hot, 1.6e-6 at fs, no value at ss | unmet, in `signoff/pending` |
 | read0_access | at most 2.0 | | not measured, the access bench is not built |
 
-At 0.6 V the write of a '0' fails at tt, ss, ff and fs. At tt, ss and ff the written run ends with QB near 0 V while the run started at 0.65 VDD holds QB near 0.6 V, so the hold bench decides no level. At fs both runs end with QB low. The sizer checks writes at 0.8 V only, and its write margin there is 0.169 V in ngspice.
+At 0.6 V the write of a '0' fails at ss and fs. At ss the written run ends with QB near 0 V while the run started at 0.65 VDD holds QB near 0.6 V, so the hold bench decides no level. At fs both runs end with QB low. The sizer checks writes at 0.8 V only, and its write margin there is 0.178 V in ngspice.
 
 ## Mismatch
 
@@ -443,16 +480,16 @@ The prediction is held against a transistor-level Monte Carlo at tt with seed 3.
 
 The acceptance runs on `tests/cases/qsram9t_mismatch.sizes.json`. In hold '0' QB follows VV, which is set by the off current of M9 into VV against that of M3 out of VV into Q, so QB moves by about 4 V for each volt of VT shift on M3 or M9. These sensitivities and the spreads of the candidate cases were found by solves outside CI, with each shift at 10 mV and with 2,000 draws of `stile-sizer mismatch`'s sampler. With every device at its minimum and M9 at 0.42 by 4 um, as in the ratio-held case of verification, σ(QB) was 118 mV. The case widens M3 and M6 to 3 by 0.15 um (σ(VT) 7.7 mV) and sets M9 at 1 by 1 um (9.0 mV), which leaves QB at 0.967 V with σ(QB) of 31 mV in the 10,000 draws of the table below. The other devices stay at 0.42 by 0.15 um.
 
-The figures below are from `make sizing` in the `.ci/run` of commit 5129342, which printed the rows of the ratio case exactly as the `.ci/run` of commit 59ea412 had. Levels are in V at 1.2 V.
+The rows of the committed cell are from `make sizing` in the `.ci/run` of commit bc343e2, and those of the ratio case from the `.ci/run` of commit 5129342, which printed them exactly as the `.ci/run` of commit 59ea412 had. Levels are in V at 1.2 V.
 
 | cell | state | predicted σ, mV | predicted median worst of 40 | transistor worst of 40 | solver worst on the transistor shifts | span, mV | largest paired difference, mV | chance of a sampling failure | result |
 |---|---|---|---|---|---|---|---|---|---|
-| qsram9t, committed | '0', QB | 0.20 | 1.1992 | 1.1993 | 1.1992 | 0.7 | 0.04 | 0 | printed, undecided by the span |
-| qsram9t, committed | '1', Q | 0.02 | 1.1999 | 1.1999 | 1.1999 | 0.07 | 0.00 | 0 | printed, undecided by the span |
+| qsram9t, committed | '0', QB | 0.06 | 1.1998 | 1.1997 | 1.1997 | 0.3 | 0.01 | 0 | printed, undecided by the span |
+| qsram9t, committed | '1', Q | 0.02 | 1.1999 | 1.1999 | 1.1999 | 0.06 | 0.00 | 0 | printed, undecided by the span |
 | ratio case | '0', QB | 31.33 | 0.9000 | 0.9034 | 0.9000 | 150.5 | 4.55 | 0.016 | passed, 3.4 mV apart |
 | ratio case | '1', Q | 31.19 | 0.9009 | 0.8965 | 0.8931 | 149.4 | 4.29 | 0.028 | printed, 4.4 mV apart |
 
-The ratio case passes on hold '0' with its transistor worst 3.4 mV from the prediction, and its hold '1' lies 4.4 mV from its own. The sized cell holds both levels at the rail, so its 40 samples span 0.7 mV and 0.07 mV and its acceptance would be undecided. It is printed, not judged. The paired differences stay under 5 mV, which shows the error of the model to be small against the sampling spread that the 40 mV window allows for.
+The ratio case passes on hold '0' with its transistor worst 3.4 mV from the prediction, and its hold '1' lies 4.4 mV from its own. The sized cell holds both levels at the rail, so its 40 samples span 0.3 mV and 0.06 mV and its acceptance would be undecided. It is printed, not judged. The paired differences stay under 5 mV, which shows the error of the model to be small against the sampling spread that the 40 mV window allows for.
 
 The shift given to the solver is delvto itself. `test_delvto_shift_is_the_constant_current_shift_of_either_channel` in `tests/test_mismatch.py` holds the shift in gate voltage at 100 nA per square within 10% of it for nfet_01v8 and pfet_01v8 at 0.42 by 0.15 um. In a run of the same deck outside CI, with four instances of each and seed 4, the ratio was 1.02 for nfet_01v8 and 0.93 for pfet_01v8, at 100, 10 and 1 nA per square alike.
 
