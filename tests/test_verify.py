@@ -451,6 +451,19 @@ def test_a_used_cycle_folder_fails(tmp_path):
         verify.simulate_cycle(SKY130, runs=tmp_path)
 
 
+def test_a_missing_extracted_netlist_fails(tmp_path):
+    with pytest.raises(verify.VerifyError, match="no extracted netlist"):
+        verify.simulate_cycle(SKY130, runs=tmp_path, extracted=tmp_path / "none.spice")
+
+
+def test_the_cycle_report_names_the_netlist_of_the_written_level():
+    found = verify.cycle_figures(cycle_logs(), "qsram9t")
+    compared = verify.compare_cycle(found, found)
+    assert "written levels on the extracted cell x.spice" in verify.cycle_report(compared, "case", DESIGN, found,
+                                                                                extracted="x.spice")
+    assert "written levels on the schematic" in verify.cycle_report(compared, "case", DESIGN, found)
+
+
 def test_the_cycle_report_lists_every_figure():
     found = verify.cycle_figures(cycle_logs(), "qsram9t")
     compared = verify.compare_cycle(found | {"read_current": found["read_current"] * 1.3}, found)
