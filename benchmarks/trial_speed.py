@@ -4,7 +4,7 @@ import shutil
 import statistics
 import time
 
-from stile_sizer import ROOT, kits, netlists, size, sizes, spice, tables, verify
+from stile_sizer import ROOT, extracted, kits, netlists, size, sizes, spice, tables, verify
 
 RUNS = ROOT / "build" / "runs" / "benchmark_trial"
 
@@ -43,7 +43,7 @@ def main():
     os.sched_setaffinity(0, {core})
 
     # The sizer's setup solves the reference cell and reads the tables, which every trial then shares.
-    sizer = size.Sizer(kit, size.load_setting(kit), args.tables)
+    sizer = size.Sizer(kit, size.load_setting(kit), args.tables, extracted.load_view(kit))
     picked = picked_of(kit, args.sizes)
     sizer.evaluate(picked)
     trials = []

@@ -102,8 +102,8 @@ def corner(kit, chosen=None):
 
 
 def hold_bias(vdd, count):
-    fixed = {"vdd": vdd, "vss": 0.0, "wwl": 0.0, "wwlb": vdd, "rwl": 0.0, "rbl": vdd, "wbl": vdd, "wblb": vdd}
-    return {node: np.full(count, value) for node, value in fixed.items()}
+    """The fixed voltages of count rows held with both write bitlines at VDD."""
+    return solve.bias_voltages(vdd, [(solve.STATES[0], "high", "written")] * count)
 
 
 def old_state(unknown, vdd, write):

@@ -1,5 +1,4 @@
 import json
-import math
 import re
 import shutil
 from pathlib import Path
@@ -255,7 +254,7 @@ def layout(kit, path=NETLIST, sizes_file=None, runs=ROOT / "build" / "runs" / "e
         for name in names:
             item, swapped = pairs[name]
             entries += [(item.w, item.l), (item.w, item.l, geometry_text(item.geometry, swapped)),
-                      (item.w, item.l, geometry_text(item.geometry, not swapped))]
+                        (item.w, item.l, geometry_text(item.geometry, not swapped))]
         folder = Path(runs) / kind
         shutil.rmtree(folder, ignore_errors=True)
         drains = capacitance.measure(kit, kind, entries, place, folder)["drain"]
@@ -284,7 +283,7 @@ def view_text(kit, drawn, sizes_file=None, cell="qsram9t"):
 
 
 def femtofarads(value, where):
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+    if not cycle.finite(value):
         raise ExtractedError(f"{where} = {value!r} is not a number")
     return float(value) * 1e-15
 
