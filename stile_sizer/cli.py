@@ -2,8 +2,8 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import (ROOT, capacitance, cycle, extracted, fit, kits, mismatch, netlists, pelgrom, sense, size, sizes, solve,
-               spice, tables, verify)
+from . import (ROOT, capacitance, cycle, extracted, fit, kits, mismatch, netlists, pelgrom, selection, sense, size,
+               sizes, solve, spice, tables, verify)
 from .files import write_atomic
 
 
@@ -19,14 +19,18 @@ def build_layouts(args):
         print(f"wrote {path}")
 
 
+def selected(args):
+    return selection.sizes(args.kit, all_bins=args.all_bins, echo=lambda line: print(f"{args.command} {line}"))
+
+
 def build_tables(args):
     if args.tiny:
         generator = f"stile-sizer tables --kit {args.kit.name} --tiny"
         folder, only = args.out or tables.TINY, tables.tiny_sizes(args.kit)
         tables.build(args.kit, folder=folder, grid_name="tiny", only=only, jobs=args.jobs, generator=generator)
     else:
-        generator, folder, only = "stile-sizer tables", args.out or tables.TABLES, None
-        tables.build(args.kit, folder=folder, jobs=args.jobs)
+        generator, folder, only = "stile-sizer tables", args.out or tables.TABLES, selected(args)
+        tables.build(args.kit, folder=folder, only=only, jobs=args.jobs)
 
     # the node capacitances of the write transient, at the cycle's corner and supply
     if cycle.design_file(args.kit).is_file():
@@ -61,7 +65,7 @@ def verify_holds(args):
 
 
 def measure_pelgrom(args):
-    pelgrom.run(args.kit, folder=args.tables, jobs=args.jobs)
+    pelgrom.run(args.kit, folder=args.tables, jobs=args.jobs, sizes=selected(args))
 
 
 def predict_mismatch(args):
@@ -107,11 +111,12 @@ def check_layout(args):
 COMMANDS = {
     "netlists": (build_netlists, "render the cell netlists into build/netlists"),
     "layout": (build_layouts, "draw the cell layouts into build/gds"),
-    "tables": (build_tables, "sweep every device of the kit at every corner into build/tables"),
+    "tables": (build_tables, "sweep the sizes the sizer may choose and the cells use at every corner into "
+                             "build/tables"),
     "fit": (fit_tables, "fit the subthreshold law to every table and print the report"),
     "solve": (solve_holds, "solve the hold states of qsram9t and sram8t at every corner from the tables"),
     "verify": (verify_holds, "compare the solved hold states with ngspice transients at every corner"),
-    "pelgrom": (measure_pelgrom, "measure sigma(VT) of every bin with the kit's mismatch and derive A_VT"),
+    "pelgrom": (measure_pelgrom, "measure sigma(VT) of the tabled sizes with the kit's mismatch and derive A_VT"),
     "mismatch": (predict_mismatch, "predict the worst held levels of 40 mismatch samples and run the Monte Carlo"),
     "reference-line": (compare_lines, "compare REF's capacitance with the RBL of a 16-cell column at every corner"),
     "check-layout": (check_layout, "hold that a closed substrate tap ring encloses the sense amplifier's input pair"),
@@ -153,6 +158,10 @@ def main(argv=None):
             command.add_argument("--out", type=Path, default=None)
         if name in ("fit", "size", "pelgrom"):
             command.add_argument("--tables", type=Path, default=tables.TABLES)
+        if name in ("tables", "pelgrom"):
+            command.add_argument("--all-bins", action="store_true",
+                                 help="every bin of the kit, not only those the sizing settings allow and the "
+                                      "cells and cases use")
         if name == "size":
             command.add_argument("--settings", type=Path, default=None,
                                  help="the sizing settings, by default cells/KIT/qsram9t.sizing.toml")

@@ -130,21 +130,34 @@ def outside(coefficients, factor=FACTOR):
     return lines
 
 
-def run_device(kit, device, process, temp, vdd, runs, seed):
-    sizes = kit.table_sizes(device)
+def seed_of(kit, device):
+    return SEED + kit.devices.index(device)
+
+
+def run_device(kit, device, sizes, process, temp, vdd, runs):
     folder = Path(runs) / device
     shutil.rmtree(folder, ignore_errors=True)
-    spice.run(deck_body(kit, device, sizes, vdd), kit, process, temp, folder, mismatch=True, seed=seed)
+    spice.run(deck_body(kit, device, sizes, vdd), kit, process, temp, folder, mismatch=True,
+              seed=seed_of(kit, device))
     names, values = spice.read_raw(folder / "sweep.raw")
     return coefficients_of(kit, device, sizes, names, values)
 
 
-def key(kit):
+def key(kit, sizes):
+    """The key of the decks that measure sizes, {device: [(W, L)]}, with the kit's models."""
     at = corner(kit)
-    decks = [spice.deck(deck_body(kit, device, kit.table_sizes(device), at.vdd), kit, at.process,
-                        at.temp, mismatch=True, seed=SEED + index)
-             for index, device in enumerate(kit.devices)]
+    decks = [spice.deck(deck_body(kit, device, device_sizes, at.vdd), kit, at.process, at.temp, mismatch=True,
+                        seed=seed_of(kit, device))
+             for device, device_sizes in sizes.items()]
     return tables.key(kit, "\n".join(decks))
+
+
+def measured(coefficients):
+    """{device: [(W, L)]} of a list of coefficients, in the order they were measured."""
+    found = {}
+    for item in coefficients:
+        found.setdefault(item.device, []).append((item.w, item.l))
+    return found
 
 
 def save(kit, coefficients, path, digest):
@@ -156,15 +169,16 @@ def save(kit, coefficients, path, digest):
 
 
 def load(kit, folder=tables.TABLES, digest=None):
-    """{(device, w, l): Coefficient} of the kit, which must be keyed to the kit's models and decks as they are."""
+    """{(device, w, l): Coefficient} of the kit. The file's key must equal digest, or where digest is None, the
+    key of the decks of the sizes it holds with the kit's models as they are."""
     path = path_of(folder, kit)
     try:
         data = json.loads(path.read_text())
         if data["format"] != FORMAT or data["kit"] != kit.name:
             raise PelgromError(f"{path}: not a coefficient file of {kit.name} in format {FORMAT}")
-        if data["key"] != (digest or key(kit)):
-            raise PelgromError(f"{path}: made from other models or decks; run `stile-sizer pelgrom`")
         found = [Coefficient(**item) for item in data["coefficients"]]
+        if data["key"] != (digest or key(kit, measured(found))):
+            raise PelgromError(f"{path}: made from other models or decks; run `stile-sizer pelgrom`")
     except FileNotFoundError:
         raise PelgromError(f"{path}: no coefficients; `stile-sizer pelgrom --kit {kit.name}` writes them") from None
     except (json.JSONDecodeError, UnicodeDecodeError, KeyError, TypeError) as error:
@@ -181,21 +195,22 @@ def sigma(coefficients, device, w, l):
     raise PelgromError(f"no coefficient of {device} at W {w:g} L {l:g} um")
 
 
-def run(kit, folder=tables.TABLES, jobs=None, runs=RUNS, echo=print):
-    """Measure every bin of every device of the kit, or reuse the file where its key is current, print the
-    report and fail for a bin outside the factor."""
+def run(kit, folder=tables.TABLES, jobs=None, runs=RUNS, echo=print, sizes=None):
+    """Measure sizes, {device: [(W, L)]}, by default every bin of every device of the kit, or reuse the file
+    where its key is current, print the report and fail for a bin outside the factor."""
     at = corner(kit)
-    digest = key(kit)
+    sizes = sizes if sizes is not None else {device: kit.table_sizes(device) for device in kit.devices}
+    digest = key(kit, sizes)
     path = path_of(folder, kit)
     try:
         found, reused = list(load(kit, folder, digest).values()), True
         echo(f"pelgrom {kit.name}: reused {path}")
     except PelgromError:
         reused = False
-        workers = max(1, min(jobs or tables.cores(), len(kit.devices)))
+        workers = max(1, min(jobs or tables.cores(), len(sizes)))
         with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-            parts = list(pool.map(lambda pair: run_device(kit, pair[1], at.process, at.temp, at.vdd, runs,
-                                                          SEED + pair[0]), enumerate(kit.devices)))
+            parts = list(pool.map(lambda pair: run_device(kit, *pair, at.process, at.temp, at.vdd, runs),
+                                  sizes.items()))
         found = [item for part in parts for item in part]
         echo(f"pelgrom {kit.name}: {len(found)} bins of {INSTANCES} instances")
     for line in report(kit, found):

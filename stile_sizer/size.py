@@ -94,21 +94,30 @@ def number(path, name, value, kind):
     return kind(value)
 
 
-def choices(kit, setting, folder=tables.TABLES):
-    """{instance: [(W, L) the sizer may give it]}: the tabled bins of its device up to its largest W and L."""
+def allowed(kit, setting):
+    """{instance: (device, [(W, L)])}: the kit's table sizes of each instance's device up to its largest W and L."""
     instances, _ = solve.cell_devices(kit, CELL)
     if set(setting.largest) != set(instances):
         raise SizeError(f"{setting.path}: choices must name exactly {', '.join(sorted(instances))}")
-    place = tables.corners(kit)[0]
     found = {}
     for name, (*_, device, _, _) in sorted(instances.items()):
-        tabled = {(float(w), float(l)) for w, l in tables.find(kit, device, place.name, Path(folder)).sizes}
         widest, longest = setting.largest[name]
-        allowed = [size for size in kit.table_sizes(device) if size in tabled
-                   and size[0] <= widest + kits.TOLERANCE and size[1] <= longest + kits.TOLERANCE]
-        if not allowed:
+        found[name] = device, [size for size in kit.table_sizes(device)
+                               if size[0] <= widest + kits.TOLERANCE and size[1] <= longest + kits.TOLERANCE]
+    return found
+
+
+def choices(kit, setting, folder=tables.TABLES):
+    """{instance: [(W, L) the sizer may give it]}: the tabled bins of its device up to its largest W and L."""
+    place = tables.corners(kit)[0]
+    found = {}
+    for name, (device, sizes_allowed) in allowed(kit, setting).items():
+        tabled = {(float(w), float(l)) for w, l in tables.find(kit, device, place.name, Path(folder)).sizes}
+        kept = [size for size in sizes_allowed if size in tabled]
+        if not kept:
+            widest, longest = setting.largest[name]
             raise SizeError(f"{name} ({device}) has no tabled bin within W {widest:g} and L {longest:g} um")
-        found[name] = sorted(allowed)
+        found[name] = sorted(kept)
     return found
 
 

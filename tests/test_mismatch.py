@@ -1,4 +1,7 @@
+import json
 import math
+import re
+import shutil
 
 import numpy as np
 import pytest
@@ -241,3 +244,36 @@ def test_a_prediction_counts_its_set_aside_draws_in_its_chance():
     item = mismatch.Prediction("0", levels, 0, mismatch.median_worst(levels))
     wider = mismatch.Prediction("0", levels, 10, mismatch.median_worst(levels, 10))
     assert math.isfinite(item.chance_outside()) and wider.chance_outside() > item.chance_outside()
+
+
+def untabled_case(tmp_path):
+    """The ratio-held case with M9 at a bin of pfet_01v8_lvt that the tiny tables do not hold."""
+    data = json.loads(RATIO_HELD.read_text())
+    data["devices"]["M9"] = {"w": 1.0, "l": 1.0}
+    path = tmp_path / "qsram9t_untabled.sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def tiny_with_coefficients(tmp_path, extra):
+    """A copy of the tiny tables with coefficients of their sizes and of extra, keyed to their own decks."""
+    folder = tmp_path / "tables"
+    shutil.copytree(tables.TINY / "sky130", folder / "sky130")
+    measured = tables.tiny_sizes(SKY130)
+    for device, size in extra:
+        measured[device].append(size)
+    found = [pelgrom.Coefficient(device, w, l, pelgrom.INSTANCES, 0.01, 0.01 * math.sqrt(w * l),
+                                 0.01 * math.sqrt(w * l), 0.003)
+             for device, device_sizes in measured.items() for w, l in device_sizes]
+    pelgrom.save(SKY130, found, pelgrom.path_of(folder, SKY130), pelgrom.key(SKY130, pelgrom.measured(found)))
+    return folder
+
+
+@pytest.mark.parametrize("missing, extra", [("coefficient", []), ("table", [("pfet_01v8_lvt", (1.0, 1.0))])])
+def test_a_case_size_without_a_coefficient_or_table_fails_naming_the_size(tmp_path, capsys, missing, extra):
+    folder = tiny_with_coefficients(tmp_path, extra)
+    assert cli.main(["mismatch", "--kit", "sky130", "--sizes", str(untabled_case(tmp_path)),
+                     "--tables", str(folder)]) == 1
+    error = capsys.readouterr().err
+    assert error.startswith("stile-sizer mismatch: ")
+    assert re.search(r"pfet_01v8_lvt.* W 1( um)? L 1 um", error) and missing in error

@@ -1,9 +1,10 @@
 import shutil
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from stile_sizer import kits, tables
+from stile_sizer import ROOT, capacitance, cli, kits, pelgrom, selection, size, tables
 
 SKY130 = kits.kit("sky130")
 TINY = tables.TINY
@@ -157,3 +158,63 @@ def test_own_corners_follow_the_limits_and_may_not_reuse_a_name(tmp_path, monkey
     own.write_text('[[corner]]\nname = "sf_hot"\nprocess = "sf"\n')
     with pytest.raises(tables.TableError, match="cannot be read"):
         tables.corners(SKY130)
+
+
+def planned_sizes(tmp_path, only):
+    return {job.device: job.sizes for job in tables.plan(SKY130, tmp_path, only=only, corner_names=["tt"])}
+
+
+def test_the_bins_the_settings_allow_are_planned_and_others_only_with_every_bin(tmp_path):
+    chosen = planned_sizes(tmp_path, selection.sizes(SKY130, echo=lambda line: None))
+    assert (0.55, 0.5) in chosen["nfet_01v8"] and (0.55, 1.5) in chosen["pfet_01v8_lvt"]
+    assert (1.0, 0.15) not in chosen["nfet_01v8"] and (7.0, 8.0) not in chosen["nfet_01v8"]
+    every = planned_sizes(tmp_path, selection.sizes(SKY130, all_bins=True, echo=lambda line: None))
+    assert {(1.0, 0.15), (7.0, 8.0)} <= set(every["nfet_01v8"])
+    assert every == {device: SKY130.table_sizes(device) for device in SKY130.devices}
+
+
+def test_a_size_used_only_by_a_case_is_planned(tmp_path):
+    chosen = planned_sizes(tmp_path, selection.sizes(SKY130, echo=lambda line: None))
+    assert (3.0, 0.15) in chosen["pfet_01v8"]
+    assert {(0.42, 4.0), (1.0, 1.0)} <= set(chosen["pfet_01v8_lvt"])
+
+
+def test_every_case_that_the_makefile_or_the_tests_name_is_tabled():
+    texts = [(ROOT / "Makefile").read_text(), *(path.read_text() for path in (ROOT / "tests").glob("*.py"))]
+    named = {path for path in (ROOT / "tests" / "cases").glob("*.sizes.json")
+             if any(path.name in text for text in texts)}
+    assert named and named <= {Path(sizes_file) for _, sizes_file in selection.used(SKY130) if sizes_file}
+
+
+@pytest.mark.parametrize("name", ["sky130", "ihp-sg13g2"])
+def test_a_kit_without_settings_keeps_every_bin(tmp_path, name):
+    kit = kits.kit(name)
+    printed = []
+    settings = tmp_path / "none.toml" if name == "sky130" else None
+    assert selection.sizes(kit, settings, echo=printed.append) == selection.every_bin(kit)
+    assert len(printed) == 1 and "every bin" in printed[0]
+
+
+def test_garbled_settings_fail_rather_than_keep_every_bin(tmp_path):
+    path = tmp_path / "qsram9t.sizing.toml"
+    path.write_text(size.settings_file(SKY130).read_text().replace("M1 = {w = 0.55, l = 0.5}", "M1 = {w = 0.55"))
+    with pytest.raises(size.SizeError, match="not readable"):
+        selection.sizes(SKY130, path)
+    path.write_text(size.settings_file(SKY130).read_text().replace("M9 = {w = 0.55, l = 1.5}\n", ""))
+    with pytest.raises(size.SizeError, match="must name exactly"):
+        selection.sizes(SKY130, path)
+
+
+@pytest.mark.parametrize("flags, every", [([], False), (["--all-bins"], True)])
+def test_tables_and_pelgrom_take_the_selection_or_every_bin(tmp_path, monkeypatch, capsys, flags, every):
+    taken = {}
+    monkeypatch.setattr(tables, "build", lambda kit, **given: taken.setdefault("tables", given["only"]))
+    monkeypatch.setattr(capacitance, "build", lambda kit, place, folder, only, *rest, **given:
+                        taken.setdefault("capacitance", only))
+    monkeypatch.setattr(pelgrom, "run", lambda kit, **given: taken.setdefault("pelgrom", given["sizes"]))
+    assert cli.main(["tables", "--kit", "sky130", "--out", str(tmp_path), *flags]) == 0
+    assert cli.main(["pelgrom", "--kit", "sky130", "--tables", str(tmp_path), *flags]) == 0
+    expected = selection.sizes(SKY130, all_bins=every, echo=lambda line: None)
+    assert taken == {"tables": expected, "capacitance": expected, "pelgrom": expected}
+    printed = capsys.readouterr().out.splitlines()
+    assert [line.split(":")[0] for line in printed] == ["tables sky130", "pelgrom sky130"]

@@ -1,10 +1,11 @@
+import json
 import math
 import re
 
 import numpy as np
 import pytest
 
-from stile_sizer import benches, cycle, kits, solve, verify
+from stile_sizer import benches, cli, cycle, kits, solve, tables, verify
 
 SKY130 = kits.kit("sky130")
 TIME = np.array([0.0, *benches.CHECKPOINTS])
@@ -494,3 +495,21 @@ def test_hold_and_cycle_misses_are_named_together(tmp_path):
     compared = [row(3.0)._replace(miss="QB 40 mV apart")]
     assert verify.verdict(compared, "case", pending, cycle=cycle_rows(True))[1].startswith(
         "verify case: hold rows and cycle figures miss")
+
+
+def untabled_case(tmp_path):
+    """The ratio-held case with M9 at a bin of pfet_01v8_lvt that the tiny tables do not hold."""
+    data = json.loads((tables.ROOT / "tests" / "cases" / "qsram9t_ratio_held.sizes.json").read_text())
+    data["devices"]["M9"] = {"w": 1.0, "l": 1.0}
+    path = tmp_path / "qsram9t_untabled.sizes.json"
+    path.write_text(json.dumps(data))
+    return path
+
+
+def test_a_case_size_without_a_table_fails_naming_the_size(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr(verify, "RUNS", tmp_path / "runs")
+    argv = ["verify", "--kit", "sky130", "--sizes", str(untabled_case(tmp_path)), "--tables", str(tables.TINY),
+            "--jobs", "1"]
+    assert cli.main(argv) == 1
+    assert re.search(r"^stile-sizer verify: sky130 pfet_01v8_lvt \w+: W 1 um L 1 um is not a tabled size",
+                     capsys.readouterr().err)

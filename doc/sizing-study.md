@@ -63,7 +63,17 @@ The law holds best on the sizes that the cells use. On the minimum-width sizes o
 
 ## Device tables
 
-`stile-sizer tables --kit KIT` sweeps every device that the cells use, at every size the sizer may choose, at the six corners of the locked limits and, on SKY130, at the sizer's own corner sf_hot (sf, 85 °C, 1.2 V) of `cells/sky130/corners.toml`. On SKY130 these sizes are the model bins of the kit, each drawn at its least W and L, so that nfet_01v8 and pfet_01v8 have 48 sizes, nfet_01v8_lvt 40 and pfet_01v8_lvt 42. The SG13G2 models are not binned, so their valid range is tabled at W of 0.15, 0.3, 0.5, 1 and 3 um and L of 0.13, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um.
+`stile-sizer tables --kit KIT` sweeps the devices that the cells use at the six corners of the locked limits and, on SKY130, at the sizer's own corner sf_hot (sf, 85 °C, 1.2 V) of `cells/sky130/corners.toml`. On SKY130 the sizes are taken from the model bins of the kit, each drawn at its least W and L. nfet_01v8 and pfet_01v8 have 48 bins, nfet_01v8_lvt 40 and pfet_01v8_lvt 42. The SG13G2 models are not binned, so their valid range is represented by W of 0.15, 0.3, 0.5, 1 and 3 um and L of 0.13, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, and these 40 sizes stand for its bins below.
+
+By default the tables hold only the sizes below, as gathered by `stile_sizer/selection.py`.
+
+| source | sizes |
+|---|---|
+| `[choices]` of `cells/KIT/qsram9t.sizing.toml` | for each instance, the bins of its device whose W and L do not exceed the instance's largest, as the sizer filters them |
+| `cells/KIT/qsram9t.sizes.json` and `cells/KIT/sram8t.sizes.json` | the committed cells |
+| `qsram9t_ratio_held`, `qsram9t_65393ef`, `qsram9t_mismatch` and `qsram9t_sky130` in `tests/cases` | the cases of verification, the mismatch acceptance and the tests |
+
+A new case that is solved on the full tables is added to `USED` in `stile_sizer/selection.py`, since a size outside the tables stops `verify` and `mismatch` with a message that names the device, W and L. A kit without a sizing settings file has nothing that limits the sizer's choice, so every bin is swept and the command prints one line saying so. This holds for SG13G2, which has no cells yet. The flag `--all-bins` sweeps every bin of the kit. The node capacitances that the command measures at the cycle's corner take the same sizes.
 
 | axis | range | step |
 |---|---|---|
@@ -403,11 +413,11 @@ At 0.6 V the write of a '0' fails at ss and fs. At ss the written run ends with 
 
 ### Pelgrom coefficients
 
-`stile-sizer pelgrom --kit sky130` measures σ(VT) of every bin of the four devices. One deck for each device holds 100 instances of each of its bins at the bin's least W and L, loads the kit's tt_mm section at tt, 27 °C and 1.2 V with a fixed seed, and gives each instance a drain source of its own at a |Vds| of 0.1 V. The gate is swept from 0 to VDD in 20 mV steps, and the VT of an instance is the gate voltage at which it passes 100 nA per square, interpolated in log current. σ(VT) is the sample deviation of the 100 values and A_VT = σ(VT)·√(WL). The coefficients are written to `build/tables/sky130/pelgrom.json`, keyed like the tables by the decks and the kit's model files.
+`stile-sizer pelgrom --kit sky130` measures σ(VT) of the sizes that the tables hold, chosen as described under device tables, and of every bin of the four devices with `--all-bins`. One deck for each device holds 100 instances of each of its sizes, loads the kit's tt_mm section at tt, 27 °C and 1.2 V with a fixed seed, and gives each instance a drain source of its own at a |Vds| of 0.1 V. The gate is swept from 0 to VDD in 20 mV steps, and the VT of an instance is the gate voltage at which it passes 100 nA per square, interpolated in log current. σ(VT) is the sample deviation of the 100 values and A_VT = σ(VT)·√(WL). The coefficients are written to `build/tables/sky130/pelgrom.json`, keyed like the tables by the decks and the kit's model files. A changed selection changes the decks, so the coefficients are measured again. `stile-sizer mismatch` accepts a file whose key matches the decks of the sizes it holds, and a device size that it lacks stops the prediction with a message that names the size.
 
 Each A_VT is held within a factor of 1.5 of the kit's own term, the coefficient of the Gaussian draw in the delvto of the device's subcircuit at that W and L, which `Sky130.vt_sigma` reads from the model file. For nfet_01v8_lvt, pfet_01v8 and pfet_01v8_lvt the term is the vth0 mismatch slope of the global parameters over √(WL). For nfet_01v8 the kit multiplies the whole delvto, its mismatch part included, by a factor of W and L that reaches 4.15 at 0.42 by 0.15 um, so the slope of 3.356 mV·um alone would put 20 of its 48 bins outside the factor of 1.5, the worst at 4.7 times. The check therefore takes the whole term, and the slope is given beside it.
 
-The tables below are from `stile-sizer pelgrom` in the `.ci/run` of commit 59ea412. Each entry is the measured A_VT over the kit's term, both in mV·um. Every bin lies within the factor, the ratios running from 0.86 to 1.13 for nfet_01v8, 0.89 to 1.19 for nfet_01v8_lvt, 0.87 to 1.13 for pfet_01v8 and 0.76 to 1.07 for pfet_01v8_lvt. With 100 instances σ(VT) carries a sampling error of about 7%. pfet_01v8_lvt lies lower on average, at 0.89 against 0.98 to 1.00 for the other three, a bias beyond the sampling error of its 42 bins that this study leaves unexplained.
+The tables below are from `stile-sizer pelgrom` in the `.ci/run` of commit 59ea412, which measured every bin. Each entry is the measured A_VT over the kit's term, both in mV·um. Every bin lies within the factor, the ratios running from 0.86 to 1.13 for nfet_01v8, 0.89 to 1.19 for nfet_01v8_lvt, 0.87 to 1.13 for pfet_01v8 and 0.76 to 1.07 for pfet_01v8_lvt. With 100 instances σ(VT) carries a sampling error of about 7%. pfet_01v8_lvt lies lower on average, at 0.89 against 0.98 to 1.00 for the other three, a bias beyond the sampling error of its 42 bins that this study leaves unexplained.
 
 #### nfet_01v8
 
