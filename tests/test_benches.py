@@ -55,6 +55,12 @@ def test_settled_by_is_the_latest_move(tmp_path, order):
     assert settled_by == pytest.approx(1e-2)
 
 
+def test_settling_without_a_node_fails(tmp_path):
+    traces = benches.read_traces(write(tmp_path / "t.txt", {"v(a)": relaxing(1.2, 0.1)}))
+    with pytest.raises(BenchError, match="no node was named for the settling check"):
+        benches.settling(traces, [])
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(BenchError, match="no traces"):
         benches.read_traces(tmp_path / "absent.txt")
@@ -165,6 +171,15 @@ def test_started_low_begins_within_ten_millivolts(tmp_path, bench, sign):
     function(*hold_runs(tmp_path, bench, 0.9, begin=0.78 + sign * 0.009))
     with pytest.raises(BenchError, match="began the run started low"):
         function(*hold_runs(tmp_path, bench, 0.9, begin=0.78 + sign * 0.011))
+
+
+@pytest.mark.parametrize("begin", [0.0217, 0.0017])
+def test_started_low_begun_exactly_ten_millivolts_off_fails(begin):
+    # An 18 mV supply keeps both levels fine enough in binary that the difference comes out at 10 mV exactly.
+    started = {"v(vdd)": np.array([0.018]), "v(xzero.qb)": np.array([begin])}
+    assert abs(begin - benches.START_FRACTION * 0.018) * 1000 == benches.START_MV
+    with pytest.raises(BenchError, match="began the run started low"):
+        benches.check_start(started, "v(xzero.qb)")
 
 
 def test_started_low_run_that_was_written_fails(tmp_path):

@@ -128,3 +128,10 @@ def test_sigma_of_an_unmeasured_size_fails():
 def test_gate_room_holds_five_sigma_of_every_table_size():
     largest = max(SKY130.vt_sigma(device, w, l) for device in SKY130.devices for w, l in SKY130.table_sizes(device))
     assert 5 * largest < tables.GATE_ROOM
+
+
+def test_a_gate_sweep_with_a_repeated_point_fails():
+    names, values = sweep([0.0, 0.01])
+    values = np.insert(values, 10, values[10], axis=0)
+    with pytest.raises(pelgrom.PelgromError, match="the gate sweep does not rise"):
+        pelgrom.coefficients_of(SKY130, "nfet_01v8", [(0.42, 0.15)], names, values, instances=2)

@@ -3,6 +3,7 @@ import random
 import klayout.db as db
 import pytest
 
+from stile_sizer.layout import ring as ring_module
 from stile_sizer.layout.ring import RingError, check, report
 from stile_sizer.layout.rules_sky130 import LABELS, LAYERS
 
@@ -73,11 +74,11 @@ def pair(drawing, fingers=FINGERS, labels=("RBL", "REF"), ref_on_met2=False):
     return drawing
 
 
-def ring(drawing, hole=HOLE, gap=None, implant="psdm", well=False):
+def ring(drawing, hole=HOLE, gaps=(), implant="psdm", well=False):
     inner = db.Box(*hole)
     outer = inner.enlarged(WIDTH)
     tap = db.Region(outer) - db.Region(inner)
-    if gap:
+    for gap in gaps:
         tap -= db.Region(db.Box(*gap))
     drawing.region("tap", tap)
     drawing.region(implant, db.Region(outer.enlarged(125)) - db.Region(inner.enlarged(-125)))
@@ -100,8 +101,23 @@ def test_net_is_traced_from_a_met2_label(tmp_path):
 
 
 def test_ring_with_a_gap_is_open(tmp_path):
-    path = ring(pair(Drawing()), gap=(2600, 1400, 2900, 1600)).write(tmp_path / "sense_amp.gds")
+    path = ring(pair(Drawing()), gaps=[(2600, 1400, 2900, 1600)]).write(tmp_path / "sense_amp.gds")
     with pytest.raises(RingError, match=r"ring around the input pair is open at \(2\.600, 1\.400; 2\.900, 1\.600\)"):
+        check(path)
+
+
+def test_stepped_gap_narrower_than_the_grid_is_reported_whole(tmp_path):
+    # off grid, 3 nm wide over the inner half of the bar and 9 nm over the outer half
+    gaps = [(2600, 1400, 2750, 1403), (2750, 1400, 2900, 1409)]
+    path = ring(pair(Drawing()), gaps=gaps).write(tmp_path / "sense_amp.gds")
+    with pytest.raises(RingError, match=r"ring around the input pair is open at \(2\.600, 1\.400; 2\.900, 1\.409\)$"):
+        check(path)
+
+
+def test_closed_ring_beside_an_open_one_does_not_hide_the_gap(tmp_path):
+    drawing = ring(pair(Drawing()), gaps=[(2600, 1400, 2900, 1600)])
+    path = ring(drawing, hole=(3800, 1300, 4700, 2200)).write(tmp_path / "sense_amp.gds")
+    with pytest.raises(RingError, match=r"ring around the input pair is open at \(2\.600, 1\.400; 2\.900, 1\.600\)$"):
         check(path)
 
 
@@ -206,3 +222,38 @@ def test_pair_split_over_two_diffusions_fails(tmp_path):
     drawing.box("licon", 1965, 1415, 2135, 1585)
     with pytest.raises(RingError, match="no diffusion of sense_amp carries both an RBL and a REF gate"):
         check(ring(drawing).write(tmp_path / "sense_amp.gds"))
+
+
+class Endless:
+    """A met2 layer that shows one more shape each time it is searched."""
+
+    def __init__(self, region):
+        self.region = region
+        self.extra = db.Region()
+
+    def count(self):
+        return self.region.count()
+
+    def interacting(self, other):
+        return self.region.interacting(other)
+
+    def overlapping(self, other):
+        left = 10000 + 1000 * self.extra.count()
+        self.extra.insert(db.Box(left, 0, left + 500, 500))
+        return self.region + self.extra
+
+
+def test_trace_that_never_settles_fails(tmp_path, monkeypatch):
+    path = ring(pair(Drawing(), ref_on_met2=True)).write(tmp_path / "sense_amp.gds")
+    plain = ring_module.drawn
+    layers = {}
+
+    def drawn(layout, top, name):
+        layers[name] = plain(layout, top, name)
+        return Endless(layers[name]) if name == "met2" else layers[name]
+
+    monkeypatch.setattr(ring_module, "drawn", drawn)
+    with pytest.raises(RingError, match=r"^the net RBL still reaches new shapes after \d+ passes") as failure:
+        check(path)
+    shapes = sum(layers[name].count() for name in ("met2", "met1", "li", "poly"))
+    assert f"after {shapes + 1} passes" in str(failure.value)

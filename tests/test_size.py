@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from stile_sizer import cli, kits, size, sizes, solve, tables
+from stile_sizer import cli, cycle, kits, size, sizes, solve, tables
 
 SKY130 = kits.kit("sky130")
 LIMITS = {"hold_fraction": 0.65, "hold_margin": 0.03, "leakage_ratio": 0.5, "leakage_margin": 1.5,
@@ -174,6 +174,14 @@ def test_binding_names_the_worst_measured_constraint_of_the_least_violated_trial
         assert (name, number) == ("hold0", 0)
 
 
+def test_binding_counts_met_constraints_as_zero_in_either_order():
+    near = evaluation(area=-0.5, hold0=-0.2, hold1=1.5, write_margin=-0.3)
+    far = evaluation(area=0.9, hold0=0.9, hold1=0.9, write_margin=None)
+    for trials in ([(0, near), (1, far)], [(1, far), (0, near)]):
+        name, verdict, number = size.binding(trials)
+        assert (name, number) == ("hold1", 0)
+
+
 def test_binding_without_trials_fails():
     with pytest.raises(size.SizeError, match="no trial"):
         size.binding([])
@@ -187,6 +195,31 @@ def tiny_settings(tmp_path, **changes):
     # the tiny tables hold M9 at 0.35 and 4 um only
     path.write_text(path.read_text().replace("M9 = {w = 0.55, l = 1.5}", "M9 = {w = 0.55, l = 4.0}"))
     return path
+
+
+def test_holds_exactly_at_their_limit_get_the_write_and_read_figures(tmp_path, monkeypatch):
+    setting = size.load_setting(SKY130, tiny_settings(tmp_path, area_ratio=10))
+    limits = setting.limits
+
+    # every high node exactly at the hold limit
+    def solved(kit, cell, corners, *args, **kwargs):
+        found = {}
+        for corner in corners:
+            level = limits["hold_fraction"] * corner.vdd + limits["hold_margin"]
+            found[corner.name] = [hold(corner.name, state, level, bias=bias)
+                                  for state in solve.STATES for bias in solve.BIASES]
+        return found
+
+    monkeypatch.setattr(solve, "solved", solved)
+    monkeypatch.setattr(cycle, "write_margin", lambda *args, **kwargs: {"0": 0.3, "1": 0.3})
+    monkeypatch.setattr(cycle, "read_current", lambda *args, **kwargs: (1e-6, {}))
+    monkeypatch.setattr(cycle, "written_level", lambda *args, **kwargs: {"0": (1.5, 0.0), "1": (1.5, 0.0)})
+    sizer = size.Sizer(SKY130, setting, tables.TINY)
+    evaluation = sizer.evaluate({name: options[0] for name, options in sizer.choices.items()})
+    assert evaluation.verdicts["hold0"].value == 0 and evaluation.verdicts["hold1"].value == 0
+    assert set(size.CYCLE_CONSTRAINTS) <= set(evaluation.figures)
+    for name in size.CYCLE_CONSTRAINTS:
+        assert evaluation.verdicts[name].measured and evaluation.verdicts[name].value <= 0, name
 
 
 def test_same_seed_gives_the_same_sizes(tmp_path):

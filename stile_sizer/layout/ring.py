@@ -157,8 +157,10 @@ def trace(shapes, net, points, dbu):
                 raise RingError(f"the {net} label at {position(point, dbu)} sits on no {metal} shape")
             reached[metal] += hit
 
-    # Each pass keeps whole merged shapes, so the count of shapes stops growing once the net is complete.
-    while True:
+    # Each pass keeps whole merged shapes, so the count of shapes stops growing once the net is complete. A pass
+    # either adds a shape or ends the trace, so one pass per conductor shape and one more always suffice.
+    passes = sum(shapes[metal].count() for metal in CONDUCTORS) + 1
+    for _ in range(passes):
         before = sum(region.count() for region in reached.values())
         for upper, cut, lower in CHAIN:
             bridge = shapes[cut].overlapping(reached[upper]) + shapes[cut].overlapping(reached[lower])
@@ -166,6 +168,9 @@ def trace(shapes, net, points, dbu):
             reached[lower] = shapes[lower].overlapping(reached[lower] + bridge)
         if sum(region.count() for region in reached.values()) == before:
             break
+    else:
+        raise RingError(f"the net {net} still reaches new shapes after {passes} passes, more than the "
+                        f"{passes - 1} conductor shapes of the cell can need")
 
     if reached["poly"].is_empty():
         start = next(iter(points.values()))[0]
