@@ -3,6 +3,9 @@
 .param vdd=1.2
 .include sense.inc
 
+* KLU solves the extracted amplifier about a third faster than the default solver, with the same decisions.
+.option klu
+
 * A '0' is written into the read cell while RBL and REF are precharged, and both are released together.
 .param ramp=1n write_on=1.5n
 .param release={vdd < 1.0 ? 30n : 12n}
@@ -44,11 +47,19 @@ xsense vdd vss rbl vref preb_ref sae out outb sense_amp
 
 .control
 set noaskquit
+set polydegree = 1
 set state = 1
 set lower = 0
 set upper = 0
 set steps = 0
+set have_lower = 0
+set have_upper = 0
+set replaced = 0
+set reach = 0
+set lower_weight = 1
+set upper_weight = 1
 let window = 32e-3
+let resolution = 0.5e-3
 
 * The offset is REF less RBL at the pair's gates when SAE rises, at the trip found by trimming the level to
 * which REF is precharged, so that the kick of the pair after SAE enters it and the feedthrough of the two
@@ -57,17 +68,16 @@ let window = 32e-3
 * One sample is run repeatedly, each time with REF precharged to another level. The trip level is first
 * bracketed 32 mV either side of the design VREF, and only where it lies outside is the bracket widened to
 * VDD/2 from VREF, clipped at VDD since REF's precharge device passes no higher level. The bracket is then
-* halved to the resolution of 0.5 mV.
+* closed to the resolution of 0.5 mV by regula falsi on the latch's imbalance, LREF less LRBL, with the Illinois
+* step. Only the decisions move the bracket, and the imbalance only places the next level.
 while $steps < 40
-  destroy all
+  set estimated = 0
+  set interpolated = 0
   if $state = 1
     let level = vref_fraction*supply - window
   end
   if $state = 2
     let level = vref_fraction*supply + window
-  end
-  if $state = 3
-    let level = ($lower + $upper)/2
   end
   if $state = 4
     let level = vref_fraction*supply - supply/2
@@ -78,6 +88,71 @@ while $steps < 40
       let level = supply
     end
   end
+
+  * The two ends are compared at the latest instant after SAE at which both lie within half a supply, so that
+  * neither has saturated. An end whose imbalance there still opposes its decision lies nearer the trip than
+  * the other, and the next level is placed from it. Where there is no such instant, the estimate is the middle.
+  if $state = 3
+    set estimated = 1
+    setplot $upper_plot
+    let lower_imbalance = interpolate({$lower_plot}.imbalance)
+    let usable = (time ge sense_on) & (abs(lower_imbalance) lt supply/2) & (abs(imbalance) lt supply/2)
+    let instant = vecmax(usable*(vector(length(time)) + 1)) - 1
+    let level = ($lower + $upper)/2
+    if instant >= 0
+      let lower_value = $lower_weight*lower_imbalance[instant]
+      let upper_value = $upper_weight*imbalance[instant]
+      if lower_value > 0 & upper_value < 0
+        let level = $lower + ($upper - $lower)*lower_value/(lower_value - upper_value)
+        set interpolated = 1
+      end
+      if lower_value <= 0 & upper_value < 0
+        let level = $lower
+      end
+      if lower_value > 0 & upper_value >= 0
+        let level = $upper
+      end
+    end
+
+    * An estimate that falls within the resolution of an end is placed just under the resolution from it, so
+    * that the bracket closes if the estimate holds, and any other is moved 0.45 of the resolution towards the
+    * farther end, so that the next level can close the bracket from the other side.
+    if level - $lower < 0.9*resolution
+      let level = $lower + 0.95*resolution
+    else
+      if $upper - level < 0.9*resolution
+        let level = $upper - 0.95*resolution
+      else
+        if $upper - level > level - $lower
+          let level = level + 0.45*resolution
+        else
+          let level = level - 0.45*resolution
+        end
+      end
+    end
+
+    * The level is drawn towards the middle of the bracket as far as the search needs to close within one run
+    * more than halving from the first bracket would take, so that an imbalance far from linear costs at most
+    * that run.
+    let middle = ($lower + $upper)/2
+    let radius = $reach - ($upper - $lower)/2
+    if level > middle + radius
+      let level = middle + radius
+    end
+    if level < middle - radius
+      let level = middle - radius
+    end
+    let halved = $reach/2
+    set reach = "$&halved"
+
+    if level < $lower + 0.1*resolution
+      let level = $lower + 0.1*resolution
+    end
+    if level > $upper - 0.1*resolution
+      let level = $upper - 0.1*resolution
+    end
+  end
+
   set level = "$&level"
   let count = $steps + 1
   set steps = "$&count"
@@ -89,6 +164,7 @@ while $steps < 40
     echo offset: step $steps at REF level $level V stopped at $&reached s, before the sampling instant
     quit 1
   end
+  set plot_now = $curplot
 
   * values at the first time point at or after each instant, read without meas, which would print them
   let sensing = length(time) - mean(time ge sense_on)*length(time)
@@ -97,6 +173,7 @@ while $steps < 40
   let ref_at = v(xsense.ref)[sensing]
   let out_at = v(out)[sampling]
   let outb_at = v(outb)[sampling]
+  let imbalance = v(xsense.lref) - v(xsense.lrbl)
   set rbl_level = "$&rbl_at"
   set ref_now = "$&ref_at"
 
@@ -113,10 +190,21 @@ while $steps < 40
     quit 1
   end
 
+  * the run becomes the end on its side, and the end that it replaces is dropped
   if $decision = 1
     set ref_lower = $ref_now
+    if $have_lower = 1
+      destroy $lower_plot
+    end
+    set lower_plot = $plot_now
+    set have_lower = 1
   else
     set ref_upper = $ref_now
+    if $have_upper = 1
+      destroy $upper_plot
+    end
+    set upper_plot = $plot_now
+    set have_upper = 1
   end
 
   if $state = 1
@@ -159,15 +247,43 @@ while $steps < 40
     set upper = $level
     set state = 3
   end
-  if $state = 3
+
+  * The reach of the first bracket is the least power of two times the resolution that spans it, to a part in
+  * a thousand, since the bracket of the window is 64 mV only to rounding.
+  if $state = 3 & $estimated = 0
+    let span = resolution
+    while span < 0.999*($upper - $lower)
+      let span = 2*span
+    end
+    set reach = "$&span"
+  end
+
+  * Illinois step: an end kept while regula falsi replaces the other a second time and more has its imbalance
+  * halved each time, so that the estimate leaves it
+  if $estimated = 1
     if $decision = 1
       set lower = $level
+      set lower_weight = 1
     else
       set upper = $level
+      set upper_weight = 1
+    end
+    if $interpolated = 1 & $replaced = $decision
+      if $decision = 1
+        let halved = $upper_weight/2
+        set upper_weight = "$&halved"
+      else
+        let halved = $lower_weight/2
+        set lower_weight = "$&halved"
+      end
+    end
+    set replaced = 0
+    if $interpolated = 1
+      set replaced = $decision
     end
   end
   let width = $upper - $lower
-  if width <= 0.5e-3
+  if width <= resolution
     let offset_mv = 1000*(($ref_lower + $ref_upper)/2 - $rbl_level)
     let trip_level_v = ($lower + $upper)/2
     break

@@ -130,7 +130,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A search sized for 18 mV cannot bracket the half-width fault, so the fault would count as a crash.
      - lesser
      - The trim search covers ±VDD/2 and prints the bound reached.
-     - The search of ``benches/offset.sp`` covers VREF ± VDD/2, its upper bound clipped at VDD, since REF's precharge device passes no higher level. ``test_just_past_the_upper_bound`` and ``test_just_past_the_lower_bound`` in ``tests/test_offset.py`` print the bound, and ``test_trip_inside_the_window_takes_the_short_search`` and ``test_search_closes_at_the_resolution`` hold the 0.5 mV bracket. The fault pair_half_width was caught by sense_offset in the ``.ci/run`` of commit 77bf57d.
+     - The search of ``benches/offset.sp`` covers VREF ± VDD/2, its upper bound clipped at VDD, since REF's precharge device passes no higher level. ``test_just_past_the_upper_bound`` and ``test_just_past_the_lower_bound`` in ``tests/test_offset.py`` print the bound, and ``test_linear_trip_inside_the_window_closes_in_four_runs``, ``test_just_inside_the_upper_bound`` and ``test_saturated_end_is_halved_until_both_ends_read`` hold the 0.5 mV bracket and the count of runs that closes it. The fault pair_half_width was caught by sense_offset in the ``.ci/run`` of commit 77bf57d.
    * - T8
      - The transistor worst of 40 spreads by about 0.48 σ(QB), so the 40 mV acceptance is reliable only near σ(QB) = 30 mV.
      - lesser

@@ -431,7 +431,9 @@ def draw(sizes, width):
     for net, (layer, column_index, row_index) in ports.items():
         canvas.label(layer, net, x_of(column_index), y_of(row_index))
 
-    # the reference line is labelled for the probes of the benches and for check-layout
-    layer, box = next((layer, box) for layer, box in routed["REF"] if layer in ("li", "met1", "met2"))
-    canvas.label(layer, "REF", box.center().x, box.center().y)
+    # The reference line is labelled for the probes of the benches and for check-layout, and the latch nodes for
+    # the offset bench's trim search, which reads their imbalance.
+    for net in ("REF", "LRBL", "LREF"):
+        layer, box = next((layer, box) for layer, box in routed[net] if layer in ("li", "met1", "met2"))
+        canvas.label(layer, net, box.center().x, box.center().y)
     return canvas

@@ -1,5 +1,5 @@
 * sense_amp_behavioural: test stand-in for sense_amp with a set input offset, and a latch that can be kept undecided
-.subckt sense_amp VDD VSS RBL VREF PREB SAE OUT OUTB offset=0 undecided=0
+.subckt sense_amp VDD VSS RBL VREF PREB SAE OUT OUTB offset=0 undecided=0 gain=4 power=1 high=1 low=0 halt=0
 
 * reference line, following VREF while PREB is low and held once PREB is high
 bhalf half VSS v=0.5*v(VDD,VSS)
@@ -10,9 +10,23 @@ cref REF VSS 10f
 .model reference_switch sw vt=0 vh=0 ron=10k roff=1e15
 
 * decision
-* RBL is read only by the expression below, so the stand-in does not load the column.
-bdecision decision VSS v=u(v(RBL)-v(REF)+offset)
+* RBL is read only by the expressions below, so the stand-in does not load the column.
+binput input VSS v=v(RBL)-v(REF)+offset
+bdecision decision VSS v=u(v(input))
 bfired fired VSS v=(1-undecided)*u(v(SAE,VSS)-0.5*v(VDD,VSS))
-bout OUT VSS v=v(VDD,VSS)*(1-v(fired)*(1-v(decision)))
-boutb OUTB VSS v=v(VDD,VSS)*(1-v(fired)*v(decision))
+
+* Once SAE is high, the latch imbalance, LREF less LRBL, is the input difference raised to a set power with its
+* sign kept, scaled so that 10 mV gives the gain times 10 mV, and held within VDD as the rails hold a latch.
+bimbalance imbalance VSS v=v(fired)*max(-v(VDD,VSS), min(v(VDD,VSS), gain*0.01*sgn(v(input))*pow(abs(v(input))/0.01, power)))
+blref LREF VSS v=0.5*v(VDD,VSS)+0.5*v(imbalance)
+blrbl LRBL VSS v=0.5*v(VDD,VSS)-0.5*v(imbalance)
+
+* outputs, both high until the latch fires, then the winner at high and the other at low, as fractions of VDD
+bout OUT VSS v=v(VDD,VSS)*(1-v(fired)+v(fired)*(low+(high-low)*v(decision)))
+boutb OUTB VSS v=v(VDD,VSS)*(1-v(fired)+v(fired)*(high-(high-low)*v(decision)))
+
+* A halt time above zero drives a node to the square root of a negative number from then on, which stops the
+* transient there.
+bhalt stopped VSS v=halt > 0 && time > halt ? sqrt(-1) : 0
+rhalt stopped VSS 1k
 .ends sense_amp
