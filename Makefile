@@ -37,8 +37,6 @@ drawn: extracted
 sizing: venv extracted
 	time $(STILE) tables --kit sky130 --jobs $(CORES)
 	time $(STILE) fit --kit sky130 --jobs $(CORES)
-	time $(STILE) tables --kit ihp-sg13g2 --jobs $(CORES)
-	time $(STILE) fit --kit ihp-sg13g2 --jobs $(CORES)
 	time $(STILE) size --kit sky130 --check
 	time $(STILE) solve --kit sky130
 	time $(STILE) verify --kit sky130 --jobs $(CORES) --extracted build/extracted/qsram9t.spice

@@ -17,8 +17,12 @@ def every_bin(kit):
 
 
 def used(kit):
-    """(cell, sizes file) of every sized cell that is solved on the kit's tables."""
-    return USED.get(kit.name, COMMITTED)
+    """(cell, sizes file) of every sized cell that is solved on the kit's tables; on a kit without cases, its
+    committed cells that have a sizes file."""
+    if kit.name in USED:
+        return USED[kit.name]
+    return tuple((cell, file) for cell, file in COMMITTED
+                 if (ROOT / "cells" / kit.name / f"{cell}.sizes.json").is_file())
 
 
 def merged(first, second):
@@ -34,26 +38,30 @@ def merged(first, second):
 def sizes(kit, settings=None, all_bins=False, echo=print):
     """{device: sorted (W, L) in um} that the tables and the Pelgrom coefficients hold: the bins that the sizing
     settings let the sizer choose and the sizes of the cells and cases that are solved, or every bin of the kit
-    where all_bins is set or the kit has no sizing settings."""
+    where all_bins is set. A kit without sizing settings has no sizer, so only its cells and cases are held."""
     if all_bins:
         echo(f"{kit.name}: every bin of the kit")
         return every_bin(kit)
     path = Path(settings or size.settings_file(kit))
-    if not path.exists():
-        echo(f"{kit.name}: {size.shown(path)} does not exist, so nothing limits the sizer's choice and every bin "
-             f"of the kit is kept")
-        return every_bin(kit)
 
     # the sizer's choices
     found = {}
-    for device, allowed in size.allowed(kit, size.load_setting(kit, path)).values():
-        found[device] = merged(found.get(device, []), allowed)
+    if path.exists():
+        for device, allowed in size.allowed(kit, size.load_setting(kit, path)).values():
+            found[device] = merged(found.get(device, []), allowed)
+        source = f"the bins that {size.shown(path)} allows"
+    else:
+        source = f"no bin for a sizer, since {size.shown(path)} does not exist,"
 
     # the cells and cases
     for device, cell_sizes in tables.cell_sizes(kit, used(kit)).items():
         found[device] = merged(found.get(device, []), cell_sizes)
 
     chosen = {device: sorted(found[device]) for device in kit.devices if device in found}
+    if not chosen:
+        echo(f"{kit.name}: {source} and no cell or case is sized on the kit, so no size is selected; --all-bins "
+             f"selects every bin")
+        return chosen
     counts = ", ".join(f"{len(device_sizes)} of {device}" for device, device_sizes in chosen.items())
-    echo(f"{kit.name}: the bins that {size.shown(path)} allows and the sizes of the cells and cases, {counts}")
+    echo(f"{kit.name}: {source} and the sizes of the cells and cases, {counts}")
     return chosen

@@ -186,13 +186,21 @@ def test_every_case_that_the_makefile_or_the_tests_name_is_tabled():
     assert named and named <= {Path(sizes_file) for _, sizes_file in selection.used(SKY130) if sizes_file}
 
 
-@pytest.mark.parametrize("name", ["sky130", "ihp-sg13g2"])
-def test_a_kit_without_settings_keeps_every_bin(tmp_path, name):
-    kit = kits.kit(name)
+def test_a_kit_without_settings_holds_only_its_cells_and_cases(tmp_path):
     printed = []
-    settings = tmp_path / "none.toml" if name == "sky130" else None
-    assert selection.sizes(kit, settings, echo=printed.append) == selection.every_bin(kit)
-    assert len(printed) == 1 and "every bin" in printed[0]
+    chosen = selection.sizes(SKY130, tmp_path / "none.toml", echo=printed.append)
+    assert chosen == {device: sorted(sizes) for device, sizes in
+                      tables.cell_sizes(SKY130, selection.used(SKY130)).items()}
+    assert (0.55, 0.5) not in chosen["nfet_01v8"]
+    assert len(printed) == 1 and "does not exist" in printed[0]
+
+
+def test_a_kit_without_settings_cells_or_cases_selects_nothing_and_plans_no_deck(tmp_path):
+    printed = []
+    chosen = selection.sizes(kits.kit("ihp-sg13g2"), echo=printed.append)
+    assert chosen == {}
+    assert tables.plan(kits.kit("ihp-sg13g2"), tmp_path, only=chosen) == []
+    assert len(printed) == 1 and "no size is selected" in printed[0]
 
 
 def test_garbled_settings_fail_rather_than_keep_every_bin(tmp_path):

@@ -2,7 +2,7 @@
 
 ## Fit report
 
-The tables below were printed by `stile-sizer fit` in `make sizing`, run by `.ci/run` in a fresh clone of commit 8606d56. Each row gives the worst error, in decades, of the subthreshold law against the channel current of the table, over all tabled sizes of one device at one corner, with the size and the point where it occurs. The bound is 1 decade.
+The tables below were printed by `stile-sizer fit` in `make sizing`, run by `.ci/run` in a fresh clone of commit 8606d56, when every bin of both kits was tabled. `make sizing` now tables only the SKY130 sizes that are selected as described under device tables, and prints their report in each run. Each row gives the worst error, in decades, of the subthreshold law against the channel current of the table, over all tabled sizes of one device at one corner, with the size and the point where it occurs. The bound is 1 decade.
 
 ### SKY130
 
@@ -63,7 +63,7 @@ The law holds best on the sizes that the cells use. On the minimum-width sizes o
 
 ## Device tables
 
-`stile-sizer tables --kit KIT` sweeps the devices that the cells use at the six corners of the locked limits and, on SKY130, at the sizer's own corner sf_hot (sf, 85 °C, 1.2 V) of `cells/sky130/corners.toml`. On SKY130 the sizes are taken from the model bins of the kit, each drawn at its least W and L. nfet_01v8 and pfet_01v8 have 48 bins, nfet_01v8_lvt 40 and pfet_01v8_lvt 42. The SG13G2 models are not binned, so their valid range is represented by W of 0.15, 0.3, 0.5, 1 and 3 um and L of 0.13, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, and these 40 sizes stand for its bins below.
+`stile-sizer tables --kit KIT` sweeps the devices that the cells use at the six corners of the locked limits and, on SKY130, at the sizer's own corner sf_hot (sf, 85 °C, 1.2 V) of `cells/sky130/corners.toml`. On SKY130 the sizes are taken from the model bins of the kit, each drawn at its least W and L. nfet_01v8 and pfet_01v8 have 48 bins, nfet_01v8_lvt 40 and pfet_01v8_lvt 42. The SG13G2 models are not binned, so their valid range is tabled at W of 0.15, 0.3, 0.5, 1 and 3 um and L of 0.13, 0.18, 0.25, 0.5, 1, 2, 4 and 8 um, and these 40 sizes take the place of its bins.
 
 By default the tables hold only the sizes below, as gathered by `stile_sizer/selection.py`.
 
@@ -73,7 +73,7 @@ By default the tables hold only the sizes below, as gathered by `stile_sizer/sel
 | `cells/KIT/qsram9t.sizes.json` and `cells/KIT/sram8t.sizes.json` | the committed cells |
 | `qsram9t_ratio_held`, `qsram9t_65393ef`, `qsram9t_mismatch` and `qsram9t_sky130` in `tests/cases` | the cases of verification, the mismatch acceptance and the tests |
 
-A new case that is solved on the full tables is added to `USED` in `stile_sizer/selection.py`, since a size outside the tables stops `verify` and `mismatch` with a message that names the device, W and L. A kit without a sizing settings file has nothing that limits the sizer's choice, so every bin is swept and the command prints one line saying so. This holds for SG13G2, which has no cells yet. The flag `--all-bins` sweeps every bin of the kit. The node capacitances that the command measures at the cycle's corner take the same sizes.
+A new case that is solved on the full tables is added to `USED` in `stile_sizer/selection.py`, since a size outside the tables stops `verify` and `mismatch` with a message that names the device, W and L. A kit without a sizing settings file has no sizer, so only its cells and cases are swept. SG13G2 has no settings, cells or cases yet, so nothing of it is selected, `make sizing` builds and fits no SG13G2 table, and the SG13G2 fits below are from an earlier run of every size. The flag `--all-bins` sweeps every bin of the kit. The node capacitances that the command measures at the cycle's corner take the same sizes.
 
 | axis | range | step |
 |---|---|---|
