@@ -3,7 +3,8 @@
 .param vdd=1.2
 .include sense.inc
 
-* KLU solves the extracted amplifier about a third faster than the default solver, with the same decisions.
+* KLU takes about 30% less time than the default solver on the extracted amplifier, and gave the same offsets
+* on the samples compared.
 .option klu
 
 * A '0' is written into the read cell while RBL and REF are precharged, and both are released together.

@@ -185,7 +185,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The tables and fits measured 12.34 core-minutes against a line of 12, and the offset bench's 80 samples 16.32 against 14, so the split of 100 core-minutes ends near 58 wall minutes on 2 cores.
      - lesser
      - The total is met by cutting cost: a batched trial of the optimiser, tables only of the bins that a sizer may choose, a trim search in fewer runs and a latch that decides faster at ss and 0.8 V. Serial stages are held to their wall time.
-     - The batched trial, with the optimiser's line in ``doc/budget.md``. The other three cuts are not built, and their stages stand in ``doc/budget.md`` at their measured cost.
+     - The batched trial, the tables of the selected sizes and the offset search by regula falsi, in the ``.ci/run`` of commit 6b4813a on 8 and on 2 cores, with every line against the split in ``doc/budget.md``. On 8 cores the tables and fits took 3.23 core-minutes and the offset bench's 80 runs 5.91, in a ``signoff sim`` in the run's clone, and on 2 cores the whole script took 14.95 wall minutes. The latch that decides faster at ss and 0.8 V is not built.
    * - V5
      - The pair's stack (dummy A A B B B B A A dummy) reads the same from either end, so every mirror maps A onto A, and DREF's drain trunk is about three times shorter than DRBL's.
      - serious

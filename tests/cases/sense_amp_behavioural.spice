@@ -1,4 +1,4 @@
-* sense_amp_behavioural: test stand-in for sense_amp with a set input offset, and a latch that can be kept undecided
+* sense_amp_behavioural: test stand-in for sense_amp with a set input offset and latch imbalance, whose outputs can be kept undecided or part-way and whose transient can be stopped
 .subckt sense_amp VDD VSS RBL VREF PREB SAE OUT OUTB offset=0 undecided=0 gain=4 power=1 high=1 low=0 halt=0
 
 * reference line, following VREF while PREB is low and held once PREB is high

@@ -1,6 +1,6 @@
 # Budget
 
-CI must end within 60 minutes on a machine that may have only 2 cores. Each stage runs its simulations in parallel, pytest through pytest-xdist with one worker per core, and every ngspice run has one thread and a run folder of its own. The budget is 80 core-minutes in all.
+CI must end within 60 minutes on a machine that may have only 2 cores. Each stage runs its simulations in parallel, pytest through pytest-xdist with one worker per core, and every ngspice run has one thread and a run folder of its own. The budget is 88 core-minutes in all, in the lines of the last section.
 
 ## Measurement
 
@@ -142,17 +142,45 @@ The optimiser's line fell from 10.88 core-minutes and wall minutes for 150 trial
 
 `make sizing` now extracts qsram9t before its stages, and verify writes the committed cell through the 30 ns pulse on its extracted netlist. In the `.ci/run` of commit bc343e2, on 8 cores, the extraction took 0.03 core-minutes, `stile-sizer size --check` 1.22, the sized cell's verify 1.06 and the whole signoff run, with nine faults, 18.79. The whole script took 40.32 core-minutes and 11.15 wall minutes. The optimiser's 1.22 wall minutes leave 0.28 of the 1.5 that a serial stage may take. That commit was not run on 2 cores.
 
+## Selected tables and the offset search in fewer runs
+
+`stile-sizer tables` and `stile-sizer pelgrom` now hold only the selected sizes, 31 on SKY130 in place of 178, and `make sizing` builds no SG13G2 table, since SG13G2 has no sizing settings, cells or cases. The offset bench closes its bracket by regula falsi and solves with KLU. The figures below come from `.ci/run` on commit 6b4813a, in a fresh clone with an empty HOME, once with the machine's 8 cores and once under `taskset -c 0,1`.
+
+| stage | core-minutes, 8 cores | wall minutes, 8 cores | core-minutes, 2 cores | wall minutes, 2 cores |
+|---|---|---|---|---|
+| system packages (apt) | 0.05 | 0.05 | 0.04 | 0.04 |
+| Python environment (pip) | 0.42 | 0.43 | 0.31 | 0.32 |
+| pytest, 533 tests | 7.25 | 1.16 | 5.58 | 2.89 |
+| `make extracted`: netlists, layouts and `signoff extract` of qsram9t | 0.07 | 0.06 | 0.08 | 0.08 |
+| `stile-sizer tables --kit sky130`, 28 decks and the capacitances | 3.16 | 0.51 | 3.14 | 1.63 |
+| `stile-sizer fit --kit sky130` | 0.07 | 0.02 | 0.06 | 0.03 |
+| `stile-sizer size --kit sky130 --check`, 400 trials | 1.30 | 1.30 | 1.21 | 1.21 |
+| `stile-sizer solve --kit sky130` | 0.03 | 0.03 | 0.03 | 0.03 |
+| `stile-sizer verify`, sized qsram9t on its extracted netlist | 1.32 | 0.71 | 1.17 | 0.85 |
+| `stile-sizer verify`, ratio-held case | 0.99 | 0.34 | 0.84 | 0.55 |
+| `stile-sizer pelgrom --kit sky130`, 31 sizes | 0.44 | 0.14 | 0.46 | 0.25 |
+| `stile-sizer mismatch --kit sky130`, sized qsram9t | 0.53 | 0.53 | 0.49 | 0.49 |
+| `make mismatch`, the ratio case | 0.43 | 0.43 | 0.49 | 0.49 |
+| `make reference-line` | 0.63 | 0.17 | 0.63 | 0.36 |
+| `stile-sizer check-layout` and its views | 0.04 | 0.04 | 0.04 | 0.04 |
+| `signoff run signoff/qsram.toml`, whole, nine faults | 11.62 | 2.61 | 10.84 | 5.69 |
+| whole script | 28.36 | 8.53 | 25.39 | 14.95 |
+
+The tables and fits of both kits fell from 7.83 core-minutes in the `.ci/run` of commit 9b25095 to 3.23 on 8 cores and 3.20 on 2. About 5.7 s of each SKY130 deck is the loading of the kit's models, so the 28 decks cost much the same with 4 to 10 sizes as they did with 40 to 48. A sample of the offset bench now takes 6.2 transients on average at tt and 6.6 at ss and 0.8 V, against 10.0 and 9.8 with halving. Its 80 runs took 5.91 core-minutes and 0.86 wall minutes in a `signoff sim signoff/qsram.toml offset` with 8 workers in the clone of the 8-core run, and 6.61 and 3.37 under `taskset -c 0,1` with 2 workers, against 13.65 core-minutes for the search by halving in the same command on commit 9b25095 with 8 workers. On 2 cores the whole script ended in 14.95 minutes. The optimiser's 1.30 wall minutes on 8 cores leave 0.20 of the 1.5 that a serial stage may take.
+
 ## Against the budget
 
-The sign-off lines were split by running `signoff run --only` one group at a time, on 8 cores, in the clone of the run of commit 0055a08, and the planted faults again in the work tree holding the files of commit 59ea412. A run of the faults alone repeats the clean checks that the whole run shares with them, so its figure is larger than its share of the whole run.
+The lines are those of the budget split. The stages of the `.ci/run` of commit 6b4813a are given to the lines below, and the sign-off lines were split by running `signoff run --only` one group at a time and `signoff sim signoff/qsram.toml offset` with 8 workers, in the clone of the 8-core run. The planted faults are the rest of the whole sign-off run, since a run of the faults alone repeats the clean checks that the whole run shares with them.
 
-| line | budget, core-minutes | measured, core-minutes | measured, wall minutes | measured by |
+| line | budget, core-minutes | measured, core-minutes, 8 cores | measured, core-minutes, 2 cores | measured by |
 |---|---|---|---|---|
-| install and pytest, including tables, fit, verify and the mismatch acceptance | 15 | 35.39 | 18.52 | system packages, Python environment, pytest and the stages of `make sizing` from the tables to `make mismatch`, on commit 59ea412 with 8 cores; over its line, mostly by the optimiser's 10.88, which the line did not foresee, and by the 3.07 of the Pelgrom coefficients |
-| layouts and netlists | 2 | 0.09 | 0.04 | the netlists and layouts stage of the same run |
-| signoff: DRC, LVS and extraction of five blocks | 8 | 0.11 | 0.06 | `--only drc,lvs,pex`, on qsram9t and sram8t, the two blocks built |
-| signoff: hold, leak and access at six corners, the 40-sample hold row and the 0.6 V stretch row | 12 | 1.13 | 0.18 | `--only spec`; the access bench is not built |
-| signoff: offset, 2 x 40 samples with trim searches | 10 | 16.32 | 2.93 | `signoff sim signoff/qsram.toml offset` on commit 77bf57d, pinned to 6 cores; over its line by the sampling time of 80 ns at 0.8 V, which the slow regeneration of the latch at ss needs |
-| signoff: column and pattern at their corners | 18 | | | not built |
-| signoff: planted faults | 10 | 3.86 | 1.82 | `--only faults`, five faults, in the work tree holding the files of commit 59ea412 |
-| signoff: SG13G2 schematic rows | 5 | | | not built |
+| install and pytest | 8 | 7.72 | 5.93 | system packages, Python environment and pytest |
+| tables and fits of both kits, for the bins that the sizers may choose | 6 | 3.23 | 3.20 | `stile-sizer tables` and `stile-sizer fit` of SKY130; SG13G2 has no selected size |
+| optimiser checks, verify, Pelgrom coefficients and mismatch of both kits | 10 | 5.68 | 5.33 | the extraction of qsram9t, `size --check`, `solve`, both `verify`, `pelgrom`, `mismatch`, `make mismatch`, `make reference-line` and `check-layout`, less their netlists and layouts, of SKY130 alone |
+| layouts and netlists | 1 | 0.10 | 0.11 | the netlists and layouts of the stages above |
+| signoff: DRC, LVS and extraction of the blocks | 6 | 0.18 | | `--only drc,lvs,pex`, on the four cells built |
+| signoff: hold, leak, retention and access at their corners, the 40-sample hold row | 8 | 1.70 | | `--only spec`, 7.61 core-minutes, less the offset bench; retention and access are not built |
+| signoff: offset at seven corners and driven, 40 samples each, and sense_cycle | 10 | 5.91 | 6.61 | the offset bench at tt and at ss and 0.8 V, 40 samples each; the other corners, the driven case and sense_cycle are not built |
+| signoff: column and pattern at their corners | 25 | | | not built |
+| signoff: planted faults | 8 | 3.83 | | the whole sign-off run's 11.62 less the three lines above it |
+| SG13G2 schematic rows | 6 | | | not built |

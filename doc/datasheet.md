@@ -139,18 +139,20 @@ One extracted cell adds 0.939 fF to RBL at tt, so the other 15 cells of the colu
 
 ### Offset
 
-The offset is REF less RBL at the gates of the pair at the instant SAE rises, at the level of REF's precharge where the decision flips. RBL is precharged, discharged a little through the read stack of a qsram9t storing '0' and left static before SAE, so the kick of the pair after SAE enters the offset, and the feedthrough of the two precharge devices, which the column's margins carry, does not. The trim search brackets the flip from 32 mV either side of VREF, widens to VREF ± VDD/2 with the upper bound clipped at VDD where the flip lies outside, and halves the bracket to 0.5 mV, in 9 to 11 runs of the transient for each sample. A positive offset means that REF must stand above RBL for the latch to read '0'.
+The offset is REF less RBL at the gates of the pair at the instant SAE rises, at the level of REF's precharge where the decision flips. RBL is precharged, discharged a little through the read stack of a qsram9t storing '0' and left static before SAE, so the kick of the pair after SAE enters the offset, and the feedthrough of the two precharge devices, which the column's margins carry, does not. The trim search brackets the flip from 32 mV either side of VREF, and widens the bracket to VREF ± VDD/2 with the upper bound clipped at VDD where the flip lies outside. It then closes the bracket to 0.5 mV by regula falsi with the Illinois step on the imbalance of the latch, LREF less LRBL. The two ends are compared at the latest instant after SAE at which neither imbalance has reached VDD/2, and only the decisions move the bracket. Each estimate is placed so that the next run can close the bracket from its other side, and is drawn towards the middle as far as is needed to close within one run more than halving would take. A positive offset means that REF must stand above RBL for the latch to read '0'.
 
-The first two rows are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit bc343e2, on the extracted amplifier. The nominal and kick figures are from runs of the same bench on commit 5129342, whose amplifier is the same and whose RBL held the read stack of the cell of trial 324, as named.
+In the `.ci/run` of commit 6b4813a a sample took 3 to 7 runs of the transient at tt, 6.2 on average, and 4 to 10 at ss and 0.8 V, 6.6 on average, where halving took 9 to 11 on commit 9b25095. The bench solves with KLU. At ss and 0.8 V REF has not settled to its precharge level when PREB rises, so near the trip REF at SAE moves 2.3 to 4.4 mV for each mV of that level in the samples traced, and the 0.5 mV bracket of the level leaves an offset there uncertain by up to about 1.1 mV. Run by `signoff sim signoff/qsram.toml offset` on commits 9b25095 and a493867, the two searches gave offsets up to 0.38 mV apart at tt and up to 1.40 mV apart at ss, 0.40 mV on average.
+
+The first two rows are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 6b4813a, on the extracted amplifier. The nominal and kick figures are from runs of the same bench on commit 5129342, whose amplifier is the same and whose RBL held the read stack of the cell of trial 324, as named.
 
 | figure | value | limit |
 |---|---|---|
-| sense_offset, 40 samples at tt and 1.2 V | mean -0.49 mV, sigma 4.84 mV, mean ± 3 sigma from -15.00 to 14.03 mV | within ±18 mV |
-| sense_offset_sigma_slow, 40 samples at ss and 0.8 V | 6.07 mV | none, stretch |
+| sense_offset, 40 samples at tt and 1.2 V | mean -0.39 mV, sigma 4.79 mV, mean ± 3 sigma from -14.77 to 13.99 mV | within ±18 mV |
+| sense_offset_sigma_slow, 40 samples at ss and 0.8 V | 6.10 mV | none, stretch |
 | nominal offset at the six corners at 1.2 V, `signoff sim signoff/qsram.toml offset --samples 0` | -3.82 mV at fs to 3.80 mV at ff_hot, -0.42 mV at tt | none |
 | nominal offset at tt with REF released and with REF held at VREF through M20 during the read, the bench's parameter driven at 0 and 1, extracted | -0.42 mV and -53.89 mV | none |
 | the same on the schematic, with the bench's column set so that RBL matches the schematic's REF, `test_reference_line_cuts_the_kick_against_a_driven_vref` | 9.00 mV and -39.20 mV | none |
 | offset sigma at tt on the schematic, 16 samples, `test_offset_sigma_against_a_hand_calculation` | 4.01 mV, against 3.25 mV for the pair alone from the hand calculation | none |
 
-The difference between the two runs of the fourth row, 53.5 mV, is the kick that the reference line cancels. The planted fault pair_half_width, M1 at half width in the template and the generator, moved sense_offset to a band from -4.89 to 31.93 mV in the `.ci/run` of commit bc343e2.
+The difference between the two runs of the fourth row, 53.5 mV, is the kick that the reference line cancels. The planted fault pair_half_width, M1 at half width in the template and the generator, moved sense_offset to a band from -4.85 to 31.91 mV in the `.ci/run` of commit 6b4813a.
 

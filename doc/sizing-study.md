@@ -73,7 +73,7 @@ By default the tables hold only the sizes below, as gathered by `stile_sizer/sel
 | `cells/KIT/qsram9t.sizes.json` and `cells/KIT/sram8t.sizes.json` | the committed cells |
 | `qsram9t_ratio_held`, `qsram9t_65393ef`, `qsram9t_mismatch` and `qsram9t_sky130` in `tests/cases` | the cases of verification, the mismatch acceptance and the tests |
 
-A new case that is solved on the full tables is added to `USED` in `stile_sizer/selection.py`, since a size outside the tables stops `verify` and `mismatch` with a message that names the device, W and L. A kit without a sizing settings file has no sizer, so only its cells and cases are swept. SG13G2 has no settings, cells or cases yet, so nothing of it is selected, `make sizing` builds and fits no SG13G2 table, and the SG13G2 fits below are from an earlier run of every size. The flag `--all-bins` sweeps every bin of the kit. The node capacitances that the command measures at the cycle's corner take the same sizes.
+A new case that is solved on the full tables is added to `USED` in `stile_sizer/selection.py`, since a size outside the tables stops `verify` and `mismatch` with a message that names the device, W and L. A kit without a sizing settings file has no sizer, so only its cells and cases are swept. SG13G2 has no settings, cells or cases yet, so nothing of it is selected, `make sizing` builds and fits no SG13G2 table, and the SG13G2 fits of the fit report are from an earlier run of every size. The flag `--all-bins` sweeps every bin of the kit. The node capacitances that the command measures at the cycle's corner take the same sizes.
 
 | axis | range | step |
 |---|---|---|
