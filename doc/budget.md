@@ -166,7 +166,8 @@ The optimiser's line fell from 10.88 core-minutes and wall minutes for 150 trial
 | `signoff run signoff/qsram.toml`, whole, nine faults | 11.62 | 2.61 | 10.84 | 5.69 |
 | whole script | 28.36 | 8.53 | 25.39 | 14.95 |
 
-The tables and fits of both kits fell from 8.07 core-minutes in the `.ci/run` of commit 9b25095 on 8 cores to 3.23 on 8 cores and 3.20 on 2, the whole sign-off run from 19.45 to 11.62 and the whole script from 43.84 core-minutes and 12.79 wall minutes to 28.36 and 8.53. About 5.7 s of each SKY130 deck is the loading of the kit's models, so the 28 decks cost much the same with 4 to 10 sizes as they did with 40 to 48. A sample of the offset bench now takes 6.2 transients on average at tt and 6.6 at ss and 0.8 V, against 10.0 and 9.8 with halving. Its 80 runs took 5.91 core-minutes and 0.86 wall minutes in a `signoff sim signoff/qsram.toml offset` with 8 workers in the clone of the 8-core run, and 6.61 and 3.37 under `taskset -c 0,1` with 2 workers, against 13.65 core-minutes for the search by halving in the same command on commit 9b25095 with 8 workers. On 2 cores the whole script ended in 14.95 minutes. The optimiser's 1.30 wall minutes on 8 cores leave 0.20 of the 1.5 that a serial stage may take.
+The tables and fits of both kits fell from 8.07 core-minutes in the `.ci/run` of commit 9b25095 on 8 cores to 3.23 on 8 cores and 3.20 on 2, the whole sign-off run from 19.45 to 11.62 and the whole script from 43.84 core-minutes and 12.79 wall minutes to 28.36 and 8.53. About 5.7 s of each SKY130 deck is the loading of the kit's models, so the 28 decks cost much the same with 4 to 10 sizes as they did with 40 to 48. A sample of the offset bench now takes 6.2 transients on average at tt and 6.6 at ss and 0.8 V, against 10.0 and 9.8 with halving. Its 80 runs took 5.91 core-minutes and 0.86 wall minutes in a `signoff sim signoff/qsram.toml offset` with 8 workers in the clone of the 8-core run, and 6.61 and 3.37 under `taskset -c 0,1` with 2 workers, against 13.65 core-minutes for the search by halving in the same command on commit 9b25095 with 8 workers. On 2 cores the whole script ended in 14.95 minutes. The optimiser's 1.30 wall minutes on 8 cores leave 0.20 of the 1.5 that a serial stage may take. 
+The `.ci/run` of commit 8587d80 on 8 cores, whose code is that of 6b4813a, shows how much the stages of one commit vary on this machine. Each stage of more than 0.3 core-minutes took between 11% less and 32% more than in the run of 6b4813a, and the whole sign-off run took 14.27 core-minutes. Install and pytest took 8.14 core-minutes, over their line of 8, and the tables and fits 3.76.
 
 ## Against the budget
 
