@@ -7,7 +7,7 @@ CORES ?= $(shell nproc)
 SHELL := /bin/bash
 export TIMEFORMAT = stage %R s wall, %U s user, %S s system
 
-.PHONY: all venv netlists layouts views extracted drawn sizing mismatch reference-line check-layout signoff check clean
+.PHONY: all venv netlists layouts views extracted drawn sizing mismatch reference-line crossings check-layout signoff check clean
 
 all: sizing signoff
 
@@ -52,6 +52,13 @@ mismatch: venv
 reference-line: views
 	time signoff extract signoff/qsram.toml qsram9t sense_amp
 	time $(STILE) reference-line --kit $(KIT) --jobs $(CORES)
+
+# the amplifier's offset at four crossings of the specification's ranges, run by hand and not by CI
+crossings: views
+	time signoff sim signoff/qsram.toml offset --corner ss --at vdd=0.8 --out build/crossings/ss_0.8 -j $(CORES)
+	time signoff sim signoff/qsram.toml offset --corner ff_hot --at vdd=0.8 --out build/crossings/ff_85_0.8 -j $(CORES)
+	time signoff sim signoff/qsram.toml offset --corner sf --at temp=85 --out build/crossings/sf_85 -j $(CORES)
+	time signoff sim signoff/qsram.toml offset --corner fs --at temp=85 --out build/crossings/fs_85 -j $(CORES)
 
 check-layout: layouts
 	$(STILE) check-layout build/gds/sense_amp.gds

@@ -18,7 +18,6 @@
 .param sense_on={read_on+sae_delay}
 .param sample_at={sense_on+sample_delay}
 .param stop={sample_at+0.5n}
-.param column_cap=14.3f
 .param ref_level={vref_fraction*vdd}
 .param driven=0
 .csparam supply={vdd}
@@ -42,7 +41,25 @@ vvref vref 0 {ref_level}
 * the read cell stores '0', so its read stack discharges RBL while RWL is high
 xcell vdd vss wwl wwlb rwl wbl wblb rbl qsram9t
 xprecharge rbl preb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
-ccolumn rbl vss {column_cap}
+
+* The other 15 cells of the column load RBL, so that its capacitance moves over the corners as the column's
+* does. They are written '1' with the read cell and their RWL stays low.
+vwbl_others wbl_others 0 pwl(0 0 {ramp} {vdd})
+xother1 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother2 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother3 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother4 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother5 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother6 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother7 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother8 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother9 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother10 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother11 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother12 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother13 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother14 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
+xother15 vdd vss wwl wwlb vss wbl_others vss rbl qsram9t
 
 xsense vdd vss rbl vref preb_ref sae out outb sense_amp
 
@@ -159,7 +176,11 @@ while $steps < 40
   set steps = "$&count"
   alterparam ref_level = $level
   reset
-  tran 10p $&stop 0 50p uic
+
+  * The largest step is 200 ps. Against 50 ps it ran a sample 1.6 times faster at tt and 3.6 times faster at ss
+  * and 0.8 V, and moved the offsets of the seven samples compared by at most 0.24 mV, within the search's
+  * resolution. At 500 ps one sample moved by 0.76 mV.
+  tran 10p $&stop 0 200p uic
   let reached = time[length(time) - 1]
   if reached < stop - 1p
     echo offset: step $steps at REF level $level V stopped at $&reached s, before the sampling instant

@@ -92,10 +92,15 @@ def write_view(args):
 
 def compare_lines(args):
     runs = ROOT / "build" / "runs" / "reference_line"
-    lines = sense.line_capacitances(args.kit, runs, args.extracted, jobs=args.jobs)
-    passed, text = sense.judge_lines(lines, sense.bench_column_cap())
-    print(text)
-    return 0 if passed else 1
+    lines = sense.line_capacitances(args.kit, runs / "lines", args.extracted, jobs=args.jobs)
+    pairs = sense.net_capacitances(args.kit, runs / "nets", args.extracted, jobs=args.jobs)
+    offsets = sense.nominal_offsets(args.kit, runs / "offset", args.extracted, jobs=args.jobs)
+    lines_passed, lines_text = sense.judge_lines(lines, offsets)
+    pairs_passed, pairs_text = sense.judge_pairs(pairs)
+    print(lines_text)
+    print()
+    print(pairs_text)
+    return 0 if lines_passed and pairs_passed else 1
 
 
 def check_layout(args):
@@ -118,7 +123,8 @@ COMMANDS = {
     "verify": (verify_holds, "compare the solved hold states with ngspice transients at every corner"),
     "pelgrom": (measure_pelgrom, "measure sigma(VT) of the tabled sizes with the kit's mismatch and derive A_VT"),
     "mismatch": (predict_mismatch, "predict the worst held levels of 40 mismatch samples and run the Monte Carlo"),
-    "reference-line": (compare_lines, "compare REF's capacitance with the RBL of a 16-cell column at every corner"),
+    "reference-line": (compare_lines, "compare REF's capacitance with the RBL of a 16-cell column and each net of the "
+                                      "amplifier with its mirror at every corner, and print the nominal offsets"),
     "check-layout": (check_layout, "hold that a closed substrate tap ring encloses the sense amplifier's input pair"),
     "size": (size_cell, "choose the bins of qsram9t's devices with optuna and write its sizes file"),
     "drawn": (write_view, "write the wiring and diffusion capacitances of the extracted qsram9t for the sizer"),

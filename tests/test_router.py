@@ -314,3 +314,79 @@ def test_a_wire_leaving_its_own_shape_through_a_pad_stays_open():
     router.block("li", (-85, 330, 85, 545), "A")
     router.route("A", [("li", 0, 1), ("li", 0, 3)])
     assert ("li", 0, 2) in router.paths["A"]
+
+
+def image(router, nodes):
+    return {router.mirror(node) for node in nodes}
+
+
+def test_a_mirrored_pair_keeps_to_its_half_and_draws_its_image():
+    # The wall at column 1 drives A over it on row 3. B gets the image, in the other half.
+    router = Router(0, 0, 6, 4)
+    router.block("met1", strip("met1", 1, 0, 2))
+    router.block("met1", strip("met1", 4, 0, 2))
+    router.route_mirrored("A", [("met1", 0, 1), ("met1", 2, 1)], partner="B")
+
+    assert image(router, router.paths["A"]) == router.paths["B"]
+    assert image(router, router.vias["A"]) == set(router.vias["B"])
+    assert all(column < 3 for _, column, _ in router.paths["A"])
+    assert ("met1", 1, 3) in router.paths["A"] and ("met1", 4, 3) in router.paths["B"]
+
+
+def test_a_pair_whose_image_is_closed_is_routed_round_it():
+    # met1 at column 4, row 1 is shut, so A may not take column 1 on row 1 and goes under on li.
+    router = Router(0, 0, 6, 3)
+    router.block("met1", router.pad(("met1", 4, 1)))
+    router.route_mirrored("A", [("met1", 0, 1), ("met1", 2, 1)], partner="B")
+
+    assert ("met1", 1, 1) not in router.paths["A"]
+    assert not router.paths["B"] & {("met1", 4, 1)}
+    assert image(router, router.paths["A"]) == router.paths["B"]
+
+
+def test_a_pin_whose_image_is_closed_fails_and_changes_nothing():
+    router = Router(0, 0, 6, 3)
+    router.block("met1", router.pad(("met1", 5, 1)))
+    with pytest.raises(RouteError, match=r"net A: the image of pin met1 \(0, 1\) is closed to B"):
+        router.route_mirrored("A", [("met1", 0, 1), ("met1", 2, 1)], partner="B")
+    assert router.paths == {}
+
+
+def test_a_pair_with_a_pin_in_the_other_half_fails():
+    router = Router(0, 0, 6, 3)
+    with pytest.raises(RouteError, match="a pin lies wholly in B's half"):
+        router.route_mirrored("A", [("met1", 0, 1), ("met1", 4, 1)], partner="B")
+
+
+def test_a_net_routed_with_its_own_image_is_symmetric_and_joined():
+    router = Router(0, 0, 6, 4)
+    router.block("met1", strip("met1", 2, 0, 1))
+    router.block("met1", strip("met1", 3, 0, 1))
+    router.route_mirrored("S", [("met1", 0, 0), ("met1", 5, 0)])
+
+    assert image(router, router.paths["S"]) == router.paths["S"]
+    assert connected(router, "S")
+
+
+def test_extend_joins_two_pieces_of_a_net():
+    router = Router(0, 0, 6, 3)
+    router.route_mirrored("A", [("met1", 0, 0), ("met1", 1, 0)], partner="B")
+    router.route_mirrored("A", [("met1", 4, 2), ("met1", 5, 2)], partner="B")
+    assert not connected(router, "A")
+    left = {node for node in router.paths["A"] if node[1] < 3}
+    router.extend("A", [[node for node in router.paths["A"] if node[1] >= 3]], start=left)
+    assert connected(router, "A")
+    with pytest.raises(RouteError, match="net C is not routed yet"):
+        router.extend("C", [("met1", 2, 1)])
+    with pytest.raises(RouteError, match="the start of the extension is not on its tree"):
+        router.extend("A", [("met1", 2, 1)], start=[("li", 0, 2)])
+
+
+def test_a_placed_path_is_drawn_and_a_closed_node_refused():
+    router = Router(0, 0, 4, 4)
+    router.place("T", [("met2", 1, 0), ("met2", 1, 1), ("met2", 1, 2), ("met1", 1, 2), ("li", 1, 2)],
+                 vias=[("li", 1, 2), ("met1", 1, 2)], pins=[("li", 1, 2)])
+    assert connected(router, "T")
+    assert not router.is_open("U", ("met2", 1, 1))
+    with pytest.raises(RouteError, match=r"net U: the placed node met2 \(1, 1\) is closed to it"):
+        router.place("U", [("met2", 1, 1)])

@@ -28,7 +28,8 @@ XM17 BREF LREF VDD VDD sky130_fd_pr__pfet_01v8 w={{ M17.w }} l={{ M17.l }}
 XM18 OUT BREF VSS VSS sky130_fd_pr__nfet_01v8 w={{ M18.w }} l={{ M18.l }}
 XM19 OUT BREF VDD VDD sky130_fd_pr__pfet_01v8 w={{ M19.w }} l={{ M19.l }}
 
-* reference line, precharged to VREF with RBL and loaded to match the column's RBL
-XM20 REF PREB VREF VDD sky130_fd_pr__pfet_01v8 w={{ M20.w }} l={{ M20.l }}
-XM21 VSS REF VSS VSS sky130_fd_pr__nfet_01v8 w={{ M21.w }} l={{ M21.l }}
+* reference line, precharged to VREF with RBL, in a well of its own tied to VREF, and loaded by off devices of
+* the cell's read kind to match the column's RBL
+XM20 REF PREB VREF VREF sky130_fd_pr__pfet_01v8 w={{ M20.w }} l={{ M20.l }}
+XM21 REF VSS VSS VSS sky130_fd_pr__nfet_01v8 w={{ M21.w }} l={{ M21.l }}
 .ends sense_amp

@@ -188,21 +188,23 @@ class Router:
         state = self._steps.get((layer, *sorted((one, other))))
         return state is None or state == net
 
-    def _neighbours(self, net, node):
+    def _neighbours(self, net, node, allowed=None):
         layer, column, row = node
         level = LAYERS.index(layer)
         for dc, dr in ((1, 0), (-1, 0), (0, 1), (0, -1)):
             after = (layer, column + dc, row + dr)
             if self.is_open(net, after) and self._step_open(net, layer, (column, row), after[1:]):
+                if allowed and not allowed(node, after):
+                    continue
                 against = PREFERRED[layer] == ("vertical" if dr == 0 else "horizontal")
                 yield after, 1 + (self.wrong_way_cost if against else 0) + (self.li_cost if layer == "li" else 0)
         for other in (level - 1, level + 1):
             if 0 <= other < len(LAYERS):
                 after = (LAYERS[other], column, row)
-                if self.is_open(net, after):
+                if self.is_open(net, after) and (not allowed or allowed(node, after)):
                     yield after, self.via_cost
 
-    def _search(self, net, tree, targets):
+    def _search(self, net, tree, targets, allowed=None):
         """The cheapest path from the tree to the nearest target, or None. Ties go to the lower layer, column, row."""
         def estimate(node):
             level = LAYERS.index(node[0])
@@ -231,7 +233,7 @@ class Router:
             expanded += 1
             if expanded > self.limit:
                 raise RouteError(f"net {net}: search for {name(targets[0])} stopped after {self.limit} nodes")
-            for after, step in self._neighbours(net, node):
+            for after, step in self._neighbours(net, node, allowed):
                 total = cost + step
                 if total < best.get(after, total + 1):
                     best[after] = total
@@ -246,6 +248,82 @@ class Router:
         will do."""
         if net in self.paths:
             raise RouteError(f"net {net} is already routed")
+        self._commit(net, *self._grow(net, self._groups(net, pins)))
+        return self.paths[net]
+
+    def extend(self, net, pins, start=None):
+        """Connect more pins to a routed net's tree, or to the given nodes of it."""
+        if net not in self.paths:
+            raise RouteError(f"net {net} is not routed yet")
+        start = set(start) if start else self.paths[net]
+        if not start <= self.paths[net]:
+            raise RouteError(f"net {net}: the start of the extension is not on its tree")
+        self._commit(net, *self._grow(net, self._groups(net, pins), start=start))
+        return self.paths[net]
+
+    def place(self, net, nodes, vias=(), pins=()):
+        """Commit a path drawn by hand: nodes of the net in order along its wires, vias by their lower node, and
+        the pins that take pads."""
+        nodes = [tuple(node) for node in nodes]
+        for node in nodes:
+            if not self.is_open(net, node):
+                raise RouteError(f"net {net}: the placed node {name(node)} is closed to it")
+        wires = {(one[0], *sorted((one[1:], other[1:]))) for one, other in zip(nodes, nodes[1:])
+                 if one[0] == other[0] and abs(one[1] - other[1]) + abs(one[2] - other[2]) == 1}
+        self._commit(net, set(nodes), wires, [tuple(via) for via in vias], [tuple(pin) for pin in pins])
+
+    def mirror(self, node):
+        """A node's image about the grid's middle column line."""
+        layer, column, row = node
+        return layer, self.columns - 1 - column, row
+
+    def route_mirrored(self, net, pins, partner=None):
+        """Connect the pins and draw the mirror image of the route about the grid's middle as the partner net.
+
+        Without a partner the image is drawn as more of the net itself, so that the net's tree is symmetric.
+        With one, the net keeps to the half of the grid that holds its first pin and the partner to the other,
+        and its pins are those of the partner's shapes mirrored. Either net may already be routed, and the new
+        route is then added to it as a piece of its own, for `extend` to join; a failure changes nothing."""
+        image = partner or net
+        groups = self._groups(net, pins)
+        if partner and partner != net:
+            side = (groups[0][0][1] * 2 < self.columns - 1)
+
+            def within(node):
+                return (node[1] * 2 < self.columns - 1) == side
+
+            groups = [[node for node in group if within(node)] for group in groups]
+            if not all(groups):
+                raise RouteError(f"net {net}: a pin lies wholly in {partner}'s half of the grid")
+        else:
+            def within(node):
+                return True
+
+        def allowed(node, after):
+            if not within(after) or not self.is_open(image, self.mirror(after)):
+                return False
+            if node[0] == after[0]:
+                one, other = self.mirror(node)[1:], self.mirror(after)[1:]
+                return self._step_open(image, after[0], one, other)
+            return True
+
+        for group in groups:
+            for node in group:
+                if not self.is_open(image, self.mirror(node)):
+                    raise RouteError(f"net {net}: the image of pin {name(node)} is closed to {image}")
+        tree, wires, vias, pins = self._grow(net, groups, allowed)
+        mirrored = ({self.mirror(node) for node in tree},
+                    {(layer, *sorted(((self.columns - 1 - one[0], one[1]), (self.columns - 1 - other[0], other[1]))))
+                     for layer, one, other in wires},
+                    [self.mirror(via) for via in vias], [self.mirror(pin) for pin in pins])
+        if image == net:
+            self._commit(net, tree | mirrored[0], wires | mirrored[1], vias + mirrored[2], pins + mirrored[3])
+        else:
+            self._commit(net, tree, wires, vias, pins)
+            self._commit(image, *mirrored)
+        return self.paths[net]
+
+    def _groups(self, net, pins):
         if not pins:
             raise RouteError(f"net {net} has no pins")
         groups = [[tuple(node) for node in pin] if isinstance(pin, list) else [tuple(pin)] for pin in pins]
@@ -259,13 +337,16 @@ class Router:
                     raise RouteError(f"net {net}: pin {name(pin)} is taken by net {self._owner[pin]}")
                 if not self.is_open(net, pin):
                     raise RouteError(f"net {net}: pin {name(pin)} is closed to this net")
+        return groups
 
-        # grow the tree
-        tree = set(groups[0])
+    def _grow(self, net, groups, allowed=None, start=None):
+        """The tree, wires, vias and used pins that join the groups, and the start's nodes where given, without
+        committing them."""
+        tree = set(start) if start else set(groups[0])
         wires, vias = set(), []
-        targets = [group for group in groups[1:] if not tree & set(group)]
+        targets = [group for group in (groups if start else groups[1:]) if not tree & set(group)]
         while targets:
-            path = self._search(net, tree, [node for group in targets for node in group])
+            path = self._search(net, tree, [node for group in targets for node in group], allowed)
             if path is None:
                 raise RouteError(f"net {net}: no route to {name(targets[0][0])}")
             for one, other in zip(path, path[1:]):
@@ -283,17 +364,17 @@ class Router:
         touched.update((LAYERS[LAYERS.index(lower) + 1], column, row) for lower, column, row in vias)
         if not touched:
             touched = {groups[0][0]}
-        tree = {node for node in tree if node in touched or len(groups) == 1}
-        pins = [node for group in groups for node in group if node in tree] or [groups[0][0]]
+        tree = {node for node in tree if node in touched or (len(groups) == 1 and not start)}
+        pins = [node for group in groups for node in group if node in tree or (start and node in start)]
+        return tree, wires, vias, pins or [groups[0][0]]
 
-        # commit
-        self.paths[net] = tree
-        self.vias[net] = vias
-        self._pins[net] = pins
-        self._wires[net] = wires
+    def _commit(self, net, tree, wires, vias, pins):
+        self.paths[net] = self.paths.get(net, set()) | tree
+        self.vias[net] = self.vias.get(net, []) + [via for via in vias if via not in self.vias.get(net, [])]
+        self._pins[net] = self._pins.get(net, []) + list(pins)
+        self._wires[net] = self._wires.get(net, set()) | wires
         for node in tree:
             self._owner[node] = net
-        return tree
 
     def draw(self, canvas):
         """Draw every routed net; returns each net's (layer, box) shapes."""

@@ -1,12 +1,12 @@
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 
 from ..sizes import SizesError
 from .canvas import Canvas, snap, snap_up, to_nm
 from .device import CUT, HALF_CUT, TO_END, TO_GATE, column, poly_contact
-from .router import Router
-from .rules_sky130 import nm
+from .router import PAD, Router
+from .rules_sky130 import RULES, nm
 
 PITCH = 460
 
@@ -18,6 +18,7 @@ BOTTOM = 230
 PAD_CLEARANCE = HALF_CUT + nm("li.5") + nm("li.3") + HALF_CUT + 10
 
 TAP_SIDE = nm("difftap.1")
+PAD_HALF = PAD["met1"] // 2
 RING_LICON_HEIGHT = CUT + 2 * nm("licon.7")
 
 PAIR_FINGERS = 4
@@ -27,10 +28,24 @@ PAIR_CONTACTS = ("TAIL", "TAIL", "DRBL", "TAIL", "DREF", "TAIL", "DREF", "TAIL",
 
 PORTS = ("VDD", "VSS", "RBL", "VREF", "PREB", "SAE", "OUT", "OUTB")
 
-# Power goes first, then the pair's and the latch's nets, so that the nets that set the offset get the
-# shortest routes, and li1 costs four steps of metal, since it is resistive and blocks the device rows.
-ROUTE_ORDER = ("VDD", "VSS", "TAIL", "DRBL", "DREF", "LRBL", "LREF", "RBL", "REF", "BRBL", "BREF", "SAE", "OUT",
-               "OUTB", "PREB", "VREF")
+# The REF half is drawn and mirrored about the cell's middle grid line into the RBL half, so each device and net
+# of one half has its image in the other.
+IMAGES = {"DREF": "DRBL", "LREF": "LRBL", "BREF": "BRBL", "OUT": "OUTB", "M2": "M1", "M5": "M4", "M7": "M6",
+          "M9": "M8", "M11": "M10", "M16": "M12", "M17": "M13", "M18": "M14", "M19": "M15"}
+IMAGES.update({image: name for name, image in list(IMAGES.items())})
+
+# REF's trunk runs up the column of M2's gate contacts, and RBL's up its image
+INPUT_COLUMN = PAIR_COLUMNS[0]
+
+# The comb of REF's load spans these grid columns, its fingers at the least met1 and met2 pitch.
+COMB_COLUMNS = (1, 6)
+COMB_PITCH = nm("m1.1") + nm("m1.2")
+COMB_ROWS = 10
+
+# the replica of the column's read devices on REF, fingers sharing drains
+REPLICA_FINGERS = 6
+
+# li1 costs four steps of metal, since it is resistive and blocks the device rows
 LI_COST = 4
 
 
@@ -54,6 +69,10 @@ class Finger:
     @property
     def lvt(self):
         return self.kind.endswith("_lvt")
+
+
+def image(name):
+    return IMAGES.get(name, name)
 
 
 def x_of(column):
@@ -83,6 +102,8 @@ class Drawing:
         self.islands = []
         self.contacts = []
         self.gates = []
+        self.trunks = {}
+        self.drain_columns = None
 
     def pin(self, net, node):
         self.pins.setdefault(net, []).append(node)
@@ -93,6 +114,38 @@ class Drawing:
         if not rows:
             raise SenseLayoutError(f"the {net} contact at column {column_index} spans no routing row")
         self.pin(net, [("li", column_index, row) for row in rows])
+
+    @property
+    def last_column(self):
+        return drawing_columns(self) - 1
+
+    def mark(self):
+        """What is drawn so far, for mirror_since."""
+        return ({layer: len(boxes) for layer, boxes in self.canvas.boxes.items()},
+                {net: len(pins) for net, pins in self.pins.items()},
+                len(self.li), len(self.islands), len(self.contacts), len(self.gates))
+
+    def mirror_since(self, mark):
+        """Draw the image of everything drawn since the mark about the middle grid line, nets and devices renamed."""
+        boxes, pins, li, islands, contacts, gates = mark
+        axis = x_of(0) + x_of(self.last_column)
+
+        def flip(box):
+            return db.Box(axis - box.right, box.bottom, axis - box.left, box.top)
+
+        for layer in list(self.canvas.boxes):
+            for box in self.canvas.boxes[layer][boxes.get(layer, 0):]:
+                self.canvas.boxes[layer].append(flip(box))
+        new = [(net, pin) for net in self.pins for pin in self.pins[net][pins.get(net, 0):]]
+        for net, pin in new:
+            nodes = pin if isinstance(pin, list) else [pin]
+            images = [(layer, self.last_column - column, row) for layer, column, row in nodes]
+            self.pin(image(net), images if isinstance(pin, list) else images[0])
+        self.li += [(image(net), flip(box)) for net, box in self.li[li:]]
+        self.islands += [(p_type, flip(box)) for p_type, box in self.islands[islands:]]
+        self.contacts += [(axis - x, y) for x, y in self.contacts[contacts:]]
+        self.gates += [(replace(finger, device=image(finger.device), gate=image(finger.gate)), flip(box))
+                       for finger, box in self.gates[gates:]]
 
     def gate_contact(self, net, column_index, row):
         pad = poly_contact(self.canvas, x_of(column_index), y_of(row))
@@ -126,7 +179,7 @@ def island(drawing, first_column, bottom, nets, fingers, above_row, below_row):
         gate_left = snap((one + other) / 2 - finger.length / 2)
         gate_right = gate_left + finger.length
         top = bottom + width
-        if finger.side == "above":
+        if finger.side in ("above", "bar"):
             pad_column = first + (last - first) // 2
             pad_y = y_of(above_row)
             canvas.box("poly", gate_left, bottom - nm("poly.8"), gate_right, pad_y)
@@ -134,24 +187,37 @@ def island(drawing, first_column, bottom, nets, fingers, above_row, below_row):
             pad_column = first + -(-(last - first) // 2)
             pad_y = y_of(below_row)
             canvas.box("poly", gate_left, pad_y, gate_right, top + nm("poly.8"))
+        drawing.gates.append((finger, db.Box(gate_left, bottom, gate_right, top)))
+        if finger.side == "bar":
+            canvas.box("poly", gate_left, bottom - nm("poly.8"), gate_right, y_of(above_row))
+            continue
         pad_x = x_of(pad_column)
         half = nm("poly.1a") // 2
         canvas.box("poly", min(pad_x, gate_left), pad_y - half, max(pad_x, gate_right), pad_y + half)
         drawing.gate_contact(finger.gate, pad_column, above_row if finger.side == "above" else below_row)
-        drawing.gates.append((finger, db.Box(gate_left, bottom, gate_right, top)))
+
+    # Gates on a bar are joined above the island by one poly strip with a single contact over the middle gap,
+    # since a contact for each gate on neighbouring columns would break poly.2.
+    barred = [gate for finger, gate in drawing.gates[-len(fingers):] if finger.side == "bar"]
+    if barred:
+        half = nm("poly.1a") // 2
+        canvas.box("poly", barred[0].left, y_of(above_row) - half, barred[-1].right, y_of(above_row) + half)
+        drawing.gate_contact(fingers[0].gate, columns[len(columns) // 2], above_row)
     drawing.islands.append((fingers[0].p_channel, db.Box(left, bottom, right, bottom + width)))
     return columns
 
 
-def tap_island(drawing, net, column_index, bottom, height, p_type):
+def tap_island(drawing, net, columns, bottom, height, p_type):
+    """A tap with a contact column at each of the given grid columns."""
     canvas = drawing.canvas
-    x = x_of(column_index)
     side = HALF_CUT + nm("licon.5a")
-    box = canvas.box("tap", x - side, bottom, x + side, bottom + height)
+    box = canvas.box("tap", x_of(columns[0]) - side, bottom, x_of(columns[-1]) + side, bottom + height)
     cuts, low, high = column(height)
-    for offset in cuts:
-        canvas.box("licon", x - HALF_CUT, bottom + offset, x + HALF_CUT, bottom + offset + CUT)
-    drawing.terminal(net, canvas.box("li", x - HALF_CUT, bottom + low, x + HALF_CUT, bottom + high), column_index)
+    for column_index in columns:
+        x = x_of(column_index)
+        for offset in cuts:
+            canvas.box("licon", x - HALF_CUT, bottom + offset, x + HALF_CUT, bottom + offset + CUT)
+        drawing.terminal(net, canvas.box("li", x - HALF_CUT, bottom + low, x + HALF_CUT, bottom + high), column_index)
     implant = "psdm" if p_type else "nsdm"
     enclosure = nm("psd.5b") if p_type else nm("nsd.5b")
     canvas.box(implant, box.left - enclosure, box.bottom - enclosure, box.right + enclosure, box.top + enclosure)
@@ -159,7 +225,12 @@ def tap_island(drawing, net, column_index, bottom, height, p_type):
 
 
 def pair(drawing, sizes, bottom_row):
-    """The input pair, fingers across the cell stacked as dummy A A B B B B A A dummy, in a closed p-tap ring."""
+    """The input pair, fingers across the cell stacked as dummy A A B B B B A A dummy, in a closed p-tap ring.
+
+    Each drain is joined by a met2 trunk over the stack, DREF's on a column over its contacts and DRBL's on its
+    image, and both trunks span the rows of all four drain contacts, so that they are drawn alike although DRBL's
+    contacts lie further apart. The rows of the drain contacts and of the gate contacts are kept by net in
+    drawing.trunks."""
     canvas = drawing.canvas
     finger_width = to_nm(sizes["M1"]["w"]) // PAIR_FINGERS
     other_width = to_nm(sizes["M2"]["w"]) // PAIR_FINGERS
@@ -184,12 +255,17 @@ def pair(drawing, sizes, bottom_row):
     diff_bottom = y_of(contact_rows[0]) - TO_END
     diff_top = y_of(contact_rows[-1]) + TO_END
 
-    # Every finger starts at one left edge, so that a narrower device keeps the pair's contact columns, and a
-    # contact region between fingers of two widths steps out poly.4 clear of the narrower gate.
+    # Every finger is centred on the cell's middle grid line, so that the stack is its own image whatever the two
+    # devices' widths, and a contact region between fingers of two widths steps out poly.4 clear of the narrower
+    # gate.
     widths = {"M1": finger_width, "M2": other_width}
     widths["dummy"] = finger_width
-    full_left = centre - widest // 2
-    full_right = full_left + widest
+
+    def across(width):
+        left = snap(centre - width / 2)
+        return left, left + width
+
+    full_left, full_right = across(widest)
     gate_edges = []
     for index in range(len(PAIR_GATES)):
         low_edge = snap(y_of(contact_rows[index]) + step / 2 - length / 2)
@@ -201,41 +277,52 @@ def pair(drawing, sizes, bottom_row):
         start = gate_edges[index - 1][1] if index else diff_bottom
         stop = gate_edges[index][0] if index < len(PAIR_GATES) else diff_top
         narrow = min(width for width in (below, above) if width is not None)
-        canvas.box("diff", full_left, start, full_left + narrow, stop)
+        left, right = across(narrow)
+        canvas.box("diff", left, start, right, stop)
         if below is not None and above is not None and below != above:
             if below > above:
-                canvas.box("diff", full_left, start, full_left + below, stop - nm("poly.4"))
+                canvas.box("diff", across(below)[0], start, across(below)[1], stop - nm("poly.4"))
             else:
-                canvas.box("diff", full_left, start + nm("poly.4"), full_left + above, stop)
+                canvas.box("diff", across(above)[0], start + nm("poly.4"), across(above)[1], stop)
 
         # contacts across the narrower width
         y = y_of(row)
         cuts, low, high = column(narrow)
         for offset in cuts:
-            canvas.box("licon", full_left + offset, y - HALF_CUT, full_left + offset + CUT, y + HALF_CUT)
-        strip = canvas.box("li", full_left + low, y - HALF_CUT, full_left + high, y + HALF_CUT)
+            canvas.box("licon", left + offset, y - HALF_CUT, left + offset + CUT, y + HALF_CUT)
+        strip = canvas.box("li", left + low, y - HALF_CUT, left + high, y + HALF_CUT)
         drawing.li.append((net, strip))
         inside = [index for index in range(drawing_columns(drawing))
                   if strip.left + 40 <= x_of(index) <= strip.right - 40]
-        drawing.pin(net, [("li", index, row) for index in inside])
+        if net in ("DRBL", "DREF"):
+            drawing.trunks.setdefault(net, []).append(row)
+            drawing.drain_columns = [index for index in drawing.drain_columns or inside if index in inside]
+        else:
+            drawing.pin(net, [("li", index, row) for index in inside])
 
-    # Gates and their contacts, A on the left and B on the right. Each dummy's gate is tied to the TAIL
-    # diffusion on both its sides, so that it is one shorted device and carries no current.
+    # Gates and their contacts, A on the right under RBL and B on the left. Each dummy's gate is tied to the TAIL
+    # diffusion on both its sides, so that it is one shorted device and carries no current, and is contacted at
+    # both ends, as the image of itself.
     if step_rows % 2:
         raise SenseLayoutError("the pair's finger pitch must be an even number of rows")
     nets = {"M1": "RBL", "M2": "REF", "dummy": "TAIL"}
     for index, device in enumerate(PAIR_GATES):
         row = contact_rows[index] + step_rows // 2
         low_edge, high_edge = gate_edges[index]
-        right = full_left + gate_widths[index]
-        canvas.box("diff", full_left, low_edge, right, high_edge)
-        gate = db.Box(full_left, low_edge, right, high_edge)
-        if device == "M1" or (device == "dummy" and index == 0):
+        left, right = across(gate_widths[index])
+        canvas.box("diff", left, low_edge, right, high_edge)
+        gate = db.Box(left, low_edge, right, high_edge)
+        if device == "dummy":
+            canvas.box("poly", x_of(left_column), low_edge, x_of(right_column), high_edge)
+            drawing.gate_contact(nets[device], left_column, row)
+            drawing.gate_contact(nets[device], right_column, row)
+        elif device == "M2":
             canvas.box("poly", x_of(left_column), low_edge, right + nm("poly.8"), high_edge)
             drawing.gate_contact(nets[device], left_column, row)
         else:
-            canvas.box("poly", full_left - nm("poly.8"), low_edge, x_of(right_column), high_edge)
+            canvas.box("poly", left - nm("poly.8"), low_edge, x_of(right_column), high_edge)
             drawing.gate_contact(nets[device], right_column, row)
+        drawing.trunks.setdefault(nets[device], []).append(row)
         drawing.gates.append((Finger(device, "nfet_01v8_lvt", nets[device], gate_widths[index], length), gate))
     drawing.islands.append((False, db.Box(full_left, diff_bottom, full_right, diff_top)))
 
@@ -311,84 +398,166 @@ def rows_for(fingers, low_row):
     return bottom, row_at_or_above(top + PAD_CLEARANCE)
 
 
+def comb(drawing, first_row, rows):
+    """REF's wire load: met1 fingers across and met2 fingers along the cell, alternately REF and VSS, over the
+    given grid rows. REF's met1 spine lies under REF's trunk on the first comb column, and VSS's met1 spine on the
+    last, with a via to the VSS spine of the met2 fingers there. VSS's spine runs down to the row below, where its
+    node is clear of the fingers. Returns each net's drawn (layer, box) shapes."""
+    canvas = drawing.canvas
+    left, right = (x_of(column_index) for column_index in COMB_COLUMNS)
+    half_pad = PAD_HALF
+    bottom, top = y_of(first_row) - half_pad, y_of(first_row + rows - 1) + half_pad
+    shapes = {"REF": [], "VSS": []}
+
+    def draw_box(net, layer, *box):
+        shapes[net].append((layer, canvas.box(layer, *box)))
+
+    # met1 spines and fingers
+    draw_box("REF", "met1", left - half_pad, bottom, left + half_pad, top)
+    draw_box("VSS", "met1", right - half_pad, y_of(first_row - 1) - half_pad, right + half_pad, top)
+    width = nm("m1.1")
+    y, index = bottom, 0
+    while y + width <= top:
+        if index % 2:
+            draw_box("REF", "met1", left + half_pad, y, right - half_pad - nm("m1.2"), y + width)
+        else:
+            draw_box("VSS", "met1", left + half_pad + nm("m1.2"), y, right - half_pad, y + width)
+        y += COMB_PITCH
+        index += 1
+
+    # met2 fingers, REF's joined along the top to its trunk and VSS's along the bottom, with a via to its spine
+    spine = nm("m2.1") * 2
+    first = left + half_pad + nm("m2.2")
+    x, index = first, 0
+    while x + nm("m2.1") <= right + half_pad:
+        if index % 2:
+            draw_box("REF", "met2", x, bottom + spine + nm("m2.2"), x + nm("m2.1"), top)
+        else:
+            draw_box("VSS", "met2", x, bottom, x + nm("m2.1"), top - spine - nm("m2.2"))
+        last = x
+        x += COMB_PITCH
+        index += 1
+    draw_box("REF", "met2", left - half_pad, top - spine, last + nm("m2.1"), top)
+    draw_box("VSS", "met2", first, bottom, right + half_pad, bottom + spine)
+    canvas.square("via", right, bottom + spine // 2, nm("via.1a"))
+    return shapes
+
+
 def draw(sizes, width):
     """The sense amplifier's layout for these sizes, drawn to a cell pitch of width nm."""
+    return plan(sizes, width)[0]
+
+
+def plan(sizes, width):
+    """The canvas of the sense amplifier with the drawing and the router that made it."""
     drawing = Drawing(width)
     canvas = drawing.canvas
+    last = drawing.last_column
+    if last % 2 == 0:
+        raise SenseLayoutError(f"a pitch of {width} nm gives {last + 1} grid columns, and the mirror needs an even "
+                               f"number")
     pfet, pfet_lvt, nfet, nfet_lvt = "pfet_01v8", "pfet_01v8_lvt", "nfet_01v8", "nfet_01v8_lvt"
 
     # the VDD rail on the bottom edge
     rail_half = 160
     canvas.box("met1", 0, 0, width, y_of(0) + rail_half)
 
-    # p-channel rows
-    latch_p = fingers_of(sizes, "M6", pfet_lvt, "LREF") + fingers_of(sizes, "M7", pfet_lvt, "LRBL")
-    reset = (fingers_of(sizes, "M10", pfet, "SAE") + fingers_of(sizes, "M8", pfet, "SAE", side="below")
-             + fingers_of(sizes, "M9", pfet, "SAE") + fingers_of(sizes, "M11", pfet, "SAE", side="below"))
-    first_buffer = fingers_of(sizes, "M13", pfet, "LRBL") + fingers_of(sizes, "M17", pfet, "LREF", side="below")
-    second_buffer = fingers_of(sizes, "M15", pfet, "BRBL") + fingers_of(sizes, "M19", pfet, "BREF", side="below")
+    # fingers of the REF half; the RBL half is their image
+    reset = fingers_of(sizes, "M11", pfet, "SAE") + fingers_of(sizes, "M9", pfet, "SAE", side="below")
+    buffer_p = fingers_of(sizes, "M19", pfet, "BREF") + fingers_of(sizes, "M17", pfet, "LREF", side="below")
     precharge = fingers_of(sizes, "M20", pfet, "PREB")
+    latch_p = fingers_of(sizes, "M7", pfet_lvt, "LRBL")
+    buffer_n = fingers_of(sizes, "M18", nfet, "BREF") + fingers_of(sizes, "M16", nfet, "LREF", side="below")
+    latch_n = fingers_of(sizes, "M5", nfet_lvt, "LRBL")
+    tail = fingers_of(sizes, "M3", nfet, "SAE", count=2)[:1]
+    replica = fingers_of(sizes, "M21", nfet, "VSS", count=REPLICA_FINGERS, side="bar")
 
+    # p-channel rows
     row = 1
     bottom, above = rows_for(reset, row)
-    island(drawing, 0, bottom, ["DRBL", "VDD", "LRBL"], reset[:2], above, row)
-    island(drawing, 4, bottom, ["LREF", "VDD", "DREF"], reset[2:], above, row)
-    ntap = tap_island(drawing, "VDD", 8, bottom, max(reset[0].width, nm("difftap.2")), p_type=False)
+    mark = drawing.mark()
+    island(drawing, 0, bottom, ["DREF", "VDD", "LREF"], reset, above, row)
+    drawing.mirror_since(mark)
+    ntap = tap_island(drawing, "VDD", [last // 2, last // 2 + 1], bottom, max(reset[0].width, nm("difftap.2")),
+                      p_type=False)
     well_bottom = bottom - nm("difftap.8")
 
     row = above + 3
-    bottom, above = rows_for(first_buffer + second_buffer, row)
-    island(drawing, 0, bottom, ["BRBL", "VDD", "BREF"], first_buffer, above, row)
-    island(drawing, 4, bottom, ["OUTB", "VDD", "OUT"], second_buffer, above, row)
+    bottom, above = rows_for(buffer_p, row)
+    mark = drawing.mark()
+    island(drawing, 0, bottom, ["OUT", "VDD", "BREF"], buffer_p, above, row)
+    drawing.mirror_since(mark)
 
     row = above + 3
-    bottom, above = rows_for(latch_p + precharge, row)
-    island(drawing, 0, bottom, ["LRBL", "VDD", "LREF"], latch_p, above, row)
-    island(drawing, 6, bottom, ["REF", "VREF"], precharge, above, row)
+    bottom, above = rows_for(latch_p, row)
+    mark = drawing.mark()
+    island(drawing, 1, bottom, ["VDD", "LREF"], latch_p, above, row)
+    drawing.mirror_since(mark)
     well_top = max(box.top for p_type, box in drawing.islands if p_type) + nm("difftap.8")
 
     # n-channel rows
-    first_n = fingers_of(sizes, "M12", nfet, "LRBL") + fingers_of(sizes, "M16", nfet, "LREF", side="below")
-    second_n = fingers_of(sizes, "M14", nfet, "BRBL") + fingers_of(sizes, "M18", nfet, "BREF", side="below")
-    latch_n = fingers_of(sizes, "M4", nfet_lvt, "LREF") + fingers_of(sizes, "M5", nfet_lvt, "LRBL")
-    tail = fingers_of(sizes, "M3", nfet, "SAE", count=2)
-    tail[1].side = "below"
-    capacitor = fingers_of(sizes, "M21", nfet, "REF")
-
     row = max(above + 3, row_at_or_above(well_top + nm("difftap.9") - PAD_CLEARANCE) + 1)
-    bottom, above = rows_for(first_n + second_n, row)
-    island(drawing, 0, bottom, ["BRBL", "VSS", "BREF"], first_n, above, row)
-    island(drawing, 4, bottom, ["OUTB", "VSS", "OUT"], second_n, above, row)
+    bottom, above = rows_for(buffer_n, row)
+    mark = drawing.mark()
+    island(drawing, 0, bottom, ["OUT", "VSS", "BREF"], buffer_n, above, row)
+    drawing.mirror_since(mark)
+
+    # a substrate tap within LU.2 of the n-channel rows, which lie far from the pair's ring
+    tap_height = nm("difftap.2")
+    tap_island(drawing, "VSS", [last // 2, last // 2 + 1], y_of(row_at_or_above(bottom + tap_height // 2)) -
+               tap_height // 2, tap_height, p_type=True)
 
     row = above + 3
     bottom, above = rows_for(latch_n, row)
-    island(drawing, 0, bottom, ["DRBL", "LRBL"], latch_n[:1], above, row)
-    island(drawing, 4, bottom, ["LREF", "DREF"], latch_n[1:], above, row)
+    mark = drawing.mark()
+    island(drawing, 1, bottom, ["DREF", "LREF"], latch_n, above, row)
+    drawing.mirror_since(mark)
 
     row = above + 3
-    bottom, above = rows_for(capacitor + tail, row)
-    island(drawing, 1, bottom, ["VSS", "VSS"], capacitor, above, row)
-    island(drawing, 6, bottom, ["VSS", "TAIL", "VSS"], tail, above, row)
+    bottom, above = rows_for(tail, row)
+    mark = drawing.mark()
+    island(drawing, 2, bottom, ["VSS", "TAIL"], tail, above, row)
+    drawing.mirror_since(mark)
 
-    # the input pair in its ring, and the VSS rail on the top edge
+    # the input pair in its ring
     ring_row, ring = pair(drawing, sizes, above + 2)
-    top_row = ring_row + 1
+
+    # REF's load above the ring: the comb, the replica of the column's read devices and REF's precharge device
+    comb_row = ring_row + 1
+    row = comb_row + COMB_ROWS
+    bottom, above = rows_for(replica, row)
+    island(drawing, 0, bottom, ["VSS", "REF"] * (len(replica) // 2) + ["VSS"], replica, above, row)
+    replica_top = bottom + replica[0].width
+
+    # The precharge device's well is tied to VREF, its source, so that no VDD runs up to it past the latch.
+    row = above + 3
+    while rows_for(precharge, row)[0] - nm("difftap.8") < replica_top + nm("difftap.9"):
+        row += 1
+    bottom, above = rows_for(precharge, row)
+    island(drawing, INPUT_COLUMN, bottom, ["REF", "VREF"], precharge, above, row)
+    tap_height = nm("difftap.2")
+    tap = tap_island(drawing, "VREF", [INPUT_COLUMN + 3], y_of(row_at_or_above(bottom + tap_height // 2)) -
+                     tap_height // 2, tap_height, p_type=False)
+    top_well = (drawing.islands[-1][1] + tap).enlarged(nm("difftap.8"))
+
+    # the VSS rail on the top edge
+    top_row = above + 2
     height = y_of(top_row) + PITCH // 2
     canvas.box("met1", 0, y_of(top_row) - rail_half, width, height)
 
     # implants, wells and the nitride cut
     for p_type, box in drawing.islands:
-        if box.top > ring.bottom:
+        if ring.contains(box.center()):
             continue
         implant = "psdm" if p_type else "nsdm"
         enclosure = nm("psd.5a") if p_type else nm("nsd.5a")
         canvas.box(implant, box.left - enclosure, box.bottom - enclosure, box.right + enclosure, box.top + enclosure)
 
     # The well runs past each side by what a p-diffusion on the first column lacks of difftap.8, 85 nm, which
-    # the wells of neighbouring amplifiers share. Moving the first column in by a pitch instead rerouted the
-    # latch and left a systematic offset near 20 mV.
+    # the wells of neighbouring amplifiers share.
     overhang = max(0, nm("difftap.8") - (x_of(0) - TO_END))
     canvas.box("nwell", -overhang, min(well_bottom, ntap.bottom - nm("difftap.8")), width + overhang, well_top)
+    canvas.box("nwell", *box_tuple(top_well))
     for finger, gate in drawing.gates:
         if finger.lvt:
             canvas.box("lvtn", gate.left - nm("lvtn.4b"), gate.bottom - nm("lvtn.4b"), gate.right + nm("lvtn.4b"),
@@ -400,17 +569,22 @@ def draw(sizes, width):
         closed = canvas.region(layer).sized(gap // 2).merged().sized(-(gap // 2))
         canvas.boxes[layer] = [polygon.bbox() for polygon in closed.decompose_trapezoids_to_region().each()]
 
-    # routing
-    router = Router(LEFT, BOTTOM, drawing_columns(drawing), top_row + 1, li_cost=LI_COST)
+    # routing grid, blockages and ports
+    router = Router(LEFT, BOTTOM, last + 1, top_row + 1, li_cost=LI_COST)
     for net, box in drawing.li:
         router.block("li", box, net)
     router.block("met1", (0, 0, width, y_of(0) + rail_half), "VDD")
     router.block("met1", (0, y_of(top_row) - rail_half, width, height), "VSS")
-    columns = range(drawing_columns(drawing))
+    combed = comb(drawing, comb_row, COMB_ROWS)
+    for net, shapes in combed.items():
+        for layer, box in shapes:
+            router.block(layer, box, net)
+    columns = range(last + 1)
     drawing.pin("VDD", [("met1", index, 0) for index in columns])
-    drawing.pin("VSS", [("met1", index, top_row) for index in columns])
-    ports = {"RBL": ("met2", 8, top_row), "VREF": ("met2", 7, 0), "PREB": ("met2", 6, 0),
-             "SAE": ("met2", 5, 0), "OUT": ("met2", 3, 0), "OUTB": ("met2", 2, 0)}
+    rail = [("met1", index, top_row) for index in columns]
+    ports = {"RBL": ("met2", last - INPUT_COLUMN, top_row), "OUT": ("met2", 2, 0), "OUTB": ("met2", last - 2, 0),
+             "SAE": ("met2", last // 2, 0), "VREF": ("met2", INPUT_COLUMN + 1, top_row),
+             "PREB": ("met2", INPUT_COLUMN + 2, top_row)}
     for net, node in ports.items():
         drawing.pin(net, node)
 
@@ -420,9 +594,74 @@ def draw(sizes, width):
             if isinstance(pin, tuple):
                 layer = "met1" if pin[0] == "li" else pin[0]
                 router.block(layer, router.pad((layer, *pin[1:])), net)
-    for net in ROUTE_ORDER:
+
+    # The pair's drains and inputs are joined by met2 trunks drawn by hand, each the image of its partner's and
+    # of its length, with vias down to its own contacts. The input trunks run on to the top edge, where RBL is a
+    # port, and REF's is joined there by its load.
+    # DREF's trunk takes the first column over every drain contact, and DRBL's its image.
+    trunk_column = min(drawing.drain_columns or [last])
+    if last - trunk_column not in drawing.drain_columns:
+        raise SenseLayoutError("the pair's drain contacts hold no pair of grid columns that are images")
+    drains = range(min(drawing.trunks["DRBL"] + drawing.trunks["DREF"]),
+                   max(drawing.trunks["DRBL"] + drawing.trunks["DREF"]) + 1)
+    inputs = range(min(drawing.trunks["RBL"] + drawing.trunks["REF"]), top_row + 1)
+    trunks = (("DREF", trunk_column, drains, drawing.trunks["DREF"]),
+              ("DRBL", last - trunk_column, drains, drawing.trunks["DRBL"]),
+              ("REF", INPUT_COLUMN, inputs, drawing.trunks["REF"]),
+              ("RBL", last - INPUT_COLUMN, inputs, drawing.trunks["RBL"]))
+    for net, trunk_column, span, contacts in trunks:
+        for layer in ("met1", "met2"):
+            for row_index in contacts:
+                router.block(layer, router.pad((layer, trunk_column, row_index)), net)
+        router.block("met2", router.wire("met2", (trunk_column, span[0]), (trunk_column, span[-1])), net)
+    for net, trunk_column, span, contacts in trunks:
+        nodes = [("met2", trunk_column, row_index) for row_index in span]
+        vias = [(layer, trunk_column, row_index) for row_index in contacts for layer in ("li", "met1")]
+        for row_index in contacts:
+            nodes += [("met1", trunk_column, row_index), ("li", trunk_column, row_index)]
+        if net == "REF":
+            joined = [comb_row, comb_row + COMB_ROWS - 1]
+            nodes += [("met1", trunk_column, row_index) for row_index in joined]
+            vias += [("met1", trunk_column, row_index) for row_index in joined]
+        router.place(net, nodes, vias=vias, pins=[("li", trunk_column, row_index) for row_index in contacts])
+        if net in ("DRBL", "DREF"):
+            drawing.pin(net, [("met2", trunk_column, row_index) for row_index in span])
+
+    # Nets of one half are routed in the REF half and mirrored, and the nets common to both halves are routed
+    # with their images. The latch nodes cross the middle once each, the only wiring that is not mirrored. The
+    # nets of REF's load and precharge, which have no image, are routed first, since they keep to the top rows.
+    half = (last + 1) // 2
+
+    def of_half(net, left):
+        found = []
+        for pin in drawing.pins[net]:
+            nodes = pin if isinstance(pin, list) else [pin]
+            if all((node[1] < half) == left for node in nodes):
+                found.append(pin)
+        return found
+
+    for net in ("PREB", "VREF"):
         router.route(net, drawing.pins[net])
+    router.extend("REF", [pin for pin in drawing.pins["REF"] if not in_pair(pin, ring)])
+    symmetric = [pin for pin in drawing.pins["VSS"] if not beyond(pin, ring_row)]
+    router.route_mirrored("VSS", symmetric)
+    router.extend("VSS", [pin for pin in drawing.pins["VSS"] if beyond(pin, ring_row)] + [rail] +
+                  [("met1", COMB_COLUMNS[1], ring_row)])
+    for net in ("VDD", "TAIL"):
+        router.route_mirrored(net, drawing.pins[net])
+    router.route_mirrored("DREF", drawing.pins["DREF"], partner="DRBL")
+    for left in (True, False):
+        router.route_mirrored("LREF", of_half("LREF", left), partner="LRBL")
+    for net in ("LREF", "LRBL"):
+        drains = [node for node in router.paths[net] if (node[1] < half) == (net == "LREF")]
+        router.extend(net, [[node for node in router.paths[net] if (node[1] < half) != (net == "LREF")]],
+                      start=drains)
+    router.route_mirrored("BREF", drawing.pins["BREF"], partner="BRBL")
+    router.route_mirrored("SAE", [pin for pin in drawing.pins["SAE"] if pin != ports["SAE"]])
+    router.extend("SAE", [ports["SAE"]])
+    router.route_mirrored("OUT", drawing.pins["OUT"], partner="OUTB")
     routed = router.draw(canvas)
+    fill_holes(canvas)
 
     # outline and labels
     canvas.box("boundary", 0, 0, width, height)
@@ -436,4 +675,29 @@ def draw(sizes, width):
     for net in ("REF", "LRBL", "LREF"):
         layer, box = next((layer, box) for layer, box in routed[net] if layer in ("li", "met1", "met2"))
         canvas.label(layer, net, box.center().x, box.center().y)
-    return canvas
+    return canvas, drawing, router
+
+
+def in_pair(pin, ring):
+    nodes = pin if isinstance(pin, list) else [pin]
+    return all(ring.bottom <= y_of(row) <= ring.top for _, _, row in nodes)
+
+
+def beyond(pin, row):
+    nodes = pin if isinstance(pin, list) else [pin]
+    return all(node[2] > row for node in nodes)
+
+
+def fill_holes(canvas):
+    """Fill each hole in the drawn met1 and met2 below the least area of m1.7 and m2.7 that holds no other shape.
+    A net routed with its own image may close a loop round such a hole."""
+    for layer, rule in (("met1", "m1.7"), ("met2", "m2.7")):
+        merged = canvas.region(layer)
+        for polygon in merged.each():
+            for index in range(polygon.holes()):
+                hole = db.Polygon(list(polygon.each_point_hole(index)))
+                if hole.area() >= RULES[rule] * 1e6:
+                    continue
+                box = hole.bbox()
+                if (merged & db.Region(box)).area() == box.area() - hole.area():
+                    canvas.box(layer, *box_tuple(box))

@@ -9,8 +9,12 @@ cref REF VSS 10f
 * The switch is on at 10 kohm, since 10 ohm into 10 fF stopped the transient with a timestep too small.
 .model reference_switch sw vt=0 vh=0 ron=10k roff=1e15
 
+* RBL is loaded with 14.3 fF, the capacitor that stood for the other 15 cells before the bench held them, since
+* the bench's cells are schematics in these tests and carry no wiring. It is otherwise read only by the
+* expressions below.
+crbl RBL VSS 14.3f
+
 * decision
-* RBL is read only by the expressions below, so the stand-in does not load the column.
 binput input VSS v=v(RBL)-v(REF)+offset
 bdecision decision VSS v=u(v(input))
 bfired fired VSS v=(1-undecided)*u(v(SAE,VSS)-0.5*v(VDD,VSS))
