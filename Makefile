@@ -53,12 +53,16 @@ reference-line: views
 	time signoff extract signoff/qsram.toml qsram9t sense_amp
 	time $(STILE) reference-line --kit $(KIT) --jobs $(CORES)
 
-# the amplifier's offset at four crossings of the specification's ranges, run by hand and not by CI
+# The amplifier's offset at four crossings of the specification's ranges, run by hand and not by CI. Each
+# crossing runs whatever the others give, and the target fails if any row missed.
+CROSSINGS = ss:vdd=0.8:ss_0.8 ff_hot:vdd=0.8:ff_85_0.8 sf:temp=85:sf_85 fs:temp=85:fs_85
+
 crossings: views
-	time signoff sim signoff/qsram.toml offset --corner ss --at vdd=0.8 --out build/crossings/ss_0.8 -j $(CORES)
-	time signoff sim signoff/qsram.toml offset --corner ff_hot --at vdd=0.8 --out build/crossings/ff_85_0.8 -j $(CORES)
-	time signoff sim signoff/qsram.toml offset --corner sf --at temp=85 --out build/crossings/sf_85 -j $(CORES)
-	time signoff sim signoff/qsram.toml offset --corner fs --at temp=85 --out build/crossings/fs_85 -j $(CORES)
+	status=0; for crossing in $(CROSSINGS); do \
+	  IFS=: read corner at name <<< "$$crossing"; \
+	  time signoff sim signoff/qsram.toml offset --corner $$corner --at $$at --out build/crossings/$$name \
+	    -j $(CORES) || status=1; \
+	done; exit $$status
 
 check-layout: layouts
 	$(STILE) check-layout build/gds/sense_amp.gds

@@ -120,7 +120,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The input pair kicks tens of millivolts back onto a floating RBL when SAE rises, and neither bench saw it.
      - serious
      - The offset bench presents RBL as the column does and trims VREF, so the kick enters the mean of sense_offset.
-     - ``benches/offset.sp`` precharges RBL, writes a '0' into a qsram9t whose read stack discharges RBL onto 14.3 fF for the other 15 cells, and releases REF with RBL. ``make reference-line`` holds the 14.3 fF within 5% of the extracted RBL of 15 cells (14.28 fF at tt). The offset is REF less RBL at the pair's gates when SAE rises, so the kick that follows enters it. sense_offset gave a mean of -0.33 mV and a sigma of 4.80 mV over 40 extracted samples at tt in the ``.ci/run`` of commit 77bf57d.
+     - ``benches/offset.sp`` precharges RBL, writes a '0' into a qsram9t whose read stack discharges RBL, loaded by the other 15 cells of the column as extracted instances, and releases REF with RBL. ``make reference-line`` holds REF within 1.5% of that RBL at every corner. The offset is REF less RBL at the pair's gates when SAE rises, so the kick that follows enters it. sense_offset gave a mean of 0.22 mV and a sigma of 4.12 mV over 40 extracted samples at tt in the ``.ci/run`` of commit 97a4425.
    * - T6
      - A long M9 may leave the written high node part-way when the write pulse ends.
      - lesser
@@ -130,7 +130,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A search sized for 18 mV cannot bracket the half-width fault, so the fault would count as a crash.
      - lesser
      - The trim search covers ±VDD/2 and prints the bound reached.
-     - The search of ``benches/offset.sp`` covers VREF ± VDD/2, its upper bound clipped at VDD, since REF's precharge device passes no higher level. ``test_just_past_the_upper_bound`` and ``test_just_past_the_lower_bound`` in ``tests/test_offset.py`` print the bound, and ``test_linear_trip_inside_the_window_closes_in_four_runs``, ``test_just_inside_the_upper_bound`` and ``test_saturated_end_is_halved_until_both_ends_read`` hold the 0.5 mV bracket and the count of runs that closes it. The fault pair_half_width was caught by sense_offset in the ``.ci/run`` of commit 77bf57d.
+     - The search of ``benches/offset.sp`` covers VREF ± VDD/2, its upper bound clipped at VDD, since REF's precharge device passes no higher level. ``test_just_past_the_upper_bound`` and ``test_just_past_the_lower_bound`` in ``tests/test_offset.py`` print the bound, and ``test_linear_trip_inside_the_window_closes_in_four_runs``, ``test_just_inside_the_upper_bound`` and ``test_saturated_end_is_halved_until_both_ends_read`` hold the 0.5 mV bracket and the count of runs that closes it. The fault pair_half_width was caught by sense_offset in the ``.ci/run`` of commit 97a4425, with mean ± 3σ from -3.87 to 24.53 mV.
    * - T8
      - The transistor worst of 40 spreads by about 0.48 σ(QB), so the 40 mV acceptance is reliable only near σ(QB) = 30 mV.
      - lesser
@@ -145,12 +145,12 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A deck with CMOS periphery stops at its first time point at the project's floors.
      - lesser
      - Such a deck starts with uic from a supply ramp written in the deck, every state is reached by a driven input, and the floors are never raised.
-     - ``benches/offset.sp`` ramps VDD from 0 V with uic, writes its read cell through WWL and precharges RBL and REF through their devices, and runs at gmin 1e-18 and abstol 1e-19 from ``[spice] options``, in all 80 runs of sense_offset and sense_offset_sigma_slow in the ``.ci/run`` of commit 77bf57d. Each step fails the sample when its transient stops before the sampling instant. The column and pattern benches are not built.
+     - ``benches/offset.sp`` ramps VDD from 0 V with uic, writes its read cell through WWL and precharges RBL and REF through their devices, and runs at gmin 1e-18 and abstol 1e-19 from ``[spice] options``, in all 286 runs of the offset rows in the ``.ci/run`` of commit 97a4425. Each step fails the sample when its transient stops before the sampling instant. The column and pattern benches are not built.
    * - U2
      - A driven VREF against a floating RBL puts the whole kick into the offset, and no size of the pair meets 18 mV.
      - serious
-     - VREF reaches the pair on a reference line REF, precharged to VREF and released with RBL, whose capacitance matches the extracted RBL of its column within 10% at every corner.
-     - ``make reference-line`` in every ``.ci/run``, which compares REF with the RBL of a 16-cell column at the six corners (within 5.1% in the ``.ci/run`` of commit 77bf57d), with the tests of ``tests/test_reference_line.py``. ``test_reference_line_cuts_the_kick_against_a_driven_vref`` in ``tests/test_sense_amp.py`` gave 9.02 mV with REF matched against -39.34 mV with VREF driven through its precharge device, on the schematic at tt. On the extracted netlists of commit 77bf57d the same bench gave -0.44 mV against -53.58 mV. The column's own variant of REF is not built.
+     - VREF reaches the pair on a reference line REF, precharged to VREF and released with RBL, whose capacitance matches the extracted RBL of its column within 1.5% at every corner.
+     - ``make reference-line`` in every ``.ci/run``, which compares REF with the RBL of a 16-cell column at the six corners (within 1.1% in the ``.ci/run`` of commit 97a4425), with the tests of ``tests/test_reference_line.py``. ``test_reference_line_cuts_the_kick_against_a_driven_vref`` in ``tests/test_sense_amp.py`` gave -1.75 mV with REF matched against -115.86 mV with VREF driven through its precharge device, on the schematic at tt, in a run of pytest in the clone of commit 97a4425. On the extracted netlists of that commit's ``.ci/run`` the same bench gave 0.54 mV against -52.38 mV. The column's own variant of REF is not built.
    * - U3
      - The offset bench counted the slew of a read, and the read stack's mismatch, as offset.
      - serious
@@ -170,12 +170,12 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - With REF 4.9% under RBL at tt and 1.2 V, which a 5% check accepts, the nominal offset is about 11.3 mV, and with σ = 4.80 mV the mean plus 3σ is 25.7 mV against 18 mV.
      - serious
      - REF is held within 1.5% of RBL at every corner, and the nominal offset of each corner is printed beside the ratio.
-     - Not met. ``make reference-line`` holds REF within 10% of the RBL of a 16-cell column at every corner (within 5.1% in the ``.ci/run`` of commit 77bf57d) and prints no nominal offset. REF's load is still one MOS capacitor, not a replica of the column's kinds of capacitance. Listed in ``signoff/pending`` as ``amplifier:reference_line``.
+     - ``stile-sizer reference-line`` in ``make reference-line`` of every ``.ci/run`` fails where REF lies beyond 1.5% of the RBL of a 16-cell column at any corner of the limits, and prints each corner's nominal offset beside the ratio. In the ``.ci/run`` of commit 97a4425 REF over RBL ran from 0.9890 to 0.9967 and the nominal offset from -0.35 to 0.78 mV. REF is loaded by M21, off devices of the cell's read kind, and by a comb of met1 and met2, and M21's width was set by the capacitance match. The row of the project's own sense_offset_nominal holds the nominal offset within ±3 mV at each of the six corners in ``signoff run``. ``test_reference_just_inside_the_match_passes``, ``test_reference_just_past_the_match_fails``, ``test_worst_corner_is_named_in_either_order``, ``test_a_corner_without_its_offset_fails`` and ``test_capacitances_against_a_hand_calculation`` in ``tests/test_reference_line.py``.
    * - V2
      - The offset bench loads RBL with one cell and a fixed 14.3 fF capacitor, matched to 15 extracted cells at one corner. The kit scales the junction capacitance of nfet_01v8 by 0.774 at sf and 1.217 at fs, which REF's load follows and the capacitor does not, so an offset held at every corner would carry up to about ±4 mV that no column has.
      - serious
      - The bench's RBL is loaded by the other 15 cells of the column as extracted instances, and REF is held against that RBL at every corner.
-     - Not built. ``benches/offset.sp`` still loads RBL with one cell and the capacitor, which ``make reference-line`` holds within 5% of the extracted RBL of 15 cells at the first corner only. Listed as ``amplifier:offset_column``.
+     - ``benches/offset.sp`` loads RBL with the other 15 cells of the column as instances of the extracted qsram9t with RWL low, and ``make reference-line`` compares REF with the same RBL at every corner. sense_offset_corners, a row of the project's own in ``signoff/qsram.toml``, holds sense_offset's limit over 40 samples at each of the six corners at 1.2 V. In the ``.ci/run`` of commit 97a4425 it was met, with mean ± 3σ from -13.12 mV at ff_hot to 13.38 mV at fs.
    * - V3
      - On the schematic at ss, 27 °C and 0.8 V, with reset devices of 2.1 by 0.15 um, OUT and OUTB are back above 0.9 of VDD 7 ns after SAE falls while DRBL and DREF still differ by 49 mV, and the next read carries an offset of 8.1 mV.
      - serious
@@ -190,7 +190,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - The pair's stack (dummy A A B B B B A A dummy) reads the same from either end, so every mirror maps A onto A, and DREF's drain trunk is about three times shorter than DRBL's.
      - serious
      - The pair is arranged so that a mirror maps A onto B, or both trunks are padded to equal length, and DRBL and DREF are held within 2% of each other at every corner.
-     - Not built. The pair is the one-column stack, and no check compares DRBL with DREF. Listed as ``amplifier:mirrored_latch``.
+     - Both trunks are padded. The pair keeps its one-column stack, centred on the cell's middle grid line, and its drains are joined by two met2 trunks that are images of each other and span the same rows. The latch, its reset devices and the buffers are drawn and wired as mirror images. ``stile-sizer reference-line`` fails where a net of DRBL, LRBL, BRBL or OUTB lies beyond 2% of its image at any corner, naming the pair. In the ``.ci/run`` of commit 97a4425 DRBL over DREF ran from 0.994 to 1.001, against 0.805 at tt on commit 690399f, and the worst pair was OUTB over OUT at 1.017. ``test_the_latch_halves_are_images_of_each_other`` in ``tests/test_sense_amp.py``, on the committed sizes and on a wider latch, the mirrored routes of ``tests/test_router.py``, and ``test_pair_just_inside_the_match_passes``, ``test_pair_just_past_the_match_fails``, ``test_two_pairs_that_miss_are_both_named``, ``test_missing_net_fails``, ``test_garbled_amplifier_fails`` and ``test_net_capacitances_against_a_hand_calculation`` in ``tests/test_reference_line.py``.
    * - X1
      - A write of '0' over a stored '1' in the extracted array at ss, 27 °C and 0.8 V with the 20 ns pulse leaves QB at about 0.82 of VDD when WWL falls, against the sizer's 799.3 mV, since the model and its verification saw only the schematic's capacitances.
      - serious

@@ -205,7 +205,7 @@ def nets_body(vdd, level, netlists):
 
 def net_capacitances(kit, runs, extracted=EXTRACTED, corners=None, fraction=None, jobs=None):
     """The capacitance in fF of each net of PAIRS in the extracted amplifier at each corner of the limits, in
-    reset."""
+    reset and precharge."""
     fraction = fraction if fraction is not None else design_values()["vref_fraction"]
     corners = corners or tables.listed_corners(tables.LIMITS[kit.name])
     text = read_extracted(extracted, "sense_amp")

@@ -169,6 +169,32 @@ The optimiser's line fell from 10.88 core-minutes and wall minutes for 150 trial
 The tables and fits of both kits fell from 8.07 core-minutes in the `.ci/run` of commit 9b25095 on 8 cores to 3.23 on 8 cores and 3.20 on 2, the whole sign-off run from 19.45 to 11.62 and the whole script from 43.84 core-minutes and 12.79 wall minutes to 28.36 and 8.53. About 5.7 s of each SKY130 deck is the loading of the kit's models, so the 28 decks cost much the same with 4 to 10 sizes as they did with 40 to 48. A sample of the offset bench now takes 6.2 transients on average at tt and 6.6 at ss and 0.8 V, against 10.0 and 9.8 with halving. Its 80 runs took 5.91 core-minutes and 0.86 wall minutes in a `signoff sim signoff/qsram.toml offset` with 8 workers in the clone of the 8-core run, and 6.61 and 3.37 under `taskset -c 0,1` with 2 workers, against 13.65 core-minutes for the search by halving in the same command on commit 9b25095 with 8 workers. On 2 cores the whole script ended in 14.95 minutes. The optimiser's 1.30 wall minutes on 8 cores leave 0.20 of the 1.5 that a serial stage may take. 
 The `.ci/run` of commit 8587d80 on 8 cores, whose code is that of 6b4813a, shows how much the stages of one commit vary on this machine. Each stage of more than 0.3 core-minutes took between 11% less and 32% more than in the run of 6b4813a, and the whole sign-off run took 14.27 core-minutes. Install and pytest took 8.14 core-minutes, over their line of 8, and the tables and fits 3.76.
 
+## Offset at every corner on the column's cells
+
+The offset bench now loads RBL with the other 15 cells of the column as extracted instances, sign-off runs it with 40 samples at each of the six corners at 1.2 V and once without mismatch at each, and `make reference-line` runs it once at each corner besides measuring the latch's nets. Its largest step was raised from 50 to 200 ps. The figures below come from `.ci/run` on commit 97a4425, in a fresh clone with an empty HOME, once with the machine's 8 cores and once under `taskset -c 0,1`.
+
+| stage | core-minutes, 8 cores | wall minutes, 8 cores | core-minutes, 2 cores | wall minutes, 2 cores |
+|---|---|---|---|---|
+| system packages (apt) | 0.05 | 0.05 | 0.04 | 0.04 |
+| Python environment (pip) | 0.31 | 0.32 | 0.32 | 0.34 |
+| pytest, 552 tests | 7.19 | 1.07 | 6.00 | 3.03 |
+| `make extracted`: netlists, layouts and `signoff extract` of qsram9t | 0.06 | 0.05 | 0.07 | 0.07 |
+| `stile-sizer tables --kit sky130` | 2.61 | 0.43 | 2.87 | 1.46 |
+| `stile-sizer fit --kit sky130` | 0.07 | 0.02 | 0.06 | 0.03 |
+| `stile-sizer size --kit sky130 --check`, 400 trials | 1.23 | 1.23 | 1.16 | 1.16 |
+| `stile-sizer solve --kit sky130` | 0.03 | 0.03 | 0.02 | 0.02 |
+| `stile-sizer verify`, sized qsram9t on its extracted netlist | 1.34 | 0.65 | 1.16 | 0.87 |
+| `stile-sizer verify`, ratio-held case | 0.93 | 0.33 | 0.82 | 0.55 |
+| `stile-sizer pelgrom --kit sky130` | 0.44 | 0.15 | 0.44 | 0.23 |
+| `stile-sizer mismatch --kit sky130`, sized qsram9t | 0.48 | 0.48 | 0.48 | 0.48 |
+| `make mismatch`, the ratio case | 0.38 | 0.38 | 0.41 | 0.41 |
+| `make reference-line`, with six runs of the offset bench and the latch's nets | 2.10 | 0.62 | 1.99 | 1.06 |
+| `stile-sizer check-layout` and its views | 0.04 | 0.04 | 0.04 | 0.04 |
+| `signoff run signoff/qsram.toml`, whole, nine faults | 28.47 | 5.95 | 29.95 | 15.90 |
+| whole script | 45.72 | 11.80 | 45.83 | 25.70 |
+
+The offset rows alone, 286 runs, took 24.61 core-minutes and 4.21 wall minutes in a `signoff sim signoff/qsram.toml offset -j 6` pinned to 6 cores in the clone of the same run, against 5.91 for 80 runs on commit 6b4813a and a line of 10 for the offset at seven corners and driven and for sense_cycle. The line is over, and is listed in `signoff/pending`. On sample 1 at tt, at the 50 ps step, one run of the bench took 2.0 s with the 14.3 fF capacitor on RBL and 8.2 s with the 15 cells, in 5 and 7 transients, so a transient costs about 2.9 times as much. The 200 ps step ran a sample 1.6 times faster at tt and 3.6 times faster at ss and 0.8 V. The whole script's 45.72 core-minutes lie within the 88 of the budget. On 2 cores the whole script ended in 25.70 minutes, within the 60 of CI. On 8 cores the checks of the line for the optimiser checks, verify, the Pelgrom coefficients and mismatch, from `size --check` to `check-layout` with `make reference-line` among them, took 6.97 against its 10, and install and pytest 7.55 against 8.
+
 ## Against the budget
 
 The lines are those of the budget split. The stages of the `.ci/run` of commit 6b4813a are given to the lines below, and the sign-off lines were split by running `signoff run --only` one group at a time and `signoff sim signoff/qsram.toml offset` with 8 workers, in the clone of the 8-core run. The planted faults are the rest of the whole sign-off run, since a run of the faults alone repeats the clean checks that the whole run shares with them.

@@ -75,20 +75,22 @@ sram8t_same is the 8T circuit with M1 to M8 at the sizes of qsram9t, which it re
 
 ## sense_amp
 
-sense_amp is the single-ended sense amplifier that sits below each column. It is a StrongARM latch clocked by SAE that compares RBL with a reference line REF. REF is precharged to VREF through M20 while PREB is low and is released with RBL, so it floats during the read as RBL does. Its load, the MOS capacitor M21 with REF's own wiring, is sized so that REF's extracted capacitance matches that of the RBL of a 16-cell column, and the charge that the input pair kicks back when SAE rises is then common to both inputs. While SAE is low, M8 to M11 hold the latch nodes and the drains of the pair at VDD. Each latch node drives two inverters, so OUT and OUTB are both high while SAE is low, and after SAE rises OUT stays high for RBL above REF, a read '1', and falls for a read '0'.
+sense_amp is the single-ended sense amplifier that sits below each column. It is a StrongARM latch clocked by SAE that compares RBL with a reference line REF. REF is precharged to VREF through M20 while PREB is low and is released with RBL, so it floats during the read as RBL does. REF is loaded as the column loads RBL, by off devices of the cell's read kind, M21, and by wiring, a comb of met1 and met2 fingers on REF and VSS. Its extracted capacitance is sized to that of the RBL of a 16-cell column at every corner, and the charge that the input pair kicks back when SAE rises is then common to both inputs. While SAE is low, M8 to M11 hold the latch nodes and the drains of the pair at VDD. Each latch node drives two inverters, so OUT and OUTB are both high while SAE is low, and after SAE rises OUT stays high for RBL above REF, a read '1', and falls for a read '0'.
 
-The input pair M1 and M2 is a common-centroid group of four fingers each, stacked across the cell as dummy, A, A, B, B, B, B, A, A, dummy, where A is M1 on RBL and B is M2 on REF. The two dummy gates are tied to the pair's common source, which also lies on both their sides, so they carry no current. A closed substrate tap ring encloses the group. The block is drawn to the pitch of qsram9t, 4.61 um, and is 37.72 um high. Its n-well runs 85 nm past each side, where the wells of neighbouring amplifiers merge, so signoff's area figure, taken over every layer, is 180.30 um². Every net is wired by the project's maze router on li1, met1 and met2, and RBL is brought out on met2 at the x of the cell's RBL.
+The latch, its reset devices, the pair's drains and the output buffers are drawn as mirror images about the cell's middle grid line, the REF half on the left and the RBL half on the right, with mirrored wiring. Each latch node crosses the middle once to the gates of the other half, which is the only wiring of the latch that is not mirrored. The input pair M1 and M2 is a common-centroid group of four fingers each, stacked across the cell as dummy, A, A, B, B, B, B, A, A, dummy, where A is M1 on RBL and B is M2 on REF, centred on the middle line. The two dummy gates are tied to the pair's common source, which also lies on both their sides, so they carry no current. A closed substrate tap ring encloses the group. The drains are joined by two met2 trunks that are images of each other and of one length, so that DREF's is padded to DRBL's, whose contacts lie further apart. RBL comes down from its port on the top edge to the gates of M1 on a met2 trunk, and REF reaches the gates of M2 on the image of that trunk from its load and its precharge device, which lie above the pair. M20 has an n-well of its own, tied to VREF, so that no VDD wire runs past the latch to it.
+
+The block is drawn to the pitch of qsram9t, 4.685 um, and is 49.22 um high. Its lower n-well runs 85 nm past each side, where the wells of neighbouring amplifiers merge, so signoff's area figure, taken over every layer, is 238.96 um². Every net is wired by the project's maze router on li1, met1 and met2.
 
 ### Ports
 
 | port | direction | function |
 |---|---|---|
 | VDD, VSS | supply | VDD rail on met1 along the bottom edge, VSS rail along the top edge |
-| RBL | input | read bitline of the column, on met2 at the top edge |
-| VREF | input | level to which REF is precharged, on met2 at the bottom edge |
-| PREB | input | precharge, active low, releases REF when high |
-| SAE | input | sense enable, the latch resets while it is low |
-| OUT, OUTB | output | read bit and its complement, both high while SAE is low |
+| RBL | input | read bitline of the column, on met2 at the top edge, at the x of the cell's RBL |
+| VREF | input | level to which REF is precharged, on met2 at the top edge |
+| PREB | input | precharge, active low, releases REF when high, on met2 at the top edge |
+| SAE | input | sense enable, the latch resets while it is low, on met2 at the bottom edge |
+| OUT, OUTB | output | read bit and its complement, both high while SAE is low, on met2 at the bottom edge at mirrored places |
 | REF | internal | the reference line, labelled in the top cell |
 
 ### Read timing and reference
@@ -116,43 +118,76 @@ The sizes are committed in `cells/sky130/sense_amp.sizes.json`.
 | M6, M7 | latch pull-ups | pfet_01v8_lvt | 2 | 0.35 |
 | M8 to M11 | reset of the latch nodes and the pair's drains | pfet_01v8 | 0.42 | 0.15 |
 | M12, M16 and M13, M17 | first inverters of the output buffers | nfet_01v8 and pfet_01v8 | 1 | 0.15 |
-| M14, M18 and M15, M19 | output inverters | nfet_01v8 and pfet_01v8 | 1 and 1.68 | 0.15 |
-| M20 | REF's precharge from VREF | pfet_01v8 | 1 | 0.15 |
-| M21 | REF's load capacitor, source, drain and body at VSS | nfet_01v8 | 1.28 | 1 |
+| M14, M18 and M15, M19 | output inverters | nfet_01v8 and pfet_01v8 | 1 | 0.15 |
+| M20 | REF's precharge from VREF, body at VREF | pfet_01v8 | 1 | 0.15 |
+| M21 | REF's load, six fingers of 1.8 um with shared drains on REF, gates and sources at VSS | nfet_01v8 | 10.8 | 0.18 |
 
-The buffers' first inverters are 1 um wide because at 0.42 um the vth0 mismatch of nfet_01v8 left a first inverter at ss and 0.8 V unable to pull its output below half of VDD in one of 40 samples.
+The buffers' first inverters are 1 um wide because at 0.42 um the vth0 mismatch of nfet_01v8 left a first inverter at ss and 0.8 V unable to pull its output below half of VDD in one of 40 samples. The output inverters' pfet_01v8 devices are 1 um wide, so that each half of the buffer row is one island of one width.
 
 ### Reference line
 
-REF's capacitance is compared with that of the RBL of a 16-cell column by `make reference-line`, at VREF and at the corners of the specification, with every cell storing '0' and M8 off. The column is 16 extracted qsram9t cells, a pfet_01v8 of 1 by 0.15 um standing for the column's precharge device, and the extracted amplifier's own RBL input. The figures are from the `.ci/run` of commit bc343e2.
+REF's capacitance is compared with that of the RBL of a 16-cell column by `make reference-line`, at VREF and at the corners of the specification, with every cell storing '0' and M8 off. The column is 16 extracted qsram9t cells, a pfet_01v8 of 1 by 0.15 um standing for the column's precharge device, and the extracted amplifier's own RBL input, which is also the RBL of the offset bench. The nominal offset of each corner, from one run of the offset bench, is printed beside the ratio. The figures are from the `.ci/run` of commit 97a4425.
 
-| corner | RBL of the column, fF | REF, fF | REF / RBL |
-|---|---|---|---|
-| tt | 29.48 | 28.87 | 0.979 |
-| ss | 29.63 | 28.61 | 0.966 |
-| ff | 29.35 | 29.20 | 0.995 |
-| sf | 28.87 | 29.05 | 1.006 |
-| fs | 30.05 | 28.73 | 0.956 |
-| ff_hot | 30.10 | 29.96 | 0.995 |
+| corner | RBL of the column, fF | REF, fF | REF / RBL | nominal offset, mV |
+|---|---|---|---|---|
+| tt | 31.21 | 30.86 | 0.9890 | 0.54 |
+| ss | 31.21 | 30.91 | 0.9904 | 0.72 |
+| ff | 31.12 | 30.84 | 0.9910 | -0.18 |
+| sf | 30.69 | 30.41 | 0.9911 | 0.24 |
+| fs | 31.59 | 31.29 | 0.9904 | 0.78 |
+| ff_hot | 31.88 | 31.77 | 0.9967 | -0.35 |
 
-One extracted cell adds 0.939 fF to RBL at tt, so the other 15 cells of the column are 14.09 fF, against the 14.3 fF that the offset bench puts on RBL, which was matched to the cell of trial 324.
+One extracted cell adds 0.939 fF to RBL at tt, 0.896 fF at sf and 0.975 fF at fs.
+
+### Matched nets
+
+`make reference-line` also measures each net of the latch and its image in the extracted amplifier, held in reset and precharge with RBL and REF at VREF, at every corner. The check fails beyond 2%. The figures are from the `.ci/run` of commit 97a4425, with the amplifier of commit 690399f, whose latch was wired net by net, beside them.
+
+| nets | at tt, fF | ratio at tt | ratio over the six corners | ratio at tt, commit 690399f |
+|---|---|---|---|---|
+| DRBL, DREF | 14.45, 14.44 | 1.001 | 0.994 to 1.001 | 0.805 |
+| LRBL, LREF | 19.27, 19.16 | 1.006 | 1.005 to 1.007 | 0.961 |
+| BRBL, BREF | 4.53, 4.53 | 0.999 | 0.999 | 0.993 |
+| OUTB, OUT | 6.25, 6.18 | 1.012 | 1.009 to 1.017 | 1.128 |
 
 ### Offset
 
-The offset is REF less RBL at the gates of the pair at the instant SAE rises, at the level of REF's precharge where the decision flips. RBL is precharged, discharged a little through the read stack of a qsram9t storing '0' and left static before SAE, so the kick of the pair after SAE enters the offset, and the feedthrough of the two precharge devices, which the column's margins carry, does not. The trim search brackets the flip from 32 mV either side of VREF, and widens the bracket to VREF ± VDD/2 with the upper bound clipped at VDD where the flip lies outside. It then closes the bracket to 0.5 mV by regula falsi with the Illinois step on the imbalance of the latch, LREF less LRBL. The two ends are compared at the latest instant after SAE at which neither imbalance has reached VDD/2, and only the decisions move the bracket. Each estimate is placed so that the next run can close the bracket from its other side, and is drawn towards the middle as far as is needed to close within one run more than halving would take. A positive offset means that REF must stand above RBL for the latch to read '0'.
+The offset is REF less RBL at the gates of the pair at the instant SAE rises, at the level of REF's precharge where the decision flips. RBL is precharged, discharged a little through the read stack of a qsram9t storing '0' and left static before SAE, so the kick of the pair after SAE enters the offset, and the feedthrough of the two precharge devices, which the column's margins carry, does not. RBL is loaded by the other 15 cells of the column, instances of the extracted qsram9t written '1' with RWL low, so that its capacitance moves over the corners as the column's does. The trim search brackets the flip from 32 mV either side of VREF, and widens the bracket to VREF ± VDD/2 with the upper bound clipped at VDD where the flip lies outside. It then closes the bracket to 0.5 mV by regula falsi with the Illinois step on the imbalance of the latch, LREF less LRBL. The two ends are compared at the latest instant after SAE at which neither imbalance has reached VDD/2, and only the decisions move the bracket. Each estimate is placed so that the next run can close the bracket from its other side, and is drawn towards the middle as far as is needed to close within one run more than halving would take. A positive offset means that REF must stand above RBL for the latch to read '0'.
 
-In the `.ci/run` of commit 6b4813a a sample took 3 to 7 runs of the transient at tt, 6.2 on average, and 4 to 10 at ss and 0.8 V, 6.6 on average, where halving took 9 to 11 on commit 9b25095. The bench solves with KLU. At ss and 0.8 V REF has not settled to its precharge level when PREB rises, so near the trip REF at SAE moves 2.3 to 4.4 mV for each mV of that level in the samples traced, and the 0.5 mV bracket of the level leaves an offset there uncertain by up to about 1.1 mV. Run by `signoff sim signoff/qsram.toml offset` on commits 9b25095 and a493867, the two searches gave offsets up to 0.38 mV apart at tt and up to 1.40 mV apart at ss, 0.40 mV on average.
+The bench solves with KLU at a largest step of 200 ps. At ss and 0.8 V REF had not settled to its precharge level when PREB rose on the amplifier of commit 690399f, so near the trip REF at SAE moved 2.3 to 4.4 mV for each mV of that level in the samples traced, and the 0.5 mV bracket of the level left an offset there uncertain by up to about 1.1 mV. That was not measured again on the amplifier of commit 97a4425.
 
-The first two rows are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 6b4813a, on the extracted amplifier. The nominal and kick figures are from runs of the same bench on commit 5129342, whose amplifier is the same and whose RBL held the read stack of the cell of trial 324, as named.
+The figures are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 97a4425, on the extracted amplifier, except where a row names another run.
 
 | figure | value | limit |
 |---|---|---|
-| sense_offset, 40 samples at tt and 1.2 V | mean -0.39 mV, sigma 4.79 mV, mean ± 3 sigma from -14.77 to 13.99 mV | within ±18 mV |
-| sense_offset_sigma_slow, 40 samples at ss and 0.8 V | 6.10 mV | none, stretch |
-| nominal offset at the six corners at 1.2 V, `signoff sim signoff/qsram.toml offset --samples 0` | -3.82 mV at fs to 3.80 mV at ff_hot, -0.42 mV at tt | none |
-| nominal offset at tt with REF released and with REF held at VREF through M20 during the read, the bench's parameter driven at 0 and 1, extracted | -0.42 mV and -53.89 mV | none |
-| the same on the schematic, with the bench's column set so that RBL matches the schematic's REF, `test_reference_line_cuts_the_kick_against_a_driven_vref` | 9.00 mV and -39.20 mV | none |
-| offset sigma at tt on the schematic, 16 samples, `test_offset_sigma_against_a_hand_calculation` | 4.01 mV, against 3.25 mV for the pair alone from the hand calculation | none |
+| sense_offset, 40 samples at tt and 1.2 V | mean 0.22 mV, sigma 4.12 mV, mean ± 3 sigma from -12.12 to 12.57 mV | within ±18 mV |
+| sense_offset_corners, 40 samples at each corner at 1.2 V | mean ± 3 sigma from -13.12 mV at ff_hot to 13.38 mV at fs, in the table below | within ±18 mV at each corner |
+| sense_offset_nominal, one run at each corner at 1.2 V | -0.35 mV at ff_hot to 0.78 mV at fs | within ±3 mV at each corner |
+| sense_offset_sigma_slow, 40 samples at ss and 0.8 V | 5.51 mV, with a mean of 2.83 mV | none, stretch |
+| nominal offset at tt with REF released and with REF held at VREF through M20 during the read, the bench's parameter driven at 0 and 1, extracted netlists of the same run | 0.54 mV and -52.38 mV | none |
+| the same on the schematic, with a capacitor on the smaller line so that REF matches RBL, `test_reference_line_cuts_the_kick_against_a_driven_vref` in the clone of commit 97a4425 | -1.75 mV and -115.86 mV | none |
+| offset sigma at tt on the schematic, 16 samples, `test_offset_sigma_against_a_hand_calculation` in the same clone | 4.19 mV, against 3.25 mV for the pair alone from the hand calculation | none |
 
-The difference between the two runs of the fourth row, 53.5 mV, is the kick that the reference line cancels. The planted fault pair_half_width, M1 at half width in the template and the generator, moved sense_offset to a band from -4.85 to 31.91 mV in the `.ci/run` of commit 6b4813a.
+| corner | nominal offset, mV | mean, mV | sigma, mV | mean - 3 sigma, mV | mean + 3 sigma, mV |
+|---|---|---|---|---|---|
+| tt | 0.54 | 0.22 | 4.12 | -12.12 | 12.57 |
+| ss | 0.72 | 0.72 | 4.20 | -11.89 | 13.32 |
+| ff | -0.18 | -0.38 | 4.01 | -12.43 | 11.66 |
+| sf | 0.24 | 0.15 | 4.05 | -12.01 | 12.31 |
+| fs | 0.78 | 0.63 | 4.25 | -12.11 | 13.38 |
+| ff_hot | -0.35 | -0.70 | 4.14 | -13.12 | 11.72 |
 
+The difference between the two extracted runs of the fifth row, 52.9 mV, is the kick that the reference line cancels. The planted fault pair_half_width, M1 at half width in the template and the generator, moved sense_offset to a band from -3.87 to 24.53 mV in the same run.
+
+### Crossings
+
+The bench was run once at four crossings of the specification's ranges by `make crossings` on commit 97a4425, outside CI, with 40 samples and one nominal run each.
+
+| crossing | nominal offset, mV | samples decided | mean, mV | sigma, mV | mean ± 3 sigma, mV |
+|---|---|---|---|---|---|
+| ss, 27 °C, 0.8 V | 2.04 | 40 | 2.83 | 5.51 | -13.70 to 19.35 |
+| ff, 85 °C, 0.8 V | -0.11 | 26 | -0.55 | 4.34 | -13.57 to 12.46, of 26 |
+| sf, 85 °C, 1.2 V | -0.38 | 40 | -0.54 | 4.14 | -12.97 to 11.89 |
+| fs, 85 °C, 1.2 V | 0.51 | 40 | 0.44 | 4.39 | -12.71 to 13.60 |
+
+At ss and 0.8 V the band passes sense_offset's ±18 mV by 1.35 mV. At ff, 85 °C and 0.8 V the read pulse of 2 ns, which leaves RBL 37 mV above VREF at ss, leaves it at 0.50 V, 220 mV under VREF, so the first bracket misses the trip, and 14 samples stopped undecided. Twelve stopped at the widened lower bound, REF at 0.32 V, with OUT and OUTB both still high at the sampling instant, a level to which a column's read never sets REF, and two at steps within 10 mV of their trip, about 0.50 V. Both are listed in `signoff/pending`.

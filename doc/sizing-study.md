@@ -397,6 +397,8 @@ The specification's ranges allow crossings that its corners leave out. The sized
 
 Every state holds, and hold1_ratio stays under 0.5 where it is measured. At ss, 27 °C and 0.8 V the leak bench gives no figure: ngspice stopped 5 ps into the run with a timestep too small on the bitline source of sram8t_same. On the cell of trial 324 the same bench ran there and withheld its figures, since the 9T cell's currents, summing to -0.055 pA, lay below the 0.06 pA steps in which the supply source's current is printed. The first sized cell, before sf_hot was a corner of the sizer, gave 0.524 at sf and 85 °C, which is why that crossing is now a corner of the sizer and a row of the project's own.
 
+The sense amplifier's offset was run at four crossings by `make crossings` on commit 97a4425, and its figures are in the datasheet under sense_amp, Crossings. Each `signoff sim` of that target also ran the row sense_offset_sigma_slow, which sets 0.8 V, at the crossing's process and temperature. At sf, 85 °C and 0.8 V, which is not one of the four, 24 of its 40 samples stopped undecided, 22 of them at the widened lower bound of the search as at ff, 85 °C and 0.8 V and two near the trip, and at fs, 85 °C and 0.8 V all 40 decided, with mean ± 3 sigma from -12.21 to 12.36 mV.
+
 ## Stretch rows
 
 The stretch rows of the cell were printed by `signoff run signoff/qsram.toml` in the `.ci/run` of commit bc343e2, on the extracted cells.
@@ -511,14 +513,47 @@ The planted fault min_for_max takes the highest of the 40 levels as the worst. `
 
 The pair was sized by calculation from the kit's mismatch term, not by the optimiser. Its offset budget is |mean| + 3σ at most 18 mV over 40 samples at tt. Each input device is four fingers of nfet_01v8_lvt at 2.2 by 0.64 um. The kit's term gives 4.60 mV for one finger, so the pair alone gives σ = √2 · 4.60 / √4 = 3.25 mV, which is the hand figure that `test_offset_sigma_against_a_hand_calculation` holds the schematic's 16-sample sigma to. The fingers are as wide as the ring allows within the pitch of qsram9t, and 0.64 um is the longest gate that keeps the finger pitch at two routing rows.
 
-The latch's pull-downs M4 and M5 add to the pair's share. A 10 mV source in series with the gate of one device moved the nominal offset of the schematic at tt by 10.3 mV for M1, 4.0 mV for M4, 0.35 mV for M6 and M8 and less for the others, in runs of the offset bench on edited copies of the schematic that are not committed. With the kit's 6.30 mV for M4 at 3 by 0.25 um, the latch adds √2 · 0.40 · 6.30 = 3.56 mV, and the two together give 4.8 mV. The 40 extracted samples of sense_offset gave 4.80 mV in the `.ci/run` of commit 77bf57d.
+The latch's pull-downs M4 and M5 add to the pair's share. A 10 mV source in series with the gate of one device moved the nominal offset of the schematic at tt by 10.3 mV for M1, 4.0 mV for M4, 0.35 mV for M6 and M8 and less for the others, in runs of the offset bench on edited copies of the schematic that are not committed. With the kit's 6.30 mV for M4 at 3 by 0.25 um, the latch adds √2 · 0.40 · 6.30 = 3.56 mV, and the two together give 4.8 mV. The 40 extracted samples of sense_offset gave 4.80 mV in the `.ci/run` of commit 77bf57d, and 4.12 mV in that of commit 97a4425, whose latch is mirrored and whose bench loads RBL with the column's cells.
 
 nfet_01v8 has the smaller term at this size, 3.45 mV for one finger. An earlier version with an nfet_01v8 pair of the same size gave σ = 3.37 mV over 40 extracted samples at tt. At ss and 0.8 V the kick of that pair brought its inputs down to about 0.5 V in the schematic's nominal waveform, where an nfet_01v8 pair conducts little, and 16 of its 40 samples there were undecided 40 ns after SAE. That version also had 0.42 um buffers, which were later found to fail on their own, so the share of each cause in those 16 samples was not separated. The low-threshold pair was kept for its larger current at that corner, at a cost of about 1.4 mV of sigma at tt.
 
-### Reference line
-
-REF is matched to RBL by M21, a 1 um long nfet_01v8 used as a capacitor, whose gate lies on REF. Matching the small-signal capacitance is not enough for the offset, since the kick moves both lines by about 0.3 V at tt and 1.2 V and RBL's junctions and REF's gate capacitance change differently over that swing. The width of M21 was therefore set by the nominal offset of the extracted amplifier at tt, from `signoff sim signoff/qsram.toml offset --samples 0` at states of the design that were not committed. Widths of 1.4, 1.3, 1.28 and 1.2 um gave -7.75, -1.06, 0.12 and 4.99 mV, about 2.3 mV for each percent of REF's capacitance, and 1.28 um was kept. REF's small-signal capacitance then lies 2.8% below RBL's at tt and within 5.1% at every corner. The nominal offset of the committed layout runs from -3.88 mV at fs to 3.98 mV at ff_hot over the six corners at 1.2 V, and is -0.44 mV at tt, from the same command on commit 77bf57d.
-
 ### Symmetry of the wiring
 
-The router wires the latch's nets one after another, so the two halves of the latch are not mirror images. On commit 77bf57d the wiring that `signoff extract` gives puts 5.4 fF on DRBL against 8.4 fF on DREF and 6.5 fF on LRBL against 7.2 fF on LREF, and the nominal offset is near zero at tt only because the width of M21 was set to cancel them there. Moving the routing grid by one pitch, with every device in place, gave a nominal offset of 19.8 mV at tt and 17.6 to 21.2 mV over the corners, with REF within 4% of RBL, in a `signoff sim signoff/qsram.toml offset --samples 0` of an uncommitted state. That change was taken back. Each change to the placement or the router must therefore be followed by the nominal offset, and a router that draws the two halves as mirror images would remove this dependence.
+On commit 690399f the router wired the latch's nets one after another, so the two halves of the latch were not mirror images, and the width of M21 had been set to cancel the result at tt. `stile-sizer reference-line` of this change, run on a copy of that commit's extraction, gives 12.08 fF on DRBL against 15.00 fF on DREF at tt, a ratio of 0.805, with LRBL over LREF at 0.961 and OUTB over OUT at 1.128. The nominal offset of each corner is given below before and after, the first from runs of the offset bench of this change, whose RBL carries the other 15 extracted cells, at a largest step of 50 ps on a copy of that commit's extraction, and the second from `make reference-line` in the `.ci/run` of commit 97a4425. Two corners lay beyond ±3 mV before.
+
+| corner | nominal offset, commit 690399f, mV | nominal offset, commit 97a4425, mV |
+|---|---|---|
+| tt | -1.68 | 0.54 |
+| ss | -0.71 | 0.72 |
+| ff | -4.17 | -0.18 |
+| sf | -4.96 | 0.24 |
+| fs | 0.01 | 0.78 |
+| ff_hot | -1.03 | -0.35 |
+
+The generator now draws the REF half of the latch, its reset devices and its buffers, and mirrors them about the cell's middle grid line into the RBL half. The router routes each net of the REF half within that half and draws the image of the route as its partner, and routes VDD, VSS, TAIL and SAE together with their own images. Each latch node crosses the middle once to the gates of the other half, the one piece of the latch's wiring that is not mirrored. The pair keeps its one-column stack, now centred on the middle line, and its drains are joined by met2 trunks that are images of each other and span the same rows, so that DREF's is padded to the length of DRBL's. The dummy gates are contacted at both ends.
+
+Two causes of offset outside the latch were found on the way, on states of the design that were not committed.
+
+| state | nominal offset at tt, floating inputs | with RBL and REF held by sources |
+|---|---|---|
+| the schematic | | 0.003 mV |
+| latch mirrored, M20 and M21 in the latch's rows | -33.72 mV, -39.59 to -28.35 mV over the corners | 31.39 mV |
+| the same with every extracted resistor at 0.01 ohm | | 0.64 mV |
+| the same with REF's coupling to every net but VSS moved to VSS | -23.23 mV | |
+| REF's load and precharge above the pair, fed down a trunk that is the image of RBL's | 26.21 mV, REF 10.6% under RBL | 0.08 mV |
+
+The offset with held inputs was found by bisecting REF's level with SAE clocked once, and the floating offset by the offset bench. With M20 and M21 in the latch's rows, REF ran about 30 um up to the pair past SAE's wiring and the latch's, and put 359 ohm of li1 between its load and the pair's gates, against 1.7 ohm between RBL's port and its gates. Shorting the resistors of any one other net left the held offset between 27 and 37 mV. The kick's current through that resistance and REF's 1.05 fF to SAE both enter the offset. REF's load and precharge were therefore moved above the pair, and REF reaches the gates down a met2 trunk on the column of M2's gate contacts whose image carries RBL down from its port.
+
+### Reference line
+
+REF is loaded as the column's RBL is, by the same two kinds of capacitance. One extracted cell adds 0.939 fF to RBL at tt, of which 0.646 fF is wiring to other nets and the rest the junction and overlap of its read device M8, which is off while RWL is low. REF's load is M21, six fingers of nfet_01v8 at 0.18 um long whose gates and sources lie on VSS and whose shared drains lie on REF, so that each finger is an off device of the cell's read kind, and a comb of met1 and met2 fingers laid alternately on REF and VSS over 4.6 um of the cell's height. The comb's capacitance does not move over the corners, as the column's wiring does not, and the kit scales the junctions of M21 with those of the cells.
+
+The width of M21 was set by the capacitance match, in runs of `stile-sizer reference-line --extracted` on states that were not committed. The committed width's row is from `make reference-line` in the `.ci/run` of commit 97a4425.
+
+| M21, total width | REF / RBL at tt | REF / RBL over the six corners | nominal offset at tt | over the six corners |
+|---|---|---|---|---|
+| 5.04 um | 0.894 | 0.885 at fs to 0.909 at ff_hot | 26.21 mV | 24.88 to 27.73 mV |
+| 19.2 um | 1.163 | 1.150 at sf to 1.178 at fs | -36.87 mV | -40.52 to -35.35 mV |
+| 10.8 um, committed | 0.989 | 0.989 to 0.997 | 0.54 mV | -0.35 to 0.78 mV |
+
+From the first two states, each um of M21 adds 0.58 fF to REF at tt, of which 0.27 fF moves with the junctions, read from REF's change between sf and fs. RBL's change between sf and fs puts about 2.1 fF of the column's capacitance in junctions. A width near 10.8 um meets both the whole capacitance and its junction part, and the nominal offset then lies within ±1 mV at every corner with no width chosen for it. Across the three states the nominal offset moved about 2.5 mV for each percent of REF against RBL.
