@@ -53,7 +53,7 @@ reference-line: views
 	time signoff extract signoff/qsram.toml qsram9t sense_amp
 	time $(STILE) reference-line --kit $(KIT) --jobs $(CORES)
 
-# The amplifier's offset at four crossings of the specification's ranges, run by hand and not by CI. Each
+# The amplifier's offset at four crossings of the specification's ranges, which CI does not run. Each
 # crossing runs whatever the others give, and the target fails if any row missed.
 CROSSINGS = ss:vdd=0.8:ss_0.8 ff_hot:vdd=0.8:ff_85_0.8 sf:temp=85:sf_85 fs:temp=85:fs_85
 

@@ -262,8 +262,8 @@ class Router:
         return self.paths[net]
 
     def place(self, net, nodes, vias=(), pins=()):
-        """Commit a path drawn by hand: nodes of the net in order along its wires, vias by their lower node, and
-        the pins that take pads."""
+        """Commit a path that the caller lays out itself: nodes of the net in order along its wires, vias by their
+        lower node, and the pins that take pads."""
         nodes = [tuple(node) for node in nodes]
         for node in nodes:
             if not self.is_open(net, node):

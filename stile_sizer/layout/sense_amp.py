@@ -595,10 +595,10 @@ def plan(sizes, width):
                 layer = "met1" if pin[0] == "li" else pin[0]
                 router.block(layer, router.pad((layer, *pin[1:])), net)
 
-    # The pair's drains and inputs are joined by met2 trunks drawn by hand, each the image of its partner's and
-    # of its length, with vias down to its own contacts. The input trunks run on to the top edge, where RBL is a
-    # port, and REF's is joined there by its load.
-    # DREF's trunk takes the first column over every drain contact, and DRBL's its image.
+    # The pair's drains and inputs are joined by met2 trunks laid out here rather than searched, each the image of
+    # its partner's and of its length, with vias down to its own contacts. The input trunks run on to the top
+    # edge, where RBL is a port, and REF's is joined there by its load. DREF's trunk takes the first column over
+    # every drain contact, and DRBL's its image.
     trunk_column = min(drawing.drain_columns or [last])
     if last - trunk_column not in drawing.drain_columns:
         raise SenseLayoutError("the pair's drain contacts hold no pair of grid columns that are images")
