@@ -8,6 +8,7 @@ from typing import NamedTuple
 from . import ROOT, spice, tables
 from .capacitance import FREQUENCY
 from .files import write_atomic
+from .layout.sense_amp import PORTS
 from .verify import SUBCIRCUIT
 
 BENCH = ROOT / "benches" / "offset.sp"
@@ -15,7 +16,6 @@ EXTRACTED = ROOT / "build" / "extracted"
 COLUMN = 16
 MATCH = 0.015
 NETS_MATCH = 0.02
-PORTS = ("VDD", "VSS", "RBL", "VREF", "PREB", "SAE", "OUT", "OUTB")
 PAIRS = (("DRBL", "DREF"), ("LRBL", "LREF"), ("BRBL", "BREF"), ("OUTB", "OUT"))
 NETS = tuple(net for pair in PAIRS for net in pair)
 RESET_LOW = ("BRBL", "BREF")

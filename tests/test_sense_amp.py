@@ -11,7 +11,6 @@ import pytest
 from stile_sizer import kits, layout, netlists, sense, sizes, tables
 from stile_sizer.layout import ring, sense_amp
 from stile_sizer.layout.canvas import Canvas
-from stile_sizer.layout.canvas import Canvas
 from stile_sizer.layout.rules_sky130 import LABELS, LAYERS
 
 SKY130 = kits.kit("sky130")
@@ -164,7 +163,7 @@ def test_the_latch_halves_are_images_of_each_other(latch):
     _, drawing, router = sense_amp.plan(devices, layout.drawn(SKY130, "qsram9t").outline.width())
     axis = sense_amp.x_of(0) + sense_amp.x_of(drawing.last_column)
 
-    drawn = {(finger.device, finger.width, box_tuple(box)) for finger, box in drawing.gates}
+    drawn = {(finger.device, finger.width, sense_amp.box_tuple(box)) for finger, box in drawing.gates}
     for finger, box in drawing.gates:
         if finger.device in sense_amp.IMAGES and finger.device not in ("M1", "M2"):
             assert (sense_amp.image(finger.device), finger.width, mirrored_box(box, axis)) in drawn, finger.device
@@ -181,10 +180,6 @@ def test_the_latch_halves_are_images_of_each_other(latch):
             assert 0 < len(differ) <= 12 and all(node[0] != "li" for node in differ)
         else:
             assert not differ, net
-
-
-def box_tuple(box):
-    return box.left, box.bottom, box.right, box.top
 
 
 def test_a_small_hole_in_one_net_is_filled_and_a_large_or_occupied_one_is_not():

@@ -313,7 +313,7 @@ class Router:
                     raise RouteError(f"net {net}: the image of pin {name(node)} is closed to {image}")
         tree, wires, vias, pins = self._grow(net, groups, allowed)
         mirrored = ({self.mirror(node) for node in tree},
-                    {(layer, *sorted(((self.columns - 1 - one[0], one[1]), (self.columns - 1 - other[0], other[1]))))
+                    {(layer, *sorted(self.mirror((layer, *end))[1:] for end in (one, other)))
                      for layer, one, other in wires},
                     [self.mirror(via) for via in vias], [self.mirror(pin) for pin in pins])
         if image == net:

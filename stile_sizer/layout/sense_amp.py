@@ -189,7 +189,6 @@ def island(drawing, first_column, bottom, nets, fingers, above_row, below_row):
             canvas.box("poly", gate_left, pad_y, gate_right, top + nm("poly.8"))
         drawing.gates.append((finger, db.Box(gate_left, bottom, gate_right, top)))
         if finger.side == "bar":
-            canvas.box("poly", gate_left, bottom - nm("poly.8"), gate_right, y_of(above_row))
             continue
         pad_x = x_of(pad_column)
         half = nm("poly.1a") // 2
@@ -296,7 +295,8 @@ def pair(drawing, sizes, bottom_row):
                   if strip.left + 40 <= x_of(index) <= strip.right - 40]
         if net in ("DRBL", "DREF"):
             drawing.trunks.setdefault(net, []).append(row)
-            drawing.drain_columns = [index for index in drawing.drain_columns or inside if index in inside]
+            known = inside if drawing.drain_columns is None else drawing.drain_columns
+            drawing.drain_columns = [index for index in known if index in inside]
         else:
             drawing.pin(net, [("li", index, row) for index in inside])
 

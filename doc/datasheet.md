@@ -154,7 +154,7 @@ One extracted cell adds 0.939 fF to RBL at tt, 0.896 fF at sf and 0.975 fF at fs
 
 The offset is REF less RBL at the gates of the pair at the instant SAE rises, at the level of REF's precharge where the decision flips. RBL is precharged, discharged a little through the read stack of a qsram9t storing '0' and left static before SAE, so the kick of the pair after SAE enters the offset, and the feedthrough of the two precharge devices, which the column's margins carry, does not. RBL is loaded by the other 15 cells of the column, instances of the extracted qsram9t written '1' with RWL low, so that its capacitance moves over the corners as the column's does. The trim search brackets the flip from 32 mV either side of VREF, and widens the bracket to VREF ± VDD/2 with the upper bound clipped at VDD where the flip lies outside. It then closes the bracket to 0.5 mV by regula falsi with the Illinois step on the imbalance of the latch, LREF less LRBL. The two ends are compared at the latest instant after SAE at which neither imbalance has reached VDD/2, and only the decisions move the bracket. Each estimate is placed so that the next run can close the bracket from its other side, and is drawn towards the middle as far as is needed to close within one run more than halving would take. A positive offset means that REF must stand above RBL for the latch to read '0'.
 
-The bench solves with KLU at a largest step of 200 ps. At ss and 0.8 V REF had not settled to its precharge level when PREB rose on the amplifier of commit 690399f, so near the trip REF at SAE moved 2.3 to 4.4 mV for each mV of that level in the samples traced, and the 0.5 mV bracket of the level left an offset there uncertain by up to about 1.1 mV. That was not measured again on the amplifier of commit 97a4425.
+The bench solves with KLU at a largest step of 200 ps. At ss and 0.8 V REF has not settled to its precharge level when PREB rises, 27 mV under it near the trip of sample 1 and 22 mV in sample 36, so near the trip REF at SAE moves 3.98 and 3.54 mV for each mV of that level, and the 0.5 mV bracket of the level leaves an offset there uncertain by up to about 1.0 mV. These were traced on commit 97a4425 by rerunning the two samples' decks from `signoff sim` at levels 0.5 mV either side of their trips.
 
 The figures are from `signoff run signoff/qsram.toml` in the `.ci/run` of commit 97a4425, on the extracted amplifier, except where a row names another run.
 
