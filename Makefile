@@ -46,7 +46,7 @@ sizing: venv extracted
 	time $(MAKE) --no-print-directory mismatch
 
 mismatch: venv
-	time $(STILE) mismatch --kit sky130 --sizes tests/cases/qsram9t_mismatch.sizes.json --acceptance
+	time $(STILE) mismatch --kit sky130 --sizes tests/cases/qsram9t_mismatch.sizes.json --corner tt --acceptance
 
 # REF's capacitance against RBL's of a 16-cell column, both from signoff's extraction
 reference-line: views

@@ -69,7 +69,7 @@ def measure_pelgrom(args):
 
 
 def predict_mismatch(args):
-    passed = mismatch.run(args.kit, args.sizes, args.tables, acceptance=args.acceptance)
+    passed = mismatch.run(args.kit, args.sizes, args.tables, acceptance=args.acceptance, corners=args.corner)
     return 0 if passed else 1
 
 
@@ -153,6 +153,9 @@ def main(argv=None):
         if name == "mismatch":
             command.add_argument("--acceptance", action="store_true",
                                  help="fail unless the transistor worst QB of 40 lies within 40 mV of the prediction")
+            command.add_argument("--corner", action="append", default=None,
+                                 help="a corner to predict at, repeated for more; by default every corner of the "
+                                      "tables")
         if name == "verify":
             command.add_argument("--name", default=None, help="the case's name in signoff/pending")
             command.add_argument("--extracted", type=Path, default=None,

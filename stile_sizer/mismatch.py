@@ -1,5 +1,6 @@
 import math
 import shutil
+import tomllib
 from pathlib import Path
 from typing import NamedTuple
 
@@ -18,6 +19,7 @@ RUN_SEED = 3
 WINDOW = 0.040
 SPAN = 0.080
 STATES = ("0", "1")
+HOLD_ROW = "hold0_qb_mismatch"
 
 
 class MismatchError(RuntimeError):
@@ -93,7 +95,7 @@ def draw(found_sigmas, count=DRAWS, seed=DRAW_SEED):
     return {name: value * unit[:, index] for index, (name, value) in enumerate(found_sigmas.items())}
 
 
-def solve_levels(kit, sizes_file, shifts, state, folder=tables.TABLES):
+def solve_levels(kit, sizes_file, shifts, state, folder=tables.TABLES, at=None):
     """The held level of the high node of state for each row of shifts.
 
     Each draw starts Newton from the nominal held root, which a shift of some tens of millivolts moves little.
@@ -101,7 +103,7 @@ def solve_levels(kit, sizes_file, shifts, state, folder=tables.TABLES):
     hold solve solves a written row."""
     count = len(next(iter(shifts.values())))
     rows = [(state, "high", "written")] * count
-    at = pelgrom.corner(kit)
+    at = at or pelgrom.corner(kit)
     circuit = solve.build(kit, CELL, at, sizes_file, folder, shifts, rows)
     nominal = solve.build(kit, CELL, at, sizes_file, folder, None, rows[:1])
     index = np.arange(count)
@@ -120,9 +122,9 @@ def solve_levels(kit, sizes_file, shifts, state, folder=tables.TABLES):
     return roots[:, circuit.unknown.index(solve.HIGH_NODE[state])]
 
 
-def predict(kit, sizes_file=None, folder=tables.TABLES, count=DRAWS, seed=DRAW_SEED):
-    """A Prediction for each state from count draws. A draw that shifts a VT past the tables' gate room is set
-    aside, since the tables cannot hold that device at a rail."""
+def predict(kit, sizes_file=None, folder=tables.TABLES, count=DRAWS, seed=DRAW_SEED, at=None):
+    """A Prediction for each state from count draws at the corner at, by default the Pelgrom corner. A draw that
+    shifts a VT past the tables' gate room is set aside, since the tables cannot hold that device at a rail."""
     found_sigmas = sigmas(kit, sizes_file, pelgrom.load(kit, folder))
     shifts = draw(found_sigmas, count, seed)
     inside = np.all([np.abs(value) < tables.GATE_ROOM for value in shifts.values()], axis=0)
@@ -130,9 +132,52 @@ def predict(kit, sizes_file=None, folder=tables.TABLES, count=DRAWS, seed=DRAW_S
     set_aside = int(count - inside.sum())
     found = []
     for state in STATES:
-        levels = solve_levels(kit, sizes_file, kept, state, folder)
+        levels = solve_levels(kit, sizes_file, kept, state, folder, at)
         found.append(Prediction(state, levels, set_aside, median_worst(levels, set_aside)))
     return found, found_sigmas
+
+
+def adverse_levels(kit, sizes_file, corners, found_sigmas, sigmas, folder=tables.TABLES):
+    """{(state, corner name): (nominal level, adverse level)} of the high node of each state.
+
+    Each device's VT is first shifted alone by sigmas of its own sigma, up and down. The level's change between
+    the two gives the direction in which the level falls fastest, measured across the span that matters rather
+    than at the nominal point, where an off-current's exponential barely moves a level held near the rail. The
+    joint adverse point lies sigmas joint sigmas from the nominal along that direction, and the adverse level
+    is the lowest of the level there and at the single shifts, which lie on the same sphere. A row that no solve
+    settles counts as a level of 0 V, as a lost state does."""
+    names = list(found_sigmas)
+    width = 2 * len(names) + 1
+    cases = [(state, corner) for state in STATES for corner in corners]
+    steps = np.zeros((len(cases), width, len(names)))
+    for column in range(len(names)):
+        steps[:, 1 + 2 * column, column] = sigmas
+        steps[:, 2 + 2 * column, column] = -sigmas
+    steps = steps.reshape(-1, len(names))
+    shifts = {name: steps[:, column] * found_sigmas[name] for column, name in enumerate(names)}
+    places = [corner for _, corner in cases for _ in range(width)]
+    rows = [(state, "high", "written") for state, _ in cases for _ in range(width)]
+    stepped = held_levels(kit, sizes_file, places, rows, shifts, folder).reshape(len(cases), width)
+
+    slopes = (stepped[:, 1::2] - stepped[:, 2::2]) / 2
+    length = np.linalg.norm(slopes, axis=1, keepdims=True)
+    direction = np.divide(slopes, length, out=np.zeros_like(slopes), where=length > 0)
+    adverse = {name: -sigmas * found_sigmas[name] * direction[:, column] for column, name in enumerate(names)}
+    joint = held_levels(kit, sizes_file, [corner for _, corner in cases],
+                        [(state, "high", "written") for state, _ in cases], adverse, folder)
+    worst = np.minimum(joint, stepped[:, 1:].min(axis=1))
+    return {(state, corner.name): (float(stepped[case, 0]), float(worst[case]))
+            for case, (state, corner) in enumerate(cases)}
+
+
+def held_levels(kit, sizes_file, places, rows, shifts, folder=tables.TABLES):
+    """The high node of each written row released into its hold, 0 V where no solve settles it."""
+    circuit = solve.build(kit, CELL, places, sizes_file, folder, shifts, rows)
+    start, held = solve.starts(circuit, solve.supplies(places, len(rows)), rows)
+    written = [state for state, _, _ in rows]
+    roots = solve.released(circuit, start, np.arange(len(rows)), held, written, failures={})
+    high = [circuit.unknown.index(solve.HIGH_NODE[state]) for state in written]
+    return np.nan_to_num(roots[np.arange(len(rows)), high], nan=0.0)
 
 
 def instance_name(number, state):
@@ -288,6 +333,44 @@ def verdict(judged, name, pending_file=PENDING):
     return False, f"mismatch acceptance of {name} fails: {row.miss}"
 
 
+def hold_fraction(kit):
+    """The least held level of every mismatch sample, as a fraction of VDD, from the kit's locked limits."""
+    path = tables.LIMITS.get(kit.name)
+    try:
+        rows = [row for row in tomllib.loads(path.read_text()).get("spec", []) if row.get("name") == HOLD_ROW]
+        value = float(rows[0]["min"]) if len(rows) == 1 else math.nan
+    except (AttributeError, FileNotFoundError, tomllib.TOMLDecodeError, KeyError, TypeError, ValueError):
+        value = math.nan
+    if not 0 < value < 1:
+        raise MismatchError(f"{path}: no single row {HOLD_ROW} with a fraction of VDD as its min")
+    return value
+
+
+def chance_under(prediction, level, count=SAMPLES):
+    """The chance that the worst of count samples lies under level, with the draws set aside counted there."""
+    total = len(prediction.levels) + prediction.set_aside
+    under = (np.count_nonzero(prediction.levels < level) + prediction.set_aside) / total
+    return 1 - (1 - under) ** count
+
+
+class Held(NamedTuple):
+    corner: str
+    state: str
+    median_worst: float
+    chance: float
+    passed: bool
+
+
+def held(predictions, fraction):
+    """A Held for each (corner, Prediction) of predictions: the predicted median worst of 40 against fraction
+    of the corner's VDD."""
+    found = []
+    for at, item in predictions:
+        level = item.median_worst / at.vdd
+        found.append(Held(at.name, item.state, level, chance_under(item, fraction * at.vdd), level >= fraction))
+    return found
+
+
 def prediction_report(name, predictions, found_sigmas, count):
     lines = [f"mismatch {name}: VT shifts drawn for the nine devices, {count} draws with seed {DRAW_SEED}, "
              f"median worst of {SAMPLES} as the {share() * 100:.2f}% quantile",
@@ -295,11 +378,21 @@ def prediction_report(name, predictions, found_sigmas, count):
              "| device | sigma(VT), mV |", "|---|---|",
              *(f"| {device} | {value * 1e3:.2f} |" for device, value in found_sigmas.items()),
              "",
-             "| state | node | mean, V | sigma, mV | median worst of 40, V | draws set aside |",
-             "|---|---|---|---|---|---|"]
-    for item in predictions:
-        lines.append(f"| {item.state} | {item.node.upper()} | {np.mean(item.levels):.4f} | "
+             "| corner | state | node | mean, V | sigma, mV | median worst of 40, V | draws set aside |",
+             "|---|---|---|---|---|---|---|"]
+    for at, item in predictions:
+        lines.append(f"| {at.name} | {item.state} | {item.node.upper()} | {np.mean(item.levels):.4f} | "
                      f"{np.std(item.levels) * 1e3:.2f} | {item.median_worst:.4f} | {item.set_aside} |")
+    return lines
+
+
+def held_report(name, found, fraction):
+    lines = ["", f"mismatch {name}: the predicted median worst of {SAMPLES} against {fraction:g} of VDD", "",
+             "| corner | state | median worst of 40, of VDD | chance that the worst of 40 lies under the limit | "
+             "result |", "|---|---|---|---|---|"]
+    for item in found:
+        lines.append(f"| {item.corner} | {item.state} | {item.median_worst:.4f} | {item.chance:.3g} | "
+                     f"{'held' if item.passed else 'lost'} |")
     return lines
 
 
@@ -326,20 +419,47 @@ def judged_report(judged):
     return lines
 
 
-def run(kit, sizes_file=None, folder=tables.TABLES, acceptance=False, name=None, echo=print):
+def run(kit, sizes_file=None, folder=tables.TABLES, acceptance=False, name=None, echo=print, corners=None):
+    """Predict the worst of 40 at each corner, by default every corner of the tables, and fail where a state's
+    median worst lies under the limit. The transistor Monte Carlo runs at the Pelgrom corner, and with
+    acceptance the prediction there is held to it."""
     name = name or (Path(sizes_file).name.removesuffix(".sizes.json") if sizes_file else CELL)
-    predictions, found_sigmas = predict(kit, sizes_file, folder)
+    fraction = hold_fraction(kit)
+    known = {corner.name: corner for corner in tables.corners(kit)}
+    unknown = [corner for corner in corners or () if corner not in known]
+    if unknown:
+        raise MismatchError(f"no corner {', '.join(unknown)}; the tables have {', '.join(known)}")
+    chosen = [known[corner] for corner in corners] if corners else list(known.values())
+    home = pelgrom.corner(kit)
+
+    predictions = []
+    for at in chosen:
+        found_here, found_sigmas = predict(kit, sizes_file, folder, at=at)
+        predictions += [(at, item) for item in found_here]
     for line in prediction_report(name, predictions, found_sigmas, DRAWS):
         echo(line)
-    found = simulate(kit, sizes_file, RUNS / name, folder=folder)
-    echo("")
-    for line in samples_report(name, found, list(found_sigmas)):
+    holds = held(predictions, fraction)
+    for line in held_report(name, holds, fraction):
         echo(line)
-    judged = [judge(prediction, found) for prediction in predictions]
-    for line in judged_report(judged):
-        echo(line)
-    if not acceptance:
-        return True
-    passed, text = verdict(judged, name)
-    echo(text)
+    passed = all(item.passed for item in holds)
+
+    at_home = [item for at, item in predictions if at.name == home.name]
+    if at_home:
+        found = simulate(kit, sizes_file, RUNS / name, folder=folder)
+        echo("")
+        for line in samples_report(name, found, list(found_sigmas)):
+            echo(line)
+        judged = [judge(prediction, found) for prediction in at_home]
+        for line in judged_report(judged):
+            echo(line)
+        if acceptance:
+            accepted, text = verdict(judged, name)
+            echo(text)
+            passed = passed and accepted
+    elif acceptance:
+        raise MismatchError(f"the acceptance runs at {home.name}, which is not among the corners chosen")
+    lost = [f"hold '{item.state}' at {item.corner} ({item.median_worst:.4f})" for item in holds if not item.passed]
+    if lost:
+        echo(f"mismatch {name} fails: the predicted median worst of {SAMPLES} lies under {fraction:g} of VDD for "
+             + ", ".join(lost))
     return passed

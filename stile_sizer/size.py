@@ -7,7 +7,7 @@ from typing import NamedTuple
 
 import numpy as np
 
-from . import ROOT, cycle, kits, sizes, solve, tables
+from . import ROOT, cycle, kits, mismatch, sizes, solve, tables
 from .files import write_atomic
 
 CELL = "qsram9t"
@@ -17,8 +17,10 @@ SETTINGS = {"seed": int, "trials": int, "startup_trials": int}
 LIMITS = {"hold_fraction": float, "hold_margin": float, "leakage_ratio": float, "leakage_margin": float,
           "write_margin_fraction": float, "write_margin_margin": float, "read_current_ratio": float,
           "read_current_margin": float, "written_level_fraction": float, "written_level_margin": float,
-          "area_ratio": float}
-CONSTRAINTS = ("hold0", "hold1", "leakage", "area", "write_margin", "read_current", "written_level")
+          "area_ratio": float, "mismatch_sigmas": float}
+CONSTRAINTS = ("hold0", "hold1", "hold0_mismatch", "hold1_mismatch", "leakage", "area", "write_margin",
+               "read_current", "written_level")
+HOLD_CONSTRAINTS = ("hold0", "hold1", "hold0_mismatch", "hold1_mismatch")
 CYCLE_CONSTRAINTS = ("write_margin", "read_current", "written_level")
 
 # A trial whose objective corner loses a state is scored far above any ratio, since optuna needs a number.
@@ -147,6 +149,23 @@ def hold_verdicts(found, limits, corner_vdd):
     return worst
 
 
+def mismatch_verdicts(found, limits, corner_vdd):
+    """{hold0_mismatch, hold1_mismatch: Verdict} from the levels at the adverse points, {(state, corner):
+    (nominal level, adverse level)}: the lowest adverse high node against the hold limit with its margin."""
+    worst = {}
+    for state in solve.STATES:
+        values = []
+        for (case_state, corner), (_, level) in found.items():
+            if case_state == state:
+                need = limits["hold_fraction"] * corner_vdd[corner] + limits["hold_margin"]
+                values.append((need - level, f"{corner}, high node {level:.4g} V at "
+                                             f"{limits['mismatch_sigmas']:g} sigma"))
+        if not values:
+            raise SizeError(f"no adverse point of hold '{state}' was solved")
+        worst[f"hold{state}_mismatch"] = Verdict(*max(values, key=lambda item: item[0]))
+    return worst
+
+
 def high_levels(holds):
     """(state, corner, bias, high node in V, text) of each Hold, 0 V where the state is lost."""
     found = []
@@ -229,6 +248,17 @@ class Sizer:
                 raise SizeError(f"{REFERENCE} loses its '1' at {corner_name}")
             self.reference[corner_name] = leak.leakage
         self.reference_current, _ = cycle.read_current(kit, None, folder, cell=REFERENCE)
+        self.sigmas = {}
+
+    def vt_sigmas(self, devices):
+        """{instance: sigma(VT) in V} from the kit's own mismatch term of each device's size."""
+        instances, _ = solve.cell_devices(self.kit, CELL, devices)
+        found = {}
+        for name, (*_, device, w, l) in sorted(instances.items()):
+            if (device, w, l) not in self.sigmas:
+                self.sigmas[device, w, l] = self.kit.vt_sigma(device, w, l)
+            found[name] = self.sigmas[device, w, l]
+        return found
 
     def evaluate(self, picked):
         devices = devices_of(picked)
@@ -264,8 +294,16 @@ class Sizer:
             verdicts["leakage"] = leakage_verdict(math.inf, "a corner that was not solved", limits)
         figures = {"holds": found}
 
-        # The write and read figures cost more than the holds, and a trial that fails a hold is solved no further.
+        # The adverse points, and after them the write and read figures, cost more than the holds, and a trial
+        # that fails a hold is solved no further.
         if all(verdicts[name].value <= 0 for name in ("hold0", "hold1")):
+            figures["adverse"] = mismatch.adverse_levels(self.kit, devices, self.corners, self.vt_sigmas(devices),
+                                                         limits["mismatch_sigmas"], self.folder)
+            verdicts |= mismatch_verdicts(figures["adverse"], limits, self.corner_vdd)
+        else:
+            verdicts |= {name: Verdict(1.0, "not evaluated, a hold is unmet", False)
+                         for name in ("hold0_mismatch", "hold1_mismatch")}
+        if all(verdicts[name].value <= 0 for name in HOLD_CONSTRAINTS):
             try:
                 figures |= {"write_margin": cycle.write_margin(self.kit, devices, self.folder),
                             "read_current": cycle.read_current(self.kit, devices, self.folder)[0],

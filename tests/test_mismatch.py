@@ -277,3 +277,110 @@ def test_a_case_size_without_a_coefficient_or_table_fails_naming_the_size(tmp_pa
     error = capsys.readouterr().err
     assert error.startswith("stile-sizer mismatch: ")
     assert re.search(r"pfet_01v8_lvt.* W 1( um)? L 1 um", error) and missing in error
+
+
+# the adverse point of the sizer
+
+def linear_levels(slopes, base=1.0):
+    """A held_levels stand-in whose level falls linearly with each instance's shift, in V per V."""
+    def held_levels(kit, sizes_file, places, rows, shifts, folder=tables.TABLES):
+        level = np.full(len(rows), base)
+        for name, slope in slopes.items():
+            level = level + slope * np.asarray(shifts[name])
+        return np.maximum(level, 0.0)
+    return held_levels
+
+
+@pytest.mark.parametrize("order", [("M4", "M9"), ("M9", "M4")])
+def test_the_adverse_point_leans_on_the_steeper_device_in_either_order(monkeypatch, order):
+    slopes = {"M4": 3.0, "M9": -1.0}
+    monkeypatch.setattr(mismatch, "held_levels", linear_levels(slopes))
+    found_sigmas = {name: 0.01 for name in order}
+    found = mismatch.adverse_levels(SKY130, None, [pelgrom.corner(SKY130)], found_sigmas, 3.0)
+
+    # 3 sigmas along (3, -1) / sqrt(10) lower a linear level by 3 * 0.01 * sqrt(10)
+    assert found["0", "tt"][0] == pytest.approx(1.0)
+    assert found["0", "tt"][1] == pytest.approx(1.0 - 0.03 * math.sqrt(10), abs=1e-9)
+
+
+def test_a_single_shift_lower_than_the_joint_point_sets_the_adverse_level(monkeypatch):
+    def held_levels(kit, sizes_file, places, rows, shifts, folder=tables.TABLES):
+        # a cliff that M4 alone reaches, pushed down by more than 2.75 sigma, past a steep M9
+        return np.where(np.asarray(shifts["M4"]) < -0.0275, 0.0, 1.0 + 10 * np.asarray(shifts["M9"]))
+    monkeypatch.setattr(mismatch, "held_levels", held_levels)
+    found = mismatch.adverse_levels(SKY130, None, [pelgrom.corner(SKY130)], {"M4": 0.01, "M9": 0.01}, 3.0)
+    assert found["1", "tt"][1] == 0.0
+
+
+def test_adverse_levels_at_no_sigmas_are_the_nominal_ones_and_fall_with_more():
+    corners = [tables.corners(SKY130)[index] for index in (0, 3)]
+    found_sigmas = {name: SKY130.vt_sigma(device, w, l)
+                    for name, (*_, device, w, l) in solve.cell_devices(SKY130, "qsram9t")[0].items()}
+    none = mismatch.adverse_levels(SKY130, None, corners, found_sigmas, 0.0, tables.TINY)
+    three = mismatch.adverse_levels(SKY130, None, corners, found_sigmas, 3.0, tables.TINY)
+    assert set(none) == {(state, corner.name) for state in mismatch.STATES for corner in corners}
+    for case, (nominal, adverse) in none.items():
+        assert adverse == pytest.approx(nominal, abs=1e-6)
+        assert three[case][0] == pytest.approx(nominal, abs=1e-6)
+        assert three[case][1] < nominal - 1e-4
+
+
+def test_a_row_that_no_solve_settles_counts_as_zero(monkeypatch):
+    def released(circuit, start, rows, held, written, trusted=None, failures=None):
+        roots = np.full(start.shape, 1.0)
+        roots[1] = np.nan
+        return roots
+    monkeypatch.setattr(solve, "released", released)
+    corner = pelgrom.corner(SKY130)
+    rows = [("0", "high", "written")] * 2
+    found = mismatch.held_levels(SKY130, None, [corner, corner], rows, {}, tables.TINY)
+    assert list(found) == [1.0, 0.0]
+
+
+# the held levels of the prediction
+
+def test_the_hold_fraction_is_the_locked_one_and_a_garbled_file_fails(tmp_path, monkeypatch):
+    assert mismatch.hold_fraction(SKY130) == 0.65
+    for text in ("[[spec]]\nname = \"hold0_qb_mismatch\"\n", "not toml [", "[[spec]]\nname = \"other\"\nmin = 0.6\n"):
+        path = tmp_path / "limits.toml"
+        path.write_text(text)
+        monkeypatch.setitem(tables.LIMITS, "sky130", path)
+        with pytest.raises(mismatch.MismatchError, match="hold0_qb_mismatch"):
+            mismatch.hold_fraction(SKY130)
+    monkeypatch.setitem(tables.LIMITS, "sky130", tmp_path / "missing.toml")
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.hold_fraction(SKY130)
+
+
+def test_the_chance_under_a_level_matches_a_hand_calculation():
+    levels = np.linspace(0.0, 1.0, 1001)
+    item = mismatch.Prediction("0", levels, 0, mismatch.median_worst(levels))
+
+    # 10 of 1001 levels lie under 0.01, and the worst of 40 misses that with (1 - 10/1001)^40
+    assert mismatch.chance_under(item, 0.01) == pytest.approx(1 - (1 - 10 / 1001) ** 40)
+    assert mismatch.chance_under(item._replace(set_aside=5), 0.01) == pytest.approx(1 - (1 - 15 / 1006) ** 40)
+
+
+@pytest.mark.parametrize("level, passed", [(0.6499 * 1.2, False), (0.65 * 1.2, True)])
+def test_a_median_worst_just_under_the_limit_is_lost(level, passed):
+    corner = pelgrom.corner(SKY130)
+    item = mismatch.Prediction("0", np.array([level, 1.2]), 0, level)
+    found = mismatch.held([(corner, item)], 0.65)
+    assert [row.passed for row in found] == [passed]
+    assert found[0].median_worst == pytest.approx(level / 1.2)
+
+
+@pytest.mark.parametrize("order", [(0.5, 0.9), (0.9, 0.5)])
+def test_every_corner_and_state_is_held_in_either_order(order):
+    corners = tables.corners(SKY130)[:2]
+    predictions = [(corner, mismatch.Prediction(state, np.array([value]), 0, value * corner.vdd))
+                   for corner, value in zip(corners, order) for state in mismatch.STATES]
+    found = mismatch.held(predictions, 0.65)
+    lost = [(row.corner, row.state) for row in found if not row.passed]
+    low = corners[order.index(0.5)].name
+    assert lost == [(low, "0"), (low, "1")]
+
+
+def test_an_unknown_corner_fails(capsys):
+    assert cli.main(["mismatch", "--kit", "sky130", "--corner", "nocorner"]) == 1
+    assert "no corner nocorner" in capsys.readouterr().err

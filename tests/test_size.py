@@ -3,13 +3,13 @@ import re
 
 import pytest
 
-from stile_sizer import cli, cycle, kits, size, sizes, solve, tables
+from stile_sizer import cli, cycle, kits, mismatch, size, sizes, solve, tables
 
 SKY130 = kits.kit("sky130")
 LIMITS = {"hold_fraction": 0.65, "hold_margin": 0.03, "leakage_ratio": 0.5, "leakage_margin": 1.5,
           "write_margin_fraction": 0.1, "write_margin_margin": 0.05,
           "read_current_ratio": 0.5, "read_current_margin": 0.2, "written_level_fraction": 0.9,
-          "written_level_margin": 0.05, "area_ratio": 1.35}
+          "written_level_margin": 0.05, "area_ratio": 1.35, "mismatch_sigmas": 3.0}
 VDD = {"tt": 1.2, "sf": 1.2}
 
 
@@ -106,6 +106,29 @@ def test_hold_verdict_without_a_state_fails():
         size.hold_verdicts([("0", "tt", "high", 1.0, "")], LIMITS, VDD)
 
 
+def test_mismatch_verdict_just_past_the_limit():
+    need = 0.65 * 1.2 + 0.03
+    inside = {("0", "tt"): (1.2, need + 1e-6), ("1", "tt"): (1.2, 1.2)}
+    past = {("0", "tt"): (1.2, need - 1e-6), ("1", "tt"): (1.2, 1.2)}
+    assert size.mismatch_verdicts(inside, LIMITS, VDD)["hold0_mismatch"].value <= 0
+    assert size.mismatch_verdicts(past, LIMITS, VDD)["hold0_mismatch"].value > 0
+
+
+@pytest.mark.parametrize("order", [("tt", "sf"), ("sf", "tt")])
+def test_mismatch_verdict_takes_the_lowest_adverse_level_in_either_order(order):
+    levels = {"tt": 1.1, "sf": 0.9}
+    found = {(state, corner): (1.2, levels[corner]) for corner in order for state in solve.STATES}
+    verdicts = size.mismatch_verdicts(found, LIMITS, VDD)
+    for state in solve.STATES:
+        verdict = verdicts[f"hold{state}_mismatch"]
+        assert verdict.value == pytest.approx(0.65 * 1.2 + 0.03 - 0.9) and verdict.where.startswith("sf,")
+
+
+def test_mismatch_verdict_without_a_state_fails():
+    with pytest.raises(size.SizeError, match="hold '1'"):
+        size.mismatch_verdicts({("0", "tt"): (1.2, 1.2)}, LIMITS, VDD)
+
+
 def test_objective_takes_the_larger_ratio_in_either_order():
     reference = {"tt": 2e-12, "ff_hot": 1e-10}
     found = [hold("tt", "1", 1.2, leakage=1e-12), hold("ff_hot", "1", 1.2, leakage=3e-11)]
@@ -190,6 +213,7 @@ def test_binding_without_trials_fails():
 # the study on the tiny tables
 
 def tiny_settings(tmp_path, **changes):
+    changes = {"mismatch_sigmas": 0.0} | changes
     path = settings_copy(tmp_path, trials=3, startup_trials=2, **changes)
 
     # the tiny tables hold M9 at 0.35 and 4 um only
@@ -210,13 +234,19 @@ def test_holds_exactly_at_their_limit_get_the_write_and_read_figures(tmp_path, m
                                   for state in solve.STATES for bias in solve.BIASES]
         return found
 
+    def adverse_levels(kit, sizes_file, corners, found_sigmas, sigmas, folder):
+        level = {corner.name: limits["hold_fraction"] * corner.vdd + limits["hold_margin"] for corner in corners}
+        return {(state, corner.name): (level[corner.name], level[corner.name])
+                for state in solve.STATES for corner in corners}
+
     monkeypatch.setattr(solve, "solved", solved)
+    monkeypatch.setattr(mismatch, "adverse_levels", adverse_levels)
     monkeypatch.setattr(cycle, "write_margin", lambda *args, **kwargs: {"0": 0.3, "1": 0.3})
     monkeypatch.setattr(cycle, "read_current", lambda *args, **kwargs: (1e-6, {}))
     monkeypatch.setattr(cycle, "written_level", lambda *args, **kwargs: {"0": (1.5, 0.0), "1": (1.5, 0.0)})
     sizer = size.Sizer(SKY130, setting, tables.TINY)
     evaluation = sizer.evaluate({name: options[0] for name, options in sizer.choices.items()})
-    assert evaluation.verdicts["hold0"].value == 0 and evaluation.verdicts["hold1"].value == 0
+    assert all(evaluation.verdicts[name].value == 0 for name in size.HOLD_CONSTRAINTS)
     assert set(size.CYCLE_CONSTRAINTS) <= set(evaluation.figures)
     for name in size.CYCLE_CONSTRAINTS:
         assert evaluation.verdicts[name].measured and evaluation.verdicts[name].value <= 0, name

@@ -238,7 +238,9 @@ def test_the_batched_levels_follow_the_tables_of_their_corner_in_either_order(tm
         for found, expected in zip(swapped[corner], own[other]):
             assert found.levels == pytest.approx(expected.levels, abs=1e-7)
             assert found.leakage == pytest.approx(expected.leakage, rel=1e-6)
-    assert own["sf"][1].levels["qb"] < own["tt"][1].levels["qb"] - 0.01
+
+    # the corners must differ for the exchange to show anything
+    assert own["sf"][1].leakage > 1.2 * own["tt"][1].leakage
 
 
 # Numbers of the per-row solve that the batch replaced, printed by tests/cases/hold_levels_65393ef.py on that
