@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows each finding of the design review of the architecture (R1 to R11), of the second review of the plan (S1 to S5), of the review of the sizing and read path (T1 to T9), of the review of the read path and periphery (U1 to U5), of the review of the amplifier's robustness (V1 to V5) and of the review of the array's pattern (X1 to X5) to the test or sign-off run that covers it, or to the part that is not built yet. Such a part has its row in ``signoff/pending``.
+This table follows each finding of the design review of the architecture (R1 to R11), of the second review of the plan (S1 to S5), of the review of the sizing and read path (T1 to T9), of the review of the read path and periphery (U1 to U5), of the review of the amplifier's robustness (V1 to V5), of the review of the array's pattern (X1 to X5) and of the hold under mismatch at sf (H1) to the test or sign-off run that covers it, or to the part that is not built yet. Such a part has its row in ``signoff/pending``.
 
 The third review graded T1 to T9 itself, and the first graded R11 as lesser. The other grades, U1 to U5, V1 to V5 and X1 to X5 among them, were assigned here from the failing case. A finding is serious where a row could pass, or a figure be wrong, without any check failing.
 
@@ -20,7 +20,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - Gated by QB, a p-channel M9 is diode-connected in hold '0', so the planted M4 swap cannot fail hold0_qb, and in hold '1' it conducts and cuts no leakage.
      - serious
      - M9 is gated by WWLB in the netlist template and the layout generator, so it is off in both hold states and on only while its row is written.
-     - The faults m4_lvt_layout (caught by lvs) and m4_lvt_short, M4 on nfet_01v8_lvt at 0.15 um (caught by hold0_qb at 0.539 of VDD at sf in the ``.ci/run`` of commit bc343e2). The fault m4_lvt, the same device at the sized 0.25 um, keeps QB at 0.868 of VDD at sf there and is not caught; it is listed in ``signoff/pending`` as ``qsram:faults:m4_lvt``. The study of the four forms of M9 is not built.
+     - The faults m4_lvt_layout (caught by lvs), m4_lvt_short, M4 on nfet_01v8_lvt at 0.15 um (caught by hold0_qb at 0.519 of VDD at sf in the ``.ci/run`` of commit 3eb430f), and m4_lvt, the same device at the sized 0.18 um, which keeps the nominal QB at 0.772 of VDD at sf there and is caught by hold0_qb_mismatch. The study of the four forms of M9 is not built.
    * - R2
      - The default gmin and abstol read a 29 fA device as 1.23 pA and pull hold1_ratio toward 1.
      - serious
@@ -216,3 +216,8 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - serious
      - The pattern writes the inverse data once before its first pass, prints its counts by data value and by fresh and settled read, and a row of the project's own holds bits_checked to 256 with 64 of each kind.
      - Not built, with the pattern bench, listed as ``qsram:spec:pattern_coverage``.
+   * - H1
+     - At sf the stored '0' rested on M9 barely outleaking M4, and 2 of 40 samples lost it.
+     - serious
+     - The sizer holds each state at its 3 σ adverse point.
+     - hold0_qb_mismatch at six corners, ``stile-sizer mismatch`` and old_sizes.

@@ -32,8 +32,8 @@ The machine needs ngspice 45, Magic, Netgen, KLayout, Python 3.11 or later, the 
 | command | what it does |
 |---|---|
 | `make` | sets up the Python environment, runs `make sizing`, builds every netlist and layout, and runs `signoff run signoff/qsram.toml` |
-| `make sizing` | extracts qsram9t with `signoff extract`, sweeps the SKY130 devices at every corner into `build/tables`, at the bins that the sizing settings let the sizer choose and the sizes of the committed cells and test cases (`stile-sizer tables`, with `--all-bins` for every bin; SG13G2 has no sizing settings, cells or cases yet, so none of its sizes is selected), fits the subthreshold law to each table (`stile-sizer fit`), sizes qsram9t again and fails unless the result equals the committed sizes file (`stile-sizer size --check`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`), compares the holds and the write and read figures at 0.8 V with ngspice for the committed cell, its written level on the extracted cell, and for the ratio-held case (`stile-sizer verify`), measures σ(VT) and A_VT of the same sizes with the kit's mismatch (`stile-sizer pelgrom`), predicts the worst held levels of 40 mismatch samples of the committed cell beside a transistor Monte Carlo (`stile-sizer mismatch`) and runs `make mismatch`, printing each report; this is the main job |
-| `make mismatch` | holds the predicted worst QB of 40 against a 40-sample transistor Monte Carlo for the case `tests/cases/qsram9t_mismatch.sizes.json`, and fails unless it lies within 40 mV with the samples spanning more than 80 mV |
+| `make sizing` | extracts qsram9t with `signoff extract`, sweeps the SKY130 devices at every corner into `build/tables`, at the bins that the sizing settings let the sizer choose and the sizes of the committed cells and test cases (`stile-sizer tables`, with `--all-bins` for every bin; SG13G2 has no sizing settings, cells or cases yet, so none of its sizes is selected), fits the subthreshold law to each table (`stile-sizer fit`), sizes qsram9t again and fails unless the result equals the committed sizes file (`stile-sizer size --check`), solves the hold states of qsram9t and sram8t (`stile-sizer solve`), compares the holds and the write and read figures at 0.8 V with ngspice for the committed cell, its written level on the extracted cell, and for the ratio-held case (`stile-sizer verify`), measures σ(VT) and A_VT of the same sizes with the kit's mismatch (`stile-sizer pelgrom`), predicts the worst held levels of 40 mismatch samples of the committed cell at every corner, failing where one lies under 0.65 VDD, beside a transistor Monte Carlo at tt (`stile-sizer mismatch`) and runs `make mismatch`, printing each report; this is the main job |
+| `make mismatch` | holds the predicted worst QB of 40 at tt against a 40-sample transistor Monte Carlo for the case `tests/cases/qsram9t_mismatch.sizes.json`, and fails unless it lies within 40 mV with the samples spanning more than 80 mV |
 | `make reference-line` | extracts qsram9t and sense_amp with `signoff extract` and compares REF's capacitance with RBL's of a 16-cell column at every corner of the limits (`stile-sizer reference-line`), failing beyond 1.5%, and prints each corner's nominal offset from the offset bench beside it. It also compares the capacitance of each of the amplifier's nets DRBL, LRBL, BRBL and OUTB with that of its mirror, failing beyond 2% |
 | `make crossings` | runs the offset bench with its 40 samples and nominal run at four crossings of the specification's ranges, ss at 0.8 V, ff at 85 °C and 0.8 V, and sf and fs at 85 °C and 1.2 V, with `signoff sim`, printing each row's figure; CI does not run it |
 | `make drawn` | extracts qsram9t and writes the wiring and diffusion capacitances that the sizer adds to each node, `cells/sky130/qsram9t.drawn.json` (`stile-sizer drawn`); it is run by hand after a resizing and committed |

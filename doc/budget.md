@@ -195,6 +195,21 @@ The offset bench now loads RBL with the other 15 cells of the column as extracte
 
 The offset rows alone, 286 runs, took 24.61 core-minutes and 4.21 wall minutes in a `signoff sim signoff/qsram.toml offset -j 6` pinned to 6 cores in the clone of the same run, against 5.91 for 80 runs on commit 6b4813a and a line of 10 for the offset at seven corners and driven and for sense_cycle. The line is over, and is listed in `signoff/pending`. On sample 1 at tt, at the 50 ps step, one run of the bench took 2.0 s with the 14.3 fF capacitor on RBL and 8.2 s with the 15 cells, in 5 and 7 transients, so a transient costs about 2.9 times as much. The 200 ps step ran a sample 1.6 times faster at tt and 3.6 times faster at ss and 0.8 V. The whole script's 45.72 core-minutes lie within the 88 of the budget. On 2 cores the whole script ended in 25.70 minutes, within the 60 of CI. On 8 cores the checks of the line for the optimiser checks, verify, the Pelgrom coefficients and mismatch, from `size --check` to `check-layout` with `make reference-line` among them, took 6.97 against its 10, and install and pytest 7.55 against 8.
 
+## Mismatch at every corner
+
+The sizer now solves each hold at its adverse point for every trial that holds both states, `stile-sizer mismatch` predicts the worst of 40 at all seven corners of the tables, sign-off runs the 40 samples of hold0_qb_mismatch at each of the six corners, and the fault old_sizes runs the prediction at sf once more. The figures below come from the `.ci/run` of commit 3eb430f on 8 cores, in a fresh clone with an empty HOME. Two runs of the sizer outside CI, one core each, ran beside it from `stile-sizer verify` to `make reference-line`. It was not run on 2 cores.
+
+| stage | core-minutes | wall minutes |
+|---|---|---|
+| install and pytest, 568 tests | 8.45 | 1.59 |
+| `stile-sizer size --kit sky130 --check`, 400 trials | 1.19 | 1.19 |
+| `stile-sizer mismatch --kit sky130`, sized qsram9t at seven corners | 0.79 | 0.79 |
+| `make reference-line` | 3.22 | 1.03 |
+| `signoff run signoff/qsram.toml`, whole, ten faults | 34.55 | 7.00 |
+| whole script | 53.72 | 13.46 |
+
+The optimiser's 1.19 wall minutes lie within the 1.5 that a serial stage may take. The whole script's 53.72 core-minutes lie within the 88 of the budget. Install and pytest stay over their line of 8 and are listed in `signoff/pending`.
+
 ## Against the budget
 
 The lines are those of the budget split. The stages of the `.ci/run` of commit 6b4813a are given to the lines below, and the sign-off lines were split by running `signoff run --only` one group at a time and `signoff sim signoff/qsram.toml offset` with 8 workers, in the clone of the 8-core run. The planted faults are the rest of the whole sign-off run, since a run of the faults alone repeats the clean checks that the whole run shares with them.

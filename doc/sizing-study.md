@@ -169,50 +169,50 @@ A row passes when Q, QB and VV each lie within 30 mV of the prediction and the l
 
 The write and read figures of the section "Write and read at 0.8 V" pass when each write margin and written level lies within 50 mV of the prediction and the read current within 20%, and a miss is listed as for the holds. With `--extracted NETLIST`, the written level is predicted with the wiring and diffusions of that netlist and simulated on it, and the node capacitances are printed. `make sizing` gives the committed cell's extraction so, and runs the ratio-held case, which has no layout, on its schematic.
 
-The tables below were printed by `make sizing` in a fresh clone with an empty HOME, those of the sized qsram9t and the write and read figures of the ratio-held case in the `.ci/run` of commit bc343e2, and the holds of the ratio-held case in the `.ci/run` of commit 0055a08, whose cell is the same. Levels are in volts, leakage in picoamperes.
+The tables below were printed by `make sizing` in a fresh clone with an empty HOME, those of the sized qsram9t in the `.ci/run` of commit 3eb430f, the write and read figures of the ratio-held case in the `.ci/run` of commit bc343e2, and the holds of the ratio-held case in the `.ci/run` of commit 0055a08, whose cell is the same. Levels are in volts, leakage in picoamperes.
 
 ### Sized qsram9t
 
 | corner | state | bias | predicted Q, QB, VV (V) | simulated Q, QB, VV (V) | state | leakage, predicted (pA) | leakage, simulated (pA) | largest node difference (mV) | leakage factor |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 0.4517 | 0.4516 | 0.00 (VV) | 1.000 |
-| tt | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 0.4437 | 0.4437 | 0.00 (VV) | 1.000 |
-| tt | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1592 | 0.1593 | 0.00 (VV) | 1.000 |
-| tt | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.2822 | 0.2822 | 0.00 (VV) | 1.000 |
-| ss | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 0.2274 | 0.2274 | 0.02 (VV) | 1.000 |
-| ss | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 0.2176 | 0.2176 | 0.02 (VV) | 1.000 |
-| ss | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.09177 | 0.09178 | 0.01 (VV) | 1.000 |
-| ss | '1' | low | 1.200, 0.000, 1.200 | 1.199, 0.000, 1.199 | held/held | 0.1648 | 0.1648 | 0.02 (VV) | 1.000 |
-| ff | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.206 | 1.206 | 0.00 (VV) | 1.000 |
-| ff | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.222 | 1.222 | 0.00 (VV) | 1.000 |
-| ff | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.4913 | 0.4913 | 0.00 (VV) | 1.000 |
-| ff | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.7126 | 0.7125 | 0.00 (Q) | 1.000 |
-| sf | '0' | high | 0.000, 1.129, 1.129 | 0.000, 1.130, 1.130 | held/held | 2.458 | 2.458 | 0.70 (QB) | 1.000 |
-| sf | '0' | low | 0.000, 1.126, 1.126 | 0.000, 1.126, 1.126 | held/held | 2.491 | 2.49 | 0.47 (VV) | 1.000 |
-| sf | '1' | high | 1.197, 0.000, 1.197 | 1.197, 0.000, 1.197 | held/held | 0.2167 | 0.2165 | 0.00 (VV) | 1.001 |
-| sf | '1' | low | 1.141, 0.000, 1.141 | 1.142, 0.000, 1.142 | held/held | 1.23 | 1.231 | 0.84 (VV) | 1.000 |
-| fs | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.734 | 1.735 | 0.00 (VV) | 1.000 |
-| fs | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.725 | 1.725 | 0.00 (QB) | 1.000 |
-| fs | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.698 | 1.698 | 0.00 (VV) | 1.000 |
-| fs | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.704 | 1.704 | 0.00 (VV) | 1.000 |
-| ff_hot | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 47.94 | 47.94 | 0.00 (QB) | 1.000 |
-| ff_hot | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 48.96 | 48.96 | 0.00 (QB) | 1.000 |
-| ff_hot | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 31.81 | 31.81 | 0.00 (Q) | 1.000 |
-| ff_hot | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 38.23 | 38.22 | 0.00 (Q) | 1.000 |
-| sf_hot | '0' | high | 0.000, 1.182, 1.182 | 0.000, 1.182, 1.182 | held/held | 48.89 | 48.89 | 0.01 (VV) | 1.000 |
-| sf_hot | '0' | low | 0.000, 1.180, 1.180 | 0.000, 1.180, 1.180 | held/held | 50.59 | 50.59 | 0.00 (VV) | 1.000 |
-| sf_hot | '1' | high | 1.198, 0.000, 1.198 | 1.198, 0.000, 1.198 | held/held | 5.922 | 5.92 | 0.04 (Q) | 1.000 |
-| sf_hot | '1' | low | 1.182, 0.000, 1.182 | 1.182, 0.000, 1.182 | held/held | 27.65 | 27.65 | 0.01 (VV) | 1.000 |
+| tt | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.239 | 1.239 | 0.01 (QB) | 1.000 |
+| tt | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 1.231 | 1.231 | 0.01 (VV) | 1.000 |
+| tt | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1861 | 0.1869 | 0.00 (VV) | 1.004 |
+| tt | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.309 | 0.3098 | 0.00 (Q) | 1.003 |
+| ss | '0' | high | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 0.2959 | 0.2959 | 0.02 (VV) | 1.000 |
+| ss | '0' | low | 0.000, 1.199, 1.199 | 0.000, 1.199, 1.199 | held/held | 0.2861 | 0.286 | 0.02 (VV) | 1.000 |
+| ss | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.1027 | 0.1039 | 0.01 (VV) | 1.012 |
+| ss | '1' | low | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 0.1757 | 0.1768 | 0.02 (VV) | 1.007 |
+| ff | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 8.089 | 8.089 | 0.00 (QB) | 1.000 |
+| ff | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 8.105 | 8.105 | 0.00 (VV) | 1.000 |
+| ff | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.6065 | 0.6073 | 0.00 (VV) | 1.001 |
+| ff | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 0.8277 | 0.8285 | 0.00 (Q) | 1.001 |
+| sf | '0' | high | 0.000, 1.197, 1.197 | 0.000, 1.197, 1.197 | held/held | 1.777 | 1.777 | 0.02 (QB) | 1.000 |
+| sf | '0' | low | 0.000, 1.195, 1.195 | 0.000, 1.195, 1.195 | held/held | 1.815 | 1.815 | 0.10 (QB) | 1.000 |
+| sf | '1' | high | 1.197, 0.000, 1.197 | 1.197, 0.000, 1.197 | held/held | 0.4946 | 0.4956 | 0.01 (Q) | 1.002 |
+| sf | '1' | low | 1.136, 0.000, 1.136 | 1.136, 0.000, 1.136 | held/held | 1.5 | 1.502 | 0.82 (VV) | 1.001 |
+| fs | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 30.57 | 30.57 | 0.00 (QB) | 1.000 |
+| fs | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 30.56 | 30.56 | 0.00 (QB) | 1.000 |
+| fs | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.702 | 1.702 | 0.00 (VV) | 1.000 |
+| fs | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 1.707 | 1.708 | 0.00 (VV) | 1.000 |
+| ff_hot | '0' | high | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 326.3 | 326.3 | 0.01 (VV) | 1.000 |
+| ff_hot | '0' | low | 0.000, 1.200, 1.200 | 0.000, 1.200, 1.200 | held/held | 327.3 | 327.3 | 0.01 (QB) | 1.000 |
+| ff_hot | '1' | high | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 34.67 | 34.68 | 0.00 (Q) | 1.000 |
+| ff_hot | '1' | low | 1.200, 0.000, 1.200 | 1.200, 0.000, 1.200 | held/held | 41.09 | 41.09 | 0.00 (Q) | 1.000 |
+| sf_hot | '0' | high | 0.000, 1.197, 1.197 | 0.000, 1.197, 1.197 | held/held | 40.48 | 40.48 | 0.03 (QB) | 1.000 |
+| sf_hot | '0' | low | 0.000, 1.196, 1.196 | 0.000, 1.196, 1.196 | held/held | 42.2 | 42.2 | 0.02 (QB) | 1.000 |
+| sf_hot | '1' | high | 1.199, 0.000, 1.199 | 1.199, 0.000, 1.199 | held/held | 11.76 | 11.76 | 0.03 (VV) | 1.000 |
+| sf_hot | '1' | low | 1.184, 0.000, 1.184 | 1.184, 0.000, 1.184 | held/held | 33.55 | 33.56 | 0.01 (VV) | 1.000 |
 
-The 28 rows of sram8t in the same run agree within 0.005 mV and 0.1% in leakage. The solver gives a hold-'1' leakage ratio of qsram9t to sram8t of 0.0213 at tt, 0.0176 at ff_hot and 0.137 at sf_hot on the schematic, against 0.0123, 0.0183 and 0.164 for the extracted cells in sign-off. The written levels below are those of the extracted cell.
+The 28 rows of sram8t in the same run agree within 0.005 mV and 0.1% in leakage. The solver gives a hold-'1' leakage ratio of qsram9t to sram8t of 0.0249 at tt, 0.0192 at ff_hot and 0.272 at sf_hot on the schematic, against 0.0196, 0.0199 and 0.297 for the extracted cells in sign-off. The written levels below are those of the extracted cell.
 
 | figure | predicted | simulated | difference |
 |---|---|---|---|
-| write margin, write of '0' | 0.2050 V | 0.1987 V | +6.26 mV |
-| write margin, write of '1' | 0.1891 V | 0.1781 V | +10.99 mV |
-| read current | 1.087 uA | 1.098 uA | -1.00% |
-| written level, write of '0' | 0.7924 V | 0.7971 V | -4.64 mV |
-| written level, write of '1' | 0.7990 V | 0.7996 V | -0.53 mV |
+| write margin, write of '0' | 0.1947 V | 0.1904 V | +4.29 mV |
+| write margin, write of '1' | 0.1889 V | 0.1783 V | +10.58 mV |
+| read current | 1.465 uA | 1.475 uA | -0.68% |
+| written level, write of '0' | 0.7970 V | 0.7987 V | -1.65 mV |
+| written level, write of '1' | 0.8000 V | 0.8000 V | -0.00 mV |
 
 ### Ratio-held case
 
@@ -319,15 +319,32 @@ The objective is the larger of the predicted hold-'1' leakage ratios against sra
 | constraint | limit | margin | evaluated at |
 |---|---|---|---|
 | hold0, hold1 | the high node of each state at or above 0.65 VDD | 30 mV | every corner, both bitline biases |
+| hold0_mismatch, hold1_mismatch | the high node at the state's adverse point at or above 0.65 VDD | 30 mV | every corner, bitlines high |
 | leakage | hold-'1' leakage ratio against sram8t at most 0.5 | a factor of 1.2 | sf_hot, the sizer's own corner |
 | area | the generator's area at most 1.35 times that of sram8t | none, the same function draws the cell | |
 | write_margin | at least 0.1 VDD | 50 mV | ss, 27 °C, 0.8 V |
 | read_current | at least 0.5 of sram8t's | 20% | ss, 27 °C, 0.8 V |
 | written_level | at least 0.9 VDD | 50 mV | ss, 27 °C, 0.8 V |
 
-A state that is lost, or that the solver cannot settle, counts as a high node at VSS. The area is evaluated first, and a trial whose cell is too large is solved no further. The write and read figures are evaluated only for a trial that holds every state. A constraint that was not evaluated counts as unmet by one unit and is never named as binding. When no trial meets every constraint, the command fails and names the largest violation of the least violated trial. Planted faults set no constraint.
+A state that is lost, or that the solver cannot settle, counts as a high node at VSS. The area is evaluated first, and a trial whose cell is too large is solved no further. The adverse points are solved only for a trial that holds every state, and the write and read figures only for a trial that also holds them at the adverse points. A constraint that was not evaluated counts as unmet by one unit and is never named as binding. When no trial meets every constraint, the command fails and names the largest violation of the least violated trial. Planted faults set no constraint.
 
 The corner sf_hot (sf, 85 °C, 1.2 V) is listed in `cells/sky130/corners.toml`, so that the tables, the fits, the solver, the sizer and verification all include it. It was added after the crossings below showed the first sized cell at 0.524 of sram8t there, and `signoff/qsram.toml` holds the row hold1_leakage_sf_hot to the limit of hold1_leakage at that corner.
+
+### Mismatch at the adverse point
+
+A held level is set by a ratio of off-currents, and at sf, where the n-channel devices leak most and the p-channel header least, a few tens of millivolts of VT mismatch on M4 or M9 can lose a stored '0' whose nominal level lies near the rail. The nominal level does not show how close the state is to that loss, so each state is also solved at an adverse point of its devices' mismatch. Each device's σ(VT) is the kit's own mismatch term at its bin, which `Sky130.vt_sigma` reads from the model files, so that the sizer depends on committed files and the kit alone.
+
+Each device's VT is first shifted alone by 3 σ up and by 3 σ down, which gives 19 solves of each state at each corner. Half the difference of each pair of levels, divided by its σ, is that device's slope, and the slopes give the direction in which the level falls fastest. The joint adverse point lies 3 joint σ from the nominal along that direction, and the adverse level is the lowest of the level there and the 18 single shifts, which lie on the same sphere. For a level linear in the shifts, one sample in 740 lies beyond that point, so 40 samples at a corner pass it with a chance of 0.95. A row that no solve settles counts as a level at VSS. The number of σ is `mismatch_sigmas` of the settings.
+
+Slopes taken at the nominal point, with steps of 1 σ, can point the wrong way. An off-current grows by a factor of about three for each σ of M4's VT, yet a level held near the rail barely moves until the state is nearly lost, so on the cell that the sizer chose with such slopes, trial 391 of that run, the step of M9 away from the rail dominated them and the cliff that M4 reaches was missed. The table compares the adverse levels of hold '0' at sf, as fractions of VDD, with the level that one sample in 740 lies under, the 0.13% quantile of 10,000 draws solved at sf with the sampler and the measured σ(VT) of `stile-sizer mismatch`. These runs were made outside CI on the working tree of this change, with the committed tables, by scripts that the repository does not hold.
+
+| cell | slopes at 1 σ | steps of 3 σ | 0.13% quantile | draws under 0.65 of VDD |
+|---|---|---|---|---|
+| trial 319, the cell before | 0.000 | 0.000 | 0.000 | 8.65% |
+| trial 391, chosen with slopes at 1 σ | 0.823 | 0.665 | 0.574 | 0.24% |
+| trial 379, committed | 0.637 | 0.702 | 0.583 | 0.24% |
+
+The steps of 3 σ find the cliff, but the adverse level still lies about 0.1 of VDD above the quantile, since the level falls faster than linearly towards the loss. The sizer's constraint therefore ranks the trials, and `stile-sizer mismatch` holds the committed cell to the prediction of the worst of 40 at every corner from 10,000 draws.
 
 ### Write pulse
 
@@ -348,68 +365,70 @@ Sizes that reach the written level with the 20 ns pulse exist, but the best cell
 
 ### Drawn view
 
-The sizer reads the drawn cell's wiring and diffusions from `cells/sky130/qsram9t.drawn.json`, which `stile-sizer drawn` writes from the netlist of `signoff extract` and which is committed. Reading the extraction of the day does not converge. With the extraction of the layout of trial 373, the sizer chose trial 319, and with that of trial 319 it chose trial 373, five rounds in turn, since the drawn capacitances of the two layouts differ by up to 0.06 fF of wiring on a node and such a difference moves the written-level constraint of every trial and with it the sampler's path. The committed view is that of trial 373's layout, and with it the sizer chooses trial 319, the committed cell. The cell's own extraction then serves its verification: `make sizing` predicts its written level from the extraction of the committed layout and simulates it there. At the committed sizes the view adds 0.16 fF less than the cell's own extraction on Q, 0.03 fF less on QB and 0.04 fF more on VV, and its written level, 0.7933 V, lies 0.9 mV above the one from the cell's own extraction. The view is written again by `make drawn` after a resizing.
+The sizer reads the drawn cell's wiring and diffusions from `cells/sky130/qsram9t.drawn.json`, which `stile-sizer drawn` writes from the netlist of `signoff extract` and which is committed. Reading the extraction of the day need not converge, since the drawn capacitances of two layouts differ by some hundredths of a femtofarad of wiring on a node, and such a difference moves the written-level constraint of every trial and with it the sampler's path. An earlier sizing alternated between two trials for five rounds in that way. The committed view is that of trial 379's own layout, and with it the sizer chooses trial 379 again, so the sizes and the view agree. It is written again by `make drawn` after a resizing.
 
 ### Seeds
 
-With trials of about 0.18 s on average the study runs 400 trials, enough that its result does not hang on the seed. Seed 9 is the committed one. Seeds 5 and 21 were run with `stile-sizer size --kit sky130 --settings FILE --out FILE` on commit bc343e2, with a copy of the committed settings that changes the seed alone.
+Seed 9 is the committed one. Seeds 5 and 21 were run with `stile-sizer size --kit sky130 --settings FILE --out FILE` on the committed tables and drawn view, with a copy of the committed settings that changes the seed alone. No seed found a trial that meets every constraint within its first 200 trials.
 
-| seed | best trial | objective at tt | trials that meet every constraint | best objective after 200 trials |
+| seed | best trial | objective | at | trials that meet every constraint |
 |---|---|---|---|---|
-| 9 | 319 | 0.02135 | 60 | 0.02364 |
-| 5 | 341 | 0.02135 | 68 | none feasible |
-| 21 | 388 | 0.02135 | 79 | 0.02135 |
+| 9 | 379 | 0.02494 | tt | 2 |
+| 5 | 378 | 0.1744 | ff_hot | 17 |
+| 21 | 357 | 0.02308 | tt | 16 |
 
-The three objectives are equal to the four digits printed. All three cells share M1 at 0.42 by 0.18 um, M5, M7 and M8 at 0.42 by 0.18 um, M6 at 0.42 by 0.25 um and an M9 0.35 um long, and differ in the access device M2, the Q pull-up M3, M4 and the width of M9. The constraints that come closest to their limits move with the seed.
+With the adverse points few trials are feasible, and the result hangs on the seed. Seed 5 reached an objective seven times that of seeds 9 and 21, with the QB pull-up M6 at 0.42 by 0.18 um, whose off-current in hold '1' the longer M6 of the other two cuts. All three share M1 and M4 at 0.42 by 0.18 um, M5 at 0.42 by 0.18 um and an M9 0.35 um long.
 
-| seed | area, of sram8t (at most 1.35) | write margin (at least 0.13 V) | written level (at least 0.77 V) | hold-'1' leakage at sf_hot (at most 0.417) |
-|---|---|---|---|---|
-| 9 | 1.320 | 189.1 mV, write of '1' | 0.7933 V, write of '0' | 0.137 |
-| 5 | 1.310 | 171.3 mV, write of '0' | 0.7915 V, write of '0' | 0.137 |
-| 21 | 1.339 | 134.1 mV, write of '0' | 0.7911 V, write of '0' | 0.137 |
+| seed | area, of sram8t (at most 1.35) | write margin (at least 0.13 V) | written level (at least 0.77 V) | hold '0' at 3 σ (at least 0.81 V) | hold-'1' leakage at sf_hot (at most 0.417) |
+|---|---|---|---|---|---|
+| 9 | 1.326 | 188.9 mV, write of '1' | 0.7970 V, write of '0' | 0.842 V at sf | 0.272 |
+| 5 | 1.339 | 173.3 mV, write of '1' | 0.8000 V, write of '0' | 0.812 V at sf | 0.198 |
+| 21 | 1.255 | 146.1 mV, write of '0' | 0.7942 V, write of '0' | 0.841 V at sf | 0.254 |
 
 ### Result
 
-The committed sizes are trial 319 of 400 with seed 9. The sizes and the signed-off figures are in the datasheet. The predicted figures below were printed by `stile-sizer size --check` in the `.ci/run` of commit bc343e2, which chose the same trial and wrote a file equal to the committed one.
+The committed sizes are trial 379 of 400 with seed 9. The sizes and the signed-off figures are in the datasheet. The predicted figures below were printed by `stile-sizer size --check` in the `.ci/run` of commit 3eb430f, which chose the same trial and wrote a file equal to the committed one.
 
 | constraint | predicted | limit with margin | case |
 |---|---|---|---|
-| hold0 | 1.126 V | at least 0.81 V | sf, WBLB low |
-| hold1 | 1.141 V | at least 0.81 V | sf, WBL low |
-| leakage | 0.137 | at most 0.417 | sf_hot |
-| area | 1.320 | at most 1.35 | |
+| hold0 | 1.195 V | at least 0.81 V | sf, WBLB low |
+| hold1 | 1.136 V | at least 0.81 V | sf, WBL low |
+| hold0_mismatch | 0.842 V | at least 0.81 V | sf |
+| hold1_mismatch | 0.852 V | at least 0.81 V | sf |
+| leakage | 0.272 | at most 0.417 | sf_hot |
+| area | 1.326 | at most 1.35 | |
 | write_margin | 0.189 V | at least 0.13 V | write of '1' |
-| read_current | 1.26 of sram8t | at least 0.625 | |
-| written_level | 0.793 V | at least 0.77 V | write of '0' |
+| read_current | 1.71 of sram8t | at least 0.625 | |
+| written_level | 0.797 V | at least 0.77 V | write of '0' |
 
-The objective is 0.0213, at tt. The area comes closest to its limit, then the written level. The cell before it, trial 324, sized with the devices' capacitances alone and the 20 ns pulse, had the same objective to three digits, and its extracted cell reached only 0.690 V.
+The objective is 0.0249, at tt. The area comes closest to its limit, then the written level and the hold of '0' at its adverse point. The cell before it, trial 319, held QB at 0.941 of VDD at sf nominally, and 2 of the 40 samples of hold0_qb_mismatch there lost the stored '0' in a `signoff sim signoff/qsram.toml hold --corner sf --samples 40` on its extracted cell. Trial 379 moves M3 and M4 from 0.25 to 0.18 um and widens M9 to 0.55 um, and its predicted QB at sf is 0.996 of VDD.
 
 ## Crossings
 
-The specification's ranges allow crossings that its corners leave out. The sized cell's hold, hold_one and leak benches were run once at four of them with `signoff sim signoff/qsram.toml hold hold_one leak --corner P --at vdd=V --at temp=T --samples 0` on the extracted cells, outside CI, in a clone of commit bc343e2 after its `.ci/run`. Levels are fractions of VDD.
+The specification's ranges allow crossings that its corners leave out. The sized cell's hold, hold_one and leak benches were run once at four of them with `signoff sim signoff/qsram.toml hold hold_one leak --corner P --at vdd=V --at temp=T --samples 0` on the extracted cells, outside CI, in the clone of the `.ci/run` of commit 3eb430f after that run. Levels are fractions of VDD.
 
 | crossing | QB, hold '0', bitlines high / WBLB low | Q, hold '1', bitlines high / WBL low | hold1_ratio | hold1_ratio_same_size |
 |---|---|---|---|---|
-| ss, 27 °C, 0.8 V | 0.9997 / 0.9997 | 0.9999 / 0.9997 | no value | no value |
-| ff, 85 °C, 0.8 V | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 0.0225 | 1.000 |
-| sf, 85 °C, 1.2 V | 0.9846 / 0.9834 | 0.9984 / 0.9849 | 0.164 | 0.997 |
-| fs, 85 °C, 1.2 V | 1.0000 / 1.0000 | 1.0000 / 1.0000 | 0.0256 | 1.000 |
+| ss, 27 °C, 0.8 V | 0.9994 / 0.9994 | 0.9999 / 0.9995 | 0.0920 | 1.457 |
+| ff, 85 °C, 0.8 V | 0.9997 / 0.9997 | 1.0000 / 1.0000 | 0.0242 | 1.000 |
+| sf, 85 °C, 1.2 V | 0.9975 / 0.9966 | 0.9987 / 0.9869 | 0.297 | 0.999 |
+| fs, 85 °C, 1.2 V | 0.9997 / 0.9997 | 1.0000 / 1.0000 | 0.0257 | 1.000 |
 
-Every state holds, and hold1_ratio stays under 0.5 where it is measured. At ss, 27 °C and 0.8 V the leak bench gives no figure: ngspice stopped 5 ps into the run with a timestep too small on the bitline source of sram8t_same. On the cell of trial 324 the same bench ran there and withheld its figures, since the 9T cell's currents, summing to -0.055 pA, lay below the 0.06 pA steps in which the supply source's current is printed. The first sized cell, before sf_hot was a corner of the sizer, gave 0.524 at sf and 85 °C, which is why that crossing is now a corner of the sizer and a row of the project's own.
+Every state holds, and hold1_ratio stays under 0.5. At ss, 27 °C and 0.8 V the leak bench now gives its figures, and the cell leaks 1.46 times as much as sram8t_same, 0.036 pA against 0.025 pA. The first sized cell, before sf_hot was a corner of the sizer, gave 0.524 at sf and 85 °C, which is why that crossing is a corner of the sizer and a row of the project's own.
 
 The sense amplifier's offset was run at four crossings by `make crossings` on commit 97a4425, and its figures are in the datasheet under sense_amp, Crossings. Each `signoff sim` of that target also ran the row sense_offset_sigma_slow, which sets 0.8 V, at the crossing's process and temperature. At sf, 85 °C and 0.8 V, which is not one of the four, 24 of its 40 samples stopped undecided, 22 of them at the widened lower bound of the search as at ff, 85 °C and 0.8 V and two near the trip, and at fs, 85 °C and 0.8 V all 40 decided, with mean ± 3 sigma from -12.21 to 12.36 mV.
 
 ## Stretch rows
 
-The stretch rows of the cell were printed by `signoff run signoff/qsram.toml` in the `.ci/run` of commit bc343e2, on the extracted cells.
+The stretch rows of the cell were printed by `signoff run signoff/qsram.toml` in the `.ci/run` of commit 3eb430f, on the extracted cells.
 
 | row | limit | figure | state |
 |---|---|---|---|
-| hold1_leakage_stretch | at most 0.2 at tt and ff_hot | 0.0123 at tt, 0.0183 at ff_hot | met |
-| hold0_qb_low_supply | at least 0.65 at 0.6 V | 0.99996 at tt, 0.99999 at ff, 0.932 at sf, 0.99994 at ff_hot, 1.6e-6 at fs, no value at ss | unmet, in `signoff/pending` |
+| hold1_leakage_stretch | at most 0.2 at tt and ff_hot | 0.0196 at tt, 0.0199 at ff_hot | met |
+| hold0_qb_low_supply | at least 0.65 at 0.6 V | 0.99995 at ff, 0.998 at sf, 0.9997 at ff_hot, 1.1e-5 at fs, no value at tt and ss | unmet, in `signoff/pending` |
 | read0_access | at most 2.0 | | not measured, the access bench is not built |
 
-At 0.6 V the write of a '0' fails at ss and fs. At ss the written run ends with QB near 0 V while the run started at 0.65 VDD holds QB near 0.6 V, so the hold bench decides no level. At fs both runs end with QB low. The sizer checks writes at 0.8 V only, and its write margin there is 0.178 V in ngspice.
+At 0.6 V the write of a '0' within the hold bench's 10 ns pulse fails at tt, ss and fs. At tt and ss the written run ends with QB near 0 V while the run started at 0.65 VDD holds QB near 0.6 V, so the hold bench decides no level. At fs both runs end with QB low. The cell of trial 319, with M3 0.25 um long, was written at tt and held at 0.99996 there. The sizer checks writes at 0.8 V only, and its write margin there is 0.178 V in ngspice.
 
 ## Mismatch
 
@@ -482,7 +501,16 @@ The kit's slope is 10.89 mV·um.
 
 ### Prediction
 
-`stile-sizer mismatch --kit sky130 --sizes FILE` draws 10,000 sets of VT shifts for the nine devices with seed 5, each from the σ(VT) of its device's bin, and solves the hold of each set with the tables of tt at 27 °C and 1.2 V. Each draw starts Newton from the nominal held root, and a draw that does not converge there, or reaches an unstable root, is settled from the written start as the hold solve does. A draw that shifts a VT by more than the tables' 0.3 V of gate room would be set aside and counted at the low end, and none was. The worst of 40 samples has the median 1 - 0.5^(1/40), the 1.72% quantile of one sample, so that quantile of the 10,000 solved levels is the prediction. The chance that the worst of 40 lies more than 40 mV from it is computed from the same 10,000 levels and printed with the result.
+`stile-sizer mismatch --kit sky130 --sizes FILE` draws 10,000 sets of VT shifts for the nine devices with seed 5, each from the σ(VT) of its device's bin, and solves the hold of each set with the tables of each corner, by default every corner of the tables, or of those named by `--corner`. Each draw starts Newton from the nominal held root, and a draw that does not converge there, or reaches an unstable root, is settled from the written start as the hold solve does. A draw that shifts a VT by more than the tables' 0.3 V of gate room would be set aside and counted at the low end, and none was. The worst of 40 samples has the median 1 - 0.5^(1/40), the 1.72% quantile of one sample, so that quantile of the 10,000 solved levels is the prediction. The chance that the worst of 40 lies more than 40 mV from it is computed from the same 10,000 levels and printed with the result.
+
+At each corner the predicted median worst of 40 of each state is held to the least level of the locked row hold0_qb_mismatch, 0.65 of VDD, and the command fails where one lies under it. The chance that the worst of 40 lies under that level is printed beside it, from the share of the 10,000 levels under it. The rows of the committed cell below are from `make sizing` in the `.ci/run` of commit 3eb430f, as fractions of VDD. The other corners predict 0.9964 or more for both states.
+
+| corner | hold '0', median worst of 40 | chance under 0.65 of VDD | hold '1', median worst of 40 | chance under 0.65 of VDD |
+|---|---|---|---|---|
+| sf | 0.9194 | 0.092 | 0.9135 | 0.039 |
+| sf_hot | 0.9797 | 0.004 | 0.9816 | 0.004 |
+
+At sf the committed cell is predicted to keep both states in 40 samples with a chance of about 0.87, since one draw in about 420 lets M4 pull QB under the limit. The cell before it, trial 319, predicted 0.3065 there for hold '0', with a chance of 0.97 that the worst of 40 lies under the limit. The planted fault old_sizes puts its sizes back, and `signoff run` runs `stile-sizer mismatch --corner sf` on it, which must fail.
 
 The gate room of the tables was widened from 0.2 to 0.3 V for this, since 5 σ of nfet_01v8 at 0.42 by 0.15 um is 277 mV by the kit's whole term. In the `.ci/run` of commit 59ea412, on the wider tables, `stile-sizer size --check` wrote a file equal to the committed sizes. Each run of `stile-sizer mismatch` there, with its 20,000 solves, the transistor deck and the repeat of the 80 samples, took 48 s on one core.
 
@@ -546,14 +574,17 @@ The offset with held inputs was found by bisecting REF's level with SAE clocked 
 
 ### Reference line
 
-REF is loaded as the column's RBL is, by the same two kinds of capacitance. One extracted cell adds 0.939 fF to RBL at tt, of which 0.646 fF is wiring to other nets and the rest the junction and overlap of its read device M8, which is off while RWL is low. REF's load is M21, six fingers of nfet_01v8 at 0.18 um long whose gates and sources lie on VSS and whose shared drains lie on REF, so that each finger is an off device of the cell's read kind, and a comb of met1 and met2 fingers laid alternately on REF and VSS over 4.6 um of the cell's height. The comb's capacitance does not move over the corners, as the column's wiring does not, and the kit scales the junctions of M21 with those of the cells.
+REF is loaded as the column's RBL is, by the same two kinds of capacitance. One extracted cell of trial 379 adds 1.037 fF to RBL at tt, the wiring to other nets and the junction and overlap of its read device M8, which is off while RWL is low. REF's load is M21, six fingers of nfet_01v8 at M8's length of 0.15 um whose gates and sources lie on VSS and whose shared drains lie on REF, so that each finger is an off device of the cell's read kind, and a comb of met1 and met2 fingers laid alternately on REF and VSS over 4.6 um of the cell's height. The comb's capacitance does not move over the corners, as the column's wiring does not, and the kit scales the junctions of M21 with those of the cells.
 
-The width of M21 was set by the capacitance match, in runs of `stile-sizer reference-line --extracted` on states that were not committed. The committed width's row is from `make reference-line` in the `.ci/run` of commit 97a4425.
+The width of M21 was set by the capacitance match, in runs of `stile-sizer reference-line` on states that were not committed, and the committed width's row is from `make reference-line` in the `.ci/run` of commit 3eb430f. The first two rows are of the cell of trial 319, whose M8 was 0.42 by 0.18 um, with M21 at 0.18 um. With trial 379 M8 is 0.55 by 0.15 um, and the width of 10.8 um at 0.18 um left REF at 0.942 of RBL at tt and the nominal offsets between 11.65 and 12.84 mV in the `.ci/run` of commit dd2ad75.
 
-| M21, total width | REF / RBL at tt | REF / RBL over the six corners | nominal offset at tt | over the six corners |
-|---|---|---|---|---|
-| 5.04 um | 0.894 | 0.885 at fs to 0.909 at ff_hot | 26.21 mV | 24.88 to 27.73 mV |
-| 19.2 um | 1.163 | 1.150 at sf to 1.178 at fs | -36.87 mV | -40.52 to -35.35 mV |
-| 10.8 um, committed | 0.989 | 0.989 to 0.997 | 0.54 mV | -0.35 to 0.78 mV |
+| M21, total width and length | cell | REF / RBL at tt | REF / RBL over the six corners | nominal offset at tt | over the six corners |
+|---|---|---|---|---|---|
+| 5.04 by 0.18 um | trial 319 | 0.894 | 0.885 at fs to 0.909 at ff_hot | 26.21 mV | 24.88 to 27.73 mV |
+| 19.2 by 0.18 um | trial 319 | 1.163 | 1.150 at sf to 1.178 at fs | -36.87 mV | -40.52 to -35.35 mV |
+| 10.8 by 0.18 um | trial 379 | 0.942 | 0.939 at fs to 0.953 at ff_hot | 12.14 mV | 11.65 to 12.84 mV |
+| 13.8 by 0.15 um | trial 379 | 1.012 | 1.011 at ss to 1.014 at ff_hot | -4.89 mV | -6.53 to -3.97 mV |
+| 13.2 by 0.15 um | trial 379 | 1.003 | 1.001 at ss to 1.006 at ff_hot | -2.69 mV | -4.16 to -1.78 mV |
+| 12.6 by 0.15 um, committed | trial 379 | 0.993 | 0.991 to 0.997 | -0.42 mV | -1.69 to 0.40 mV |
 
-From the first two states, each um of M21 adds 0.58 fF to REF at tt, of which 0.27 fF moves with the junctions, read from REF's change between sf and fs. RBL's change between sf and fs puts about 2.1 fF of the column's capacitance in junctions. A width near 10.8 um meets both the whole capacitance and its junction part, and the nominal offset then lies within ±1 mV at every corner with no width chosen for it. Across the three states the nominal offset moved about 2.5 mV for each percent of REF against RBL.
+The nominal offset moves about 2.3 mV for each percent of REF against RBL, so 13.2 um, which matched the capacitance within 0.6% at every corner, still left the nominal offset past ±3 mV at ff, sf and ff_hot. The committed 12.6 um puts REF about 0.7% under RBL, and every nominal offset within ±1.7 mV.
