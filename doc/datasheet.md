@@ -66,7 +66,7 @@ The cell is specified at 27 °C at every process corner and at 85 °C at ff, the
 
 hold1_ratio compares the cell with the fixed minimum 8T reference, and hold1_ratio_same_size with an 8T cell that has the 9T cell's own M1 to M8. The first shows the cut of the sizes and the header together, the second the header's share alone. With the header of 0.55 by 0.35 um, which must supply QB against M4 over the mismatch at sf, the cell leaks 1.135 times as much as sram8t_same at tt and as much at ff_hot, so the cut against sram8t comes from the sizes of M1 to M8 and the header cuts nothing.
 
-The hold of the stored '1' with WBL at VSS does not hold below 27 °C. At sf and -40 °C it falls to 0.58 of VDD at 1.2 V and 0.61 of VDD at 0.8 V within 10 s, below the limit of 0.65 and still falling, while the stored '0' stays at 0.995 of VDD. At sf and 0 °C both states hold at 0.86 of VDD or more. These were run with `signoff sim signoff/qsram.toml hold hold_one --corner sf --at temp=-40,0 --at vdd=1.2,0.8 --samples 0` on the extracted cell of trial 379, outside CI.
+No figure is held below 27 °C. At sf and -40 °C the stored '1' with WBL at VSS falls to 0.58 of VDD at 1.2 V and 0.61 of VDD at 0.8 V within 10 s, under the limit of 0.65 and still falling, while the stored '0' stays at 0.995 of VDD. At sf and 0 °C both states hold at 0.86 of VDD or more. These were run with `signoff sim signoff/qsram.toml hold hold_one --corner sf --at temp=-40,0 --at vdd=1.2,0.8 --samples 0` on the extracted cell of trial 379, outside CI.
 
 ## sram8t
 
@@ -78,7 +78,7 @@ sram8t_same is the 8T circuit with M1 to M8 at the sizes of qsram9t, which it re
 
 ## sense_amp
 
-sense_amp is the single-ended sense amplifier that sits below each column. It is a StrongARM latch clocked by SAE that compares RBL with a reference line REF. REF is precharged to VREF through M20 while PREB is low and is released with RBL, so it floats during the read as RBL does. REF is loaded as the column loads RBL, by off devices of the cell's read kind, M21, and by wiring, a comb of met1 and met2 fingers on REF and VSS. Its extracted capacitance is sized to that of the RBL of a 16-cell column at every corner, and the charge that the input pair kicks back when SAE rises is then common to both inputs. While SAE is low, M8 to M11 hold the latch nodes and the drains of the pair at VDD. Each latch node drives two inverters, so OUT and OUTB are both high while SAE is low, and after SAE rises OUT stays high for RBL above REF, a read '1', and falls for a read '0'.
+sense_amp is the single-ended sense amplifier that sits below each column. It is a StrongARM latch clocked by SAE that compares RBL with a reference line REF. REF is precharged to VREF through M20 while PREB is low and is released with RBL, so it floats during the read as RBL does. REF is loaded as the column loads RBL, by off devices of the cell's read kind, M21, and by wiring, a comb of met1 and met2 fingers on REF and VSS. Its extracted capacitance is sized to that of the RBL of a 16-cell column at every corner, and the charge that the input pair kicks back when SAE rises is then common to both inputs. While SAE is low, M8 to M11 return the latch nodes and the drains of the pair to VDD within the reset time given under Read timing and reference, and a read started earlier can repeat the previous decision. Each latch node drives two inverters, so OUT and OUTB are both high while SAE is low, and after SAE rises OUT stays high for RBL above REF, a read '1', and falls for a read '0'.
 
 The latch, its reset devices, the pair's drains and the output buffers are drawn as mirror images about the cell's middle grid line, the REF half on the left and the RBL half on the right, with mirrored wiring. Each latch node crosses the middle once to the gates of the other half, which is the only wiring of the latch that is not mirrored. The input pair M1 and M2 is a common-centroid group of four fingers each, stacked across the cell as dummy, A, A, B, B, B, B, A, A, dummy, where A is M1 on RBL and B is M2 on REF, centred on the middle line. The two dummy gates are tied to the pair's common source, which also lies on both their sides, so they carry no current. A closed substrate tap ring encloses the group. The drains are joined by two met2 trunks that are images of each other and of one length, so that DREF's is padded to DRBL's, whose contacts lie further apart. RBL comes down from its port on the top edge to the gates of M1 on a met2 trunk, and REF reaches the gates of M2 on the image of that trunk from its load and its precharge device, which lie above the pair. M20 has an n-well of its own, tied to VREF, so that no VDD wire runs past the latch to it.
 
@@ -105,9 +105,12 @@ These design values are set once in `benches/sense.inc`, which the offset bench 
 | VREF | 0.9 VDD, 1.08 V | 0.9 VDD, 0.72 V |
 | SAE delay, RWL rising to SAE rising | 1 ns | 5 ns |
 | sampling time, SAE rising to OUT and OUTB read | 5 ns | 80 ns |
+| reset time, SAE and PREB low before a read | at least 4.3 ns | at least 137 ns |
 | a decided read | one of OUT and OUTB above 0.9 VDD and the other below 0.1 VDD | same |
 
 The sampling time at 0.8 V is long because at ss the latch regenerates with every device of its cross-coupled pair near threshold, and 40 ns left 3 of 40 samples undecided at a step close to the trip.
+
+The reset time is the longest time, from the middle of SAE's fall, after which the latch nodes, the pair's drains and the outputs all stand above 0.9 VDD again, at ss and at sf, 27 °C, where the p-channel reset devices are slow. It is set by sf at both supplies, 4.27 ns at 1.2 V and 136.9 ns at 0.8 V, where ss needed 3.53 ns and 48.5 ns, and the drain DRBL after a read '1' is the last node back. A read started after that time, with RBL and REF released again, decided correctly in each case. These were run once on the extracted amplifier of commit 3eb430f and its column of 16 extracted cells, outside CI, with a deck of their own that reads each value once, largest steps of 20 ps at 1.2 V and 50 ps at 0.8 V, and no mismatch.
 
 ### Sizes
 

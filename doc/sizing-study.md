@@ -510,7 +510,7 @@ At each corner the predicted median worst of 40 of each state is held to the lea
 | sf | 0.9194 | 0.092 | 0.9135 | 0.039 |
 | sf_hot | 0.9797 | 0.004 | 0.9816 | 0.004 |
 
-At sf the committed cell is predicted to keep both states in 40 samples with a chance of about 0.87, since one draw in about 420 lets M4 pull QB under the limit. The cell before it, trial 319, predicted 0.3065 there for hold '0', with a chance of 0.97 that the worst of 40 lies under the limit. The planted fault old_sizes puts its sizes back, and `signoff run` runs `stile-sizer mismatch --corner sf` on it, which must fail.
+At sf the committed cell is predicted to keep both states in 40 samples with a chance of about 0.87, since one draw in about 420 lets M4 pull QB under the limit. In the same run the 40 transistor samples of hold0_qb_mismatch at sf, on the extracted cell with the kit's mismatch, gave a worst QB of 0.928 of VDD, against the predicted median worst of 0.919. The cell before it, trial 319, predicted 0.3065 there for hold '0', with a chance of 0.97 that the worst of 40 lies under the limit. The planted fault old_sizes puts its sizes back, and `signoff run` runs `stile-sizer mismatch --corner sf` on it, which must fail.
 
 The gate room of the tables was widened from 0.2 to 0.3 V for this, since 5 σ of nfet_01v8 at 0.42 by 0.15 um is 277 mV by the kit's whole term. In the `.ci/run` of commit 59ea412, on the wider tables, `stile-sizer size --check` wrote a file equal to the committed sizes. Each run of `stile-sizer mismatch` there, with its 20,000 solves, the transistor deck and the repeat of the 80 samples, took 48 s on one core.
 
