@@ -66,7 +66,7 @@ The cell is specified at 27 °C at every process corner and at 85 °C at ff, the
 
 hold1_ratio compares the cell with the fixed minimum 8T reference, and hold1_ratio_same_size with an 8T cell that has the 9T cell's own M1 to M8. The first shows the cut of the sizes and the header together, the second the header's share alone. With the header of 0.55 by 0.35 um, which must supply QB against M4 over the mismatch at sf, the cell leaks 1.135 times as much as sram8t_same at tt and as much at ff_hot, so the cut against sram8t comes from the sizes of M1 to M8 and the header cuts nothing.
 
-No figure is held below 27 °C. At sf and -40 °C the stored '1' with WBL at VSS falls to 0.58 of VDD at 1.2 V and 0.61 of VDD at 0.8 V within 10 s, under the limit of 0.65 and still falling, while the stored '0' stays at 0.995 of VDD. At sf and 0 °C both states hold at 0.86 of VDD or more. These were run with `signoff sim signoff/qsram.toml hold hold_one --corner sf --at temp=-40,0 --at vdd=1.2,0.8 --samples 0` on the extracted cell of trial 379, outside CI.
+No figure is held below 27 °C. At sf and -40 °C the stored '1' with WBL at VSS falls within 10 s to 0.58 of VDD at 1.2 V and to 0.61 of VDD at 0.8 V, under the limit of 0.65 and still falling. At 0.8 V the write of a '0' there also leaves QB at 0.46 of VDD 0.1 ms after WWL falls, and QB takes about 1 s to pass 0.85 of VDD. At sf and 0 °C both states hold at 0.86 of VDD or more. These were run with `signoff sim signoff/qsram.toml hold hold_one --corner sf --at temp=-40,0 --at vdd=1.2,0.8 --samples 0` on the extracted cell of trial 379, outside CI.
 
 ## sram8t
 
