@@ -195,7 +195,7 @@ Figures are from the ``signoff run signoff/qsram.toml`` inside ``.ci/run`` on co
      - A write of '0' over a stored '1' in the extracted array at ss, 27 °C and 0.8 V with the 20 ns pulse leaves QB at about 0.82 of VDD when WWL falls, against the sizer's 799.3 mV, since the model and its verification saw only the schematic's capacitances.
      - serious
      - The written-level model and its verification take the extracted cell's capacitances, the optimiser is rerun with them, and the array write at ss is a row of the project's own at 0.9 of VDD.
-     - ``stile-sizer verify --extracted`` in ``make sizing``: the committed cell's written level predicted from its extraction, 0.7924 V, against 0.7971 V from ngspice on the extracted cell, at least 0.77 V, with the 30 ns pulse (``.ci/run`` of commit bc343e2). The sizer takes the drawn view ``cells/sky130/qsram9t.drawn.json``. ``tests/test_extracted.py`` for the reader, the diffusions and the written level with twice the capacitance on QB. The array row is not built, with qsram8x8, listed as ``qsram8x8:block``.
+     - ``stile-sizer verify --extracted`` in ``make sizing``: the committed cell's written level predicted from its extraction, 0.7970 V, against 0.7987 V from ngspice on the extracted cell, at least 0.77 V, with the 30 ns pulse (``.ci/run`` of commit 3eb430f). The sizer takes the drawn view ``cells/sky130/qsram9t.drawn.json``. ``tests/test_extracted.py`` for the reader, the diffusions and the written level with twice the capacitance on QB. The array row is not built, with qsram8x8, listed as ``qsram8x8:block``.
    * - X2
      - At ss a check of reads alone accepted a 20 ns maximum step that overstated the read margin by up to 17 mV, with every read right.
      - serious

@@ -288,16 +288,16 @@ The written-level prediction needs the capacitance of Q, QB, VV and RN. `stile-s
 
 The drawn cell adds its wiring and the drain and source diffusions, which the schematic's devices are not given. The netlist of `signoff extract` is read as one net for each group of pieces that wire resistors join, named by its one piece whose name holds no '__', and each capacitor between two nets counts in full on both. Each extracted device is matched to its instance by its model, its gate and the two nets of its channel, and must have the instance's sizes. Its diffusions are measured at the cycle's corner by the same six points, the device with its drawn areas and perimeters against the same device without them. For other sizes the sizer scales each diffusion by the device's W over the drawn W and keeps the wiring as drawn. The overlap coupling between the word lines and the storage nodes is left out.
 
-The committed cell's node capacitances, printed by `stile-sizer verify --extracted` in the `.ci/run` of commit bc343e2, are these.
+The committed cell's node capacitances, printed by `stile-sizer verify --extracted` in the `.ci/run` of commit ef3de40, are these.
 
 | node | devices, fF | drawn wiring and diffusions, fF | extracted, fF |
 |---|---|---|---|
-| Q | 1.791 | 1.545 | 3.336 |
-| QB | 2.045 | 1.723 | 3.768 |
-| VV | 0.634 | 0.905 | 1.539 |
-| RN | 0.456 | 0.285 | 0.741 |
+| Q | 1.652 | 1.491 | 3.143 |
+| QB | 1.900 | 1.719 | 3.619 |
+| VV | 0.655 | 0.969 | 1.624 |
+| RN | 0.535 | 0.340 | 0.875 |
 
-The drawn cell nearly doubles Q and QB and more than doubles VV. On the cell of trial 324, the one committed before, ngspice wrote QB of the extracted cell to 0.690 V with the 20 ns pulse, against 0.7999 V predicted from the devices alone and 0.670 V with the drawn capacitances, in a run outside CI with the model that commit bc343e2 holds. The committed cell was written through pulses of other lengths with the same deck as verification on its extracted netlist, and predicted with the same model, in runs made outside CI on commit bc343e2 by a script that the repository does not hold.
+The drawn cell nearly doubles Q and QB and more than doubles VV. On the cell of trial 324, committed before trial 319, ngspice wrote QB of the extracted cell to 0.690 V with the 20 ns pulse, against 0.7999 V predicted from the devices alone and 0.670 V with the drawn capacitances, in a run outside CI with the model that commit bc343e2 holds. The cell of trial 319 was written through pulses of other lengths with the same deck as verification on its extracted netlist, and predicted with the same model, in runs made outside CI on commit bc343e2 by a script that the repository does not hold.
 
 | write pulse | predicted QB, write of '0' | ngspice QB, extracted cell | difference |
 |---|---|---|---|
@@ -520,16 +520,16 @@ The prediction is held against a transistor-level Monte Carlo at tt with seed 3.
 
 The acceptance runs on `tests/cases/qsram9t_mismatch.sizes.json`. In hold '0' QB follows VV, which is set by the off current of M9 into VV against that of M3 out of VV into Q, so QB moves by about 4 V for each volt of VT shift on M3 or M9. These sensitivities and the spreads of the candidate cases were found by solves outside CI, with each shift at 10 mV and with 2,000 draws of `stile-sizer mismatch`'s sampler. With every device at its minimum and M9 at 0.42 by 4 um, as in the ratio-held case of verification, σ(QB) was 118 mV. The case widens M3 and M6 to 3 by 0.15 um (σ(VT) 7.7 mV) and sets M9 at 1 by 1 um (9.0 mV), which leaves QB at 0.967 V with σ(QB) of 31 mV in the 10,000 draws of the table below. The other devices stay at 0.42 by 0.15 um.
 
-The rows of the committed cell are from `make sizing` in the `.ci/run` of commit bc343e2, and those of the ratio case from the `.ci/run` of commit 5129342, which printed them exactly as the `.ci/run` of commit 59ea412 had. Levels are in V at 1.2 V.
+The rows of the committed cell are from `make sizing` in the `.ci/run` of commit ef3de40, at tt, and those of the ratio case from the `.ci/run` of commit 5129342, which printed them exactly as the `.ci/run` of commit 59ea412 had. Levels are in V at 1.2 V.
 
 | cell | state | predicted σ, mV | predicted median worst of 40 | transistor worst of 40 | solver worst on the transistor shifts | span, mV | largest paired difference, mV | chance of a sampling failure | result |
 |---|---|---|---|---|---|---|---|---|---|
-| qsram9t, committed | '0', QB | 0.06 | 1.1998 | 1.1997 | 1.1997 | 0.3 | 0.01 | 0 | printed, undecided by the span |
-| qsram9t, committed | '1', Q | 0.02 | 1.1999 | 1.1999 | 1.1999 | 0.06 | 0.00 | 0 | printed, undecided by the span |
+| qsram9t, committed | '0', QB | 0.21 | 1.1991 | 1.1993 | 1.1993 | 0.7 | 0.04 | 0 | printed, undecided by the span |
+| qsram9t, committed | '1', Q | 0.02 | 1.1999 | 1.1999 | 1.1999 | 0.07 | 0.00 | 0 | printed, undecided by the span |
 | ratio case | '0', QB | 31.33 | 0.9000 | 0.9034 | 0.9000 | 150.5 | 4.55 | 0.016 | passed, 3.4 mV apart |
 | ratio case | '1', Q | 31.19 | 0.9009 | 0.8965 | 0.8931 | 149.4 | 4.29 | 0.028 | printed, 4.4 mV apart |
 
-The ratio case passes on hold '0' with its transistor worst 3.4 mV from the prediction, and its hold '1' lies 4.4 mV from its own. The sized cell holds both levels at the rail, so its 40 samples span 0.3 mV and 0.06 mV and its acceptance would be undecided. It is printed, not judged. The paired differences stay under 5 mV, which shows the error of the model to be small against the sampling spread that the 40 mV window allows for.
+The ratio case passes on hold '0' with its transistor worst 3.4 mV from the prediction, and its hold '1' lies 4.4 mV from its own. At tt the sized cell holds both levels at the rail, so its 40 samples span 0.7 mV and 0.07 mV and its acceptance would be undecided. It is printed, not judged. The paired differences stay under 5 mV, which shows the error of the model to be small against the sampling spread that the 40 mV window allows for.
 
 The shift given to the solver is delvto itself. `test_delvto_shift_is_the_constant_current_shift_of_either_channel` in `tests/test_mismatch.py` holds the shift in gate voltage at 100 nA per square within 10% of it for nfet_01v8 and pfet_01v8 at 0.42 by 0.15 um. In a run of the same deck outside CI, with four instances of each and seed 4, the ratio was 1.02 for nfet_01v8 and 0.93 for pfet_01v8, at 100, 10 and 1 nA per square alike.
 
