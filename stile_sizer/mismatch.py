@@ -122,18 +122,20 @@ def solve_levels(kit, sizes_file, shifts, state, folder=tables.TABLES, at=None):
     return roots[:, circuit.unknown.index(solve.HIGH_NODE[state])]
 
 
-def predict(kit, sizes_file=None, folder=tables.TABLES, count=DRAWS, seed=DRAW_SEED, at=None):
-    """A Prediction for each state from count draws at the corner at, by default the Pelgrom corner. A draw that
-    shifts a VT past the tables' gate room is set aside, since the tables cannot hold that device at a rail."""
+def predict(kit, sizes_file=None, folder=tables.TABLES, count=DRAWS, seed=DRAW_SEED, corners=None):
+    """[(corner, Prediction)] for each corner, by default the Pelgrom corner, and state, all from the same count
+    draws. A draw that shifts a VT past the tables' gate room is set aside, since the tables cannot hold that
+    device at a rail."""
     found_sigmas = sigmas(kit, sizes_file, pelgrom.load(kit, folder))
     shifts = draw(found_sigmas, count, seed)
     inside = np.all([np.abs(value) < tables.GATE_ROOM for value in shifts.values()], axis=0)
     kept = {name: value[inside] for name, value in shifts.items()}
     set_aside = int(count - inside.sum())
     found = []
-    for state in STATES:
-        levels = solve_levels(kit, sizes_file, kept, state, folder, at)
-        found.append(Prediction(state, levels, set_aside, median_worst(levels, set_aside)))
+    for at in corners or [pelgrom.corner(kit)]:
+        for state in STATES:
+            levels = solve_levels(kit, sizes_file, kept, state, folder, at)
+            found.append((at, Prediction(state, levels, set_aside, median_worst(levels, set_aside))))
     return found, found_sigmas
 
 
@@ -146,6 +148,10 @@ def adverse_levels(kit, sizes_file, corners, found_sigmas, sigmas, folder=tables
     joint adverse point lies sigmas joint sigmas from the nominal along that direction, and the adverse level
     is the lowest of the level there and at the single shifts, which lie on the same sphere. A row that no solve
     settles counts as a level of 0 V, as a lost state does."""
+    beyond = [name for name, value in found_sigmas.items() if sigmas * value >= tables.GATE_ROOM]
+    if beyond:
+        raise MismatchError(f"{sigmas:g} sigma of {', '.join(beyond)} reaches the tables' gate room of "
+                            f"{tables.GATE_ROOM:g} V")
     names = list(found_sigmas)
     width = 2 * len(names) + 1
     cases = [(state, corner) for state in STATES for corner in corners]
@@ -173,10 +179,8 @@ def adverse_levels(kit, sizes_file, corners, found_sigmas, sigmas, folder=tables
 def held_levels(kit, sizes_file, places, rows, shifts, folder=tables.TABLES):
     """The high node of each written row released into its hold, 0 V where no solve settles it."""
     circuit = solve.build(kit, CELL, places, sizes_file, folder, shifts, rows)
-    start, held = solve.starts(circuit, solve.supplies(places, len(rows)), rows)
-    written = [state for state, _, _ in rows]
-    roots = solve.released(circuit, start, np.arange(len(rows)), held, written, failures={})
-    high = [circuit.unknown.index(solve.HIGH_NODE[state]) for state in written]
+    roots, _ = solve.hold_roots(circuit, rows, solve.supplies(places, len(rows)))
+    high = [circuit.unknown.index(solve.HIGH_NODE[state]) for state, _, _ in rows]
     return np.nan_to_num(roots[np.arange(len(rows)), high], nan=0.0)
 
 
@@ -432,10 +436,7 @@ def run(kit, sizes_file=None, folder=tables.TABLES, acceptance=False, name=None,
     chosen = [known[corner] for corner in corners] if corners else list(known.values())
     home = pelgrom.corner(kit)
 
-    predictions = []
-    for at in chosen:
-        found_here, found_sigmas = predict(kit, sizes_file, folder, at=at)
-        predictions += [(at, item) for item in found_here]
+    predictions, found_sigmas = predict(kit, sizes_file, folder, corners=chosen)
     for line in prediction_report(name, predictions, found_sigmas, DRAWS):
         echo(line)
     holds = held(predictions, fraction)

@@ -151,19 +151,10 @@ def hold_verdicts(found, limits, corner_vdd):
 
 def mismatch_verdicts(found, limits, corner_vdd):
     """{hold0_mismatch, hold1_mismatch: Verdict} from the levels at the adverse points, {(state, corner):
-    (nominal level, adverse level)}: the lowest adverse high node against the hold limit with its margin."""
-    worst = {}
-    for state in solve.STATES:
-        values = []
-        for (case_state, corner), (_, level) in found.items():
-            if case_state == state:
-                need = limits["hold_fraction"] * corner_vdd[corner] + limits["hold_margin"]
-                values.append((need - level, f"{corner}, high node {level:.4g} V at "
-                                             f"{limits['mismatch_sigmas']:g} sigma"))
-        if not values:
-            raise SizeError(f"no adverse point of hold '{state}' was solved")
-        worst[f"hold{state}_mismatch"] = Verdict(*max(values, key=lambda item: item[0]))
-    return worst
+    (nominal level, adverse level)}, judged as the holds are."""
+    levels = [(state, corner, "high", level, f"high node {level:.4g} V at {limits['mismatch_sigmas']:g} sigma")
+              for (state, corner), (_, level) in found.items()]
+    return {f"{name}_mismatch": verdict for name, verdict in hold_verdicts(levels, limits, corner_vdd).items()}
 
 
 def high_levels(holds):

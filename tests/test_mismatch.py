@@ -312,6 +312,12 @@ def test_a_single_shift_lower_than_the_joint_point_sets_the_adverse_level(monkey
     assert found["1", "tt"][1] == 0.0
 
 
+def test_an_adverse_point_past_the_gate_room_fails_naming_the_device():
+    found_sigmas = {"M4": tables.GATE_ROOM / 3, "M9": 0.01}
+    with pytest.raises(mismatch.MismatchError, match="of M4 reaches"):
+        mismatch.adverse_levels(SKY130, None, [pelgrom.corner(SKY130)], found_sigmas, 3.0, tables.TINY)
+
+
 def test_adverse_levels_at_no_sigmas_are_the_nominal_ones_and_fall_with_more():
     corners = [tables.corners(SKY130)[index] for index in (0, 3)]
     found_sigmas = {name: SKY130.vt_sigma(device, w, l)

@@ -272,6 +272,13 @@ def test_infeasible_hold_names_a_hold(tmp_path):
         size.optimise(SKY130, size.load_setting(SKY130, path), tables.TINY, echo=lambda text: None)
 
 
+def test_infeasible_adverse_point_names_a_mismatch_hold(tmp_path):
+    path = tiny_settings(tmp_path, mismatch_sigmas=4.5, leakage_ratio=5, write_margin_fraction=0.0,
+                         written_level_fraction=0.5)
+    with pytest.raises(size.SizeError, match=r"binding constraint is hold[01]_mismatch"):
+        size.optimise(SKY130, size.load_setting(SKY130, path), tables.TINY, echo=lambda text: None)
+
+
 def test_sizes_file_names_its_origin(tmp_path):
     setting = size.load_setting(SKY130)
     picked = {f"M{index}": (0.42, 0.15) for index in range(1, 9)} | {"M9": (0.42, 0.35)}

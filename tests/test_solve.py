@@ -230,17 +230,17 @@ def exchanged_tables(tmp_path, one, other):
 
 @pytest.mark.parametrize("order", [("tt", "sf"), ("sf", "tt")])
 def test_the_batched_levels_follow_the_tables_of_their_corner_in_either_order(tmp_path, order):
+    # a case whose QB sits well apart at the two corners, so that the exchange shows
+    case = ROOT / "tests" / "cases" / "qsram9t_65393ef.sizes.json"
     tt, sf = CORNERS["tt"], CORNERS["sf"]
-    own = solve.solved(SKY130, "qsram9t", [tt, sf], None, TINY)
-    swapped = solve.solved(SKY130, "qsram9t", [CORNERS[name] for name in order], None,
+    own = solve.solved(SKY130, "qsram9t", [tt, sf], case, TINY)
+    swapped = solve.solved(SKY130, "qsram9t", [CORNERS[name] for name in order], case,
                            exchanged_tables(tmp_path, tt, sf))
     for corner, other in (("tt", "sf"), ("sf", "tt")):
         for found, expected in zip(swapped[corner], own[other]):
             assert found.levels == pytest.approx(expected.levels, abs=1e-7)
             assert found.leakage == pytest.approx(expected.leakage, rel=1e-6)
-
-    # the corners must differ for the exchange to show anything
-    assert own["sf"][1].leakage > 1.2 * own["tt"][1].leakage
+    assert own["sf"][1].levels["qb"] < own["tt"][1].levels["qb"] - 0.01
 
 
 # Numbers of the per-row solve that the batch replaced, printed by tests/cases/hold_levels_65393ef.py on that
