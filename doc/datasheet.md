@@ -187,13 +187,13 @@ The difference between the two extracted runs of the fifth row, 50.6 mV, is the 
 
 ### Crossings
 
-The bench was run once at four crossings of the specification's ranges by `make crossings` on commit 97a4425, outside CI, with 40 samples and one nominal run each. That amplifier was drawn to the pitch of 4.685 um with M21 of 10.8 by 0.18 um, on RBL loaded by cells of trial 319, and the crossings were not run again on the amplifier of commit 3eb430f.
+The bench was run once at four crossings of the specification's ranges, with 40 samples and one nominal run each, outside CI. The two at 0.8 V were run on the amplifier of commit e3df848 with `signoff sim signoff/qsram.toml offset --corner P --at vdd=0.8`. The two at 85 °C and 1.2 V were run by `make crossings` on commit 97a4425, whose amplifier was drawn to the pitch of 4.685 um with M21 of 10.8 by 0.18 um on RBL loaded by cells of trial 319, and were not run again.
 
-| crossing | nominal offset, mV | samples decided | mean, mV | sigma, mV | mean ± 3 sigma, mV |
-|---|---|---|---|---|---|
-| ss, 27 °C, 0.8 V | 2.04 | 40 | 2.83 | 5.51 | -13.70 to 19.35 |
-| ff, 85 °C, 0.8 V | -0.11 | 26 | -0.55 | 4.34 | -13.57 to 12.46, of 26 |
-| sf, 85 °C, 1.2 V | -0.38 | 40 | -0.54 | 4.14 | -12.97 to 11.89 |
-| fs, 85 °C, 1.2 V | 0.51 | 40 | 0.44 | 4.39 | -12.71 to 13.60 |
+| crossing | amplifier of | nominal offset, mV | samples decided | mean, mV | sigma, mV | mean ± 3 sigma, mV |
+|---|---|---|---|---|---|---|
+| ss, 27 °C, 0.8 V | e3df848 | 1.91 | 40 | 3.07 | 5.07 | -12.13 to 18.28 |
+| ff, 85 °C, 0.8 V | e3df848 | undecided | 16 | 0.25 | 3.69 | -10.82 to 11.31, of 16 |
+| sf, 85 °C, 1.2 V | 97a4425 | -0.38 | 40 | -0.54 | 4.14 | -12.97 to 11.89 |
+| fs, 85 °C, 1.2 V | 97a4425 | 0.51 | 40 | 0.44 | 4.39 | -12.71 to 13.60 |
 
-At ss and 0.8 V the band passes sense_offset's ±18 mV by 1.35 mV. At ff, 85 °C and 0.8 V the read pulse of 2 ns, which leaves RBL 37 mV above VREF at ss, leaves it at 0.50 V, 220 mV under VREF, so the first bracket misses the trip, and 14 samples stopped undecided. Twelve stopped at the widened lower bound, REF at 0.32 V, with OUT and OUTB both still high at the sampling instant, a level to which a column's read never sets REF, and two at steps within 10 mV of their trip, about 0.50 V. Both are listed in `signoff/pending`.
+At ss and 0.8 V the band passes sense_offset's ±18 mV by 0.28 mV. At ff, 85 °C and 0.8 V the read pulse of 2 ns, which leaves RBL 37 mV above VREF at ss, leaves it near 0.50 V, about 220 mV under VREF, so the first bracket misses the trip, and 24 samples and the nominal run stopped undecided. Seventeen stopped at the widened lower bound, REF at 0.32 V, with OUT and OUTB both still high at the sampling instant, a level to which a column's read never sets REF, and seven and the nominal run at steps between 0.46 and 0.51 V, near their trip. Both are listed in `signoff/pending`.

@@ -416,7 +416,7 @@ The specification's ranges allow crossings that its corners leave out. The sized
 
 Every state holds, and hold1_ratio stays under 0.5. At ss, 27 °C and 0.8 V the leak bench now gives its figures, and the cell leaks 1.46 times as much as sram8t_same, 0.036 pA against 0.025 pA. The first sized cell, before sf_hot was a corner of the sizer, gave 0.524 at sf and 85 °C, which is why that crossing is a corner of the sizer and a row of the project's own.
 
-The sense amplifier's offset was run at four crossings by `make crossings` on commit 97a4425, and its figures are in the datasheet under sense_amp, Crossings. Each `signoff sim` of that target also ran the row sense_offset_sigma_slow, which sets 0.8 V, at the crossing's process and temperature. At sf, 85 °C and 0.8 V, which is not one of the four, 24 of its 40 samples stopped undecided, 22 of them at the widened lower bound of the search as at ff, 85 °C and 0.8 V and two near the trip, and at fs, 85 °C and 0.8 V all 40 decided, with mean ± 3 sigma from -12.21 to 12.36 mV.
+The sense amplifier's offset was run at four crossings by `make crossings` on commit 97a4425, and at the two at 0.8 V again on commit e3df848, and its figures are in the datasheet under sense_amp, Crossings. Each `signoff sim` of that target on commit 97a4425 also ran the row sense_offset_sigma_slow, which sets 0.8 V, at the crossing's process and temperature. At sf, 85 °C and 0.8 V, which is not one of the four, 24 of its 40 samples stopped undecided, 22 of them at the widened lower bound of the search as at ff, 85 °C and 0.8 V and two near the trip, and at fs, 85 °C and 0.8 V all 40 decided, with mean ± 3 sigma from -12.21 to 12.36 mV.
 
 ## Stretch rows
 
